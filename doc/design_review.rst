@@ -1,0 +1,245 @@
+Design review
+=============
+
+The plan was taken through a design review in one round before any design
+work started. For each finding this file keeps the failing case in one line,
+its severity, the fix that went into the plan, and the test or run that covers
+it. Only the leaf cells are built today, so most entries name the part of the
+plan's Order of work that will bring the covering test. Chapter and section
+numbers refer to *High-Speed Analog-to-Digital Conversion Using 2-Step Flash
+Architectures* (Doernberg, 1988).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 30 22
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Eight units stayed on VIN after the sampling instant, so step 1 compared
+       a moving input and a 49 kHz tone gave errors up to 48 LSB.
+     - blocking
+     - Slice k resets its top plate to the mirror tap T(16-k), every VIN
+       switch opens at the sampling instant and all sixteen units then move
+       to Tk. The first-step gain becomes 1 and S1 is a transmission gate.
+     - not built yet: comes with adc8 assembled with the full-converter bench
+       (code 128 with the input slewing at 0.18 V/us through the sampling
+       instant)
+   * - 2
+     - The bleed-loaded preamps left the first decision's rail too slowly, so
+       every second-step threshold remembered about 1.2 mV of the first
+       answer.
+     - blocking
+     - Equalising switches across each stage's outputs at the start of step 2
+       (the reset switch of Chapter 4 Section 5.5.3), their injection mismatch
+       in the offset table, and step 2 lengthened to 2.5 us.
+     - not built yet: comes with the comparator at schematic level, as an
+       offset-bench case with a hard first-step overdrive and a small
+       second-step input
+   * - 3
+     - The offset budget took the gain from VIN to the stage-1 gate as 1,
+       while with Cv = 50 fF it is only 0.46 to 0.53 and the offset row
+       reaches 1.68 mV.
+     - serious
+     - The sizing engine refers every term to VIN through both dividers,
+       picks the unit capacitor, Cv (about 200 fF) and the stage-1 pair
+       together for 0.25 mV sigma and 0.15 mV mean, and bounds the stage-1
+       gate swing in step 1.
+     - not built yet: the referral comes with the sizing engine, and the
+       offset rows and offset-sigma goals with the comparator's offset bench
+   * - 4
+     - The linearity bench drew its offsets and tap error from the engine's
+       predictions, so a measured tap error of 0.20 LSB passed its own row
+       while true DNL failed in 96% of seeds.
+     - blocking
+     - The bench prints the sigma, mean and tap error it assumed, and locked
+       goals compare each with the Monte Carlo sigma, the worst nominal
+       offset over the corners and the worst measured tap error.
+     - not built yet: comes with the linearity bench and mismatch samples
+       (goals ``assumed_offset_sigma_cover``, ``assumed_offset_mean_cover``
+       and ``assumed_tap_error_cover``)
+   * - 5
+     - VLO, VHI and the bottom plates start from the previous conversion's
+       taps, so a jump from segment 15 to segment 7 begins 0.34 V off and
+       leaves 0.30 LSB at strobe 2.
+     - serious
+     - Multiplexer gates of at most 100 kOhm at mid-rail in ss_cold, a 2.5 us
+       step 2 with 4.7 us of acquisition, and settling budgeted from 0.35 V.
+     - not built yet: comes with adc8 assembled with the full-converter bench,
+       whose CI inputs make that jump before codes 127 and 128, and the
+       ``tap_error`` row
+   * - 6
+     - The release-together fault patched sequencer RTL that the lone-slice
+       offset bench never reads, and a halved pair length left the residual
+       under its limit, so neither fault could be caught.
+     - serious
+     - One phase table (design/adc8.toml) generates both the sequencer decode
+       and the bench sources, and the release fault patches it. The length
+       fault targets the pair-offset goal, with its offset entry listed as a
+       miss if it escapes.
+     - not built yet: the ``[[fault]]`` entries come with the comparator at
+       schematic level and its offset bench, and the generated phase decode
+       with the logic macro and sequencer
+   * - 7
+     - Equation 4.19 alone predicts 404 fF of array load where the string
+       sees about 0.7 pF, a 42% miss against the 30% row.
+     - serious
+     - The engine adds switch-junction and bus capacitance from the process
+       table and the tiler's wire lengths, and uses the same total for the
+       string time constant.
+     - not built yet: comes with the string and multiplexer with the
+       prediction bench (``predict_array_load`` and its doubled-term fault)
+   * - 8
+     - Scaled from a 560-transistor probe, the extracted adc8 takes about
+       12 minutes a corner, and with the faults and 43 full-netlist linearity
+       runs CI went past 60 minutes on 2 cores.
+     - serious
+     - We budget in CPU-minutes with at most 45 minutes of wall time on
+       2 cores. CI converts four inputs, the linearity bench works on
+       resistor and capacitor subnetlists, and each fault reruns its cheapest
+       decisive row.
+     - not built yet: comes with the comparator at schematic level, the first
+       part to add a bench, and is repeated with every later bench (recorded
+       step times and a timed 2-core run)
+   * - 9
+     - The dummy-ring check passed when it found no units, so after
+       flattening, a renamed unit cell or a changed layer an array without
+       dummies got through.
+     - serious
+     - The check counts active and dummy units against the placement and
+       fails on any difference, and on a missing or unreadable GDS.
+     - not built yet: comes with the capacitor arrays and slice laid out
+       (test cases for an empty GDS, a renamed unit cell, a missing file and
+       one dummy removed, and the dummy-ring fault)
+   * - 10
+     - The bleed loads make the preamp expansive, so a two-point offset
+       reading shows a true 1.5 mV as 1.21 to 1.30 mV.
+     - serious
+     - The offset bench finds the null by a secant search of two or three
+       steps, and a one-time bisection on the latch at the largest-offset
+       sample and at one extreme corner checks that method.
+     - not built yet: comes with the comparator at schematic level with its
+       offset bench, where the cross-check is recorded
+   * - minor: logic power
+     - Sixty flip-flops clocked at 3.2 MHz draw about 9 uW, five times the
+       planned figure.
+     - minor
+     - The power table gives the plainly clocked figure beside a 3 uW target
+       reached by clock gating.
+     - not built yet: comes with the logic macro and sequencer, and
+       ``power_uw`` with the full-converter bench
+   * - minor: noise
+     - kT/C on the top plate and the dummy (0.25 to 0.28 mV) had no place in
+       any budget.
+     - minor
+     - Noise is budgeted against SNDR.
+     - not built yet: comes with the linearity bench and mismatch samples
+       (``sndr_db``)
+   * - minor: multiplexer PMOS leakage
+     - Minimum-length multiplexer PMOS leak enough at ff, 85 C and 1.62 V to
+       move VLO and VHI by 0.07 LSB.
+     - minor
+     - Multiplexer PMOS use L of at least 0.3 um, and the corner crossings
+       check the leakage.
+     - switch_mux leaf cell (pfet L = 1 um, low-threshold devices); its
+       on-resistance is characterised in doc/cells.md; the leakage figure
+       comes with the corner crossings
+   * - minor: feedback switch leakage
+     - A PMOS feedback switch leaks about 1 nA at ff_hot when the stage output
+       is at VDD.
+     - minor
+     - The feedback switches are NMOS only.
+     - not built yet: comes with the comparator at schematic level (nominal
+       offset run at ff_hot)
+   * - minor: VALID
+     - Tying VALID to a change of D gave no pulse when the same code came
+       twice.
+     - minor
+     - VALID is asserted for one cycle after every conversion.
+     - not built yet: comes with the logic macro and sequencer
+   * - minor: acquisition time
+     - The acquisition time appeared both as 3.75 us and as 5.3 us.
+     - minor
+     - It is 4.7 us, set once in the phase table.
+     - not built yet: comes with the logic macro and sequencer, whose decode
+       is generated from the phase table
+   * - minor: string gradient
+     - Sixteen single resistor units cannot cancel a linear gradient at every
+       tap.
+     - minor
+     - Each unit is drawn as two halves placed symmetrically about the
+       string's centre.
+     - not built yet: the placement comes with the string and multiplexer,
+       and its effect on INL with the linearity bench
+   * - minor: string matching
+     - The string was meant to hold three sigma, yet at 0.74% only 91 to 96%
+       of seeds pass all 40 samples.
+     - minor
+     - The engine grows the resistor units until more than 99% of seeds pass.
+     - not built yet: comes with the sizing engine, and the 40-sample INL row
+       with the linearity bench and mismatch samples
+   * - minor: code centre
+     - A bench that placed code j at VREFN + j LSB would land on a tap instead
+       of the code's centre.
+     - minor
+     - Benches use VREFN + (j + 1/2) LSB as the centre of code j.
+     - not built yet: comes with adc8 assembled with the full-converter bench
+   * - minor: slice reset voltages
+     - With mirror-tap reset every slice resets to a different voltage, so a
+       single slice cannot stand for the column.
+     - minor
+     - The nominal offset runs take slices 1, 8 and 15.
+     - not built yet: comes with the capacitor arrays and slice laid out, in
+       the offset bench's nominal runs
+
+Second review
+-------------
+
+The issue "Cases from a second review of the plan" raises three further
+cases, found by reading the plan and the specification. Nothing has been
+simulated for them yet. All three concern parts that are not built, so each
+rule is written into the description of the pending row that will bring its
+test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Case
+     - What goes wrong
+     - Status
+   * - 1
+     - At ss_cold after a code in segment 15, VLO and VHI are still about
+       0.2 V off when the equalisers open, so the preamps go back to a rail
+       and strobe 2 can latch the old sign. Step 1 also disturbs its taps
+       without any equalising, and that error cancels at T8, the only carry
+       that sign-off converts.
+     - not built yet: the rule is in the description of
+       ``todo:bench:offset_mc`` (the equalisers stay closed in both steps
+       until the taps are within a few mV, and the slice bench drives its
+       taps through the string's impedance). The case also touches
+       ``todo:cell:comparator``, which must equalise in step 1 as well.
+   * - 2
+     - The linearity bench gives every slice the same mean offset, which only
+       shifts the transfer curve. Nominal offsets of +1.2 mV in slice 1 and
+       -1.2 mV in slice 15 would put the width of code 15 off by 0.51 LSB
+       while both DNL rows pass.
+     - not built yet: the rule is in the description of
+       ``todo:bench:linearity`` (each slice gets its own nominal offset at
+       each corner, interpolated from the measured slices 1, 8 and 15, and
+       the random draw is added to it)
+   * - 3
+     - The offset bench nulls the preamp output, so ``residual_mv`` carries
+       no latch offset. A latch sigma of 25 mV (0.44 mV at VIN) would put the
+       true figure at about 1.6 mV against the 1.5 mV limit while the bench
+       still reports about 0.7 mV.
+     - not built yet: the rule is in the description of
+       ``todo:bench:offset_mc`` (every sample also finds the latch's own
+       offset by a short bisection, divides it by the measured gain from VIN
+       and adds it with its sign to ``residual_mv``)

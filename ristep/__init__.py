@@ -1,0 +1,1 @@
+"""ristep: sizing and layout of two-step resistor-string / capacitor-array ADCs."""

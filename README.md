@@ -1,0 +1,24 @@
+# ristep
+
+ristep sizes, lays out and checks micropower two-step resistor-string / capacitor-array ADCs on sky130. The first product is adc8, a single-ended 8-bit (4+4) converter for 1.8 V, a 1.2 V reference span and 100 kS/s, within 40 uW.
+
+## Set-up
+
+    make          # builds every layout and netlist from source into build/
+    make check    # runs the unit tests, then signoff run signoff/adc8.toml on what was just built
+
+The project needs these tools on PATH: Magic, Netgen, ngspice, KLayout and `signoff`, the sign-off command, with the sky130A kit under `$PDK_ROOT`. Python 3.11 or newer installs the package with `python3 -m pip install -e .`.
+
+`signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which gives the reason for each open row.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| cells/ | Magic Tcl generators of the leaf cells and their hand-written SPICE schematics |
+| ristep/ | Python package (characterisation now, sizing engine and tiler later) |
+| signoff/ | adc8.toml, the locked specification adc8.limits.toml and the pending list |
+| tests/ | pytest; cases/ holds inputs written here, fixtures/ files from elsewhere |
+| doc/ | design notes: leaf cells, design review table, CI time |
+
+`make characterise` extracts the leaf cells with `signoff extract` and prints their capacitance, resistance and switch on-resistance at tt and ss_cold (doc/cells.md).
