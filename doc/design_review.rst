@@ -71,9 +71,11 @@ Findings
      - serious
      - Multiplexer gates of at most 100 kOhm at mid-rail in ss_cold, a 2.5 us
        step 2 with 4.7 us of acquisition, and settling budgeted from 0.35 V.
-     - not built yet: comes with adc8 assembled with the full-converter bench,
-       whose CI inputs make that jump before codes 127 and 128, and the
-       ``tap_error`` row
+     - switch_mux leaf cell: at most 26.5 kOhm over 0.3 to 1.5 V at ss_cold
+       (``make characterise``, table in doc/cells.md). The settling itself is
+       not built yet: it comes with adc8 assembled with the full-converter
+       bench, whose CI inputs make that jump before codes 127 and 128, and
+       the ``tap_error`` row
    * - 6
      - The release-together fault patched sequencer RTL that the lone-slice
        offset bench never reads, and a halved pair length left the residual
@@ -147,9 +149,11 @@ Findings
      - minor
      - Multiplexer PMOS use L of at least 0.3 um, and the corner crossings
        check the leakage.
-     - switch_mux leaf cell (pfet L = 1 um, low-threshold devices); its
-       on-resistance is characterised in doc/cells.md; the leakage figure
-       comes with the corner crossings
+     - switch_mux leaf cell (pfet L = 1 um, low-threshold devices). Its
+       on-resistance is characterised in doc/cells.md, and the study
+       ``python3 benches/mux_sizing.py`` gives 0.25 nA of PMOS off leakage at
+       ff, 85 C and 1.62 V (about 0.01 LSB at the middle tap). The leakage
+       run on the built multiplexer comes with the corner crossings
    * - minor: feedback switch leakage
      - A PMOS feedback switch leaks about 1 nA at ff_hot when the stage output
        is at VDD.
@@ -220,11 +224,12 @@ test.
        and strobe 2 can latch the old sign. Step 1 also disturbs its taps
        without any equalising, and that error cancels at T8, the only carry
        that sign-off converts.
-     - not built yet: the rule is in the description of
-       ``todo:bench:offset_mc`` (the equalisers stay closed in both steps
-       until the taps are within a few mV, and the slice bench drives its
-       taps through the string's impedance). The case also touches
-       ``todo:cell:comparator``, which must equalise in step 1 as well.
+     - not built yet: the rules are in the descriptions of
+       ``todo:cell:comparator`` (the equalisers stay closed in both steps
+       until the taps are within a few mV, with time left for the preamps),
+       ``todo:bench:offset_mc`` (the slice bench drives its taps through the
+       string's impedance) and ``todo:bench:major_carry`` (a carry away from
+       mid-scale, where the step-1 disturbance does not cancel)
    * - 2
      - The linearity bench gives every slice the same mean offset, which only
        shifts the transfer curve. Nominal offsets of +1.2 mV in slice 1 and

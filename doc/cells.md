@@ -1,0 +1,70 @@
+# Leaf cells
+
+Every block of adc8 is tiled from five leaf cells, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3 l 3 pitch_x 5.6 pitch_y 5.2" cells/magic.sh cap_unit`), so the sizing engine can drive them. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
+
+| Cell | Devices | Ports | Size (um) |
+|---|---|---|---|
+| cap_unit | cap_mim_m3_1, 2 x 2 um | TOP (m4), BOT (m3) | 4.6 x 4.2 |
+| cap_dummy | cap_mim_m3_1, 2 x 2 um, plates shorted | DUM (m4) | 4.6 x 4.2 |
+| res_half | res_xhigh_po, W = 1.41 um, L = 14 um, in a substrate guard ring | A, B, VSS (m1) | 3.07 x 19.82 |
+| switch_tg | nfet_01v8 1/0.15, pfet_01v8 2/0.15 | A, EN, ENB, VDD, VSS (m1), B (m2) | 4.82 x 5.14 |
+| switch_mux | nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 4/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 7.14 |
+
+## Capacitor unit
+
+The top plate (capm, contacted up to m4) is the sensitive node and rises to an m4 rail along the top edge. The bottom plate (m3) drops a tab to the bottom edge, where the tiler will run the bottom-plate buses on m2 in a channel under each row. Both rails stop 0.15 um short of the side edges, so a unit can abut a neighbour on another net (a dummy, for instance) and the tiler bridges neighbours on the same net. The dummy is the same drawing with both plates tied to its rail.
+
+## String half unit
+
+Each half is its own device with its own heads, so the string has no special end resistors. The guard ring ties the substrate under the body to VSS, which is the resistor's third terminal in the kit's model.
+
+Note that ngspice gives the res_xhigh_po body no temperature dependence. The body's resistance expression depends on the voltage across it, and the model's tc1 (about -2.6e-3/K at the high sheet value) does not act on it: the kit's own device measures 20724, 20728 and 20718 Ohm at -40, 27 and 85 C (`python3 benches/res_temperature.py`). The plan's 225 kOhm for the middle of the string at ss_cold assumes that coefficient, so the simulated string is about 15% faster there than the plan's hand numbers.
+
+## Switches
+
+Both switches are transmission gates. Sources drop on m1 to the A bar under the devices, drains drop to vias onto the m2 B bar just above it, and the gates rise on m1 to the top edge. The NMOS guard ring brings VSS out on its left side and the PMOS ring (in its own n-well) brings VDD out on its right side.
+
+switch_tg keeps the plan's sizes. At ss_cold it has a dead zone of about 1 MOhm at 0.875 V, which is harmless on the VIN and tap nets it serves (about 60 ns with 80 fF, against 4.7 us of acquisition).
+
+switch_mux had to be at most 100 kOhm at 0.9 V in ss_cold, with the PMOS at L >= 0.3 um to keep its leakage off the multiplexer buses. The study `python3 benches/mux_sizing.py` shows why regular-threshold devices cannot do this. At L = 0.3 um the regular PMOS is so much weaker than at 0.15 um that the dead zone grows to 2.5 MOhm and moves up to 0.95 V, and closing it would take PMOS widths of hundreds of um. Low-threshold devices close it, and the PMOS length then sets the leakage:
+
+| Candidate | nfet W/L (um) | pfet W/L (um) | worst R at ss_cold, 0.3 to 1.5 V | at | PMOS off leakage, ff, 85 C, 1.62 V, 1.2 V across |
+|---|---|---|---|---|---|
+| regular, minimum length | 1/0.15 | 2/0.15 | 1002 kOhm | 0.875 V | 2.43 nA |
+| regular, pfet L = 0.3 | 4/0.15 | 8/0.3 | 2484 kOhm | 0.950 V | 0.00002 nA |
+| low threshold, pfet L = 0.35 | 4/0.15 | 4/0.35 | 6 kOhm | 0.875 V | 52.7 nA |
+| low threshold, pfet L = 1 (chosen) | 4/0.15 | 4/1 | 26 kOhm | 0.925 V | 0.25 nA |
+
+The chosen gate is four times inside the 100 kOhm bound over the whole tap range, not only at 0.9 V. As a hand check of the leakage, the off gates that matter are those from the top taps, which sum to about 1.2 times the top one because each 75 mV step down cuts the leakage by about six. With 0.25 nA into the 166 kOhm of the middle tap, VLO or VHI moves by about 0.05 mV (0.01 LSB) at ff, 85 C and 1.62 V. At the specification's ff_hot corner (1.98 V) the off PMOS has 0.48 V of reverse gate drive and leaks far less. The low-threshold NMOS is never the leaker, because its gate is at 0 V while both terminals stay at 0.3 V or above.
+
+## Characterisation
+
+`make characterise` runs `signoff extract` and then `python3 -m ristep.cli characterise`, which simulates the extracted netlists at tt and ss_cold with the corner set-up of the locked specification. The capacitor is measured by AC drive of the top plate, the bottom plate and both together at 1 MHz, which separates the plate-to-plate capacitance from each plate's capacitance to ground. Resistance is taken at 0.1 V across, with the substrate at 0 V. Switch on-resistance comes from a 1 mV step across the gate, swept from 0.3 to 1.5 V in 25 mV steps with the gate fully on, and the worst point of the sweep is reported with its voltage.
+
+Figures from `make characterise` at commit 673efa0:
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| cap_unit, plate to plate | 10.02 fF | 12.01 fF |
+| cap_unit, bottom plate to ground | 0.79 fF | 0.79 fF |
+| cap_unit, top plate to ground | 0.42 fF | 0.42 fF |
+| res_half | 20.73 kOhm | 23.83 kOhm |
+| switch_tg at 0.3 / 0.9 / 1.5 V | 1.07 / 10.0 / 2.36 kOhm | 1.30 / 779 / 2.70 kOhm |
+| switch_tg, worst | 12.4 kOhm at 0.95 V | 1002 kOhm at 0.875 V |
+| switch_mux at 0.3 / 0.9 / 1.5 V | 0.22 / 0.78 / 3.50 kOhm | 0.23 / 24.7 / 3.32 kOhm |
+| switch_mux, worst | 5.4 kOhm at 1.175 V | 26.5 kOhm at 0.925 V |
+
+The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit includes 0.77 fF of extracted wiring between the plates on top of the kit's 9.25 fF, and the ss_cold value carries the kit's high capacitance corner.
+
+## Hand checks
+
+The characterisation compares one point of each kind of figure with a hand calculation or a second simulation and fails when the two differ by more than 30%, which catches a factor of 2 or a swapped plate.
+
+| Figure | Expected | Measured (tt) | Ratio |
+|---|---|---|---|
+| cap_unit | 2 fF/um2 x 4 um2 + 0.19 fF/um x 8 um = 9.52 fF | 10.02 fF | 1.05 |
+| res_half | 2000 Ohm/sq x 14 / 1.41 + 2 x 188.2 Ohm um / (2 x 1.41 um) = 19.99 kOhm | 20.73 kOhm | 1.04 |
+| switch_tg at 0.3 V | the kit's devices alone at the same bias, 1.07 kOhm | 1.07 kOhm | 1.00 |
+| switch_mux at 0.3 V | the kit's devices alone at the same bias, 0.22 kOhm | 0.22 kOhm | 1.00 |
+
+The head term uses the kit model's 188.2 Ohm um per head over the head width of W + 1.41 um. The measured resistor is 4% higher than the hand value mainly because the model's effective length and width trim the body (L - 0.06 um, W - 0.06 um). The switches agree exactly, because `signoff extract` gives the switches capacitance only, so the comparison checks the measurement (step, sign, terminals and gate drive) rather than the layout. The measurement itself is also tested on stand-in netlists with known values in tests/test_characterise.py.
