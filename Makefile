@@ -1,13 +1,20 @@
 CELLS := cap_unit cap_dummy res_half switch_tg switch_mux
 GDS := $(CELLS:%=build/gds/%.gds)
+DESIGN := design/adc8.toml
+SIZES := build/design/adc8.json
 PYTHON ?= python3
 
-.PHONY: all check test signoff characterise clean
+.PHONY: all sizes check test signoff characterise process clean
 
-all: $(GDS)
+all: $(SIZES) $(GDS)
 
-build/gds/%.gds: cells/%.tcl cells/common.tcl cells/magic.sh
-	cells/magic.sh $*
+sizes: $(SIZES)
+
+$(SIZES): $(DESIGN) design/process/sky130.json signoff/adc8.limits.toml $(wildcard ristep/sizing/*.py)
+	$(PYTHON) -m ristep.cli size $(DESIGN) --out $@
+
+build/gds/%.gds: cells/%.tcl cells/common.tcl cells/magic.sh $(SIZES)
+	params=$$($(PYTHON) -m ristep.cli params $* --sizes $(SIZES)) && RISTEP_PARAMS="$$params" cells/magic.sh $*
 
 test:
 	$(PYTHON) -m pytest -q
@@ -20,6 +27,10 @@ check: all test signoff
 characterise: all
 	signoff extract signoff/adc8.toml
 	$(PYTHON) -m ristep.cli characterise
+
+# the process table is committed; this regenerates it from ngspice
+process:
+	$(PYTHON) -m ristep.process
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@
 import sys
 
 COMMANDS = {
-    "characterise": "ristep.characterise",
+    "characterise": ("ristep.characterise", "main"),
+    "size": ("ristep.sizing.cli", "main"),
+    "params": ("ristep.sizing.cli", "params_main"),
 }
 
 
@@ -12,8 +14,9 @@ def main(argv=None) -> int:
     if not argv or argv[0] not in COMMANDS:
         print(f"usage: ristep {{{','.join(COMMANDS)}}} [options]", file=sys.stderr)
         return 2
-    module = __import__(COMMANDS[argv[0]], fromlist=["main"])
-    return module.main(argv[1:])
+    name, function = COMMANDS[argv[0]]
+    module = __import__(name, fromlist=[function])
+    return getattr(module, function)(argv[1:])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,1 @@
+"""Sizing engine: equations of the reference thesis, process table, design file and budgets."""

@@ -1,0 +1,486 @@
+"""Sizes adc8 from its design file and the process table, and predicts its budgets per corner."""
+
+import json
+import math
+from statistics import NormalDist
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+from . import design as design_file
+from . import equations as eq
+
+LSB_CODES_PER_SAMPLE = 255
+
+
+class EngineError(Exception):
+    pass
+
+
+def load_table(path: Path, corners: list[str]) -> dict:
+    path = Path(path)
+    try:
+        table = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise EngineError(f"{path}: no process table (run python3 -m ristep.process)") from None
+    except json.JSONDecodeError as error:
+        raise EngineError(f"{path}: not valid JSON ({error})") from None
+    missing = [name for name in corners if name not in table.get("corners", {})]
+    if missing:
+        raise EngineError(f"{path}: no process data for corner {', '.join(missing)}")
+    return table["corners"]
+
+
+def _get(table: dict, *keys):
+    node = table
+    for key in keys:
+        if not isinstance(node, dict) or key not in node:
+            raise EngineError(f"process table has no {'/'.join(keys)}")
+        node = node[key]
+    return node
+
+
+# string
+
+def string_sizes(design: dict, table: dict) -> dict:
+    """Unit width from the allowed list: the narrowest whose 40-sample INL pass rate meets the target."""
+    string = design["string"]
+    targets = design["targets"]
+    tt = table["tt"]
+    sigma_coefficient = _get(tt, "res_xhigh_po", "sigma_pct_m")
+    tried = []
+    for width in string["widths"]:
+        length = string["length"] * width / string["widths"][0]
+        # halves in series: each half has half the area
+        sigma_half = sigma_coefficient / math.sqrt(width * length / string["halves"]) / 100.0
+        sigma_unit = sigma_half / math.sqrt(string["halves"])
+        pass_rate, single = inl_pass_rate(sigma_unit, design)
+        tried.append({"width_m": width, "length_m": length, "sigma_unit": sigma_unit,
+                      "pass_rate": pass_rate, "sample_pass": single})
+        if pass_rate >= targets["inl_pass_rate"]:
+            break
+    chosen = dict(tried[-1])
+    chosen["met"] = chosen["pass_rate"] >= targets["inl_pass_rate"]
+    chosen["tried"] = tried
+    return chosen
+
+
+def string_inl_lsb(resistors: np.ndarray, lsb_bits: int, offsets_lsb: np.ndarray | None = None) -> np.ndarray:
+    """Largest |INL| at the taps for each row of unit values, endpoint fit, in LSB.
+
+    Offsets, when given, add the first-step comparator offset of each tap's slice."""
+    units = resistors.shape[1]
+    taps = np.cumsum(resistors, axis=1)[:, :-1] / resistors.sum(axis=1, keepdims=True)
+    ideal = np.arange(1, units) / units
+    error = (taps - ideal) * units * 2 ** lsb_bits
+    if offsets_lsb is not None:
+        error = error + offsets_lsb
+    return np.max(np.abs(error), axis=1)
+
+
+def inl_pass_rate(sigma_unit: float, design: dict) -> tuple[float, float]:
+    """Share of seeds in which every one of the samples meets the INL limit, string and offsets."""
+    string = design["string"]
+    targets = design["targets"]
+    conv = design["converter"]
+    lsb = (conv["vrefp"] - conv["vrefn"]) / 2 ** (conv["msb_bits"] + conv["lsb_bits"])
+    generator = np.random.default_rng(string["seed"])
+    shape = (string["montecarlo_draws"], string["units"])
+    draws = 1.0 + sigma_unit * generator.standard_normal(shape)
+    offsets = targets["offset_sigma"] / lsb * generator.standard_normal((shape[0], shape[1] - 1))
+    worst = string_inl_lsb(draws, conv["lsb_bits"], offsets)
+    single = float(np.mean(worst <= targets["inl_limit_lsb"]))
+    return single ** targets["inl_samples"], single
+
+
+def string_resistance(design: dict, corner_table: dict, width: float, length: float) -> float:
+    res = _get(corner_table, "res_xhigh_po")
+    halves = design["string"]["halves"]
+    half = res["r_sheet_ohm"] * (length / halves) / width + 2 * res["r_head_ohm_m"] / (2 * width)
+    return halves * half * design["string"]["units"]
+
+
+# array and its load
+
+def array_parts(design: dict, corner_table: dict) -> dict:
+    array = design["array"]
+    mim = _get(corner_table, "cap_mim_m3_1")
+    unit = mim["c_area_f_per_m2"] * array["unit_w"] * array["unit_l"] + \
+        mim["c_perim_f_per_m"] * 2 * (array["unit_w"] + array["unit_l"])
+    return {"unit_f": unit, "sigma_unit": mim["sigma_pct_m"] / math.sqrt(array["unit_w"] * array["unit_l"]) / 100}
+
+
+def plate_parasitics(design: dict) -> tuple[float, float]:
+    """Top and bottom plate capacitance to ground of one unit, scaled from the extracted cell.
+
+    The top plate's rail runs the pitch; the bottom plate's part grows with its side."""
+    array = design["array"]
+    top = array["top_parasitic_per_um"] * array["pitch_x"] * 1e6
+    bottom = array["bottom_parasitic_per_um"] * (array["unit_w"] + 2 * 0.2e-6) * 1e6
+    return top, bottom
+
+
+def array_load(design: dict, corner_table: dict, unit_f: float, bottom_parasitic_f: float) -> dict:
+    """What one reference bus (VLO or VHI) carries in the second step."""
+    bits = design["converter"]["lsb_bits"]
+    slices = 2 ** design["converter"]["msb_bits"] - 1
+    series = eq.array_load_units(bits) * unit_f
+    mux = 2 ** design["converter"]["msb_bits"] * _get(corner_table, "switch_mux", "cj_f")
+    # about half the bottom-plate switches and units of every slice hang on each bus
+    slice_switches = slices * 1.5 * _get(corner_table, "switch_tg", "cj_f")
+    bottom = slices * 2 ** bits / 2 * bottom_parasitic_f
+    bus = design["array"]["bus_length"] * 1e6 * design["array"]["bus_cap_per_um"]
+    total = eq.array_load(bits, unit_f, mux + slice_switches + bottom, bus)
+    return {"series_f": series, "mux_junction_f": mux, "switch_junction_f": slice_switches,
+            "bottom_plate_f": bottom, "bus_f": bus, "total_f": total}
+
+
+# comparator
+
+def threshold_with_body(device: dict, source_bulk_v: float) -> float:
+    """Threshold magnitude with the source away from the bulk, from the table's gamma."""
+    phi = 0.8
+    gamma = device.get("gamma_sqrt_v")
+    if gamma is None:
+        raise EngineError("process table has no gamma_sqrt_v (regenerate it with python3 -m ristep.process)")
+    return device["vth_v"] + gamma * (math.sqrt(phi + source_bulk_v) - math.sqrt(phi))
+
+
+def self_bias(device: dict, current: float, ratio: float, vdd: float, ut: float) -> float:
+    """Output of a stage in unity feedback: VDD less the diode load's gate-source voltage, with body effect."""
+    out = vdd - eq.ekv_vgs(current, device["vth_v"], device["n"], device["ispec_a"], ratio, ut)
+    for _ in range(20):
+        vth = threshold_with_body(device, out)
+        out = vdd - eq.ekv_vgs(current, vth, device["n"], device["ispec_a"], ratio, ut)
+    return out
+
+
+def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: float) -> dict:
+    comp = design["comparator"]
+    conv = design["converter"]
+    ut = eq.thermal_voltage(corner.temp)
+    nfet = _get(corner_table, "nfet_01v8")
+    pfet = _get(corner_table, "pfet_01v8")
+    bleed = comp["bleed"] / 100.0
+    load_ratio = comp["load_w"] / comp["load_l"]
+
+    # stage gain: pair against the diode load, which carries only the unbled current
+    gains = []
+    for tail, width, length in ((comp["stage1_tail"], comp["pair1_w"], comp["pair1_l"]),
+                                (comp["stage2_tail"], comp["pair2_w"], comp["pair2_l"])):
+        half = tail / 2
+        gm_pair = eq.ekv_gm(half, nfet["n"], nfet["ispec_a"], width / length, ut)
+        gm_load = eq.ekv_gm(half * (1 - bleed), nfet["n"], nfet["ispec_a"], load_ratio, ut)
+        gains.append(gm_pair / gm_load)
+    gain_1, gain_2 = gains
+
+    gate_f = nfet["cgg_f_per_m2"] * comp["pair1_w"] * comp["pair1_l"] + comp["gate_wiring"]
+    gate2_f = nfet["cgg_f_per_m2"] * comp["pair2_w"] * comp["pair2_l"] + comp["gate_wiring"]
+    array_f = 2 ** conv["lsb_bits"] * unit_f
+    top_parasitic = 2 ** conv["lsb_bits"] * plate_parasitics(design)[0]
+    divider_1, divider_2 = eq.divider_gains(array_f, top_parasitic, comp["coupling1"], gate_f)
+    vin_gain = divider_1 * divider_2
+    # stage 1 drives stage 2 through the second coupling capacitor
+    coupling_2 = comp["coupling2"] / (comp["coupling2"] + gate2_f)
+    ahead_2 = gain_1 * coupling_2
+
+    avt = nfet["avt_v_m"]
+    cox = nfet["cox_f_per_m2"]
+    tg = design["switch_tg"]
+    top_f = array_f + top_parasitic + comp["coupling1"] * gate_f / (comp["coupling1"] + gate_f)
+    s1_n = eq.injection_mismatch_sigma(cox, avt, tg["wn"], tg["ln"], top_f)
+    s1_p = eq.injection_mismatch_sigma(pfet["cox_f_per_m2"], pfet["avt_v_m"], tg["wp"], tg["lp"], top_f)
+    feedback = eq.injection_mismatch_sigma(cox, avt, comp["feedback_w"], comp["feedback_l"],
+                                           comp["coupling2"] + gate2_f)
+    refer = eq.refer_to_vin
+    pair_sigma = eq.pair_offset_sigma(avt, comp["pair1_w"], comp["pair1_l"])
+    terms = {
+        "stage-1 pair": refer(pair_sigma, 1 + gain_1, vin_gain),
+        "stage-2 pair": refer(eq.pair_offset_sigma(avt, comp["pair2_w"], comp["pair2_l"]),
+                              ahead_2 * (1 + gain_2), vin_gain),
+        "stage-2 feedback and equaliser injection": refer(feedback * math.sqrt(2), ahead_2, vin_gain),
+        "S1 and dummy injection": math.hypot(s1_n, s1_p) * math.sqrt(2) / divider_1,
+        "latch": refer(eq.pair_offset_sigma(avt, comp["latch_w"], comp["latch_l"]), ahead_2 * gain_2, vin_gain),
+    }
+    residual = dict(terms, total=eq.root_sum_square(terms))
+
+    # mean: the dummy's S1 copy is scaled to the grid, so its charge per farad is off by the rounding
+    grid = comp["dummy_grid"]
+    scaled = tg["wn"] * (1.0 + 0.5 * unit_f / array_f)
+    rounding = abs(round(scaled / grid) * grid - scaled) / scaled
+    injection = 0.5 * cox * (tg["wn"] * tg["ln"]) * (corner.vdd - 0.9) / top_f
+    mean = injection * rounding / divider_1
+
+    # stage-1 self-bias and the gate's excursion in step 1 (top plate moves up to 14/16 of the span)
+    rest = self_bias(nfet, comp["stage1_tail"] / 2 * (1 - bleed), load_ratio, corner.vdd, ut)
+    span = conv["vrefp"] - conv["vrefn"]
+    swing = vin_gain * span * (2 ** conv["msb_bits"] - 2) / 2 ** conv["msb_bits"]
+
+    # latch regeneration at the metastable point, both pairs at half the supply
+    ratio = comp["latch_w"] / comp["latch_l"]
+    current_n = eq.ekv_current(corner.vdd / 2, nfet["vth_v"], nfet["n"], nfet["ispec_a"], ratio, ut)
+    current_p = eq.ekv_current(corner.vdd / 2, pfet["vth_v"], pfet["n"], pfet["ispec_a"], ratio, ut)
+    gm_n = eq.ekv_gm(current_n, nfet["n"], nfet["ispec_a"], ratio, ut)
+    gm_p = eq.ekv_gm(current_p, pfet["n"], pfet["ispec_a"], ratio, ut)
+    node_f = (nfet["cgg_f_per_m2"] + pfet["cgg_f_per_m2"]) * comp["latch_w"] * comp["latch_l"] + \
+        (nfet["cj_f_per_m"] + pfet["cj_f_per_m"]) * comp["latch_w"] + comp["latch_load"]
+    tau = eq.latch_tau(node_f, gm_n, gm_p)
+
+    return {
+        "gain_1": gain_1, "gain_2": gain_2, "coupling_2": coupling_2, "gate_f": gate_f, "top_f": top_f,
+        "divider_1": divider_1, "divider_2": divider_2, "vin_gain": vin_gain, "offset_terms_v": residual,
+        "offset_sigma_v": residual["total"], "offset_mean_v": mean, "pair_sigma_v": pair_sigma,
+        "rest_v": rest, "gate_low_v": rest - swing, "gate_high_v": rest + swing,
+        "latch_tau_s": tau, "latch_node_f": node_f, "latch_gm_s": gm_n + gm_p,
+        "stages_optimum": eq.optimum_stage_count(gain_1 * gain_2)[0],
+    }
+
+
+def comparator_candidates(design: dict, table: dict, corners: dict) -> list[dict]:
+    """Unit capacitor, first coupling capacitor, bleed, input pair and latch pair, judged together.
+
+    Each candidate is judged at every corner. The list is sorted with those that meet the
+    offset target and keep the stage-1 gate in bounds first, smallest area first."""
+    search = design["search"]
+    targets = design["targets"]
+    candidates = []
+    for unit in search["unit_sizes"]:
+        for coupling in search["coupling1"]:
+            for bleed in search["bleed"]:
+                for pair_w, pair_l in search["pair1"]:
+                    for latch_w, latch_l in search["latch"]:
+                        choice = {"unit_m": unit, "coupling1_f": coupling, "bleed_pct": bleed,
+                                  "pair1": [pair_w, pair_l], "latch": [latch_w, latch_l]}
+                        trial = apply_choice(design, choice)
+                        worst_sigma, low, high_over = 0.0, float("inf"), -float("inf")
+                        for name, corner in corners.items():
+                            unit_f = array_parts(trial, table[name])["unit_f"]
+                            comp = comparator(trial, table[name], corner, unit_f)
+                            worst_sigma = max(worst_sigma, comp["offset_sigma_v"])
+                            low = min(low, comp["gate_low_v"])
+                            high_over = max(high_over, comp["gate_high_v"] - corner.vdd)
+                        bounded = low >= targets["gate_low"] and high_over <= targets["gate_above_vdd"]
+                        choice.update(offset_sigma_v=worst_sigma, gate_low_v=low, gate_high_over_vdd_v=high_over,
+                                      area_m2=comparator_area(trial), bounded=bounded,
+                                      feasible=bounded and worst_sigma <= targets["offset_sigma"])
+                        candidates.append(choice)
+    return sorted(candidates, key=lambda c: (not c["feasible"], not c["bounded"],
+                                             c["area_m2"] if c["feasible"] else c["offset_sigma_v"]))
+
+
+def apply_choice(design: dict, choice: dict) -> dict:
+    unit = choice["unit_m"]
+    trial = dict(design)
+    trial["array"] = dict(design["array"], unit_w=unit, unit_l=unit,
+                          pitch_x=unit + design["array"]["pitch_extra_x"],
+                          pitch_y=unit + design["array"]["pitch_extra_y"])
+    trial["comparator"] = dict(design["comparator"], coupling1=choice["coupling1_f"], bleed=choice["bleed_pct"],
+                               pair1_w=choice["pair1"][0], pair1_l=choice["pair1"][1],
+                               latch_w=choice["latch"][0], latch_l=choice["latch"][1])
+    return trial
+
+
+def comparator_area(design: dict) -> float:
+    """Area one slice spends on matching: array with its dummy ring, coupling capacitors, pairs."""
+    array = design["array"]
+    comp = design["comparator"]
+    bits = design["converter"]["lsb_bits"]
+    side = math.isqrt(2 ** bits) + 2
+    mim_density = 2e-3
+    capacitors = 2 * (comp["coupling1"] + comp["coupling2"]) / mim_density
+    pairs = 2 * (comp["pair1_w"] * comp["pair1_l"] + comp["pair2_w"] * comp["pair2_l"]
+                 + 2 * comp["latch_w"] * comp["latch_l"])
+    return side ** 2 * array["pitch_x"] * array["pitch_y"] + capacitors + pairs
+
+
+# one corner
+
+def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -> dict:
+    conv = design["converter"]
+    targets = design["targets"]
+    corner_table = table[corner.name]
+    span = conv["vrefp"] - conv["vrefn"]
+    lsb = span / 2 ** (conv["msb_bits"] + conv["lsb_bits"])
+    slices = 2 ** conv["msb_bits"] - 1
+
+    total_ohm = string_resistance(design, corner_table, string["width_m"], string["length_m"])
+    output_ohm = eq.string_output_resistance(total_ohm, design["string"]["forcing"])
+    array = array_parts(design, corner_table)
+    load = array_load(design, corner_table, array["unit_f"], plate_parasitics(design)[1])
+    mux_ohm = _get(corner_table, "switch_mux", "r_on_worst_ohm")
+    tau = (output_ohm + mux_ohm) * load["total_f"]
+    window = design_file.phase_end_s(design, "strobe2") - design_file.phase_start_s(design, "select")
+    tap_error = eq.settled_error(targets["settling_start"], window, tau) / lsb
+
+    comp = comparator(design, corner_table, corner, array["unit_f"])
+
+    power = {
+        "preamps": slices * (design["comparator"]["stage1_tail"] + design["comparator"]["stage2_tail"]) * corner.vdd,
+        "bias": design["bias"]["branches"] * corner.vdd,
+        "string": span ** 2 / total_ohm,
+        "logic": design["logic"]["power_tt"] * (corner.vdd / 1.8) ** 2,
+        "logic leakage": design["logic"]["leakage_ff_hot"] if corner.name == "ff_hot" else 0.0,
+        "switching": conv["rate"] * (
+            slices * 2 ** conv["lsb_bits"] * array["unit_f"] * (span / 2) ** 2 * 2
+            + slices * design["switching"]["switches_per_slice"] * design["switching"]["gate_cap_per_switch"]
+            * corner.vdd ** 2 * 2
+            + slices * 2 * design["switching"]["latch_cap"] * corner.vdd ** 2),
+    }
+    power["total"] = sum(power.values())
+
+    # DNL: worst of 255 codes in each of the samples, each code bounded by two decisions
+    width_sigma = math.sqrt(2) * comp["offset_sigma_v"]
+    count = LSB_CODES_PER_SAMPLE * targets["inl_samples"]
+    worst_z = NormalDist().inv_cdf(1 - 0.25 / count)
+    dnl = worst_z * width_sigma / lsb + tap_error + 2 * comp["offset_mean_v"] / lsb
+    inl = 3 * string["sigma_unit"] * math.sqrt(
+        (design["string"]["units"] / 2) ** 2 / design["string"]["units"]) * 2 ** conv["lsb_bits"]
+
+    top_f = 2 ** conv["lsb_bits"] * array["unit_f"]
+    ktc = math.sqrt(2) * eq.ktc_noise(top_f, corner.temp) / comp["divider_1"]
+    preamp = eq.ktc_noise(design["comparator"]["coupling1"], corner.temp) * math.sqrt(_get(corner_table, "nfet_01v8", "n")) / comp["vin_gain"]
+    noise = math.hypot(ktc, preamp)
+
+    conversion = design_file.phase_start_s(design, "output") - design_file.phase_start_s(design, "sample")
+
+    return {
+        "corner": corner.name,
+        "lsb_v": lsb,
+        "string_total_ohm": total_ohm, "string_output_ohm": output_ohm, "mux_worst_ohm": mux_ohm,
+        "unit_cap_f": array["unit_f"], "load": load, "string_tau_s": tau, "step2_window_s": window,
+        "tap_error_lsb": tap_error,
+        "comparator": comp,
+        "power_w": power,
+        "dnl_lsb": dnl, "inl_lsb": inl,
+        "noise_v": noise, "noise_ktc_v": ktc, "noise_preamp_v": preamp,
+        "conversion_s": conversion,
+    }
+
+
+def targets_report(design: dict, budgets: list[dict], string: dict) -> list[dict]:
+    """Each engine target against the worst corner, with the margin or the miss."""
+    targets = design["targets"]
+    rows = []
+
+    def row(name, worst_corner, value, limit, unit, scale=1.0, lower=False):
+        met = value >= limit if lower else value <= limit
+        rows.append({"target": name, "corner": worst_corner, "value": value * scale,
+                     "limit": limit * scale, "unit": unit, "met": met,
+                     "miss": 0.0 if met else abs(value - limit) * scale})
+
+    worst = max(budgets, key=lambda b: b["comparator"]["offset_sigma_v"])
+    row("offset sigma at VIN", worst["corner"], worst["comparator"]["offset_sigma_v"], targets["offset_sigma"], "mV", 1e3)
+    worst = max(budgets, key=lambda b: abs(b["comparator"]["offset_mean_v"]))
+    row("offset mean at VIN", worst["corner"], abs(worst["comparator"]["offset_mean_v"]), targets["offset_mean"], "mV", 1e3)
+    worst = max(budgets, key=lambda b: b["tap_error_lsb"])
+    row("tap error at strobe 2", worst["corner"], worst["tap_error_lsb"], targets["tap_error_lsb"], "LSB")
+    row(f"INL pass rate over {targets['inl_samples']} samples", "tt", string["pass_rate"],
+        targets["inl_pass_rate"], "", lower=True)
+    hot = next((b for b in budgets if b["corner"] == "ff_hot"), None)
+    if hot is None:
+        raise EngineError("the power target needs the ff_hot corner")
+    row("power at ff_hot", "ff_hot", hot["power_w"]["total"], targets["power_ff_hot"], "uW", 1e6)
+    low = min(budgets, key=lambda b: b["comparator"]["gate_low_v"])
+    row("stage-1 gate low in step 1", low["corner"], low["comparator"]["gate_low_v"], targets["gate_low"], "V", lower=True)
+    high = max(budgets, key=lambda b: b["comparator"]["gate_high_v"] - _vdd(design, b["corner"]))
+    row("stage-1 gate high above VDD in step 1", high["corner"],
+        high["comparator"]["gate_high_v"] - _vdd(design, high["corner"]), targets["gate_above_vdd"], "V")
+    return rows
+
+
+def _vdd(design: dict, corner_name: str) -> float:
+    return design["_corners"][corner_name].vdd
+
+
+def size(design_path: Path) -> dict:
+    design = design_file.load(design_path)
+    corners_all = kit.load_corners(Path(design["converter"]["limits"]))
+    names = design["converter"]["corners"]
+    unknown = [name for name in names if name not in corners_all]
+    if unknown:
+        raise EngineError(f"corner {', '.join(unknown)} is not in {design['converter']['limits']}")
+    corners = {name: corners_all[name] for name in names}
+    design["_corners"] = corners
+    table = load_table(Path(design["converter"]["process_table"]), names)
+
+    candidates = comparator_candidates(design, table, corners)
+    strings = {}
+
+    def evaluate(choice, length):
+        trial = apply_choice(design, choice)
+        trial["string"] = dict(design["string"], length=length)
+        if length not in strings:
+            strings[length] = string_sizes(trial, table)
+        string = strings[length]
+        budgets = [corner_budget(trial, table, corners[name], string) for name in names]
+        return trial, string, budgets, targets_report(trial, budgets, string)
+
+    # the smallest comparator and then the shortest string unit that meet every target
+    chosen = None
+    for choice in (c for c in candidates if c["feasible"]):
+        for length in design["string"]["lengths"]:
+            result = evaluate(choice, length)
+            if all(row["met"] for row in result[3]):
+                chosen = (choice,) + result
+                break
+        if chosen:
+            break
+    if chosen is None:
+        # nothing meets every target: keep the fewest misses, say which
+        options = [(c,) + evaluate(c, length) for c in candidates[:20] for length in design["string"]["lengths"]]
+        chosen = min(options, key=lambda o: (sum(not row["met"] for row in o[4]),
+                                              sum(row["miss"] / max(abs(row["limit"]), 1e-30) for row in o[4])))
+    choice, design, string, budgets, report = chosen
+    design["_corners"] = corners
+    del design["_corners"]
+    return {
+        "generated": f"generated by ristep size {design_path}; do not edit",
+        "design": design,
+        "sizes": cell_parameters(design, string),
+        "comparator_choice": dict(choice, candidates=len(candidates),
+                                  feasible=sum(c["feasible"] for c in candidates)),
+        "string": {key: value for key, value in string.items() if key != "tried"},
+        "string_tried": string["tried"],
+        "budgets": budgets,
+        "targets": report,
+        "reference": prototype_regression(),
+    }
+
+
+def cell_parameters(design: dict, string: dict) -> dict:
+    """Tcl parameters of the leaf cells, in um."""
+    um = 1e6
+    array = design["array"]
+    tg = design["switch_tg"]
+    mux = design["switch_mux"]
+    return {
+        "cap_unit": {"w": array["unit_w"] * um, "l": array["unit_l"] * um,
+                     "pitch_x": array["pitch_x"] * um, "pitch_y": array["pitch_y"] * um},
+        "cap_dummy": {"w": array["unit_w"] * um, "l": array["unit_l"] * um,
+                      "pitch_x": array["pitch_x"] * um, "pitch_y": array["pitch_y"] * um},
+        "res_half": {"w": string["width_m"] * um, "l": string["length_m"] / design["string"]["halves"] * um},
+        "switch_tg": {"nmodel": tg["nfet"], "wn": tg["wn"] * um, "ln": tg["ln"] * um,
+                      "pmodel": tg["pfet"], "wp": tg["wp"] * um, "lp": tg["lp"] * um},
+        "switch_mux": {"nmodel": mux["nfet"], "wn": mux["wn"] * um, "ln": mux["ln"] * um,
+                       "pmodel": mux["pfet"], "wp": mux["wp"] * um, "lp": mux["lp"] * um},
+    }
+
+
+def prototype_regression() -> dict:
+    """The reference prototype's arithmetic (thesis Chapter 4 Sections 4.1.1 to 4.2.1.3)."""
+    output_ohm = 0.9e-9 / 60e-12
+    units = eq.array_load_units(5)
+    return {
+        "output_ohm": output_ohm,
+        "string_total_ohm": {forcing: eq.string_total_for_output(output_ohm, forcing)
+                             for forcing in ("end", "centre", "quarter")},
+        "unit_ohm": eq.string_total_for_output(output_ohm, "end") / 32,
+        "array_load_units": units,
+        "array_load_f": units * 59e-15,
+        "thesis_array_load_f": 10e-12,
+        "matching_bound": eq.string_matching_bound(5, 10),
+        "thesis_matching_bound": 0.0023,
+        "time_constants_charged": eq.time_constants_per_bits(10),
+        "time_constants_precharged": eq.time_constants_per_bits(10, 5),
+    }

@@ -1,0 +1,140 @@
+import copy
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ristep.sizing import design as design_file
+from ristep.sizing import engine
+
+ROOT = Path(__file__).parents[1]
+DESIGN = ROOT / "design" / "adc8.toml"
+
+
+def run_size(design, out, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "ristep.cli", "size", str(design), "--out", str(out)],
+                          cwd=cwd, capture_output=True, text=True)
+
+
+# each bad design is the real one with one fault
+FAULTS = {
+    "garbled": (("[converter]", "[converter"), "not valid TOML"),
+    "unknown_unit": (('vrefp = "1.5 V"', 'vrefp = "1.5 xV"'), "unknown prefix"),
+    "wrong_unit": (('vrefp = "1.5 V"', 'vrefp = "1.5 A"'), "is not in V"),
+    "no_unit": (('vrefp = "1.5 V"', "vrefp = 1.5"), "has no unit"),
+    "nokit": (('kit = "sky130"', 'kit = "nokit"'), "only sky130"),
+    "unknown_key": (("[comparator]\n", '[comparator]\ntail_trim = "1 nA"\n'), "unknown key"),
+    "bad_phase": (('name = "output"\nfrom = 27', 'name = "output"\nfrom = 32'), "outside 0..31"),
+    "missing_section": (("[bias]\n", "[biasing]\n"), "unknown section"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_bad_design_fails_and_writes_nothing(tmp_path, fault):
+    (old, new), message = FAULTS[fault]
+    text = DESIGN.read_text()
+    assert old in text
+    bad = tmp_path / "bad" / f"{fault}.toml"
+    bad.parent.mkdir()
+    bad.write_text(text.replace(old, new, 1))
+    out = tmp_path / "out" / "adc8.json"
+    result = run_size(bad, out)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.parent.exists()
+
+
+def test_missing_design_fails(tmp_path):
+    out = tmp_path / "out" / "adc8.json"
+    result = run_size(tmp_path / "none.toml", out)
+    assert result.returncode != 0
+    assert "no such design file" in result.stderr
+    assert not out.parent.exists()
+
+
+def test_design_reads_units():
+    design = design_file.load(DESIGN)
+    assert design["converter"]["vrefp"] == pytest.approx(1.5)
+    assert design["comparator"]["coupling2"] == pytest.approx(100e-15)
+    assert design["search"]["pair1"][0] == pytest.approx([4e-6, 2e-6])
+    assert design["converter"]["rate"] == pytest.approx(1e5)
+    assert design_file.phase_end_s(design, "strobe2") - design_file.phase_start_s(design, "select") == \
+        pytest.approx(2.5e-6)
+
+
+def test_string_inl_by_hand():
+    ideal = np.ones((1, 16))
+    assert engine.string_inl_lsb(ideal, 4)[0] == pytest.approx(0.0)
+    # one unit 1% high moves the middle tap by about 0.08 LSB of 256
+    skewed = ideal.copy()
+    skewed[0, 0] = 1.01
+    expected = (1.01 / 16.01 - 1 / 16) * 256
+    assert engine.string_inl_lsb(skewed, 4)[0] == pytest.approx(expected)
+    offsets = np.zeros((1, 15))
+    offsets[0, 7] = -0.5
+    assert engine.string_inl_lsb(ideal, 4, offsets)[0] == pytest.approx(0.5)
+
+
+def budget(corner, sigma=0.2e-3, mean=0.1e-3, tap=0.01, power=15e-6, low=0.5, high=1.6):
+    return {"corner": corner, "tap_error_lsb": tap, "power_w": {"total": power},
+            "comparator": {"offset_sigma_v": sigma, "offset_mean_v": mean, "gate_low_v": low, "gate_high_v": high}}
+
+
+def report(budgets, pass_rate=0.995):
+    design = design_file.load(DESIGN)
+    from ristep import kit
+    design["_corners"] = kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")
+    rows = engine.targets_report(design, budgets, {"pass_rate": pass_rate})
+    return {row["target"]: row for row in rows}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt")])
+def test_worst_corner_either_order(order):
+    values = {"tt": 0.1e-3, "ss_cold": 0.3e-3, "ff_hot": 0.2e-3}
+    rows = report([budget(name, sigma=values[name], tap=values[name] * 100) for name in order])
+    assert rows["offset sigma at VIN"]["corner"] == "ss_cold"
+    assert rows["tap error at strobe 2"]["corner"] == "ss_cold"
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt")])
+def test_lowest_gate_either_order(order):
+    lows = {"tt": 0.4, "ss_cold": -0.2, "ff_hot": 0.1}
+    rows = report([budget(name, low=lows[name]) for name in order])
+    assert rows["stage-1 gate low in step 1"]["corner"] == "ss_cold"
+    assert not rows["stage-1 gate low in step 1"]["met"]
+
+
+def test_targets_just_past_each_limit():
+    inside = report([budget(name, sigma=0.249e-3, mean=0.149e-3, tap=0.0499, power=19.9e-6, low=-0.099,
+                            high=1.62 + 0.199) for name in ("tt", "ss_cold", "ff_hot")], pass_rate=0.9901)
+    assert all(row["met"] for row in inside.values())
+    outside = report([budget(name, sigma=0.251e-3, mean=-0.151e-3, tap=0.0501, power=20.1e-6, low=-0.101,
+                             high=1.98 + 0.201) for name in ("tt", "ss_cold", "ff_hot")], pass_rate=0.9899)
+    assert not any(row["met"] for row in outside.values())
+    assert outside["offset sigma at VIN"]["miss"] == pytest.approx(0.001, rel=1e-6)
+
+
+def test_string_grows_until_pass_rate(monkeypatch):
+    design = design_file.load(DESIGN)
+    table = {"tt": {"res_xhigh_po": {"sigma_pct_m": 4.65e-6}}}
+    design["string"]["montecarlo_draws"] = 20000
+    design["string"]["length"] = 28e-6
+    chosen = engine.string_sizes(design, table)
+    assert chosen["width_m"] == pytest.approx(1.41e-6)
+    design["targets"]["inl_pass_rate"] = 0.99999
+    grown = engine.string_sizes(design, table)
+    assert grown["width_m"] > chosen["width_m"]
+    assert [entry["width_m"] for entry in grown["tried"]][0] == pytest.approx(1.41e-6)
+
+
+def test_process_table_missing_corner(tmp_path):
+    table = tmp_path / "table.json"
+    table.write_text(json.dumps({"corners": {"tt": {}}}))
+    with pytest.raises(engine.EngineError, match="no process data for corner ss_cold"):
+        engine.load_table(table, ["tt", "ss_cold"])
+    table.write_text("{not json")
+    with pytest.raises(engine.EngineError, match="not valid JSON"):
+        engine.load_table(table, ["tt"])

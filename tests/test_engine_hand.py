@@ -1,0 +1,47 @@
+"""Engine figures at the plan's starting point (tt) against the hand numbers of doc/engine.md."""
+
+from pathlib import Path
+
+import pytest
+
+from ristep import kit
+from ristep.sizing import design as design_file
+from ristep.sizing import engine
+
+ROOT = Path(__file__).parents[1]
+PLAN = {"unit_m": 2e-6, "coupling1_f": 200e-15, "bleed_pct": 85.0, "pair1": [8e-6, 4e-6], "latch": [1e-6, 0.5e-6]}
+
+
+@pytest.fixture(scope="module")
+def budget():
+    design = design_file.load(ROOT / "design" / "adc8.toml")
+    corners = kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")
+    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])
+    trial = engine.apply_choice(design, PLAN)
+    trial["string"] = dict(design["string"], length=28e-6, montecarlo_draws=2000)
+    string = engine.string_sizes(trial, table)
+    return engine.corner_budget(trial, table, corners["tt"], string)
+
+
+def test_array_load_by_hand(budget):
+    # 42.5 x 9.24 fF + 16 x 3.35 fF + 22.5 x 1.34 fF + 120 x 0.77 fF + 60 fF
+    assert budget["load"]["total_f"] == pytest.approx(629e-15, rel=0.05)
+
+
+def test_string_tau_by_hand(budget):
+    # (640 kOhm / 4 + 5.4 kOhm) x 629 fF
+    assert budget["string_tau_s"] == pytest.approx(104e-9, rel=0.05)
+
+
+def test_residual_offset_by_hand(budget):
+    terms = budget["comparator"]["offset_terms_v"]
+    # 0.93 mV / (1 + 6.3) / 0.363
+    assert terms["stage-1 pair"] == pytest.approx(0.351e-3, rel=0.05)
+    # 7.45 mV / (6.3 x 0.72 x 6.5) / 0.363
+    assert terms["latch"] == pytest.approx(0.70e-3, rel=0.05)
+    assert terms["total"] == pytest.approx(0.82e-3, rel=0.05)
+
+
+def test_latch_tau_by_hand(budget):
+    # 9.8 fF / (109 uS + 1.1 uS)
+    assert budget["comparator"]["latch_tau_s"] == pytest.approx(89e-12, rel=0.1)
