@@ -487,6 +487,9 @@ print leak cj
 
 # passives
 
+NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
+
+
 def kit_text(name: str) -> str:
     path = kit.combined_models() / "continuous" / name
     if not path.is_file():
@@ -528,6 +531,11 @@ def kit_passives(corner: kit.Corner) -> dict:
         "mm_head": kit_number(glob, r"sw_mm_sky130_fd_pr__res_generic_po_head\s*=\s*([0-9.eE+-]+)", "head mismatch"),
         "mm_cap": kit_number(glob, r"sw_mm_cmim\s*=\s*([0-9.eE+-]+)", "MiM mismatch"),
         "mim_dw_m": corner_value(caps, "sw_cap_mim_dw"),
+        "tc1_const": kit_number(resistors, rf"\.model\s+resbody\s+r\s+tc1\s*=\s*\{{({NUMBER})-", "body tc1"),
+        "tc1_per_rs": kit_number(resistors, rf"\.model\s+resbody\s+r\s+tc1\s*=\s*\{{{NUMBER}-({NUMBER})\*",
+                                 "body tc1 sheet term"),
+        "tc2": kit_number(resistors, rf"\.model\s+resbody\s+r\s+tc1\s*=.*?tc2\s*=\s*({NUMBER})", "body tc2"),
+        "tnom": kit_number(resistors, rf"\.model\s+resbody\s+r\s+.*?tnom\s*=\s*({NUMBER})", "body tnom"),
     }
 
 
@@ -578,6 +586,11 @@ print r_half
         "r_half_ohm": need(figures, "r_half", run),
         # kit: fraction = sw_mm / sqrt(w l in um2)
         "sigma_pct_m": passives["mm_res"] * 100 * 1e-6,
+        # the body's temperature coefficients as the model states them; ngspice does not apply
+        # them to this behavioural body, so the engine does
+        "tc1_per_k": passives["tc1_const"] - passives["tc1_per_rs"] * passives["r_sheet"],
+        "tc2_per_k2": passives["tc2"],
+        "tnom_c": passives["tnom"],
     }
 
 

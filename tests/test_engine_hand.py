@@ -45,3 +45,15 @@ def test_residual_offset_by_hand(budget):
 def test_latch_tau_by_hand(budget):
     # 9.8 fF / (109 uS + 1.1 uS)
     assert budget["comparator"]["latch_tau_s"] == pytest.approx(89e-12, rel=0.1)
+
+
+def test_string_temperature_coefficient_by_hand():
+    design = design_file.load(ROOT / "design" / "adc8.toml")
+    design["string"]["length"] = 28e-6
+    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["ss_cold"])["ss_cold"]
+    cold = engine.string_resistance(design, table, 1.41e-6, 28e-6, -40.0)
+    plain = engine.string_resistance(design, table, 1.41e-6, 28e-6)
+    # 1 + (-1.47e-3 - 5e-7 x 2300)(-65) + 2.7e-6 x 65^2
+    assert cold / plain == pytest.approx(1.1817, rel=1e-3)
+    # 32 halves of 2300 x 14 / 1.41 + 188.2 / 1.41
+    assert plain == pytest.approx(32 * (2300 * 14 / 1.41 + 188.2 / 1.41), rel=1e-6)

@@ -105,7 +105,7 @@ DEVICE_KEYS = {"l_ref_m", "w_ref_m", "n", "vth_v", "ispec_a", "vth_sb_v", "n_sb"
                "cox_f_per_m2", "cgg_f_per_m2", "cj_f_per_m", "leak_a_per_m"}
 SWITCH_KEYS = {"r_on_ohm", "r_on_worst_ohm", "r_on_worst_at_v", "leak_a", "cj_f"}
 CAP_KEYS = {"c_area_f_per_m2", "c_perim_f_per_m", "sigma_pct_m", "c_unit_2x2_f"}
-RES_KEYS = {"r_sheet_ohm", "r_head_ohm_m", "r_half_ohm", "sigma_pct_m"}
+RES_KEYS = {"r_sheet_ohm", "r_head_ohm_m", "r_half_ohm", "sigma_pct_m", "tc1_per_k", "tc2_per_k2", "tnom_c"}
 
 
 def positive(value):

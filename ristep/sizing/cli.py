@@ -32,6 +32,7 @@ def budget_table(result: dict) -> str:
     add("predicted DNL", [b["dnl_lsb"] for b in budgets], "LSB")
     add("predicted INL (3 sigma)", [b["inl_lsb"] for b in budgets], "LSB")
     add("string total", [b["string_total_ohm"] / 1e3 for b in budgets], "kOhm", "{:.0f}")
+    add("  without the temperature coefficient", [b["string_total_ngspice_ohm"] / 1e3 for b in budgets], "kOhm", "{:.0f}")
     add("mux worst on-resistance", [b["mux_worst_ohm"] / 1e3 for b in budgets], "kOhm", "{:.1f}")
     add("second-step load", [b["load"]["total_f"] * 1e15 for b in budgets], "fF", "{:.0f}")
     add("string tau", [b["string_tau_s"] * 1e9 for b in budgets], "ns", "{:.0f}")

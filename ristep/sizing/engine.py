@@ -94,11 +94,19 @@ def inl_pass_rate(sigma_unit: float, design: dict) -> tuple[float, float]:
     return single ** targets["inl_samples"], single
 
 
-def string_resistance(design: dict, corner_table: dict, width: float, length: float) -> float:
+def string_resistance(design: dict, corner_table: dict, width: float, length: float,
+                      temp_c: float | None = None) -> float:
+    """Total string resistance; with a temperature, the kit's body coefficients are applied.
+
+    ngspice leaves them out for this resistor, so the figure without them is what a bench sees."""
     res = _get(corner_table, "res_xhigh_po")
     halves = design["string"]["halves"]
     half = res["r_sheet_ohm"] * (length / halves) / width + 2 * res["r_head_ohm_m"] / (2 * width)
-    return halves * half * design["string"]["units"]
+    total = halves * half * design["string"]["units"]
+    if temp_c is None:
+        return total
+    delta = temp_c - _get(corner_table, "res_xhigh_po", "tnom_c")
+    return total * (1 + res["tc1_per_k"] * delta + res["tc2_per_k2"] * delta ** 2)
 
 
 # array and its load
@@ -304,7 +312,8 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
     lsb = span / 2 ** (conv["msb_bits"] + conv["lsb_bits"])
     slices = 2 ** conv["msb_bits"] - 1
 
-    total_ohm = string_resistance(design, corner_table, string["width_m"], string["length_m"])
+    total_ohm = string_resistance(design, corner_table, string["width_m"], string["length_m"], corner.temp)
+    ngspice_ohm = string_resistance(design, corner_table, string["width_m"], string["length_m"])
     output_ohm = eq.string_output_resistance(total_ohm, design["string"]["forcing"])
     array = array_parts(design, corner_table)
     load = array_load(design, corner_table, array["unit_f"], plate_parasitics(design)[1])
@@ -347,7 +356,8 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
     return {
         "corner": corner.name,
         "lsb_v": lsb,
-        "string_total_ohm": total_ohm, "string_output_ohm": output_ohm, "mux_worst_ohm": mux_ohm,
+        "string_total_ohm": total_ohm, "string_total_ngspice_ohm": ngspice_ohm,
+        "string_output_ohm": output_ohm, "mux_worst_ohm": mux_ohm,
         "unit_cap_f": array["unit_f"], "load": load, "string_tau_s": tau, "step2_window_s": window,
         "tap_error_lsb": tap_error,
         "comparator": comp,
