@@ -51,8 +51,13 @@ Findings
        picks the unit capacitor, Cv (about 200 fF) and the stage-1 pair
        together for 0.25 mV sigma and 0.15 mV mean, and bounds the stage-1
        gate swing in step 1.
-     - not built yet: the referral comes with the sizing engine, and the
-       offset rows and offset-sigma goals with the comparator's offset bench
+     - The sizing engine refers every term through both dividers and chooses
+       unit, Cv, bleed, pair and latch together (doc/engine.md). At the plan's
+       starting point it gives 0.82 mV, checked by hand in
+       tests/test_engine_hand.py, and at its own choice 0.25 mV or less at
+       every corner, with the gate swing inside its bounds. The offset rows
+       and offset-sigma goals are not built yet: they come with the
+       comparator's offset bench
    * - 4
      - The linearity bench drew its offsets and tap error from the engine's
        predictions, so a measured tap error of 0.20 LSB passed its own row
@@ -72,10 +77,12 @@ Findings
      - Multiplexer gates of at most 100 kOhm at mid-rail in ss_cold, a 2.5 us
        step 2 with 4.7 us of acquisition, and settling budgeted from 0.35 V.
      - switch_mux leaf cell: at most 26.5 kOhm over 0.3 to 1.5 V at ss_cold
-       (``make characterise``, table in doc/cells.md). The settling itself is
-       not built yet: it comes with adc8 assembled with the full-converter
-       bench, whose CI inputs make that jump before codes 127 and 128, and
-       the ``tap_error`` row
+       (``make characterise``, table in doc/cells.md). The sizing engine
+       budgets the settling from a 0.35 V start with that gate in series and
+       the 2.5 us window of the phase table: 0.037 LSB at ss_cold
+       (doc/engine.md). The settling itself is not built yet: it comes with
+       adc8 assembled with the full-converter bench, whose CI inputs make
+       that jump before codes 127 and 128, and the ``tap_error`` row
    * - 6
      - The release-together fault patched sequencer RTL that the lone-slice
        offset bench never reads, and a halved pair length left the residual
@@ -95,7 +102,11 @@ Findings
      - The engine adds switch-junction and bus capacitance from the process
        table and the tiler's wire lengths, and uses the same total for the
        string time constant.
-     - not built yet: comes with the string and multiplexer with the
+     - The sizing engine's array load adds multiplexer and slice switch
+       junctions, bottom plates and bus to Equation 4.19: 629 fF at the
+       plan's starting point against 393 fF for the equation alone, checked
+       by hand in tests/test_engine_hand.py. The comparison with ngspice is
+       not built yet: it comes with the string and multiplexer with the
        prediction bench (``predict_array_load`` and its doubled-term fault)
    * - 8
      - Scaled from a 560-transistor probe, the extracted adc8 takes about
@@ -134,8 +145,10 @@ Findings
      - minor
      - The power table gives the plainly clocked figure beside a 3 uW target
        reached by clock gating.
-     - not built yet: comes with the logic macro and sequencer, and
-       ``power_uw`` with the full-converter bench
+     - The sizing engine's power budget carries the 3 uW target and the
+       assumed leakage (doc/engine.md). The measurement is not built yet: it
+       comes with the logic macro and sequencer, and ``power_uw`` with the
+       full-converter bench
    * - minor: noise
      - kT/C on the top plate and the dummy (0.25 to 0.28 mV) had no place in
        any budget.
@@ -186,7 +199,9 @@ Findings
        of seeds pass all 40 samples.
      - minor
      - The engine grows the resistor units until more than 99% of seeds pass.
-     - not built yet: comes with the sizing engine, and the 40-sample INL row
+     - The sizing engine's string Monte Carlo (test
+       ``test_string_grows_until_pass_rate``); its choice passes 100.0% of
+       draws (doc/engine.md). The 40-sample INL row is not built yet: it comes
        with the linearity bench and mismatch samples
    * - minor: code centre
      - A bench that placed code j at VREFN + j LSB would land on a tap instead

@@ -15,10 +15,14 @@ The project needs these tools on PATH: Magic, Netgen, ngspice, KLayout and `sign
 
 | Path | Holds |
 |---|---|
+| design/ | the converter's design file (adc8.toml, with the phase table) and the generated process table |
 | cells/ | Magic Tcl generators of the leaf cells and their hand-written SPICE schematics |
-| ristep/ | Python package (characterisation now, sizing engine and tiler later) |
+| ristep/ | Python package: sizing engine, process table generator, cell characterisation, command line |
+| benches/ | ngspice studies and bench scripts |
 | signoff/ | adc8.toml, the locked specification adc8.limits.toml and the pending list |
 | tests/ | pytest; cases/ holds inputs written here, fixtures/ files from elsewhere |
 | doc/ | design notes: leaf cells, design review table, CI time |
+
+`make` first runs the sizing engine, `ristep size design/adc8.toml`, which prints the budget per corner and writes build/design/adc8.json, and then draws each leaf cell with the engine's sizes (doc/engine.md). `make process` regenerates the committed process table from ngspice.
 
 `make characterise` extracts the leaf cells with `signoff extract` and prints their capacitance, resistance and switch on-resistance at tt and ss_cold (doc/cells.md).
