@@ -1,7 +1,7 @@
 # Half unit of the reference string, res_xhigh_po in its own substrate guard ring
 source [file join [file dirname [info script]] common.tcl]
 
-set p [ristep::params {w 1.41 l 20 out build/gds}]
+set p [ristep::params {w 1.41 l 14 out build/gds}]
 set w [dict get $p w]
 set l [dict get $p l]
 set model [format "res_xhigh_po_%s" [string map {. p} [format %.2f $w]]]

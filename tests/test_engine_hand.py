@@ -35,11 +35,12 @@ def test_string_tau_by_hand(budget):
 
 def test_residual_offset_by_hand(budget):
     terms = budget["comparator"]["offset_terms_v"]
-    # 0.93 mV / (1 + 6.3) / 0.363
-    assert terms["stage-1 pair"] == pytest.approx(0.351e-3, rel=0.05)
-    # 7.45 mV / (6.3 x 0.72 x 6.5) / 0.363
-    assert terms["latch"] == pytest.approx(0.70e-3, rel=0.05)
-    assert terms["total"] == pytest.approx(0.82e-3, rel=0.05)
+    # pair 0.93 mV, load 0.37 uS x 2.63 mV / 2.52 uS, bleed 0.66 uS x 1.50 mV / 2.52 uS
+    stage = (0.93e-3 ** 2 + 0.39e-3 ** 2 + 0.39e-3 ** 2) ** 0.5
+    assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 6.8) / 0.363, rel=0.05)
+    # 7.45 mV / (6.8 x 0.72 x 6.7) / 0.363
+    assert terms["latch"] == pytest.approx(0.625e-3, rel=0.05)
+    assert terms["total"] == pytest.approx(0.77e-3, rel=0.05)
 
 
 def test_latch_tau_by_hand(budget):

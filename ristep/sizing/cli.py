@@ -58,6 +58,8 @@ def budget_table(result: dict) -> str:
                  f"{choice['pair1'][0] * 1e6:g}/{choice['pair1'][1] * 1e6:g} um, latch pair "
                  f"{choice['latch'][0] * 1e6:g}/{choice['latch'][1] * 1e6:g} um "
                  f"({choice['feasible']} of {choice['candidates']} candidates meet the offset and gate targets)")
+    if not all(row["met"] for row in result["targets"]):
+        lines.append("no candidate meets every target; this one misses the fewest, by the least")
     lines.append("")
     for row in result["targets"]:
         verdict = "met" if row["met"] else f"MISSED by {row['miss']:.3g} {row['unit']}"

@@ -32,7 +32,8 @@ SCHEMA = {
     "switch_tg": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
     "switch_mux": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
     "comparator": {
-        "stage1_tail": "A", "stage2_tail": "A", "load_w": "m", "load_l": "m",
+        "stage1_tail": "A", "stage2_tail": "A", "load_w": "m", "load_l": "m", "bias_unit": "A",
+        "tail_w": "m", "tail_l": "m", "bleed_w": "m", "bleed_l": "m",
         "pair2_w": "m", "pair2_l": "m", "coupling2": "F", "gate_wiring": "F",
         "feedback_w": "m", "feedback_l": "m", "latch_load": "F", "dummy_grid": "m",
     },

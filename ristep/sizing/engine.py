@@ -173,14 +173,21 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
     bleed = comp["bleed"] / 100.0
     load_ratio = comp["load_w"] / comp["load_l"]
 
-    # stage gain: pair against the diode load, which carries only the unbled current
-    gains = []
+    # stage gain: pair against the diode load, which carries only the unbled current; the
+    # stage's own offset adds the load's and the bleed source's current mismatch to the pair's
+    gains, stage_sigma = [], []
     for tail, width, length in ((comp["stage1_tail"], comp["pair1_w"], comp["pair1_l"]),
                                 (comp["stage2_tail"], comp["pair2_w"], comp["pair2_l"])):
         half = tail / 2
         gm_pair = eq.ekv_gm(half, nfet["n"], nfet["ispec_a"], width / length, ut)
         gm_load = eq.ekv_gm(half * (1 - bleed), nfet["n"], nfet["ispec_a"], load_ratio, ut)
+        bleed_w = comp["bleed_w"] * bleed * half / comp["bias_unit"]
+        gm_bleed = eq.ekv_gm(half * bleed, pfet["n"], pfet["ispec_a"], bleed_w / comp["bleed_l"], ut)
+        load_current = gm_load * nfet["avt_v_m"] / math.sqrt(comp["load_w"] * comp["load_l"])
+        bleed_current = gm_bleed * pfet["avt_v_m"] / math.sqrt(bleed_w * comp["bleed_l"])
         gains.append(gm_pair / gm_load)
+        stage_sigma.append(math.sqrt(eq.pair_offset_sigma(nfet["avt_v_m"], width, length) ** 2
+                                     + (load_current / gm_pair) ** 2 + (bleed_current / gm_pair) ** 2))
     gain_1, gain_2 = gains
 
     gate_f = nfet["cgg_f_per_m2"] * comp["pair1_w"] * comp["pair1_l"] + comp["gate_wiring"]
@@ -204,9 +211,8 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
     refer = eq.refer_to_vin
     pair_sigma = eq.pair_offset_sigma(avt, comp["pair1_w"], comp["pair1_l"])
     terms = {
-        "stage-1 pair": refer(pair_sigma, 1 + gain_1, vin_gain),
-        "stage-2 pair": refer(eq.pair_offset_sigma(avt, comp["pair2_w"], comp["pair2_l"]),
-                              ahead_2 * (1 + gain_2), vin_gain),
+        "stage 1 (pair, load, bleed)": refer(stage_sigma[0], 1 + gain_1, vin_gain),
+        "stage 2 (pair, load, bleed)": refer(stage_sigma[1], ahead_2 * (1 + gain_2), vin_gain),
         "stage-2 feedback and equaliser injection": refer(feedback * math.sqrt(2), ahead_2, vin_gain),
         "S1 and dummy injection": math.hypot(s1_n, s1_p) * math.sqrt(2) / divider_1,
         "latch": refer(eq.pair_offset_sigma(avt, comp["latch_w"], comp["latch_l"]), ahead_2 * gain_2, vin_gain),
@@ -239,6 +245,7 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
         "gain_1": gain_1, "gain_2": gain_2, "coupling_2": coupling_2, "gate_f": gate_f, "top_f": top_f,
         "divider_1": divider_1, "divider_2": divider_2, "vin_gain": vin_gain, "offset_terms_v": residual,
         "offset_sigma_v": residual["total"], "offset_mean_v": mean, "pair_sigma_v": pair_sigma,
+        "stage_sigma_v": stage_sigma,
         "rest_v": rest, "gate_low_v": rest - swing, "gate_high_v": rest + swing,
         "latch_tau_s": tau, "latch_node_f": node_f, "latch_gm_s": gm_n + gm_p,
         "stages_optimum": eq.optimum_stage_count(gain_1 * gain_2)[0],
@@ -438,7 +445,8 @@ def size(design_path: Path) -> dict:
             break
     if chosen is None:
         # nothing meets every target: keep the fewest misses, say which
-        options = [(c,) + evaluate(c, length) for c in candidates[:20] for length in design["string"]["lengths"]]
+        pool = [c for c in candidates if c["feasible"]] or [c for c in candidates if c["bounded"]] or candidates
+        options = [(c,) + evaluate(c, length) for c in pool for length in design["string"]["lengths"]]
         chosen = min(options, key=lambda o: (sum(not row["met"] for row in o[4]),
                                               sum(row["miss"] / max(abs(row["limit"]), 1e-30) for row in o[4])))
     choice, design, string, budgets, report = chosen
