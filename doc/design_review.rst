@@ -53,7 +53,7 @@ Findings
        gate swing in step 1.
      - The sizing engine refers every term through both dividers and chooses
        unit, Cv, bleed, pair and latch together (doc/engine.md). At the plan's
-       starting point it gives 0.82 mV, checked by hand in
+       starting point it gives 0.77 mV, checked by hand in
        tests/test_engine_hand.py, and at its own choice 0.25 mV or less at
        every corner, with the gate swing inside its bounds. The offset rows
        and offset-sigma goals are not built yet: they come with the
@@ -79,7 +79,7 @@ Findings
      - switch_mux leaf cell: at most 26.5 kOhm over 0.3 to 1.5 V at ss_cold
        (``make characterise``, table in doc/cells.md). The sizing engine
        budgets the settling from a 0.35 V start with that gate in series and
-       the 2.5 us window of the phase table: 0.037 LSB at ss_cold
+       the 2.5 us window of the phase table: 0.025 LSB at ss_cold
        (doc/engine.md). The settling itself is not built yet: it comes with
        adc8 assembled with the full-converter bench, whose CI inputs make
        that jump before codes 127 and 128, and the ``tap_error`` row
@@ -200,7 +200,7 @@ Findings
      - minor
      - The engine grows the resistor units until more than 99% of seeds pass.
      - The sizing engine's string Monte Carlo (test
-       ``test_string_grows_until_pass_rate``); its choice passes 100.0% of
+       ``test_string_grows_until_pass_rate``); its choice passes 99.4% of
        draws (doc/engine.md). The 40-sample INL row is not built yet: it comes
        with the linearity bench and mismatch samples
    * - minor: code centre

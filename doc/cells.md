@@ -4,9 +4,9 @@ Every block of adc8 is tiled from five leaf cells, each drawn by a Magic Tcl scr
 
 | Cell | Devices | Ports | Size (um) |
 |---|---|---|---|
-| cap_unit | cap_mim_m3_1, 2.5 x 2.5 um | TOP (m4), BOT (m3) | 5.1 x 4.7 |
-| cap_dummy | cap_mim_m3_1, 2.5 x 2.5 um, plates shorted | DUM (m4) | 5.1 x 4.7 |
-| res_half | res_xhigh_po, W = 1.41 um, L = 20 um, in a substrate guard ring | A, B, VSS (m1) | 3.07 x 25.82 |
+| cap_unit | cap_mim_m3_1, 3 x 3 um | TOP (m4), BOT (m3) | 5.6 x 5.2 |
+| cap_dummy | cap_mim_m3_1, 3 x 3 um, plates shorted | DUM (m4) | 5.6 x 5.2 |
+| res_half | res_xhigh_po, W = 1.41 um, L = 14 um, in a substrate guard ring | A, B, VSS (m1) | 3.07 x 19.82 |
 | switch_tg | nfet_01v8 1/0.15, pfet_01v8 2/0.15 | A, EN, ENB, VDD, VSS (m1), B (m2) | 4.82 x 5.14 |
 | switch_mux | nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 4/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 7.14 |
 
@@ -16,9 +16,9 @@ The top plate (capm, contacted up to m4) is the sensitive node and rises to an m
 
 ## String half unit
 
-Each half is its own device with its own heads, so the string has no special end resistors. The guard ring ties the substrate under the body to VSS, which is the resistor's third terminal in the kit's model. The engine chose a 40 um unit (two 20 um halves) in place of the plan's 28 um, for the power target at ff_hot.
+Each half is its own device with its own heads, so the string has no special end resistors. The guard ring ties the substrate under the body to VSS, which is the resistor's third terminal in the kit's model. The engine keeps the plan's 28 um unit (two 14 um halves).
 
-Note that ngspice gives the res_xhigh_po body no temperature dependence. The body's resistance expression depends on the voltage across it, and the model's tc1 (about -2.6e-3/K at the high sheet value) does not act on it: the kit's own 14 um half measures 20724, 20728 and 20718 Ohm at -40, 27 and 85 C (`python3 benches/res_temperature.py`). The plan's 225 kOhm for the middle of the string at ss_cold assumes that coefficient, and so does the sizing engine, which applies the model's coefficients itself (18% more at -40 C, 13% less at 85 C). A bench in ngspice therefore sees a string that is faster at ss_cold and slower at ff_hot than the silicon the engine sizes for.
+Note that ngspice gives the res_xhigh_po body no temperature dependence. The body's resistance expression depends on the voltage across it, and the model's tc1 (about -2.6e-3/K at the high sheet value) does not act on it: the kit's own half measures 20724, 20728 and 20718 Ohm at -40, 27 and 85 C (`python3 benches/res_temperature.py`). The plan's 225 kOhm for the middle of the string at ss_cold assumes that coefficient, and so does the sizing engine, which applies the model's coefficients itself (18% more at -40 C, 13% less at 85 C). A bench in ngspice therefore sees a string that is faster at ss_cold and slower at ff_hot than the silicon the engine sizes for.
 
 ## Switches
 
@@ -41,20 +41,20 @@ The chosen gate is four times inside the 100 kOhm bound over the whole tap range
 
 `make characterise` runs `signoff extract` and then `python3 -m ristep.cli characterise`, which simulates the extracted netlists at tt and ss_cold with the corner set-up of the locked specification. The capacitor is measured by AC drive of the top plate, the bottom plate and both together at 1 MHz, which separates the plate-to-plate capacitance from each plate's capacitance to ground. Resistance is taken at 0.1 V across, with the substrate at 0 V. Switch on-resistance comes from a 1 mV step across the gate, swept from 0.3 to 1.5 V in 25 mV steps with the gate fully on, and the worst point of the sweep is reported with its voltage.
 
-Figures from `make characterise` at commit 31eb5ef:
+Figures from `make characterise` at commit 90ae76e:
 
 | Figure | tt | ss_cold |
 |---|---|---|
-| cap_unit, plate to plate | 15.08 fF | 17.84 fF |
-| cap_unit, bottom plate to ground | 0.93 fF | 0.93 fF |
-| cap_unit, top plate to ground | 0.47 fF | 0.47 fF |
-| res_half | 29.59 kOhm | 34.02 kOhm |
+| cap_unit, plate to plate | 21.19 fF | 24.83 fF |
+| cap_unit, bottom plate to ground | 1.08 fF | 1.08 fF |
+| cap_unit, top plate to ground | 0.52 fF | 0.52 fF |
+| res_half | 20.73 kOhm | 23.83 kOhm |
 | switch_tg at 0.3 / 0.9 / 1.5 V | 1.07 / 10.0 / 2.36 kOhm | 1.30 / 779 / 2.70 kOhm |
 | switch_tg, worst | 12.4 kOhm at 0.95 V | 1002 kOhm at 0.875 V |
 | switch_mux at 0.3 / 0.9 / 1.5 V | 0.22 / 0.78 / 3.50 kOhm | 0.23 / 24.7 / 3.32 kOhm |
 | switch_mux, worst | 5.4 kOhm at 1.175 V | 26.5 kOhm at 0.925 V |
 
-The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit includes 1.04 fF of extracted wiring between the plates on top of the kit's 14.04 fF, and the ss_cold value carries the kit's high capacitance corner. The plate parasitics scale with the unit as the engine assumes (doc/engine.md): the top plate's rail gives 0.092 fF per um of pitch and the bottom plate 0.32 fF per um of side, against 0.091 and 0.33 for the 2 x 2 um unit of the first layout.
+The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit includes 1.34 fF of extracted wiring between the plates on top of the kit's 19.85 fF, and the ss_cold value carries the kit's high capacitance corner. The plate parasitics scale with the unit as the engine assumes (doc/engine.md): the top plate's rail gives 0.093 fF per um of pitch and the bottom plate 0.32 fF per um of side, against 0.091 and 0.33 for the 2 x 2 um unit of the first layout.
 
 ## Hand checks
 
@@ -62,8 +62,8 @@ The characterisation compares one point of each kind of figure with a hand calcu
 
 | Figure | Expected | Measured (tt) | Ratio |
 |---|---|---|---|
-| cap_unit | 2 fF/um2 x 6.25 um2 + 0.19 fF/um x 10 um = 14.40 fF | 15.08 fF | 1.05 |
-| res_half | 2000 Ohm/sq x 20 / 1.41 + 2 x 188.2 Ohm um / (2 x 1.41 um) = 28.50 kOhm | 29.59 kOhm | 1.04 |
+| cap_unit | 2 fF/um2 x 9 um2 + 0.19 fF/um x 12 um = 20.28 fF | 21.19 fF | 1.04 |
+| res_half | 2000 Ohm/sq x 14 / 1.41 + 2 x 188.2 Ohm um / (2 x 1.41 um) = 19.99 kOhm | 20.73 kOhm | 1.04 |
 | switch_tg at 0.3 V | the kit's devices alone at the same bias, 1.07 kOhm | 1.07 kOhm | 1.00 |
 | switch_mux at 0.3 V | the kit's devices alone at the same bias, 0.22 kOhm | 0.22 kOhm | 1.00 |
 
