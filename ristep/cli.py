@@ -6,6 +6,7 @@ COMMANDS = {
     "characterise": ("ristep.characterise", "main"),
     "size": ("ristep.sizing.cli", "main"),
     "params": ("ristep.sizing.cli", "params_main"),
+    "netlist": ("ristep.netlist", "main"),
 }
 
 

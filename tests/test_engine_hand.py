@@ -9,7 +9,7 @@ from ristep.sizing import design as design_file
 from ristep.sizing import engine
 
 ROOT = Path(__file__).parents[1]
-PLAN = {"unit_m": 2e-6, "coupling1_f": 200e-15, "bleed_pct": 85.0, "pair1": [8e-6, 4e-6], "latch": [1e-6, 0.5e-6]}
+PLAN = {"unit_m": 2e-6, "coupling1_f": 200e-15, "bleed_pct": [90.0, 80.0], "pair1": [8e-6, 4e-6], "latch": [1e-6, 0.5e-6]}
 
 
 @pytest.fixture(scope="module")
@@ -35,12 +35,12 @@ def test_string_tau_by_hand(budget):
 
 def test_residual_offset_by_hand(budget):
     terms = budget["comparator"]["offset_terms_v"]
-    # pair 0.93 mV, load 0.37 uS x 2.63 mV / 2.52 uS, bleed 0.66 uS x 1.50 mV / 2.52 uS
-    stage = (0.93e-3 ** 2 + 0.39e-3 ** 2 + 0.39e-3 ** 2) ** 0.5
-    assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 6.8) / 0.363, rel=0.05)
-    # 7.45 mV / (6.8 x 0.72 x 6.7) / 0.363
-    assert terms["latch"] == pytest.approx(0.625e-3, rel=0.05)
-    assert terms["total"] == pytest.approx(0.77e-3, rel=0.05)
+    # pair 0.93 mV, load 0.26 uS x 2.63 mV / 2.52 uS, bleed 1.29 uS x 1.31 mV / 2.52 uS
+    stage = (0.93e-3 ** 2 + 0.27e-3 ** 2 + 0.67e-3 ** 2) ** 0.5
+    assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.363, rel=0.05)
+    # 7.45 mV / (9.8 x 0.72 x 5.1) / 0.363
+    assert terms["latch"] == pytest.approx(0.57e-3, rel=0.05)
+    assert terms["total"] == pytest.approx(0.68e-3, rel=0.05)
 
 
 def test_latch_tau_by_hand(budget):

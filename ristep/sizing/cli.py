@@ -54,7 +54,7 @@ def budget_table(result: dict) -> str:
                  f"-sample INL pass rate {string['pass_rate'] * 100:.1f}%")
     choice = result["comparator_choice"]
     lines.append(f"comparator: unit {choice['unit_m'] * 1e6:g} x {choice['unit_m'] * 1e6:g} um, Cv "
-                 f"{choice['coupling1_f'] * 1e15:g} fF, bleed {choice['bleed_pct']:g}%, pair "
+                 f"{choice['coupling1_f'] * 1e15:g} fF, bleed {choice['bleed_pct'][0]:g}% and {choice['bleed_pct'][1]:g}%, pair "
                  f"{choice['pair1'][0] * 1e6:g}/{choice['pair1'][1] * 1e6:g} um, latch pair "
                  f"{choice['latch'][0] * 1e6:g}/{choice['latch'][1] * 1e6:g} um "
                  f"({choice['feasible']} of {choice['candidates']} candidates meet the offset and gate targets)")

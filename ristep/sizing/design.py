@@ -33,19 +33,22 @@ SCHEMA = {
     "switch_mux": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
     "comparator": {
         "stage1_tail": "A", "stage2_tail": "A", "load_w": "m", "load_l": "m", "bias_unit": "A",
-        "tail_w": "m", "tail_l": "m", "bleed_w": "m", "bleed_l": "m",
+        "tail_w": "m", "tail_l": "m", "bleed_unit": "A", "bleed_w": "m", "bleed_l": "m",
         "pair2_w": "m", "pair2_l": "m", "coupling2": "F", "gate_wiring": "F",
-        "feedback_w": "m", "feedback_l": "m", "latch_load": "F", "dummy_grid": "m",
+        "feedback_w": "m", "feedback_l": "m", "feedback_pw": "m", "feedback_pl": "m", "latch_load": "F",
+        "dummy_grid": "m",
     },
-    "search": {"unit_sizes": ["m"], "coupling1": ["F"], "bleed": ["%"], "pair1": [["m", "m"]],
+    "search": {"unit_sizes": ["m"], "coupling1": ["F"], "bleed": [["%", "%"]], "pair1": [["m", "m"]],
                "latch": [["m", "m"]]},
+    "slice": {"dummy_units": INTEGER},
+    "timing": {"nonoverlap": "s", "edge": "s"},
     "bias": {"branches": "A"},
     "logic": {"power_tt": "W", "leakage_ff_hot": "W"},
     "switching": {"gate_cap_per_switch": "F", "switches_per_slice": INTEGER, "latch_cap": "F"},
 }
 PHASE_KEYS = {"name", "from", "to", "fraction"}
-PHASES = ("acquire", "release1", "release2", "sample", "step1", "strobe1", "select",
-          "equalise", "step2", "strobe2", "output", "restore")
+PHASES = ("acquire", "release1", "release2", "sample", "step1", "equalise1", "strobe1", "select",
+          "step2", "equalise2", "equalise2_late", "strobe2", "output", "restore")
 KIT = "sky130"
 
 
@@ -67,7 +70,7 @@ def load(path: Path) -> dict:
 def parse(raw: dict, where: str = "design") -> dict:
     if raw.get("kit") != KIT:
         raise DesignError(f"{where}: kit is {raw.get('kit')!r}; only {KIT} is on this machine")
-    known = set(SCHEMA) | {"kit", "name", "phase"}
+    known = set(SCHEMA) | {"kit", "name", "phase", "signal"}
     extra = set(raw) - known
     if extra:
         raise DesignError(f"{where}: unknown section or key {', '.join(sorted(extra))}")
@@ -85,6 +88,7 @@ def parse(raw: dict, where: str = "design") -> dict:
                 raise DesignError(f"{where}: [{section}] has no {key}")
             design[section][key] = _value(table[key], kind, f"{where}: [{section}] {key}")
     design["phases"] = _phases(raw.get("phase"), design["converter"]["cycles"], where)
+    design["signals"] = _signals(raw.get("signal"), design["phases"], where)
     _check(design, where)
     return design
 
@@ -148,6 +152,28 @@ def _phases(entries, cycles, where):
     return phases
 
 
+SIGNAL_KEYS = {"name", "on", "off", "on_delay"}
+
+
+def _signals(entries, phases, where):
+    if not isinstance(entries, list) or not entries:
+        raise DesignError(f"{where}: no [[signal]] table")
+    signals = {}
+    for entry in entries:
+        extra = set(entry) - SIGNAL_KEYS
+        if extra or not {"name", "on", "off"} <= set(entry):
+            raise DesignError(f"{where}: signal entry {entry!r} needs name, on and off only (and on_delay)")
+        for key in ("on", "off"):
+            if entry[key] not in phases:
+                raise DesignError(f"{where}: signal {entry['name']} refers to unknown phase {entry[key]!r}")
+        delay = entry.get("on_delay", 0.0)
+        if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not 0 <= delay < 1:
+            raise DesignError(f"{where}: signal {entry['name']} on_delay {delay!r} is outside [0, 1)")
+        signals.setdefault(entry["name"], []).append(
+            {"on": entry["on"], "off": entry["off"], "on_delay": float(delay)})
+    return signals
+
+
 def _check(design, where):
     converter = design["converter"]
     if converter["vrefp"] <= converter["vrefn"]:
@@ -158,8 +184,15 @@ def _check(design, where):
         raise DesignError(f"{where}: {converter['cycles']} cycles at the clock cannot reach the rate")
     if design["string"]["units"] != 2 ** converter["msb_bits"]:
         raise DesignError(f"{where}: the string needs 2^msb_bits units")
-    if not all(0 < bleed < 100 for bleed in design["search"]["bleed"]):
-        raise DesignError(f"{where}: bleed must lie between 0 and 100 %")
+    comp = design["comparator"]
+    for pair in design["search"]["bleed"]:
+        for bleed, tail in zip(pair, (comp["stage1_tail"], comp["stage2_tail"])):
+            if not 0 < bleed < 100:
+                raise DesignError(f"{where}: bleed must lie between 0 and 100 %")
+            units = bleed / 100 * tail / 2 / comp["bleed_unit"]
+            if abs(units - round(units)) > 1e-6:
+                raise DesignError(f"{where}: a bleed of {bleed:g}% of {tail * 1e9:g} nA is not a whole number "
+                                  f"of {comp['bleed_unit'] * 1e9:g} nA units")
 
 
 def phase_start_s(design: dict, name: str) -> float:
