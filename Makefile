@@ -2,16 +2,21 @@ CELLS := cap_unit cap_dummy res_half switch_tg switch_mux
 GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN := design/adc8.toml
 SIZES := build/design/adc8.json
+BLOCKS := latch comparator bias slice_k01 slice_k08 slice_k15 slices_1_8_15
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
 .PHONY: all sizes check test signoff characterise process clean
 
-all: $(SIZES) $(GDS)
+all: $(SIZES) $(GDS) $(NETLISTS)
 
 sizes: $(SIZES)
 
 $(SIZES): $(DESIGN) design/process/sky130.json signoff/adc8.limits.toml $(wildcard ristep/sizing/*.py)
 	$(PYTHON) -m ristep.cli size $(DESIGN) --out $@
+
+$(NETLISTS) &: $(SIZES) design/process/sky130.json ristep/netlist.py
+	$(PYTHON) -m ristep.cli netlist --sizes $(SIZES)
 
 build/gds/%.gds: cells/%.tcl cells/common.tcl cells/magic.sh $(SIZES)
 	params=$$($(PYTHON) -m ristep.cli params $* --sizes $(SIZES)) && RISTEP_PARAMS="$$params" cells/magic.sh $*

@@ -35,7 +35,7 @@ FIRST_STEP_V = 0.5e-3
 SETTLED_V = 2e-6
 BISECTION_RUNS = 4
 BRACKET_V = 0.3e-3
-WIDENINGS = 3
+WIDENINGS = 4
 
 
 class BenchError(Exception):
@@ -45,7 +45,7 @@ class BenchError(Exception):
 class Column:
     """The test column loaded once; sources are altered between transients, so mismatch stays."""
 
-    def __init__(self, header: Path, netlist: Path, folder: Path, corner: str, vdd: float):
+    def __init__(self, header: Path, netlist: Path, folder: Path, corner: str, vdd: float, slices=SLICES):
         self.design = design_file.load(ROOT / "design" / "adc8.toml")
         sizes_path = ROOT / "build" / "design" / "adc8.json"
         try:
@@ -63,7 +63,12 @@ class Column:
         self.t_strobe2 = phases.event_time(self.design, "strobe", START_CYCLE, "on", 1)
         self.t_select = (self.design["phases"]["select"]["from"] - START_CYCLE) / clock
         self.t_stop = (STOP_CYCLE - START_CYCLE) / clock
-        self.flat = "xk08_xc_o2p" in netlist.read_text().lower()
+        text = netlist.read_text().lower()
+        self.flat = "xk08_xc_o2p" in text
+        # with the schematic, a lone slice can be simulated without the other two
+        self.direct = tuple(slices) != SLICES and all(f".subckt slice_k{k:02d}" in text for k in slices) \
+            and ".subckt bias" in text
+        self.slices = tuple(slices) if self.direct else SLICES
         self.runs = 0
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "column.sp"
@@ -76,6 +81,8 @@ class Column:
         return self.design["converter"]["vrefn"] + index * self.span / 16
 
     def node(self, k: int, path: str) -> str:
+        if self.direct:
+            return f"xk{k:02d}.{path}"
         inner = path.replace(".", "_") if self.flat else path
         return f"x1.xk{k:02d}{'_' if self.flat else '.'}{inner}"
 
@@ -87,7 +94,7 @@ class Column:
                  f".include \"{header}\"", f".include \"{netlist}\"",
                  f"VDD vdd 0 {self.vdd:g}", f"IBIAS vdd ibias {self.design['converter']['ibias']:g}"]
         ports = []
-        for k in SLICES:
+        for k in self.slices:
             # taps through the string's output resistance; references settle from the previous
             # conversion with the string's time constant, behind the multiplexer gate
             lines.append(f"VIN{k:02d} vin{k:02d} 0 {self.tap(0):g}")
@@ -102,9 +109,17 @@ class Column:
             ports += [f"vin{k:02d}", f"vhi{k:02d}", f"vlo{k:02d}", f"tk{k:02d}", f"tm{k:02d}"]
         lines.append(phases.sources(self.design, self.vdd, START_CYCLE, STOP_CYCLE + 1,
                                     {net.lower(): line for net, line in CONTROL_LINES.items()}))
-        ports += [net.lower() for net in CONTROL_LINES] + [f"out{k:02d}" for k in SLICES] + ["ibias", "vdd", "0"]
+        controls = " ".join(net.lower() for net in CONTROL_LINES)
+        if self.direct:
+            lines.append("XBIAS ibias vbp vdd 0 bias")
+            for k in self.slices:
+                lines.append(f"XK{k:02d} vin{k:02d} tk{k:02d} tm{k:02d} vhi{k:02d} vlo{k:02d} {controls} "
+                             f"out{k:02d} outb{k:02d} ibias vbp vdd 0 slice_k{k:02d}")
+        else:
+            ports += [net.lower() for net in CONTROL_LINES] + [f"out{k:02d}" for k in SLICES] + ["ibias", "vdd", "0"]
+            lines.append(f"X1 {' '.join(ports)} {CELL}")
         # trapezoidal at reltol 2e-3 moves a null by about 5 uV against gear at 1e-3, at half the time
-        lines += [f"X1 {' '.join(ports)} {CELL}", ".option reltol=2e-3 method=trap", ".end"]
+        lines += [".option reltol=2e-3 method=trap", ".end"]
         return "\n".join(lines) + "\n"
 
     def set_segment(self, k: int, segment: int, start_offset: float):
@@ -120,7 +135,12 @@ class Column:
         """One conversion with the given inputs; per slice, the stage-2 output before strobe 2, the
         references at that time, the stage-1 gates at the start and the decision after strobe 2."""
         self.runs += 1
-        for k, vin in vins.items():
+        applied = dict(vins)
+        if len(vins) == 1 and not self.direct:
+            # as in the column, the slices not measured get the same input and decide far from it
+            (value,) = vins.values()
+            applied = {k: value for k in self.slices}
+        for k, vin in applied.items():
             self.spice.command(f"alter vin{k:02d} dc={vin:.9g}")
         self.spice.command(f"tran {STEP} {self.t_stop:.6g}")
         time_axis = self.spice.vector("time")
@@ -130,23 +150,33 @@ class Column:
             import numpy as np
             return float(np.interp(when, time_axis, self.spice.vector(name)))
 
+        import numpy as np
+        clock = self.design["converter"]["clock"]
+        step1 = (time_axis >= (15 - START_CYCLE) / clock) & (time_axis <= (18.5 - START_CYCLE) / clock)
         result = {}
         for k in vins:
+            gate = self.spice.vector(self.node(k, "xc.g1p"))
             result[k] = {
                 "out2": value(self.node(k, "xc.o2p"), at) - value(self.node(k, "xc.o2m"), at),
+                "out1": value(self.node(k, "xc.o1p"), at) - value(self.node(k, "xc.o1m"), at),
+                "in2": value(self.node(k, "xc.g2p"), at) - value(self.node(k, "xc.g2m"), at),
+                "in1": value(self.node(k, "xc.g1p"), at) - value(self.node(k, "xc.g1m"), at),
                 "vlo": value(f"vlo{k:02d}", at), "vhi": value(f"vhi{k:02d}", at),
                 "gate1": value(self.node(k, "xc.g1p"), 0.0) - value(self.node(k, "xc.g1m"), 0.0),
+                "rest1": value(self.node(k, "xc.o1p"), 0.0), "rest2": value(self.node(k, "xc.o2p"), 0.0),
+                "gate1_low": float(gate[step1].min()), "gate1_high": float(gate[step1].max()),
                 "decision": value(f"out{k:02d}", self.t_stop) > self.vdd / 2,
             }
+        self.supply = -value("vdd#branch", 0.0)
         return result
 
 
 def secant(column: Column, slices, direction: str) -> dict:
-    """Null of the stage-2 output for each slice; all slices share every transient."""
+    """Null of the stage-2 output for each of the given slices."""
     segment = DIRECTIONS[direction]
     sign = 1.0 if segment < 8 else -1.0
     start = column.design["targets"]["settling_start"] * sign
-    for k in slices:
+    for k in column.slices:
         column.set_segment(k, segment, start)
     points = {k: [] for k in slices}
     x = {k: column.threshold(k, segment) for k in slices}
@@ -174,9 +204,12 @@ def secant(column: Column, slices, direction: str) -> dict:
         (x_a, r_a), (x_b, r_b) = points[k][-2], points[k][-1]
         slope = (r_b["out2"] - r_a["out2"]) / (x_b - x_a)
         reference = r_b["vlo"] + k / 16 * (r_b["vhi"] - r_b["vlo"])
+        stage_1 = (r_b["out1"] - r_a["out1"]) / (r_b["in1"] - r_a["in1"])
+        stage_2 = (r_b["out2"] - r_a["out2"]) / (r_b["in2"] - r_a["in2"])
         nulls[k] = {"null_v": x[k], "offset_v": x[k] - reference, "gain": slope, "reference_v": reference,
                     "gate1_v": r_b["gate1"], "decisions": [(p[0], p[1]["decision"]) for p in points[k]],
-                    "converged": k in done}
+                    "converged": k in done, "stage_gains": [stage_1, stage_2],
+                    "rest_v": [r_b["rest1"], r_b["rest2"]], "gate1_range_v": [r_b["gate1_low"], r_b["gate1_high"]]}
     return nulls
 
 
@@ -190,8 +223,13 @@ def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
         above = [x for x, decision in nulls[k]["decisions"] if not decision]
         low[k] = max(below) if below else None
         high[k] = min(above) if above else None
-    for _ in range(WIDENINGS):
-        missing = {k: (nulls[k]["null_v"] - BRACKET_V if low[k] is None else nulls[k]["null_v"] + BRACKET_V)
+        # decisions within the numerical noise of the transient can disagree with their order;
+        # then the bracket starts afresh around the null
+        if low[k] is not None and high[k] is not None and low[k] >= high[k]:
+            low[k] = high[k] = None
+    for widening in range(WIDENINGS):
+        reach = BRACKET_V * 3 ** widening
+        missing = {k: (nulls[k]["null_v"] - reach if low[k] is None else nulls[k]["null_v"] + reach)
                    for k in slices if low[k] is None or high[k] is None}
         if not missing:
             break
@@ -201,9 +239,17 @@ def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
                 low[k] = x if low[k] is None else max(low[k], x)
             else:
                 high[k] = x if high[k] is None else min(high[k], x)
+    ambiguous = {}
     for k in slices:
-        if low[k] is None or high[k] is None or low[k] >= high[k]:
-            raise BenchError(f"slice {k}, {direction}: no input range brackets the latch's flip")
+        # decisions that contradict their order mark a band in which the transient's numerical
+        # noise decides; the flip is taken inside it and the band is reported
+        ambiguous[k] = 0.0
+        if low[k] is not None and high[k] is not None and low[k] > high[k]:
+            ambiguous[k] = low[k] - high[k]
+            low[k], high[k] = high[k], low[k]
+        if low[k] is None or high[k] is None or low[k] == high[k]:
+            raise BenchError(f"slice {k}, {direction}: no input within {BRACKET_V * 3 ** (WIDENINGS - 1) * 1e3:g} mV "
+                             f"of the null brackets the latch's flip (decisions {nulls[k]['decisions']})")
     for _ in range(BISECTION_RUNS):
         middle = {k: (low[k] + high[k]) / 2 for k in slices}
         result = column.run(middle)
@@ -215,18 +261,23 @@ def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
     flips = {}
     for k in slices:
         flip = (low[k] + high[k]) / 2
-        flips[k] = {"flip_v": flip, "latch_v": flip - nulls[k]["null_v"], "resolution_v": high[k] - low[k]}
+        flips[k] = {"flip_v": flip, "latch_v": flip - nulls[k]["null_v"],
+                    "resolution_v": max(high[k] - low[k], ambiguous[k])}
     return flips
 
 
 def measure(column: Column, slices) -> dict:
-    nulls = {direction: secant(column, slices, direction) for direction in DIRECTIONS}
-    # the latch's flip is found once, after the hard low first step, and referred to the other
-    # direction through the ratio of the measured gains
-    column.set_segment  # noqa: B018
+    """Each slice in turn, the others of the test column sharing its input and references."""
+    nulls = {direction: {} for direction in DIRECTIONS}
+    flips = {}
     for k in slices:
-        column.set_segment(k, DIRECTIONS["low"], column.design["targets"]["settling_start"])
-    flips = bisect(column, slices, "low", nulls["low"])
+        for direction in DIRECTIONS:
+            nulls[direction].update(secant(column, [k], direction))
+        # the latch's flip is found once, after the hard low first step, and referred to the
+        # other direction through the ratio of the measured gains
+        for j in column.slices:
+            column.set_segment(j, DIRECTIONS["low"], column.design["targets"]["settling_start"])
+        flips.update(bisect(column, [k], "low", nulls["low"]))
     report = {}
     for k in slices:
         latch_low = flips[k]["latch_v"]
@@ -234,11 +285,19 @@ def measure(column: Column, slices) -> dict:
         residual = {"low": nulls["low"][k]["offset_v"] + latch_low,
                     "high": nulls["high"][k]["offset_v"] + latch_high}
         worst = max(residual.values(), key=abs)
-        report[k] = {"residual_v": worst, "residual": residual, "nulls": nulls, "latch_v": latch_low,
+        report[k] = {"residual_v": worst, "residual": residual, "nulls": {d: nulls[d][k] for d in nulls},
+                     "latch_v": latch_low,
                      "recovery_v": (nulls["low"][k]["offset_v"] - nulls["high"][k]["offset_v"]) / 2,
                      "gain": nulls["low"][k]["gain"], "gate1_v": nulls["low"][k]["gate1_v"],
                      "resolution_v": flips[k]["resolution_v"]}
     return report
+
+
+def worst_slice(report: dict) -> int:
+    """The slice whose residual is largest in magnitude."""
+    if not report:
+        raise BenchError("no slice was measured")
+    return max(report, key=lambda k: abs(report[k]["residual_v"]))
 
 
 def main() -> int:
@@ -255,12 +314,12 @@ def main() -> int:
     sampled = os.environ.get("SIGNOFF_SEED", "none") not in ("", "none")
     slices = (MISMATCH_SLICE,) if sampled else SLICES
     try:
-        column = Column(header, netlist, folder, corner, vdd)
+        column = Column(header, netlist, folder, corner, vdd, slices)
         report = measure(column, slices)
     except (BenchError, SharedError, design_file.DesignError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    worst = max(slices, key=lambda k: abs(report[k]["residual_v"]))
+    worst = worst_slice(report)
     comp = column.budget["comparator"]
     gain_1 = comp["gain_1"]
     typical = next(b for b in column.sizes["budgets"] if b["corner"] == "tt")["comparator"]
@@ -271,9 +330,15 @@ def main() -> int:
     print(f"predicted_pair_sigma_mv = {typical['stage_sigma_v'][0] * 1e3:.6g}")
     for k in slices:
         r = report[k]
+        low = r["nulls"]["low"]
+        print(f"slice {k}: stage outputs at rest {low['rest_v'][0]:.3f} and {low['rest_v'][1]:.3f} V, stage gains "
+              f"{low['stage_gains'][0]:.2f} and {low['stage_gains'][1]:.2f}, stage-1 gate in step 1 "
+              f"{min(r['nulls'][d]['gate1_range_v'][0] for d in r['nulls']):.3f} to "
+              f"{max(r['nulls'][d]['gate1_range_v'][1] for d in r['nulls']):.3f} V")
         print(f"slice {k}: after a low first step {r['residual']['low'] * 1e3:.4f} mV, after a high one "
               f"{r['residual']['high'] * 1e3:.4f} mV, latch {r['latch_v'] * 1e3:.4f} mV at VIN, recovery "
               f"{r['recovery_v'] * 1e3:.4f} mV, gain {r['gain']:.4g} V/V, resolution {r['resolution_v'] * 1e6:.1f} uV")
+    print(f"comparator current in acquisition {(column.supply - 2 * column.design['converter']['ibias']) / len(column.slices) * 1e9:.1f} nA")
     print(f"{column.runs} transients in {time.monotonic() - start:.1f} s")
     (folder / "offset.json").write_text(json.dumps({str(k): report[k] for k in slices}, indent=1, default=str))
     return 0

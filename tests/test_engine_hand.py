@@ -38,9 +38,9 @@ def test_residual_offset_by_hand(budget):
     # pair 0.93 mV, load 0.26 uS x 2.63 mV / 2.52 uS, bleed 1.29 uS x 1.31 mV / 2.52 uS
     stage = (0.93e-3 ** 2 + 0.27e-3 ** 2 + 0.67e-3 ** 2) ** 0.5
     assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.363, rel=0.05)
-    # 7.45 mV / (9.8 x 0.72 x 5.1) / 0.363
-    assert terms["latch"] == pytest.approx(0.57e-3, rel=0.05)
-    assert terms["total"] == pytest.approx(0.68e-3, rel=0.05)
+    # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.8 x 0.72 x 5.1) / 0.363
+    assert terms["latch"] == pytest.approx(0.80e-3, rel=0.05)
+    assert terms["total"] == pytest.approx(0.88e-3, rel=0.05)
 
 
 def test_latch_tau_by_hand(budget):

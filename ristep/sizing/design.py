@@ -42,7 +42,7 @@ SCHEMA = {
                "latch": [["m", "m"]]},
     "slice": {"dummy_units": INTEGER},
     "timing": {"nonoverlap": "s", "edge": "s"},
-    "bias": {"branches": "A"},
+    "bias": {"branches": "A", "bypass": "F"},
     "logic": {"power_tt": "W", "leakage_ff_hot": "W"},
     "switching": {"gate_cap_per_switch": "F", "switches_per_slice": INTEGER, "latch_cap": "F"},
 }

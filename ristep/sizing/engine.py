@@ -215,7 +215,9 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
         "stage 2 (pair, load, bleed)": refer(stage_sigma[1], ahead_2 * (1 + gain_2), vin_gain),
         "stage-2 feedback and equaliser injection": refer(feedback * math.sqrt(2), ahead_2, vin_gain),
         "S1 and dummy injection": math.hypot(s1_n, s1_p) * math.sqrt(2) / divider_1,
-        "latch": refer(eq.pair_offset_sigma(avt, comp["latch_w"], comp["latch_l"]), ahead_2 * gain_2, vin_gain),
+        # the input pair and the cross-coupled NMOS pair of the latch both set its offset
+        "latch": refer(math.sqrt(2) * eq.pair_offset_sigma(avt, comp["latch_w"], comp["latch_l"]),
+                       ahead_2 * gain_2, vin_gain),
     }
     residual = dict(terms, total=eq.root_sum_square(terms))
 
@@ -508,6 +510,7 @@ def cell_parameters(design: dict, string: dict, typical: dict) -> dict:
             "feedback_w": comp["feedback_w"] * um, "feedback_l": comp["feedback_l"] * um,
             "feedback_pw": comp["feedback_pw"] * um, "feedback_pl": comp["feedback_pl"] * um,
             "latch_w": comp["latch_w"] * um, "latch_l": comp["latch_l"] * um,
+            "bypass_ff": design["bias"]["bypass"] * 1e15,
         },
         "slice": {"dummy_units": design["slice"]["dummy_units"],
                   "s1_copy_wn": copy["wn"] * um, "s1_copy_ln": copy["ln"] * um,

@@ -1,0 +1,60 @@
+"""One-time check of the offset bench: a plain bisection on the latch output, run again on the deck
+of a finished offset run, against that run's secant-and-bisection result."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).parents[1]))
+
+import offset  # noqa: E402
+
+SPAN_V = 3e-3
+STEPS = 12
+
+
+def flip(column, k, direction) -> float:
+    """Input at which slice k's latch flips, by bisection alone over the threshold plus or minus SPAN_V."""
+    segment = offset.DIRECTIONS[direction]
+    sign = 1.0 if segment < 8 else -1.0
+    column.set_segment(k, segment, column.design["targets"]["settling_start"] * sign)
+    threshold = column.threshold(k, segment)
+    low, high = threshold - SPAN_V, threshold + SPAN_V
+    ends = column.run({k: low})[k]["decision"], column.run({k: high})[k]["decision"]
+    if ends != (True, False):
+        raise offset.BenchError(f"slice {k}, {direction}: the latch does not flip within {SPAN_V * 1e3:g} mV")
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        if column.run({k: middle})[k]["decision"]:
+            low = middle
+        else:
+            high = middle
+    result = column.run({k: (low + high) / 2})[k]
+    reference = result["vlo"] + k / 16 * (result["vhi"] - result["vlo"])
+    return (low + high) / 2 - reference
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="a finished offset run folder (header.spice, cells.spice, offset.json)")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--slice", type=int, default=8)
+    args = parser.parse_args(argv)
+    bench = json.loads((args.run / "offset.json").read_text())[str(args.slice)]
+    slices = (args.slice,) if len(json.loads((args.run / "offset.json").read_text())) == 1 else offset.SLICES
+    column = offset.Column(args.run / "header.spice", args.run / "cells.spice", args.run / "crosscheck",
+                           args.corner, args.vdd, slices)
+    for direction in offset.DIRECTIONS:
+        found = flip(column, args.slice, direction)
+        print(f"slice {args.slice}, {direction} first step: bisection {found * 1e3:.4f} mV, "
+              f"offset bench {bench['residual'][direction] * 1e3:.4f} mV, "
+              f"difference {(found - bench['residual'][direction]) * 1e6:.1f} uV")
+    print(f"{column.runs} transients")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
