@@ -47,7 +47,7 @@ x1 inp inm strobe out outb vdd 0 latch
 .control
 set num_threads=1
 set wr_singlescale
-tran 1p 20n 9n
+tran 2p 120n 9n
 let spread = v(x1.lxp) - v(x1.lxm)
 wrdata spread.txt spread
 .endc

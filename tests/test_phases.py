@@ -32,7 +32,7 @@ def test_pwl_starts_high_inside_a_window_and_waits_the_nonoverlap(design):
     assert text.startswith("PWL(0 1.8 ")
     strobe = phases.pwl(design, "strobe", 1.8, 11.0, 27.1)
     first_rise = float(strobe.split()[2])
-    assert first_rise == pytest.approx((18.5 - 11.0) / 3.2e6 + 5e-9)
+    assert first_rise == pytest.approx((18.0 - 11.0) / 3.2e6 + 5e-9)
 
 
 def test_inverted_line(design):
@@ -40,7 +40,7 @@ def test_inverted_line(design):
 
 
 def test_event_time(design):
-    assert phases.event_time(design, "strobe", 11.0, "on", 1) == pytest.approx((26.5 - 11.0) / 3.2e6)
+    assert phases.event_time(design, "strobe", 11.0, "on", 1) == pytest.approx((26.0 - 11.0) / 3.2e6)
     with pytest.raises(phases.PhaseError):
         phases.event_time(design, "strobe", 11.0, "on", 5)
 
