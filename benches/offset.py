@@ -20,7 +20,11 @@ SLICES = (1, 8, 15)
 MISMATCH_SLICE = 8
 START_CYCLE = 11.9
 STOP_CYCLE = 27.0
-STEP = "40n"
+# Monte Carlo runs at tt use the fast settings, which agree with reltol 1e-4 within 40 uV there;
+# the corner runs use the careful ones, because at ss_cold the latch's decision moves by up to
+# 0.7 mV with the fast ones (doc/comparator.md)
+FAST = (".option reltol=2e-3 method=trap", "40n")
+CAREFUL = (".option reltol=1e-3 method=gear", "20n")
 CONTROL_LINES = {
     "ACQ": ("acq", False), "ACQB": ("acq", True), "STEP1": ("step1", False), "STEP1B": ("step1", True),
     "STEP2": ("step2", False), "STEP2B": ("step2", True), "RST": ("rst", False), "RSTB": ("rst", True),
@@ -45,7 +49,8 @@ class BenchError(Exception):
 class Column:
     """The test column loaded once; sources are altered between transients, so mismatch stays."""
 
-    def __init__(self, header: Path, netlist: Path, folder: Path, corner: str, vdd: float, slices=SLICES):
+    def __init__(self, header: Path, netlist: Path, folder: Path, corner: str, vdd: float, slices=SLICES,
+                 settings=CAREFUL):
         self.design = design_file.load(ROOT / "design" / "adc8.toml")
         sizes_path = ROOT / "build" / "design" / "adc8.json"
         try:
@@ -70,6 +75,7 @@ class Column:
             and ".subckt bias" in text
         self.slices = tuple(slices) if self.direct else SLICES
         self.runs = 0
+        self.options, self.step = settings
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "column.sp"
         deck.write_text(self.deck(header, netlist))
@@ -118,8 +124,7 @@ class Column:
         else:
             ports += [net.lower() for net in CONTROL_LINES] + [f"out{k:02d}" for k in SLICES] + ["ibias", "vdd", "0"]
             lines.append(f"X1 {' '.join(ports)} {CELL}")
-        # trapezoidal at reltol 2e-3 moves a null by about 5 uV against gear at 1e-3, at half the time
-        lines += [".option reltol=2e-3 method=trap", ".end"]
+        lines += [self.options, ".end"]
         return "\n".join(lines) + "\n"
 
     def set_segment(self, k: int, segment: int, start_offset: float):
@@ -142,7 +147,7 @@ class Column:
             applied = {k: value for k in self.slices}
         for k, vin in applied.items():
             self.spice.command(f"alter vin{k:02d} dc={vin:.9g}")
-        self.spice.command(f"tran {STEP} {self.t_stop:.6g}")
+        self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
         time_axis = self.spice.vector("time")
         at = self.t_strobe2 - 1e-9
 
@@ -167,7 +172,9 @@ class Column:
                 "gate1_low": float(gate[step1].min()), "gate1_high": float(gate[step1].max()),
                 "decision": value(f"out{k:02d}", self.t_stop) > self.vdd / 2,
             }
-        self.supply = -value("vdd#branch", 0.0)
+        # static supply current in step 2; at t = 0 the holding latch may sit at its symmetric
+        # operating point, which draws crowbar current until the first strobe sets it
+        self.supply = -value("vdd#branch", at - 10e-9)
         return result
 
 
@@ -314,7 +321,7 @@ def main() -> int:
     sampled = os.environ.get("SIGNOFF_SEED", "none") not in ("", "none")
     slices = (MISMATCH_SLICE,) if sampled else SLICES
     try:
-        column = Column(header, netlist, folder, corner, vdd, slices)
+        column = Column(header, netlist, folder, corner, vdd, slices, FAST if sampled else CAREFUL)
         report = measure(column, slices)
     except (BenchError, SharedError, design_file.DesignError) as error:
         print(f"offset: {error}", file=sys.stderr)
@@ -338,7 +345,7 @@ def main() -> int:
         print(f"slice {k}: after a low first step {r['residual']['low'] * 1e3:.4f} mV, after a high one "
               f"{r['residual']['high'] * 1e3:.4f} mV, latch {r['latch_v'] * 1e3:.4f} mV at VIN, recovery "
               f"{r['recovery_v'] * 1e3:.4f} mV, gain {r['gain']:.4g} V/V, resolution {r['resolution_v'] * 1e6:.1f} uV")
-    print(f"comparator current in acquisition {(column.supply - 2 * column.design['converter']['ibias']) / len(column.slices) * 1e9:.1f} nA")
+    print(f"comparator current in step 2 {(column.supply - 2 * column.design['converter']['ibias']) / len(column.slices) * 1e9:.1f} nA")
     print(f"{column.runs} transients in {time.monotonic() - start:.1f} s")
     (folder / "offset.json").write_text(json.dumps({str(k): report[k] for k in slices}, indent=1, default=str))
     return 0

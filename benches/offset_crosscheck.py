@@ -44,9 +44,10 @@ def main(argv=None) -> int:
     parser.add_argument("--slice", type=int, default=8)
     args = parser.parse_args(argv)
     bench = json.loads((args.run / "offset.json").read_text())[str(args.slice)]
-    slices = (args.slice,) if len(json.loads((args.run / "offset.json").read_text())) == 1 else offset.SLICES
+    sampled = len(json.loads((args.run / "offset.json").read_text())) == 1
+    slices = (args.slice,) if sampled else offset.SLICES
     column = offset.Column(args.run / "header.spice", args.run / "cells.spice", args.run / "crosscheck",
-                           args.corner, args.vdd, slices)
+                           args.corner, args.vdd, slices, offset.FAST if sampled else offset.CAREFUL)
     for direction in offset.DIRECTIONS:
         found = flip(column, args.slice, direction)
         print(f"slice {args.slice}, {direction} first step: bisection {found * 1e3:.4f} mV, "

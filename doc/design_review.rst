@@ -39,9 +39,12 @@ Findings
      - Equalising switches across each stage's outputs at the start of step 2
        (the reset switch of Chapter 4 Section 5.5.3), their injection mismatch
        in the offset table, and step 2 lengthened to 2.5 us.
-     - not built yet: comes with the comparator at schematic level, as an
-       offset-bench case with a hard first-step overdrive and a small
-       second-step input
+     - The offset bench drives the first step hard in both directions before
+       every second-step search, with the references settling from 0.35 V,
+       and reports the larger null (doc/comparator.md). Equalising alone did
+       not bring the common mode back at ss_cold, so the bleed current is
+       turned aside while the outputs are equalised. The recovery memory is
+       at most 0.5 mV at ss_cold on the schematic
    * - 3
      - The offset budget took the gain from VIN to the stage-1 gate as 1,
        while with Cv = 50 fF it is only 0.46 to 0.53 and the offset row
@@ -92,9 +95,11 @@ Findings
        and the bench sources, and the release fault patches it. The length
        fault targets the pair-offset goal, with its offset entry listed as a
        miss if it escapes.
-     - not built yet: the ``[[fault]]`` entries come with the comparator at
-       schematic level and its offset bench, and the generated phase decode
-       with the logic macro and sequencer
+     - The phase table lives in design/adc8.toml and ristep/phases.py writes
+       the offset bench's sources from it (tests/test_phases.py). The
+       generated sequencer decode comes with the logic macro and sequencer,
+       and the ``[[fault]]`` entries with the laid-out slice, once the offset
+       rows are met there
    * - 7
      - Equation 4.19 alone predicts 404 fF of array load where the string
        sees about 0.7 pF, a 42% miss against the 30% row.
@@ -137,8 +142,10 @@ Findings
      - The offset bench finds the null by a secant search of two or three
        steps, and a one-time bisection on the latch at the largest-offset
        sample and at one extreme corner checks that method.
-     - not built yet: comes with the comparator at schematic level with its
-       offset bench, where the cross-check is recorded
+     - The offset bench's secant of three runs per direction, and the
+       one-time bisection recorded in doc/comparator.md: it agrees within
+       0.08 mV at the largest-offset sample at tt, and it disagrees at
+       ss_cold, where the result is listed as open
    * - minor: logic power
      - Sixty flip-flops clocked at 3.2 MHz draw about 9 uW, five times the
        planned figure.
@@ -172,8 +179,11 @@ Findings
        is at VDD.
      - minor
      - The feedback switches are NMOS only.
-     - not built yet: comes with the comparator at schematic level (nominal
-       offset run at ff_hot)
+     - Changed at schematic level: an NMOS alone cannot pass the stage-2
+       auto-zero level, so the feedback switches are transmission gates whose
+       PMOS is 0.5 um long, which keeps its leakage in the femtoampere range
+       (doc/comparator.md). The leakage run on the built comparator comes with
+       the corner crossings
    * - minor: VALID
      - Tying VALID to a change of D gave no pulse when the same code came
        twice.
@@ -214,17 +224,19 @@ Findings
        single slice cannot stand for the column.
      - minor
      - The nominal offset runs take slices 1, 8 and 15.
-     - not built yet: comes with the capacitor arrays and slice laid out, in
-       the offset bench's nominal runs
+     - The offset bench's nominal runs at every corner (doc/comparator.md):
+       slices 1 and 15 show up to 0.6 and 0.75 mV that slice 8 does not, from
+       the reset switch's charge splitting against the VIN switches'
+       resistance. The laid-out slices come with the capacitor arrays
 
 Second review
 -------------
 
 The issue "Cases from a second review of the plan" raises three further
-cases, found by reading the plan and the specification. Nothing has been
-simulated for them yet. All three concern parts that are not built, so each
-rule is written into the description of the pending row that will bring its
-test.
+cases, found by reading the plan and the specification. Cases 1 and 3 came
+with the comparator and its offset bench and are handled there. Case 2
+concerns the linearity bench, which is not built, so its rule is written into
+the description of the pending row that will bring its test.
 
 .. list-table::
    :header-rows: 1
@@ -239,12 +251,12 @@ test.
        and strobe 2 can latch the old sign. Step 1 also disturbs its taps
        without any equalising, and that error cancels at T8, the only carry
        that sign-off converts.
-     - not built yet: the rules are in the descriptions of
-       ``todo:cell:comparator`` (the equalisers stay closed in both steps
-       until the taps are within a few mV, with time left for the preamps),
-       ``todo:bench:offset_mc`` (the slice bench drives its taps through the
-       string's impedance) and ``todo:bench:major_carry`` (a carry away from
-       mid-scale, where the step-1 disturbance does not cancel)
+     - Fixed at schematic level. Both stages are equalised in step 1 and in
+       step 2, stage 1 until three cycles and stage 2 until four cycles into
+       step 2, with the bleed turned aside, and the offset bench drives its
+       taps through the string's output resistance and its references from a
+       0.35 V start with the engine's ss_cold time constant. The carry away
+       from mid-scale stays in ``todo:bench:major_carry``
    * - 2
      - The linearity bench gives every slice the same mean offset, which only
        shifts the transfer curve. Nominal offsets of +1.2 mV in slice 1 and
@@ -259,7 +271,8 @@ test.
        no latch offset. A latch sigma of 25 mV (0.44 mV at VIN) would put the
        true figure at about 1.6 mV against the 1.5 mV limit while the bench
        still reports about 0.7 mV.
-     - not built yet: the rule is in the description of
-       ``todo:bench:offset_mc`` (every sample also finds the latch's own
-       offset by a short bisection, divides it by the measured gain from VIN
-       and adds it with its sign to ``residual_mv``)
+     - Fixed. Every offset run also bisects the latch's flip around the
+       preamp null, and ``residual_mv`` is that flip against the ideal
+       threshold, so the latch's own offset is in it with its sign. On the
+       Monte Carlo the latch contributes about 0.2 mV sigma at VIN, close to
+       what the case supposed
