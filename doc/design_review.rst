@@ -144,8 +144,8 @@ Findings
        sample and at one extreme corner checks that method.
      - The offset bench's secant of three runs per direction, and the
        one-time bisection recorded in doc/comparator.md: it agrees within
-       0.08 mV at the largest-offset sample at tt, and it disagrees at
-       ss_cold, where the result is listed as open
+       0.08 mV at the largest-offset sample at tt and within 0.30 mV at
+       ss_cold, where the difference is listed as open
    * - minor: logic power
      - Sixty flip-flops clocked at 3.2 MHz draw about 9 uW, five times the
        planned figure.
@@ -225,7 +225,7 @@ Findings
      - minor
      - The nominal offset runs take slices 1, 8 and 15.
      - The offset bench's nominal runs at every corner (doc/comparator.md):
-       slices 1 and 15 show up to 0.6 and 0.75 mV that slice 8 does not, from
+       slices 1 and 15 show up to 0.67 and 0.78 mV that slice 8 does not, from
        the reset switch's charge splitting against the VIN switches'
        resistance. The laid-out slices come with the capacitor arrays
 
@@ -252,7 +252,7 @@ the description of the pending row that will bring its test.
        without any equalising, and that error cancels at T8, the only carry
        that sign-off converts.
      - Fixed at schematic level. Both stages are equalised in step 1 and in
-       step 2, stage 1 until three cycles and stage 2 until four cycles into
+       step 2, stage 1 for four cycles and stage 2 for five cycles of
        step 2, with the bleed turned aside, and the offset bench drives its
        taps through the string's output resistance and its references from a
        0.35 V start with the engine's ss_cold time constant. The carry away

@@ -237,10 +237,10 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
     injection = 0.5 * cox * (tg["wn"] * tg["ln"]) * (corner.vdd - 0.9) / top_f
     mean = injection * mismatch[0] / divider_1
 
-    # stage-1 self-bias and the gate's excursion in step 1 (top plate moves up to 14/16 of the span)
+    # stage-1 self-bias and the gate's excursion in step 1 (the top plate moves by up to 15/16 of the span)
     rest = self_bias(nfet, comp["stage1_tail"] / 2 * (1 - bleeds[0]), load_ratio, corner.vdd, ut)
     span = conv["vrefp"] - conv["vrefn"]
-    swing = vin_gain * span * (2 ** conv["msb_bits"] - 2) / 2 ** conv["msb_bits"]
+    swing = vin_gain * span * (2 ** conv["msb_bits"] - 1) / 2 ** conv["msb_bits"]
 
     # latch regeneration at the metastable point, both pairs at half the supply
     ratio = comp["latch_w"] / comp["latch_l"]
