@@ -21,8 +21,10 @@ The project needs these tools on PATH: Magic, Netgen, ngspice, KLayout and `sign
 | benches/ | ngspice studies and bench scripts |
 | signoff/ | adc8.toml, the locked specification adc8.limits.toml and the pending list |
 | tests/ | pytest; cases/ holds inputs written here, fixtures/ files from elsewhere |
-| doc/ | design notes: leaf cells, design review table, CI time |
+| doc/ | design notes: leaf cells, sizing engine, comparator, design review table, CI time |
 
-`make` first runs the sizing engine, `ristep size design/adc8.toml`, which prints the budget per corner and writes build/design/adc8.json, and then draws each leaf cell with the engine's sizes (doc/engine.md). `make process` regenerates the committed process table from ngspice.
+`make` first runs the sizing engine, `ristep size design/adc8.toml`, which prints the budget per corner and writes build/design/adc8.json. It then draws each leaf cell with the engine's sizes (doc/engine.md) and writes the schematics of the comparator, the bias block and the slices with `ristep netlist` (doc/comparator.md). `make process` regenerates the committed process table from ngspice.
+
+Signoff runs the offset bench, benches/offset.py, on the schematic of the test column of slices 1, 8 and 15: 40 Monte Carlo samples at tt and a nominal run at every corner. `python3 benches/latch.py` measures the latch's regeneration constant, and `python3 benches/offset_crosscheck.py` repeats a finished offset run with a plain bisection.
 
 `make characterise` extracts the leaf cells with `signoff extract` and prints their capacitance, resistance and switch on-resistance at tt and ss_cold (doc/cells.md).
