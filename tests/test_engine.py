@@ -138,3 +138,17 @@ def test_process_table_missing_corner(tmp_path):
     table.write_text("{not json")
     with pytest.raises(engine.EngineError, match="not valid JSON"):
         engine.load_table(table, ["tt"])
+
+
+def test_params_of_a_missing_cell_or_sizes(tmp_path):
+    missing = subprocess.run([sys.executable, "-m", "ristep.cli", "params", "cap_unit", "--sizes",
+                              str(tmp_path / "none.json")], cwd=ROOT, capture_output=True, text=True)
+    assert missing.returncode == 1 and "cannot read sizes" in missing.stderr
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps({"sizes": {"cap_unit": {"w": 3.0, "l": 3.0}}}))
+    unknown = subprocess.run([sys.executable, "-m", "ristep.cli", "params", "res_half", "--sizes", str(sizes)],
+                             cwd=ROOT, capture_output=True, text=True)
+    assert unknown.returncode == 1 and "no cell res_half" in unknown.stderr
+    known = subprocess.run([sys.executable, "-m", "ristep.cli", "params", "cap_unit", "--sizes", str(sizes)],
+                           cwd=ROOT, capture_output=True, text=True)
+    assert known.stdout.strip() == "w 3 l 3"
