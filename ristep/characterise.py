@@ -106,9 +106,10 @@ def split_capacitance(c_top: float, c_bot: float, c_both: float) -> dict:
     }
 
 
-def measure_res(netlist: Path, corner: kit.Corner, folder: Path) -> dict:
-    body = """
-x1 a 0 0 res_half
+def resistance_body(instance: str) -> str:
+    """Deck body that prints r_half, the resistance of x1 between a and ground at 0.1 V."""
+    return f"""
+{instance}
 va a 0 0.1
 .control
 set num_threads=1
@@ -116,6 +117,10 @@ op
 let r_half = 0.1 / abs(i(va))
 print r_half
 .endc"""
+
+
+def measure_res(netlist: Path, corner: kit.Corner, folder: Path) -> dict:
+    body = resistance_body("x1 a 0 0 res_half")
     figures = spice.run(_deck("res_half resistance", corner, netlist, body), folder, "res_half")
     return {"r_half_ohm": _need(figures, "r_half", "res_half")}
 
