@@ -44,7 +44,7 @@ Findings
        and reports the larger null (doc/comparator.md). Equalising alone did
        not bring the common mode back at ss_cold, so the bleed current is
        turned aside while the outputs are equalised. The recovery memory is
-       at most 0.5 mV at ss_cold on the schematic
+       at most 0.50 mV at ss_cold on the schematic
    * - 3
      - The offset budget took the gain from VIN to the stage-1 gate as 1,
        while with Cv = 50 fF it is only 0.46 to 0.53 and the offset row
@@ -144,8 +144,8 @@ Findings
        sample and at one extreme corner checks that method.
      - The offset bench's secant of three runs per direction, and the
        one-time bisection recorded in doc/comparator.md: it agrees within
-       0.08 mV at the largest-offset sample at tt and within 0.30 mV at
-       ss_cold, where the difference is listed as open
+       0.02 mV at the largest-offset sample at tt, and at ss_cold the bench
+       reads up to 0.25 mV larger, which is listed as open
    * - minor: logic power
      - Sixty flip-flops clocked at 3.2 MHz draw about 9 uW, five times the
        planned figure.
@@ -225,7 +225,7 @@ Findings
      - minor
      - The nominal offset runs take slices 1, 8 and 15.
      - The offset bench's nominal runs at every corner (doc/comparator.md):
-       slices 1 and 15 show up to 0.67 and 0.78 mV that slice 8 does not, from
+       slices 1 and 15 show up to 0.68 and 0.79 mV that slice 8 does not, from
        the reset switch's charge splitting against the VIN switches'
        resistance. The laid-out slices come with the capacitor arrays
 
@@ -274,5 +274,5 @@ the description of the pending row that will bring its test.
      - Fixed. Every offset run also bisects the latch's flip around the
        preamp null, and ``residual_mv`` is that flip against the ideal
        threshold, so the latch's own offset is in it with its sign. On the
-       Monte Carlo the latch contributes about 0.2 mV sigma at VIN, close to
-       what the case supposed
+       Monte Carlo the latch contributes 0.24 mV sigma at VIN, close to what
+       the case supposed
