@@ -1,7 +1,6 @@
 """Latch regeneration constant at every corner, from a small initial imbalance, against the engine."""
 
 import json
-import math
 import sys
 from pathlib import Path
 

@@ -2,11 +2,12 @@
 the latch's flip point by bisection, each after a hard first step in both directions."""
 
 import json
-import math
 import os
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parents[1]))
 
@@ -152,10 +153,8 @@ class Column:
         at = self.t_strobe2 - 1e-9
 
         def value(name, when):
-            import numpy as np
             return float(np.interp(when, time_axis, self.spice.vector(name)))
 
-        import numpy as np
         clock = self.design["converter"]["clock"]
         step1 = (time_axis >= (15 - START_CYCLE) / clock) & (time_axis <= (18.5 - START_CYCLE) / clock)
         result = {}
