@@ -223,6 +223,9 @@ def characterise(extracted: Path, limits: Path, corner_names: list[str], work: P
     for name in corner_names:
         if name not in corners:
             raise CharacteriseError(f"corner {name} is not in {limits} (has {', '.join(corners)})")
+    # the hand checks are made at tt, so a run without it would check nothing
+    if "tt" not in corner_names:
+        raise CharacteriseError("the corners must include tt, where the figures are checked by hand")
     cells = {cell: read_extracted(extracted / f"{cell}.spice", cell) for cell in CELL_PORTS}
     results = {}
     for name in corner_names:
@@ -239,8 +242,6 @@ def characterise(extracted: Path, limits: Path, corner_names: list[str], work: P
 
 
 def hand_checks(cells: dict, results: dict, corner: kit.Corner, work: Path) -> dict:
-    if "tt" not in results:
-        return {}
     cap = cells["cap_unit"]["devices"]["sky130_fd_pr__cap_mim_m3_1"][0]
     res_model, res_devices = next(
         (model, found) for model, found in cells["res_half"]["devices"].items() if "res_xhigh_po" in model)

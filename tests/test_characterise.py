@@ -122,3 +122,8 @@ def test_lone_devices_in_parallel_halve_the_resistance(tt, tmp_path):
     single = ch.lone_devices_ohm("switch_tg", one, tt, 0.3, tmp_path)
     assert ch.lone_devices_ohm("switch_tg", two, tt, 0.3, tmp_path) == pytest.approx(single / 2, rel=1e-3)
     assert 300 < single < 3000
+
+
+def test_characterise_without_tt_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="must include tt"):
+        ch.characterise(NETLISTS, LIMITS, ["ss_cold"], tmp_path)
