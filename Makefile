@@ -4,11 +4,13 @@ DESIGN := design/adc8.toml
 SIZES := build/design/adc8.json
 BLOCKS := latch comparator bias slice_k01 slice_k08 slice_k15 slices_1_8_15
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+ARRAYS := cap_array2 cap_array3 cap_array4 cap_array5 cap_replica
+ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all sizes check test signoff characterise process clean
+.PHONY: all sizes arrays check test ring signoff characterise process clean
 
-all: $(SIZES) $(GDS) $(NETLISTS)
+all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS)
 
 sizes: $(SIZES)
 
@@ -18,16 +20,30 @@ $(SIZES): $(DESIGN) design/process/sky130.json signoff/adc8.limits.toml $(wildca
 $(NETLISTS) &: $(SIZES) design/process/sky130.json ristep/netlist.py
 	$(PYTHON) -m ristep.cli netlist --sizes $(SIZES)
 
+arrays: $(ARRAY_GDS)
+
+TILER := $(SIZES) build/gds/cap_unit.gds build/gds/cap_dummy.gds $(wildcard ristep/tiler/*.py)
+
+build/gds/cap_array%.gds: $(TILER)
+	$(PYTHON) -m ristep.cli tile cap_array$*
+
+build/gds/cap_replica.gds: $(TILER)
+	$(PYTHON) -m ristep.cli tile cap_replica
+
 build/gds/%.gds: cells/%.tcl cells/common.tcl cells/magic.sh $(SIZES)
 	params=$$($(PYTHON) -m ristep.cli params $* --sizes $(SIZES)) && RISTEP_PARAMS="$$params" cells/magic.sh $*
 
 test:
 	$(PYTHON) -m pytest -q
 
+# the project's own layout check, on every array
+ring: $(ARRAY_GDS)
+	$(PYTHON) -m ristep.dummy_ring --placements build/tiler $(ARRAY_GDS)
+
 signoff: all
 	signoff run signoff/adc8.toml
 
-check: all test signoff
+check: all test ring signoff
 
 characterise: all
 	signoff extract signoff/adc8.toml

@@ -1,7 +1,7 @@
 # Unit MiM capacitor of the arrays
 source [file join [file dirname [info script]] common.tcl]
 
-set p [ristep::params {w 3.0 l 3.0 pitch_x 5.6 pitch_y 5.2 margin 0.3 channel 0.6 tab 0.4 out build/gds}]
+set p [ristep::params {w 3.0 l 3.0 pitch_x 6.0 pitch_y 5.2 margin 0.3 channel 0.6 tab 0.4 out build/gds}]
 set bbox [ristep::mim_unit cap_unit $p 0]
 ristep::finish cap_unit [dict get $p out]/cap_unit.gds $bbox
 quit -noprompt

@@ -98,6 +98,16 @@ proc ristep::mim_unit {cell p dummy} {
     if {$x0 + $dev_w + 0.3 > $pitch_x + $x0} {
         error "pitch_x $pitch_x is narrower than the device and its spacing"
     }
+    # capm.11: a MiM keeps 1.34 um from any other metal3, here the bottom plate of the unit
+    # on its left and the tab of the unit above
+    set capm_x1 [expr {$x0 + 0.2}]
+    set capm_y2 [expr {$y0 + 0.2 + $l}]
+    if {$x0 + $dev_w + 1.34 > $pitch_x + $capm_x1 + 1e-6} {
+        error "pitch_x $pitch_x puts the next unit's MiM within 1.34 um of this bottom plate (capm.11)"
+    }
+    if {$capm_y2 + 1.34 > $pitch_y + 1e-6} {
+        error "pitch_y $pitch_y puts the unit above within 1.34 um of this MiM (capm.11)"
+    }
 
     set stub_x1 [expr {($top_x1 + $top_x2) / 2.0 - $tab / 2.0}]
     set stub_x2 [expr {$stub_x1 + $tab}]
@@ -106,6 +116,18 @@ proc ristep::mim_unit {cell p dummy} {
     set bot_x1 [expr {$x0 + 0.2}]
     set bot_x2 [expr {$bot_x1 + $tab}]
     ristep::rect m3 $bot_x1 0 $bot_x2 $y0
+
+    # A top-plate strap runs from the bottom edge up to the rail, between the plate's contact
+    # and the bottom-plate strip, so the tiler can join units in a column on m4. The dummy
+    # has none, which leaves its column free for the top plate's way out of the ring.
+    if {!$dummy} {
+        set strap_x1 [expr {$top_x2 + 0.3}]
+        set strap_x2 [expr {$strip_x1 - 0.3}]
+        if {$strap_x2 - $strap_x1 < 0.3} {
+            error "no room for the top-plate strap between x $strap_x1 and $strap_x2"
+        }
+        ristep::rect m4 $strap_x1 0 $strap_x2 $rail_y1
+    }
 
     if {$dummy} {
         # both plates on the rail

@@ -16,6 +16,7 @@ CELL_PORTS = {
     "switch_tg": ["A", "B", "EN", "ENB", "VDD", "VSS"],
     "switch_mux": ["A", "B", "EN", "ENB", "VDD", "VSS"],
 }
+ARRAYS = ("cap_array2", "cap_array3", "cap_array4", "cap_array5", "cap_replica")
 SWITCH_POINTS = (0.3, 0.9, 1.5)
 SWEEP = (0.3, 1.5, 0.025)
 FREQUENCY = 1e6
@@ -32,7 +33,7 @@ class CharacteriseError(Exception):
     pass
 
 
-def read_extracted(path: Path, cell: str) -> dict:
+def read_extracted(path: Path, cell: str, expected: list | None = None) -> dict:
     """Reads one netlist written by 'signoff extract' and returns its ports and devices."""
     if not path.is_file():
         raise CharacteriseError(f"{path}: no extracted netlist (run 'signoff extract' first)")
@@ -43,7 +44,7 @@ def read_extracted(path: Path, cell: str) -> dict:
     if not re.search(r"^\.ends\b", text[header.end():], re.MULTILINE | re.IGNORECASE):
         raise CharacteriseError(f"{path}: .subckt {cell} has no .ends")
     ports = header.group(1).split()
-    expected = CELL_PORTS[cell]
+    expected = expected or CELL_PORTS[cell]
     if ports != expected:
         raise CharacteriseError(f"{path}: ports are {ports}, expected {expected}")
     devices = {}
@@ -92,6 +93,73 @@ print c_top c_bot c_both
     figures = spice.run(_deck("cap_unit capacitance", corner, netlist, body), folder, "cap_unit")
     return split_capacitance(_need(figures, "c_top", "cap_unit"), _need(figures, "c_bot", "cap_unit"),
                              _need(figures, "c_both", "cap_unit"))
+
+
+def array_deck_body(cell: str, ports: list) -> str:
+    """One instance of the array per drive pattern: each bottom-plate net alone, the top plate
+    alone, and all bottom plates together. Every other port sits at AC ground, and the top plate
+    is always fed through its own source, whose current is read."""
+    nets = ports[1:-1]
+    patterns = [(net, {net}) for net in nets] + [("top", {"TOP"}), ("bottoms", set(nets))]
+    lines, prints = [], []
+    for index, (name, driven) in enumerate(patterns):
+        top = f"t{index}"
+        drive = f"d{index}"
+        connections = [top] + [drive if net in driven else "0" for net in nets] + ["0"]
+        lines.append(f"x{index} {' '.join(connections)} {cell}")
+        lines.append(f"vt{index} {top} 0 dc 0" + (" ac 1" if "TOP" in driven else ""))
+        if driven - {"TOP"}:
+            lines.append(f"vd{index} {drive} 0 dc 0 ac 1")
+        source = f"vd{index}" if name == "bottoms" else f"vt{index}"
+        prints.append(f"let c_{name.lower()} = abs(imag(i({source}))) / (2 * pi * {FREQUENCY:g})")
+    names = " ".join(f"c_{name.lower()}" for name, _ in patterns)
+    return "\n".join(lines) + f"""
+.control
+set num_threads=1
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+""" + "\n".join(prints) + f"""
+print {names}
+.endc"""
+
+
+def measure_array(netlist: Path, cell: str, ports: list, corner: kit.Corner, folder: Path) -> dict:
+    """Coupling of each bottom-plate net to the top plate, and each plate's capacitance to the rest."""
+    figures = spice.run(_deck(f"{cell} capacitances", corner, netlist, array_deck_body(cell, ports)), folder, cell)
+    nets = ports[1:-1]
+    coupling = {net: _need(figures, f"c_{net.lower()}", cell) for net in nets}
+    top = _need(figures, "c_top", cell)
+    bottoms = _need(figures, "c_bottoms", cell)
+    total = sum(coupling.values())
+    if total <= 0:
+        raise CharacteriseError(f"{cell}: no capacitance between the plates")
+    return {
+        "coupling_fF": {net: value * 1e15 for net, value in coupling.items()},
+        "total_fF": total * 1e15,
+        "top_parasitic_fF": (top - total) * 1e15,
+        "bottom_parasitic_fF": (bottoms - total) * 1e15,
+    }
+
+
+def array_errors(coupling_fF: dict, weights: dict, bits: dict) -> dict:
+    """Ratio error of each capacitor and the threshold error of each code, in LSB of a converter
+    whose second step is this array (its span is as many LSB as the array has units).
+
+    weights gives each bottom-plate net's units and bits the code bit that switches it to VHI;
+    a net without a bit (C0, or the replica's one net) only counts in the total."""
+    if set(coupling_fF) != set(weights):
+        raise CharacteriseError(f"measured nets {sorted(coupling_fF)} are not the placement's {sorted(weights)}")
+    total = sum(coupling_fF.values())
+    units = sum(weights.values())
+    groups = {}
+    for net, value in coupling_fF.items():
+        share = value / total - weights[net] / units
+        groups[net] = {"measured_fF": value, "ideal_fF": total * weights[net] / units,
+                       "ratio_error_pct": share * 100, "error_lsb": share * units}
+    codes = {code: sum(groups[net]["error_lsb"] for net, bit in bits.items() if code & bit)
+             for code in range(1, 2 * max(bits.values(), default=0))}
+    worst = max(codes, key=lambda code: abs(codes[code]), default=None)
+    return {"units": units, "groups": groups, "threshold_lsb": codes,
+            "worst_code": worst, "worst_lsb": codes[worst] if worst is not None else 0.0}
 
 
 def split_capacitance(c_top: float, c_bot: float, c_both: float) -> dict:
@@ -241,6 +309,38 @@ def characterise(extracted: Path, limits: Path, corner_names: list[str], work: P
     return results
 
 
+def characterise_arrays(extracted: Path, tiler: Path, sizes_path: Path, corner: kit.Corner, work: Path,
+                        cells=ARRAYS) -> dict:
+    """Each array's capacitances at one corner, its ratio errors, and hand checks of the total
+    against the kit's unit and of the 4-bit array's bottom-plate load against the engine."""
+    try:
+        sizes = json.loads(Path(sizes_path).read_text())
+        engine_bottom_fF = next(b for b in sizes["budgets"] if b["corner"] == corner.name)["load"]["one_array"]["bottom_f"] * 1e15
+        unit = sizes["sizes"]["cap_unit"]
+    except (FileNotFoundError, json.JSONDecodeError, KeyError, StopIteration) as error:
+        raise CharacteriseError(f"{sizes_path}: no engine figures for {corner.name} ({type(error).__name__}: {error})") from None
+    results, checks = {}, {}
+    for cell in cells:
+        try:
+            capacitors = json.loads((tiler / f"{cell}.json").read_text())["capacitors"]
+            weights = {c["net"]: int(c["weight"]) for c in capacitors}
+            bits = {c["net"]: int(c["weight"]) for c in capacitors if c["name"] not in ("C0", "C")}
+        except (FileNotFoundError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise CharacteriseError(f"{tiler / (cell + '.json')}: no placement ({type(error).__name__})") from None
+        ports = ["TOP"] + list(weights) + ["DUM"]
+        netlist = read_extracted(extracted / f"{cell}.spice", cell, ports)
+        measured = measure_array(netlist["path"], cell, ports, corner, work / corner.name)
+        measured.update(array_errors(measured["coupling_fF"], weights, bits))
+        measured["hand_total_fF"] = measured["units"] * hand_cap_fF(unit["w"], unit["l"])
+        results[cell] = measured
+        checks[f"{cell} plates"] = compare(measured["total_fF"], measured["hand_total_fF"],
+                                           f"{measured['units']} kit units by hand")
+    if "cap_array4" in results:
+        checks["cap_array4 bottom plates"] = compare(results["cap_array4"]["bottom_parasitic_fF"], engine_bottom_fF,
+                                                     "the engine's bottom plates and wiring")
+    return {"corner": corner.name, "arrays": results, "hand": checks}
+
+
 def hand_checks(cells: dict, results: dict, corner: kit.Corner, work: Path) -> dict:
     cap = cells["cap_unit"]["devices"]["sky130_fd_pr__cap_mim_m3_1"][0]
     res_model, res_devices = next(
@@ -273,21 +373,46 @@ def format_table(results: dict) -> str:
     return "\n".join(lines)
 
 
+def format_arrays(results: dict) -> str:
+    lines = [f"arrays at {results['corner']}"]
+    for cell, row in results["arrays"].items():
+        lines.append(f"  {cell}: {row['total_fF']:.2f} fF between the plates ({row['hand_total_fF']:.2f} fF by hand), "
+                     f"top plate {row['top_parasitic_fF']:.2f} fF and bottom plates {row['bottom_parasitic_fF']:.2f} fF "
+                     "to the rest")
+        for net, group in row["groups"].items():
+            lines.append(f"    {net}: {group['measured_fF']:.3f} fF, ideal {group['ideal_fF']:.3f} fF, "
+                         f"ratio error {group['ratio_error_pct']:+.3f}% ({group['error_lsb']:+.4f} LSB)")
+        if row["worst_code"] is not None:
+            lines.append(f"    worst threshold: code {row['worst_code']}, {row['worst_lsb']:+.4f} LSB")
+    for name, check in results["hand"].items():
+        verdict = "agrees" if check["agrees"] else "DISAGREES"
+        lines.append(f"{name} against {check['kind']}: measured {check['measured']:.4g}, "
+                     f"expected {check['hand']:.4g}, ratio {check['ratio']:.3f} ({verdict})")
+    return "\n".join(lines)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ristep characterise", description=__doc__)
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--limits", type=Path, default=Path("signoff/adc8.limits.toml"))
     parser.add_argument("--corners", default="tt,ss_cold")
     parser.add_argument("--work", type=Path, default=Path("build/characterise"))
+    parser.add_argument("--tiler", type=Path, default=Path("build/tiler"))
+    parser.add_argument("--sizes", type=Path, default=Path("build/design/adc8.json"))
     args = parser.parse_args(argv)
     try:
         results = characterise(args.extracted, args.limits, args.corners.split(","), args.work)
+        arrays = characterise_arrays(args.extracted, args.tiler, args.sizes, kit.load_corners(args.limits)["tt"],
+                                     args.work)
     except (CharacteriseError, kit.KitError, spice.SimulationError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(format_table(results))
+    print(format_arrays(arrays))
     (args.work / "cells.json").write_text(json.dumps(results, indent=1))
-    if not all(check["agrees"] for check in results.get("hand", {}).values()):
+    (args.work / "arrays.json").write_text(json.dumps(arrays, indent=1))
+    checks = list(results.get("hand", {}).values()) + list(arrays["hand"].values())
+    if not all(check["agrees"] for check in checks):
         print("characterise: a figure disagrees with its hand calculation", file=sys.stderr)
         return 1
     return 0

@@ -7,6 +7,7 @@ COMMANDS = {
     "size": ("ristep.sizing.cli", "main"),
     "params": ("ristep.sizing.cli", "params_main"),
     "netlist": ("ristep.netlist", "main"),
+    "tile": ("ristep.tiler.cli", "main"),
 }
 
 

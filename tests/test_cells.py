@@ -18,6 +18,7 @@ def generate(cell, params, out):
     ("bogus 1", "unknown parameter 'bogus'"),
     ("w {2", "not a Tcl dict"),
     ("pitch_y 2.0", "no room for the top rail"),
+    ("pitch_x 5.95", "within 1.34 um of this bottom plate"),
 ])
 def test_bad_parameters_fail_and_write_nothing(tmp_path, params, message):
     result = generate("cap_unit", params, tmp_path)
@@ -27,7 +28,7 @@ def test_bad_parameters_fail_and_write_nothing(tmp_path, params, message):
 
 
 def test_parameters_reach_the_device(tmp_path):
-    assert generate("cap_unit", "w 3 l 3 pitch_x 5.6 pitch_y 5.2", tmp_path).returncode == 0
+    assert generate("cap_unit", "w 3 l 3 pitch_x 6.0 pitch_y 5.2", tmp_path).returncode == 0
     library = gdstk.read_gds(str(tmp_path / "cap_unit.gds"))
     capm = [polygon for cell in library.cells for polygon in cell.polygons
             if (polygon.layer, polygon.datatype) == (89, 44)]

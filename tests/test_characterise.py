@@ -127,3 +127,55 @@ def test_lone_devices_in_parallel_halve_the_resistance(tt, tmp_path):
 def test_characterise_without_tt_fails(tmp_path):
     with pytest.raises(ch.CharacteriseError, match="must include tt"):
         ch.characterise(NETLISTS, LIMITS, ["ss_cold"], tmp_path)
+
+
+# arrays
+
+def test_measure_array_known(tt, tmp_path):
+    ports = ["TOP", "BOT0", "BOT1", "BOT2", "DUM"]
+    found = ch.measure_array(NETLISTS / "cap_array2_known.spice", "cap_array2", ports, tt, tmp_path)
+    assert found["coupling_fF"] == pytest.approx({"BOT0": 10.0, "BOT1": 11.0, "BOT2": 20.0}, rel=1e-3)
+    assert found["top_parasitic_fF"] == pytest.approx(1.25, rel=1e-2)
+    # driven together, the bottom plates do not load each other
+    assert found["bottom_parasitic_fF"] == pytest.approx(7.0, rel=1e-2)
+
+
+WEIGHTS = {"BOT0": 1, "BOT1": 1, "BOT2": 2}
+BITS = {"BOT1": 1, "BOT2": 2}
+
+
+@pytest.mark.parametrize("coupling, worst, lsb", [
+    ({"BOT0": 10.5, "BOT1": 11.0, "BOT2": 18.5}, 2, -0.15),
+    ({"BOT0": 9.5, "BOT1": 12.0, "BOT2": 18.5}, 1, 0.2),
+])
+def test_array_errors_pick_the_worst_code_either_way(coupling, worst, lsb):
+    errors = ch.array_errors(coupling, WEIGHTS, BITS)
+    assert errors["worst_code"] == worst
+    assert errors["worst_lsb"] == pytest.approx(lsb)
+    assert errors["threshold_lsb"][3] == pytest.approx(errors["threshold_lsb"][1] + errors["threshold_lsb"][2])
+
+
+def test_array_errors_of_an_exact_array_are_zero():
+    errors = ch.array_errors({"BOT0": 10.0, "BOT1": 10.0, "BOT2": 20.0}, WEIGHTS, BITS)
+    assert errors["worst_lsb"] == pytest.approx(0.0, abs=1e-12)
+    assert errors["groups"]["BOT2"]["ideal_fF"] == pytest.approx(20.0)
+
+
+def test_array_errors_refuse_other_nets():
+    with pytest.raises(ch.CharacteriseError, match="not the placement's"):
+        ch.array_errors({"BOT0": 10.0, "BOT1": 10.0}, WEIGHTS, BITS)
+
+
+def test_characterise_arrays_without_placement_fails(tt, tmp_path):
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text('{"budgets": [{"corner": "tt", "load": {"one_array": {"bottom_f": 3e-14}}}], '
+                     '"sizes": {"cap_unit": {"w": 3.0, "l": 3.0}}}')
+    with pytest.raises(ch.CharacteriseError, match="no placement"):
+        ch.characterise_arrays(NETLISTS, tmp_path, sizes, tt, tmp_path, cells=("cap_array2",))
+
+
+def test_characterise_arrays_without_engine_figures_fails(tt, tmp_path):
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text('{"budgets": []}')
+    with pytest.raises(ch.CharacteriseError, match="no engine figures"):
+        ch.characterise_arrays(NETLISTS, tmp_path, sizes, tt, tmp_path, cells=("cap_array2",))

@@ -58,7 +58,7 @@ def test_missing_design_fails(tmp_path):
 def test_design_reads_units():
     design = design_file.load(DESIGN)
     assert design["converter"]["vrefp"] == pytest.approx(1.5)
-    assert design["comparator"]["coupling2"] == pytest.approx(100e-15)
+    assert design["comparator"]["coupling2"] == pytest.approx(100e-15, abs=0)
     assert design["search"]["pair1"][0] == pytest.approx([4e-6, 2e-6])
     assert design["converter"]["rate"] == pytest.approx(1e5)
     assert design_file.phase_end_s(design, "strobe2") - design_file.phase_start_s(design, "select") == \

@@ -24,13 +24,15 @@ def budget():
 
 
 def test_array_load_by_hand(budget):
-    # 42.5 x 9.24 fF + 16 x 3.35 fF + 22.5 x 1.34 fF + 120 x 0.77 fF + 60 fF
-    assert budget["load"]["total_f"] == pytest.approx(629e-15, rel=0.05)
+    # 42.5 x 9.24 fF + 16 x 3.35 fF + 22.5 x 1.34 fF + 120 x 0.77 fF + 60 fF, plus half of
+    # 15 arrays' wiring at 0.048 fF/um: tracks 172.8, jogs 21.6 and buses 98.3 um at a
+    # 5 x 4.2 um pitch, 105 fF
+    assert budget["load"]["total_f"] == pytest.approx(734e-15, rel=0.05, abs=0)
 
 
 def test_string_tau_by_hand(budget):
-    # (640 kOhm / 4 + 5.4 kOhm) x 629 fF
-    assert budget["string_tau_s"] == pytest.approx(104e-9, rel=0.05)
+    # (640 kOhm / 4 + 5.4 kOhm) x 734 fF
+    assert budget["string_tau_s"] == pytest.approx(121e-9, rel=0.05, abs=0)
 
 
 def test_residual_offset_by_hand(budget):
@@ -45,7 +47,7 @@ def test_residual_offset_by_hand(budget):
 
 def test_latch_tau_by_hand(budget):
     # 9.8 fF / (109 uS + 1.1 uS)
-    assert budget["comparator"]["latch_tau_s"] == pytest.approx(89e-12, rel=0.1)
+    assert budget["comparator"]["latch_tau_s"] == pytest.approx(89e-12, rel=0.1, abs=0)
 
 
 def test_string_temperature_coefficient_by_hand():

@@ -102,7 +102,7 @@ def test_ekv_round_trip():
         vgs = eq.ekv_vgs(current, 0.5, 1.3, 5e-7, 2.0, ut)
         assert eq.ekv_current(vgs, 0.5, 1.3, 5e-7, 2.0, ut) == pytest.approx(current, rel=1e-9)
     # weak inversion: gm = I / (n Ut)
-    assert eq.ekv_gm(1e-12, 1.3, 5e-7, 2.0, ut) == pytest.approx(1e-12 / (1.3 * ut), rel=1e-4)
+    assert eq.ekv_gm(1e-12, 1.3, 5e-7, 2.0, ut) == pytest.approx(1e-12 / (1.3 * ut), rel=1e-4, abs=0)
 
 
 def test_ktc():

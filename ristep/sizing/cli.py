@@ -59,7 +59,7 @@ def budget_table(result: dict) -> str:
                  f"{choice['latch'][0] * 1e6:g}/{choice['latch'][1] * 1e6:g} um "
                  f"({choice['feasible']} of {choice['candidates']} candidates meet the offset and gate targets)")
     if not all(row["met"] for row in result["targets"]):
-        lines.append("no candidate meets every target; this one misses the fewest, by the least")
+        lines.append("no candidate meets every target; this one has the smallest total miss, each relative to its target")
     lines.append("")
     for row in result["targets"]:
         verdict = "met" if row["met"] else f"MISSED by {row['miss']:.3g} {row['unit']}"

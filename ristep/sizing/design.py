@@ -28,6 +28,7 @@ SCHEMA = {
     "array": {
         "pitch_extra_x": "m", "pitch_extra_y": "m", "bus_length": "m",
         "bus_cap_per_um": "F", "top_parasitic_per_um": "F", "bottom_parasitic_per_um": "F",
+        "wire_cap_per_um": "F",
     },
     "switch_tg": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
     "switch_mux": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},

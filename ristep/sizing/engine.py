@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
+from ..tiler import placement
 from . import design as design_file
 from . import equations as eq
 
@@ -129,19 +130,32 @@ def plate_parasitics(design: dict) -> tuple[float, float]:
     return top, bottom
 
 
+def array_wire_um(design: dict) -> float:
+    """Length of the bottom-plate wiring of one slice's array, from the tiler's placement."""
+    array = design["array"]
+    bits = design["converter"]["lsb_bits"]
+    place = placement.build(f"cap_array{bits}", 0, array["pitch_x"] * 1e6, array["pitch_y"] * 1e6, bits=bits)
+    return sum(sum(parts.values()) for parts in place.wire_lengths().values())
+
+
 def array_load(design: dict, corner_table: dict, unit_f: float, bottom_parasitic_f: float) -> dict:
     """What one reference bus (VLO or VHI) carries in the second step."""
     bits = design["converter"]["lsb_bits"]
     slices = 2 ** design["converter"]["msb_bits"] - 1
     series = eq.array_load_units(bits) * unit_f
     mux = 2 ** design["converter"]["msb_bits"] * _get(corner_table, "switch_mux", "cj_f")
-    # about half the bottom-plate switches and units of every slice hang on each bus
+    # about half the bottom-plate switches, units and array wiring of every slice hang on each bus
     slice_switches = slices * 1.5 * _get(corner_table, "switch_tg", "cj_f")
-    bottom = slices * 2 ** bits / 2 * bottom_parasitic_f
+    one_array_plates = 2 ** bits * bottom_parasitic_f
+    one_array_wiring = array_wire_um(design) * design["array"]["wire_cap_per_um"]
+    bottom = slices * one_array_plates / 2
+    wiring = slices * one_array_wiring / 2
     bus = design["array"]["bus_length"] * 1e6 * design["array"]["bus_cap_per_um"]
-    total = eq.array_load(bits, unit_f, mux + slice_switches + bottom, bus)
+    total = eq.array_load(bits, unit_f, mux + slice_switches + bottom, bus + wiring)
     return {"series_f": series, "mux_junction_f": mux, "switch_junction_f": slice_switches,
-            "bottom_plate_f": bottom, "bus_f": bus, "total_f": total}
+            "bottom_plate_f": bottom, "array_wiring_f": wiring, "bus_f": bus, "total_f": total,
+            "one_array": {"plates_f": one_array_plates, "wiring_f": one_array_wiring,
+                          "bottom_f": one_array_plates + one_array_wiring}}
 
 
 # comparator
@@ -455,11 +469,12 @@ def size(design_path: Path) -> dict:
         if chosen:
             break
     if chosen is None:
-        # nothing meets every target: keep the fewest misses, say which
+        # Nothing meets every target: keep the smallest total miss, each relative to its target.
+        # Counting misses first would trade a few percent of power for a tap error many times
+        # its target.
         pool = [c for c in candidates if c["feasible"]] or [c for c in candidates if c["bounded"]] or candidates
         options = [(c,) + evaluate(c, length) for c in pool for length in design["string"]["lengths"]]
-        chosen = min(options, key=lambda o: (sum(not row["met"] for row in o[4]),
-                                              sum(row["miss"] / max(abs(row["limit"]), 1e-30) for row in o[4])))
+        chosen = min(options, key=lambda o: sum(row["miss"] / max(abs(row["limit"]), 1e-30) for row in o[4]))
     choice, design, string, budgets, report = chosen
     design["_corners"] = corners
     del design["_corners"]
