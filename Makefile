@@ -8,7 +8,7 @@ ARRAYS := cap_array2 cap_array3 cap_array4 cap_array5 cap_replica
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all sizes arrays check test ring signoff characterise process clean
+.PHONY: all sizes arrays check test ring signoff characterise pictures process clean
 
 all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS)
 
@@ -48,6 +48,10 @@ check: all test ring signoff
 characterise: all
 	signoff extract signoff/adc8.toml
 	$(PYTHON) -m ristep.cli characterise
+
+# the pictures in doc/ are committed; this redraws them from the built layouts
+pictures: build/gds/cap_array4.gds
+	$(PYTHON) -m ristep.picture build/gds/cap_array4.gds doc/pictures/cap_array4.png --width 640 --height 600
 
 # the process table is committed; this regenerates it from ngspice
 process:

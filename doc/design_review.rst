@@ -4,8 +4,8 @@ Design review
 The plan was taken through a design review in one round before any design
 work started. For each finding this file keeps the failing case in one line,
 its severity, the fix that went into the plan, and the test or run that covers
-it. Only the leaf cells are built today, so most entries name the part of the
-plan's Order of work that will bring the covering test. Chapter and section
+it. Where the covering test is not built yet, the entry names the part of the
+plan's Order of work that will bring it. Chapter and section
 numbers refer to *High-Speed Analog-to-Digital Conversion Using 2-Step Flash
 Architectures* (Doernberg, 1988).
 
@@ -108,11 +108,15 @@ Findings
        table and the tiler's wire lengths, and uses the same total for the
        string time constant.
      - The sizing engine's array load adds multiplexer and slice switch
-       junctions, bottom plates and bus to Equation 4.19: 629 fF at the
-       plan's starting point against 393 fF for the equation alone, checked
-       by hand in tests/test_engine_hand.py. The comparison with ngspice is
-       not built yet: it comes with the string and multiplexer with the
-       prediction bench (``predict_array_load`` and its doubled-term fault)
+       junctions, bottom plates, the array wiring of the tiler's placement
+       and the column bus to Equation 4.19: 734 fF at the plan's starting
+       point against 393 fF for the equation alone, checked by hand in
+       tests/test_engine_hand.py. The engine's bottom-plate and wiring figure
+       for one 4-bit array, 33.8 fF at tt, is compared with the extracted
+       cap_array4's 26.7 fF by ``make characterise`` (doc/arrays.md). The
+       comparison with ngspice on the whole load is not built yet: it comes
+       with the string and multiplexer with the prediction bench
+       (``predict_array_load`` and its doubled-term fault)
    * - 8
      - Scaled from a 560-transistor probe, the extracted adc8 takes about
        12 minutes a corner, and with the faults and 43 full-netlist linearity
@@ -132,9 +136,18 @@ Findings
      - serious
      - The check counts active and dummy units against the placement and
        fails on any difference, and on a missing or unreadable GDS.
-     - not built yet: comes with the capacitor arrays and slice laid out
-       (test cases for an empty GDS, a renamed unit cell, a missing file and
-       one dummy removed, and the dummy-ring fault)
+     - The dummy-ring check, ``python3 -m ristep.dummy_ring``, run by
+       ``make ring`` on every array before signoff (doc/arrays.md). It reads
+       the unit instances from the GDS with KLayout and compares each with
+       the placement, checks that the placement holds a complete ring and
+       that every active unit has a unit on all four sides, and fails when
+       it finds no active unit. tests/test_dummy_ring.py has an empty GDS,
+       an empty top cell, a renamed unit cell, a flattened array, a missing
+       GDS, an unreadable GDS, a missing and a garbled placement, one side
+       and one corner dummy removed, the ring left out of placement and
+       layout together, a turned unit, units 0.5 and 2 nm off the pitch and
+       a good array; all pass. The fault ``dummy_ring_removed`` is caught in
+       signoff's faults check
    * - 10
      - The bleed loads make the preamp expansive, so a two-point offset
        reading shows a true 1.5 mV as 1.21 to 1.30 mV.

@@ -56,11 +56,11 @@ def _pin(cell: gdstk.Cell, name: str, layer: tuple, where: Path) -> tuple:
 
 
 def _at_bottom(boxes: list, where: Path, what: str) -> tuple:
-    """The x range of the shapes that reach the cell's bottom edge."""
+    """The x range of the one narrow shape that reaches the cell's bottom edge."""
     found = [box for box in boxes if abs(box[1]) < 1e-6]
-    if not found:
-        raise DrawError(f"{where}: no {what} reaches the bottom edge")
-    return min(b[0] for b in found), max(b[2] for b in found)
+    if len(found) != 1 or found[0][2] - found[0][0] > 1.0:
+        raise DrawError(f"{where}: expected one {what} at the bottom edge, found {found}")
+    return found[0][0], found[0][2]
 
 
 def read_leaf(path: Path, name: str) -> Leaf:
@@ -81,7 +81,7 @@ def read_leaf(path: Path, name: str) -> Leaf:
     rail = _pin(cell, "DUM" if dummy else "TOP", M4, path)
     m3 = _flat(cell, M3)
     m4 = _flat(cell, M4)
-    m3_bottom = _at_bottom(m3, path, "m3")
+    m3_bottom = _at_bottom(m3, path, "m3 tab")
     tab = None if dummy else _pin(cell, "BOT", M3, path)
     return Leaf(library, cell, boundary[0][2], boundary[0][3], rail,
                 None if dummy else _at_bottom(m4, path, "m4 strap"), m3_bottom,
@@ -220,7 +220,8 @@ def netlist(place: pl.Placement, width_um: float, length_um: float, source: str)
              f".subckt {place.cell} {' '.join(ports(place))}"]
     device = f"{MIM} W={width_um:.4g} L={length_um:.4g} MF=1"
     for capacitor in place.capacitors:
-        lines.append(f"* {capacitor.name}, {len(capacitor.units)} units")
+        count = len(capacitor.units)
+        lines.append(f"* {capacitor.name}, {count} unit{'s' if count > 1 else ''}")
         for u in sorted(capacitor.units, key=lambda u: (u.row, u.col)):
             lines.append(f"X{capacitor.name}_r{u.row}c{u.col} TOP {capacitor.net} {device}")
     if place.dummies():

@@ -5,7 +5,7 @@ ristep sizes, lays out and checks micropower two-step resistor-string / capacito
 ## Set-up
 
     make          # builds every layout and netlist from source into build/
-    make check    # runs the unit tests, then signoff run signoff/adc8.toml on what was just built
+    make check    # runs the unit tests and the dummy-ring check, then signoff run signoff/adc8.toml on what was just built
 
 The project needs these tools on PATH: Magic, Netgen, ngspice, KLayout and `signoff`, the sign-off command, with the sky130A kit under `$PDK_ROOT`. Python 3.11 or newer installs the package with `python3 -m pip install -e .`.
 
@@ -17,14 +17,14 @@ The project needs these tools on PATH: Magic, Netgen, ngspice, KLayout and `sign
 |---|---|
 | design/ | the converter's design file (adc8.toml, with the phase table) and the generated process table |
 | cells/ | Magic Tcl generators of the leaf cells and their hand-written SPICE schematics |
-| ristep/ | Python package: sizing engine, process table generator, cell characterisation, command line |
+| ristep/ | Python package: sizing engine, process table generator, netlister, array tiler, dummy-ring check, cell characterisation, layout pictures, command line |
 | benches/ | ngspice studies and bench scripts |
 | signoff/ | adc8.toml, the locked specification adc8.limits.toml and the pending list |
-| tests/ | pytest; cases/ holds inputs written here, fixtures/ files from elsewhere |
-| doc/ | design notes: leaf cells, sizing engine, comparator, design review table, CI time |
+| tests/ | pytest; cases/ holds inputs written here, fixtures/ files from elsewhere, faults/ the planted faults |
+| doc/ | design notes: leaf cells, capacitor arrays, sizing engine, comparator, design review table, CI time |
 
-`make` first runs the sizing engine, `ristep size design/adc8.toml`, which prints the budget per corner and writes build/design/adc8.json. It then draws each leaf cell with the engine's sizes (doc/engine.md) and writes the schematics of the comparator, the bias block and the slices with `ristep netlist` (doc/comparator.md). `make process` regenerates the committed process table from ngspice.
+`make` first runs the sizing engine, `ristep size design/adc8.toml`, which prints the budget per corner and writes build/design/adc8.json. It then draws each leaf cell with the engine's sizes (doc/engine.md), tiles the capacitor arrays of 2 to 5 bits and the comparator's replica with `ristep tile` (doc/arrays.md), and writes the schematics of the comparator, the bias block and the slices with `ristep netlist` (doc/comparator.md). `make ring` runs the project's own dummy-ring check on every array, and `make check` runs it before signoff. `make process` regenerates the committed process table from ngspice.
 
 Signoff runs the offset bench, benches/offset.py, on the schematic of the test column of slices 1, 8 and 15: 40 Monte Carlo samples at tt and a nominal run at every corner. `python3 benches/latch.py` measures the latch's regeneration constant, and `python3 benches/offset_crosscheck.py` repeats a finished offset run with a plain bisection.
 
-`make characterise` extracts the leaf cells with `signoff extract` and prints their capacitance, resistance and switch on-resistance at tt and ss_cold (doc/cells.md).
+`make characterise` extracts the cells with `signoff extract` and prints the leaf cells' capacitance, resistance and switch on-resistance at tt and ss_cold (doc/cells.md) and each array's capacitances and ratio errors at tt (doc/arrays.md).

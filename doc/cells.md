@@ -1,18 +1,20 @@
 # Leaf cells
 
-Every block of adc8 is tiled from five leaf cells, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3 l 3 pitch_x 5.6 pitch_y 5.2" cells/magic.sh cap_unit`). `make` takes them from the sizing engine's build/design/adc8.json through `ristep params CELL` (doc/engine.md), and tests/test_cell_sizes.py fails when a hand-written schematic no longer has the engine's sizes. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
+Every block of adc8 is tiled from five leaf cells, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3 l 3 pitch_x 6.0 pitch_y 5.2" cells/magic.sh cap_unit`). `make` takes them from the sizing engine's build/design/adc8.json through `ristep params CELL` (doc/engine.md), and tests/test_cell_sizes.py fails when a hand-written schematic no longer has the engine's sizes. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
 
 | Cell | Devices | Ports | Size (um) |
 |---|---|---|---|
-| cap_unit | cap_mim_m3_1, 3 x 3 um | TOP (m4), BOT (m3) | 5.6 x 5.2 |
-| cap_dummy | cap_mim_m3_1, 3 x 3 um, plates shorted | DUM (m4) | 5.6 x 5.2 |
+| cap_unit | cap_mim_m3_1, 3 x 3 um | TOP (m4), BOT (m3) | 6.0 x 5.2 |
+| cap_dummy | cap_mim_m3_1, 3 x 3 um, plates shorted | DUM (m4) | 6.0 x 5.2 |
 | res_half | res_xhigh_po, W = 1.41 um, L = 14 um, in a substrate guard ring | A, B, VSS (m1) | 3.07 x 19.82 |
 | switch_tg | nfet_01v8 1/0.15, pfet_01v8 2/0.15 | A, EN, ENB, VDD, VSS (m1), B (m2) | 4.82 x 5.14 |
 | switch_mux | nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 4/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 7.14 |
 
 ## Capacitor unit
 
-The top plate (capm, contacted up to m4) is the sensitive node and rises to an m4 rail along the top edge. The bottom plate (m3) drops a tab to the bottom edge, where the tiler will run the bottom-plate buses on m2 in a channel under each row. Both rails stop 0.15 um short of the side edges, so a unit can abut a neighbour on another net (a dummy, for instance) and the tiler bridges neighbours on the same net. The dummy is the same drawing with both plates tied to its rail.
+The top plate (capm, contacted up to m4) is the sensitive node and rises to an m4 rail along the top edge. An m4 strap runs from the bottom edge up to the rail, between the plate's contact and the bottom-plate strip, so the tiler can join units stacked in a column. The bottom plate (m3) drops a tab to the bottom edge, where the tiler takes it down to the bottom-plate wiring in the channel under the unit (doc/arrays.md). Both rails stop 0.15 um short of the side edges, so a unit can abut a neighbour on another net (a dummy, for instance) and the tiler bridges neighbours on the same net. The dummy is the same drawing with both plates tied to its rail and without the strap.
+
+The pitch is the unit plus 3.0 um across and plus 2.2 um up. Magic's rule capm.11 keeps a MiM 1.34 um from any metal3 that does not surround it. The bottom plate reaches 1.86 um past the unit on the side of its contact strip, which sets the width, and the tab of the unit above sets the height. The script stops with an error on a pitch that breaks either.
 
 ## String half unit
 
@@ -41,20 +43,20 @@ The chosen gate is four times inside the 100 kOhm bound over the whole tap range
 
 `make characterise` runs `signoff extract` and then `python3 -m ristep.cli characterise`, which simulates the extracted netlists at tt and ss_cold with the corner set-up of the locked specification. The capacitor is measured by AC drive of the top plate, the bottom plate and both together at 1 MHz, which separates the plate-to-plate capacitance from each plate's capacitance to ground. Resistance is taken at 0.1 V across, with the substrate at 0 V. Switch on-resistance comes from a 1 mV step across the gate, swept from 0.3 to 1.5 V in 25 mV steps with the gate fully on, and the worst point of the sweep is reported with its voltage.
 
-Figures from `make characterise` at commit 90ae76e:
+Figures from `make characterise` on the build of commit 21b1e87:
 
 | Figure | tt | ss_cold |
 |---|---|---|
-| cap_unit, plate to plate | 21.19 fF | 24.83 fF |
-| cap_unit, bottom plate to ground | 1.08 fF | 1.08 fF |
-| cap_unit, top plate to ground | 0.52 fF | 0.52 fF |
+| cap_unit, plate to plate | 21.70 fF | 25.34 fF |
+| cap_unit, bottom plate to ground | 1.07 fF | 1.07 fF |
+| cap_unit, top plate to ground | 0.62 fF | 0.62 fF |
 | res_half | 20.73 kOhm | 23.83 kOhm |
 | switch_tg at 0.3 / 0.9 / 1.5 V | 1.07 / 10.0 / 2.36 kOhm | 1.30 / 779 / 2.70 kOhm |
 | switch_tg, worst | 12.4 kOhm at 0.95 V | 1002 kOhm at 0.875 V |
 | switch_mux at 0.3 / 0.9 / 1.5 V | 0.22 / 0.78 / 3.50 kOhm | 0.23 / 24.7 / 3.32 kOhm |
 | switch_mux, worst | 5.4 kOhm at 1.175 V | 26.5 kOhm at 0.925 V |
 
-The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit includes 1.34 fF of extracted wiring between the plates on top of the kit's 19.85 fF, and the ss_cold value carries the kit's high capacitance corner. The plate parasitics scale with the unit as the engine assumes (doc/engine.md): the top plate's rail gives 0.093 fF per um of pitch and the bottom plate 0.32 fF per um of side, against 0.091 and 0.33 for the 2 x 2 um unit of the first layout.
+The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit includes 1.85 fF of extracted wiring between the plates on top of the kit's 19.85 fF, most of it the strap beside the bottom-plate strip, and the ss_cold value carries the kit's high capacitance corner. The bottom plate gives 0.32 fF per um of side, which the engine scales with the unit (doc/engine.md). A lone unit's top plate carries 0.62 fF, 0.10 fF more than before it had the strap, but inside an array, with its rails joined and the ring around it, it carries 0.41 fF, and the engine takes that figure (doc/arrays.md).
 
 ## Hand checks
 
@@ -62,7 +64,7 @@ The characterisation compares one point of each kind of figure with a hand calcu
 
 | Figure | Expected | Measured (tt) | Ratio |
 |---|---|---|---|
-| cap_unit | 2 fF/um2 x 9 um2 + 0.19 fF/um x 12 um = 20.28 fF | 21.19 fF | 1.04 |
+| cap_unit | 2 fF/um2 x 9 um2 + 0.19 fF/um x 12 um = 20.28 fF | 21.70 fF | 1.07 |
 | res_half | 2000 Ohm/sq x 14 / 1.41 + 2 x 188.2 Ohm um / (2 x 1.41 um) = 19.99 kOhm | 20.73 kOhm | 1.04 |
 | switch_tg at 0.3 V | the kit's devices alone at the same bias, 1.07 kOhm | 1.07 kOhm | 1.00 |
 | switch_mux at 0.3 V | the kit's devices alone at the same bias, 0.22 kOhm | 0.22 kOhm | 1.00 |
