@@ -1,5 +1,5 @@
 """Offset bench of the comparator slices: second-step null by a secant on the preamp output, then
-the latch's flip point by bisection, each after a hard first step in both directions."""
+the latch's flip point by bisection, with the input in the bottom, a middle and the top segment."""
 
 import json
 import os
@@ -11,21 +11,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parents[1]))
 
-from ristep import phases  # noqa: E402
+from ristep import kit, phases  # noqa: E402
 from ristep.ngshared import Ngspice, SharedError  # noqa: E402
 from ristep.sizing import design as design_file  # noqa: E402
 
 ROOT = Path(__file__).parents[1]
 CELL = "slices_1_8_15"
 SLICES = (1, 8, 15)
-MISMATCH_SLICE = 8
+BENCH_CELLS = ROOT / "build" / "netlist" / "offset_bench_cells.spice"
+# the slice with the worst nominal offset at tt, which every Monte Carlo sample reports
+MISMATCH_SLICE = 15
+# slices whose nominal offsets differ by less than this count as equally bad
+TIE_V = 0.05e-3
 START_CYCLE = 11.9
 STOP_CYCLE = 27.0
-# Monte Carlo runs at tt use the fast settings, which agree with reltol 1e-4 within 40 uV there;
-# the corner runs use the careful ones, because at ss_cold the latch's decision moves by up to
-# 0.7 mV with the fast ones (doc/comparator.md)
-FAST = (".option reltol=2e-3 method=trap", "40n")
-CAREFUL = (".option reltol=1e-3 method=gear", "20n")
+# Charge tolerance well under the reset switch's injected charge (about 0.1 fC); with ngspice's
+# default of 10 fC the truncation-error control ignores it and the sensitivity of the offset to
+# the switch's threshold came out 2.6 times too large.
+ACCURATE = (".option reltol=2e-4 chgtol=1e-18 method=gear", "20n")
 CONTROL_LINES = {
     "ACQ": ("acq", False), "ACQB": ("acq", True), "STEP1": ("step1", False), "STEP1B": ("step1", True),
     "STEP2": ("step2", False), "STEP2B": ("step2", True), "RST": ("rst", False), "RSTB": ("rst", True),
@@ -33,8 +36,12 @@ CONTROL_LINES = {
     "EQ1": ("eq1", False), "EQ1B": ("eq1", True), "EQ2": ("eq2", False), "EQ2B": ("eq2", True),
     "STROBE": ("strobe", False),
 }
-# first step driven hard: VIN in the bottom segment (Tk - VIN > 0) or the top one
-DIRECTIONS = {"low": 0, "high": 15}
+LOAD_LINES = ("ACQ", "ACQB", "STEP1", "STEP1B", "STEP2", "STEP2B", "RST", "RSTB")
+# input segment for each case: bottom (Tk - VIN large and positive in step 1), middle, top
+DIRECTIONS = {"low": 0, "middle": 7, "high": 15}
+# first-step decisions at the quarter taps, where the string's disturbance does not cancel
+STEP1_SLICES = (4, 12)
+STEP1_CORNERS = ("ss_cold",)
 SECANT_RUNS = 3
 FIRST_STEP_V = 0.5e-3
 SETTLED_V = 2e-6
@@ -47,34 +54,52 @@ class BenchError(Exception):
     pass
 
 
+def engine_corner(limits: Path, corner: str, process: str | None, temp: float | None) -> str:
+    """The engine corner whose figures a run uses: its own, or for a corner that only the project
+    runs, the engine corner of the same process and temperature (the string and its load do not
+    depend on the supply)."""
+    corners = kit.load_corners(limits)
+    if corner in corners:
+        return corner
+    match = [name for name, c in corners.items() if c.process == process and temp is not None and c.temp == temp]
+    if not match:
+        raise BenchError(f"corner {corner} ({process}, {temp} C) matches no corner of {limits}")
+    return match[0]
+
+
 class Column:
-    """The test column loaded once; sources are altered between transients, so mismatch stays."""
+    """The test column on a string loaded by all fifteen slices, loaded once; sources are altered
+    between transients, so a sample's mismatch stays."""
 
     def __init__(self, header: Path, netlist: Path, folder: Path, corner: str, vdd: float, slices=SLICES,
-                 settings=CAREFUL):
+                 settings=ACCURATE, budget_corner: str | None = None, loads: bool = True, full=()):
         self.design = design_file.load(ROOT / "design" / "adc8.toml")
         sizes_path = ROOT / "build" / "design" / "adc8.json"
         try:
             self.sizes = json.loads(sizes_path.read_text())
         except (FileNotFoundError, json.JSONDecodeError) as error:
             raise BenchError(f"{sizes_path}: no sizes ({error}); run make first") from None
-        self.budget = next((b for b in self.sizes["budgets"] if b["corner"] == corner), None)
+        name = budget_corner or corner
+        self.budget = next((b for b in self.sizes["budgets"] if b["corner"] == name), None)
         if self.budget is None:
-            raise BenchError(f"{sizes_path} has no budget for corner {corner}")
+            raise BenchError(f"{sizes_path} has no budget for corner {name}")
+        if not BENCH_CELLS.is_file():
+            raise BenchError(f"{BENCH_CELLS}: no bench cells; run make first")
         conv = self.design["converter"]
         self.span = conv["vrefp"] - conv["vrefn"]
         self.lsb = self.span / 2 ** (conv["msb_bits"] + conv["lsb_bits"])
         self.vdd = vdd
         clock = conv["clock"]
-        self.t_strobe2 = phases.event_time(self.design, "strobe", START_CYCLE, "on", 1)
+        self.t_strobe = [phases.event_time(self.design, "strobe", START_CYCLE, "on", index) for index in (0, 1)]
         self.t_select = (self.design["phases"]["select"]["from"] - START_CYCLE) / clock
         self.t_stop = (STOP_CYCLE - START_CYCLE) / clock
         text = netlist.read_text().lower()
+        if f".subckt {CELL}" not in text:
+            raise BenchError(f"{netlist}: no .subckt {CELL}")
         self.flat = "xk08_xc_o2p" in text
-        # with the schematic, a lone slice can be simulated without the other two
-        self.direct = tuple(slices) != SLICES and all(f".subckt slice_k{k:02d}" in text for k in slices) \
-            and ".subckt bias" in text
-        self.slices = tuple(slices) if self.direct else SLICES
+        self.full = tuple(full)
+        self.slices = tuple(slices)
+        self.loads = [k for k in range(1, 16) if k not in SLICES and k not in self.full] if loads else []
         self.runs = 0
         self.options, self.step = settings
         folder.mkdir(parents=True, exist_ok=True)
@@ -88,69 +113,88 @@ class Column:
         return self.design["converter"]["vrefn"] + index * self.span / 16
 
     def node(self, k: int, path: str) -> str:
-        if self.direct:
-            return f"xk{k:02d}.{path}"
+        if k in self.full:
+            return f"xf{k:02d}.{path}"
         inner = path.replace(".", "_") if self.flat else path
         return f"x1.xk{k:02d}{'_' if self.flat else '.'}{inner}"
 
-    def deck(self, header: Path, netlist: Path) -> str:
-        total = self.budget["string_total_ohm"]
-        mux = self.budget["mux_worst_ohm"]
+    def references(self, name: str) -> list:
+        """A reference bus behind the multiplexer gate, settling from the previous conversion's tap
+        with the string's time constant."""
         tau = self.budget["string_tau_s"]
-        lines = ["* offset bench: slices 1, 8 and 15 from release 1 to strobe 2",
-                 f".include \"{header}\"", f".include \"{netlist}\"",
-                 f"VDD vdd 0 {self.vdd:g}", f"IBIAS vdd ibias {self.design['converter']['ibias']:g}"]
+        return [f"V{name}t {name}t 0 0.9", f"V{name}d {name}d 0 0",
+                f"B{name} {name}s 0 V = v({name}t) + v({name}d) * "
+                f"(time < {self.t_select:.6g} ? 1 : exp(-(time - {self.t_select:.6g}) / {tau:.6g}))",
+                f"R{name} {name}s {name} {self.budget['mux_worst_ohm']:.6g}"]
+
+    def deck(self, header: Path, netlist: Path) -> str:
+        units = self.design["string"]["units"]
+        unit_ohm = self.budget["string_total_ohm"] / units
+        lines = ["* offset bench: the test column on a loaded string, from release 1 to strobe 2",
+                 f".include \"{header}\"", f".include \"{netlist}\"", f".include \"{BENCH_CELLS}\"",
+                 f"VDD vdd 0 {self.vdd:g}", f"IBIAS vdd ibias {self.design['converter']['ibias']:g}",
+                 "* string, with each tap line's wiring and multiplexer junctions",
+                 f"VREFN t00 0 {self.tap(0):g}", f"VREFP t{units:02d} 0 {self.tap(units):g}"]
+        for index in range(units):
+            lines.append(f"RS{index:02d} t{index:02d} t{index + 1:02d} {unit_ohm:.6g}")
+        for index, capacitance in enumerate(self.budget["tap_cap_f"], start=1):
+            lines.append(f"CT{index:02d} t{index:02d} 0 {capacitance:.6g}")
         ports = []
-        for k in self.slices:
-            # taps through the string's output resistance; references settle from the previous
-            # conversion with the string's time constant, behind the multiplexer gate
+        for k in SLICES + self.full:
             lines.append(f"VIN{k:02d} vin{k:02d} 0 {self.tap(0):g}")
-            for net, tap in (("tk", k), ("tm", 16 - k)):
-                lines += [f"V{net}{k:02d} {net}{k:02d}s 0 {self.tap(tap):.9g}",
-                          f"R{net}{k:02d} {net}{k:02d}s {net}{k:02d} {total * tap * (16 - tap) / 256:.6g}"]
             for net in ("vlo", "vhi"):
-                lines += [f"V{net}t{k:02d} {net}t{k:02d} 0 0.9", f"V{net}d{k:02d} {net}d{k:02d} 0 0",
-                          f"B{net}{k:02d} {net}s{k:02d} 0 V = v({net}t{k:02d}) + v({net}d{k:02d}) * "
-                          f"(time < {self.t_select:.6g} ? 1 : exp(-(time - {self.t_select:.6g}) / {tau:.6g}))",
-                          f"R{net}{k:02d} {net}s{k:02d} {net}{k:02d} {mux:.6g}"]
-            ports += [f"vin{k:02d}", f"vhi{k:02d}", f"vlo{k:02d}", f"tk{k:02d}", f"tm{k:02d}"]
+                lines += self.references(f"{net}{k:02d}")
+        for k in SLICES:
+            ports += [f"vin{k:02d}", f"vhi{k:02d}", f"vlo{k:02d}", f"t{k:02d}", f"t{16 - k:02d}"]
         lines.append(phases.sources(self.design, self.vdd, START_CYCLE, STOP_CYCLE + 1,
                                     {net.lower(): line for net, line in CONTROL_LINES.items()}))
+        ports += [net.lower() for net in CONTROL_LINES] + [f"out{k:02d}" for k in SLICES] + ["ibias", "vdd", "0"]
+        lines.append(f"X1 {' '.join(ports)} {CELL}")
         controls = " ".join(net.lower() for net in CONTROL_LINES)
-        if self.direct:
-            lines.append("XBIAS ibias vbp vdd 0 bias")
-            for k in self.slices:
-                lines.append(f"XK{k:02d} vin{k:02d} tk{k:02d} tm{k:02d} vhi{k:02d} vlo{k:02d} {controls} "
-                             f"out{k:02d} outb{k:02d} ibias vbp vdd 0 slice_k{k:02d}")
-        else:
-            ports += [net.lower() for net in CONTROL_LINES] + [f"out{k:02d}" for k in SLICES] + ["ibias", "vdd", "0"]
-            lines.append(f"X1 {' '.join(ports)} {CELL}")
+        if self.full:
+            lines += [f"IBIASF vdd ibiasf {self.design['converter']['ibias']:g}", "XBF ibiasf vbpf vdd 0 b_bias"]
+        for k in self.full:
+            lines.append(f"XF{k:02d} vin{k:02d} t{k:02d} t{16 - k:02d} vhi{k:02d} vlo{k:02d} {controls} "
+                         f"out{k:02d} outb{k:02d} ibiasf vbpf vdd 0 b_slice_k{k:02d}")
+        if self.loads:
+            lines.append(f"VINL vinl 0 {self.tap(0):g}")
+            for net in ("vlol", "vhil"):
+                lines += self.references(net)
+            load_controls = " ".join(net.lower() for net in LOAD_LINES)
+            for k in self.loads:
+                lines.append(f"XL{k:02d} vinl t{k:02d} t{16 - k:02d} vhil vlol {load_controls} vdd 0 b_slice_load_k{k:02d}")
         lines += [self.options, ".end"]
         return "\n".join(lines) + "\n"
 
     def set_segment(self, k: int, segment: int, start_offset: float):
-        self.spice.command(f"alter vvlot{k:02d} dc={self.tap(segment):.9g}")
-        self.spice.command(f"alter vvhit{k:02d} dc={self.tap(segment + 1):.9g}")
-        for net in ("vlo", "vhi"):
-            self.spice.command(f"alter v{net}d{k:02d} dc={start_offset:.6g}")
+        names = [f"{k:02d}"] + (["l"] if self.loads else [])
+        for suffix in names:
+            self.spice.command(f"alter vvlo{suffix}t dc={self.tap(segment):.9g}")
+            self.spice.command(f"alter vvhi{suffix}t dc={self.tap(segment + 1):.9g}")
+            for net in ("vlo", "vhi"):
+                self.spice.command(f"alter v{net}{suffix}d dc={start_offset:.6g}")
 
     def threshold(self, k: int, segment: int) -> float:
         return self.tap(segment) + k * self.lsb
 
-    def run(self, vins: dict) -> dict:
-        """One conversion with the given inputs; per slice, the stage-2 output before strobe 2, the
-        references at that time, the stage-1 gates at the start and the decision after strobe 2."""
+    def run(self, vins: dict, strobe: int = 1) -> dict:
+        """One conversion with the given inputs; per slice, the stage outputs and gates before the
+        strobe, the references there, the stage-1 gate's range in step 1 and the latch's decision."""
         self.runs += 1
         applied = dict(vins)
-        if len(vins) == 1 and not self.direct:
-            # as in the column, the slices not measured get the same input and decide far from it
+        if len(vins) == 1:
+            # as in the converter, the slices not measured get the same input and decide far from it
             (value,) = vins.values()
-            applied = {k: value for k in self.slices}
+            applied = {k: value for k in SLICES + self.full}
         for k, vin in applied.items():
             self.spice.command(f"alter vin{k:02d} dc={vin:.9g}")
+        if self.loads:
+            self.spice.command(f"alter vinl dc={next(iter(vins.values())):.9g}")
         self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
         time_axis = self.spice.vector("time")
-        at = self.t_strobe2 - 1e-9
+        at = self.t_strobe[strobe] - 1e-9
+        # the holding latch keeps the first decision until the second strobe
+        decided = self.t_strobe[1] - 20e-9 if strobe == 0 else self.t_stop
 
         def value(name, when):
             return float(np.interp(when, time_axis, self.spice.vector(name)))
@@ -169,26 +213,28 @@ class Column:
                 "gate1": value(self.node(k, "xc.g1p"), 0.0) - value(self.node(k, "xc.g1m"), 0.0),
                 "rest1": value(self.node(k, "xc.o1p"), 0.0), "rest2": value(self.node(k, "xc.o2p"), 0.0),
                 "gate1_low": float(gate[step1].min()), "gate1_high": float(gate[step1].max()),
-                "decision": value(f"out{k:02d}", self.t_stop) > self.vdd / 2,
+                "decision": value(f"out{k:02d}", decided) > self.vdd / 2,
             }
         # static supply current in step 2; at t = 0 the holding latch may sit at its symmetric
         # operating point, which draws crowbar current until the first strobe sets it
-        self.supply = -value("vdd#branch", at - 10e-9)
+        self.supply = -value("vdd#branch", self.t_strobe[1] - 11e-9)
         return result
 
 
-def secant(column: Column, slices, direction: str) -> dict:
-    """Null of the stage-2 output for each of the given slices."""
+def secant(column: Column, slices, direction: str, strobe: int = 1) -> dict:
+    """Null of the stage-2 output before the strobe for each of the given slices. At strobe 2 the
+    threshold is VLO + k/16 (VHI - VLO) from the simulated references; at strobe 1 it is the
+    slice's ideal tap."""
     segment = DIRECTIONS[direction]
     sign = 1.0 if segment < 8 else -1.0
     start = column.design["targets"]["settling_start"] * sign
-    for k in column.slices:
+    for k in slices:
         column.set_segment(k, segment, start)
     points = {k: [] for k in slices}
-    x = {k: column.threshold(k, segment) for k in slices}
+    x = {k: (column.threshold(k, segment) if strobe == 1 else column.tap(k)) for k in slices}
     done = set()
-    for step in range(SECANT_RUNS):
-        result = column.run({k: x[k] for k in slices})
+    for _ in range(SECANT_RUNS):
+        result = column.run({k: x[k] for k in slices}, strobe)
         for k in slices:
             if k in done:
                 continue
@@ -209,7 +255,7 @@ def secant(column: Column, slices, direction: str) -> dict:
     for k in slices:
         (x_a, r_a), (x_b, r_b) = points[k][-2], points[k][-1]
         slope = (r_b["out2"] - r_a["out2"]) / (x_b - x_a)
-        reference = r_b["vlo"] + k / 16 * (r_b["vhi"] - r_b["vlo"])
+        reference = r_b["vlo"] + k / 16 * (r_b["vhi"] - r_b["vlo"]) if strobe == 1 else column.tap(k)
         stage_1 = (r_b["out1"] - r_a["out1"]) / (r_b["in1"] - r_a["in1"])
         stage_2 = (r_b["out2"] - r_a["out2"]) / (r_b["in2"] - r_a["in2"])
         nulls[k] = {"null_v": x[k], "offset_v": x[k] - reference, "gain": slope, "reference_v": reference,
@@ -221,7 +267,6 @@ def secant(column: Column, slices, direction: str) -> dict:
 
 def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
     """Input at which the latch flips, starting from the secant's null and its decisions."""
-    segment = DIRECTIONS[direction]
     low, high = {}, {}
     for k in slices:
         # the latch says 1 while VIN is below the slice's threshold
@@ -272,24 +317,25 @@ def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
     return flips
 
 
-def measure(column: Column, slices) -> dict:
-    """Each slice in turn, the others of the test column sharing its input and references."""
+def measure(column: Column, slices, together: bool = False) -> dict:
+    """Each slice in each input segment. One at a time, the other slices share its input as in the
+    converter; together, each slice has its own input, which a Monte Carlo sample uses to save time."""
+    groups = [list(slices)] if together else [[k] for k in slices]
     nulls = {direction: {} for direction in DIRECTIONS}
     flips = {}
-    for k in slices:
+    for group in groups:
         for direction in DIRECTIONS:
-            nulls[direction].update(secant(column, [k], direction))
+            nulls[direction].update(secant(column, group, direction))
         # the latch's flip is found once, after the hard low first step, and referred to the
-        # other direction through the ratio of the measured gains
-        for j in column.slices:
-            column.set_segment(j, DIRECTIONS["low"], column.design["targets"]["settling_start"])
-        flips.update(bisect(column, [k], "low", nulls["low"]))
+        # other segments through the ratio of the measured gains
+        for k in group:
+            column.set_segment(k, DIRECTIONS["low"], column.design["targets"]["settling_start"])
+        flips.update(bisect(column, group, "low", nulls["low"]))
     report = {}
     for k in slices:
         latch_low = flips[k]["latch_v"]
-        latch_high = latch_low * nulls["low"][k]["gain"] / nulls["high"][k]["gain"]
-        residual = {"low": nulls["low"][k]["offset_v"] + latch_low,
-                    "high": nulls["high"][k]["offset_v"] + latch_high}
+        residual = {d: nulls[d][k]["offset_v"] + latch_low * nulls["low"][k]["gain"] / nulls[d][k]["gain"]
+                    for d in DIRECTIONS}
         worst = max(residual.values(), key=abs)
         report[k] = {"residual_v": worst, "residual": residual, "nulls": {d: nulls[d][k] for d in nulls},
                      "latch_v": latch_low,
@@ -297,6 +343,24 @@ def measure(column: Column, slices) -> dict:
                      "gain": nulls["low"][k]["gain"], "gate1_v": nulls["low"][k]["gate1_v"],
                      "resolution_v": flips[k]["resolution_v"]}
     return report
+
+
+def measure_step1(column: Column, slices) -> dict:
+    """First-step null of each slice against its ideal tap, the input set half an LSB either side
+    of it in turn to confirm the decisions."""
+    result = {}
+    for k in slices:
+        null = secant(column, [k], "low", strobe=0)[k]
+        below = column.run({k: column.tap(k) - column.lsb / 2}, 0)[k]["decision"]
+        above = column.run({k: column.tap(k) + column.lsb / 2}, 0)[k]["decision"]
+        result[k] = {"offset_v": null["offset_v"], "right": below and not above}
+    return result
+
+
+def mismatch_slice_holds(report: dict, fixed: int = MISMATCH_SLICE) -> bool:
+    """Whether the Monte Carlo's fixed slice is, within TIE_V, the one with the worst nominal offset."""
+    worst = worst_slice(report)
+    return abs(report[worst]["residual_v"]) - abs(report[fixed]["residual_v"]) <= TIE_V
 
 
 def worst_slice(report: dict) -> int:
@@ -318,35 +382,62 @@ def main() -> int:
         print(f"offset: needs the SIGNOFF_ environment of a signoff run ({error})", file=sys.stderr)
         return 2
     sampled = os.environ.get("SIGNOFF_SEED", "none") not in ("", "none")
-    slices = (MISMATCH_SLICE,) if sampled else SLICES
+    step1 = not sampled and corner in STEP1_CORNERS
     try:
-        column = Column(header, netlist, folder, corner, vdd, slices, FAST if sampled else CAREFUL)
-        report = measure(column, slices)
-    except (BenchError, SharedError, design_file.DesignError) as error:
+        temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
+        budget = engine_corner(ROOT / "signoff" / "adc8.limits.toml", corner, os.environ.get("SIGNOFF_PROCESS"), temp)
+        # a Monte Carlo sample measures the whole column at once on the bare string; the string's
+        # other loads shape the taps' settling, which the nominal runs measure
+        column = Column(header, netlist, folder, corner, vdd, SLICES, ACCURATE, budget, loads=not sampled,
+                        full=STEP1_SLICES if step1 else ())
+        report = measure(column, SLICES, together=sampled)
+        first = measure_step1(column, STEP1_SLICES) if step1 else {}
+    except (BenchError, SharedError, design_file.DesignError, kit.KitError, phases.PhaseError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    worst = worst_slice(report)
+    worst = MISMATCH_SLICE if sampled else worst_slice(report)
+    if not sampled and corner == "tt" and not mismatch_slice_holds(report):
+        print(f"offset: slice {worst} has the worst nominal offset at tt, more than {TIE_V * 1e3:g} mV over slice "
+              f"{MISMATCH_SLICE}, which the Monte Carlo reports", file=sys.stderr)
+        return 1
+    residual = report[worst]["residual_v"]
+    wrong = [k for k in first if not first[k]["right"]]
+    if first:
+        step1_worst = max(first, key=lambda k: abs(first[k]["offset_v"]))
+        if abs(first[step1_worst]["offset_v"]) > abs(residual):
+            residual = first[step1_worst]["offset_v"]
     comp = column.budget["comparator"]
     gain_1 = comp["gain_1"]
     typical = next(b for b in column.sizes["budgets"] if b["corner"] == "tt")["comparator"]
-    pair = report[MISMATCH_SLICE]["gate1_v"] * (1 + 1 / gain_1)
-    print(f"residual_mv = {report[worst]['residual_v'] * 1e3:.6g}")
+    pair = report[worst]["gate1_v"] * (1 + 1 / gain_1)
+    print(f"residual_mv = {residual * 1e3:.6g}")
     print(f"pair_mv = {pair * 1e3:.6g}")
     print(f"predicted_sigma_mv = {typical['offset_sigma_v'] * 1e3:.6g}")
     print(f"predicted_pair_sigma_mv = {typical['stage_sigma_v'][0] * 1e3:.6g}")
-    for k in slices:
+    for k in SLICES:
         r = report[k]
         low = r["nulls"]["low"]
         print(f"slice {k}: stage outputs at rest {low['rest_v'][0]:.3f} and {low['rest_v'][1]:.3f} V, stage gains "
               f"{low['stage_gains'][0]:.2f} and {low['stage_gains'][1]:.2f}, stage-1 gate in step 1 "
               f"{min(r['nulls'][d]['gate1_range_v'][0] for d in r['nulls']):.3f} to "
               f"{max(r['nulls'][d]['gate1_range_v'][1] for d in r['nulls']):.3f} V")
-        print(f"slice {k}: after a low first step {r['residual']['low'] * 1e3:.4f} mV, after a high one "
-              f"{r['residual']['high'] * 1e3:.4f} mV, latch {r['latch_v'] * 1e3:.4f} mV at VIN, recovery "
-              f"{r['recovery_v'] * 1e3:.4f} mV, gain {r['gain']:.4g} V/V, resolution {r['resolution_v'] * 1e6:.1f} uV")
-    print(f"comparator current in step 2 {(column.supply - 2 * column.design['converter']['ibias']) / len(column.slices) * 1e9:.1f} nA")
+        print(f"slice {k}: " + ", ".join(f"{d} segment {r['residual'][d] * 1e3:.4f} mV" for d in DIRECTIONS)
+              + f", latch {r['latch_v'] * 1e3:.4f} mV at VIN, recovery {r['recovery_v'] * 1e3:.4f} mV, "
+              f"gain {r['gain']:.4g} V/V, resolution {r['resolution_v'] * 1e6:.1f} uV")
+    for k, r in first.items():
+        print(f"slice {k}, first step: {r['offset_v'] * 1e3:.4f} mV from its tap, decisions half an LSB either "
+              f"side {'right' if r['right'] else 'WRONG'}")
+    if not sampled and not first:
+        loads = 2 * column.design["converter"]["ibias"]
+        print(f"comparator current in step 2 {(column.supply - loads) / len(SLICES) * 1e9:.1f} nA")
     print(f"{column.runs} transients in {time.monotonic() - start:.1f} s")
-    (folder / "offset.json").write_text(json.dumps({str(k): report[k] for k in slices}, indent=1, default=str))
+    (folder / "offset.json").write_text(json.dumps(
+        {"slices": {str(k): report[k] for k in SLICES}, "step1": {str(k): first[k] for k in first},
+         "reported": worst}, indent=1, default=str))
+    if wrong:
+        print(f"offset: slice {', '.join(map(str, wrong))} decided wrongly in the first step half an LSB from its tap",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -42,12 +42,14 @@ def main(argv=None) -> int:
     parser.add_argument("--corner", required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--slice", type=int, default=8)
+    parser.add_argument("--process", help="for a corner that only the project runs")
+    parser.add_argument("--temp", type=float, help="for a corner that only the project runs")
+    parser.add_argument("--sampled", action="store_true", help="a Monte Carlo run, which has no load slices")
     args = parser.parse_args(argv)
-    bench = json.loads((args.run / "offset.json").read_text())[str(args.slice)]
-    sampled = len(json.loads((args.run / "offset.json").read_text())) == 1
-    slices = (args.slice,) if sampled else offset.SLICES
+    bench = json.loads((args.run / "offset.json").read_text())["slices"][str(args.slice)]
+    budget = offset.engine_corner(offset.ROOT / "signoff" / "adc8.limits.toml", args.corner, args.process, args.temp)
     column = offset.Column(args.run / "header.spice", args.run / "cells.spice", args.run / "crosscheck",
-                           args.corner, args.vdd, slices, offset.FAST if sampled else offset.CAREFUL)
+                           args.corner, args.vdd, offset.SLICES, offset.ACCURATE, budget, loads=not args.sampled)
     for direction in offset.DIRECTIONS:
         found = flip(column, args.slice, direction)
         print(f"slice {args.slice}, {direction} first step: bisection {found * 1e3:.4f} mV, "

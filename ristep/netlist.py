@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,9 @@ SLICE_PORTS = ["VIN", "TK", "TM", "VHI", "VLO", "ACQ", "ACQB", "STEP1", "STEP1B"
 COMPARATOR_PORTS = ["INP", "INM", "OUT", "OUTB", "FB1", "FB1B", "FB2", "FB2B", "EQ1", "EQ1B", "EQ2", "EQ2B",
                     "STROBE", "VBN", "VBP", "VDD", "VSS"]
 COLUMN_SLICES = (1, 8, 15)
+# slices simulated in full besides the test column, for the step-1 cases at the quarter taps
+BENCH_FULL = (4, 12)
+LOAD_UNUSED = ("OUT", "OUTB", "FB1", "FB1B", "FB2", "FB2B", "EQ1", "EQ1B", "EQ2", "EQ2B", "STROBE", "VBN", "VBP")
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
@@ -60,17 +64,19 @@ def stage(prefix, inp, inm, outp, outm, tail_units, pair_w, pair_l, bleed_units,
     for unit in range(tail_units):
         lines.append(mos(f"{prefix}_tail{unit}", tail, "VBN", "VSS", "VSS", NFET, c["tail_w"], c["tail_l"]))
     fb = "FB1" if prefix == "s1" else "FB2"
+    stage = prefix[-1]
+    switch_n = f"sky130_fd_pr__{c['feedback_nfet']}"
+    switch_p = f"sky130_fd_pr__{c[f'feedback{stage}_pfet']}"
     # The equaliser must conduct at mid-rail at ss_cold, where the outputs sit while the bleed is
     # turned aside, so it is a low-threshold transmission gate; it is never the leaking switch
     # of a floating node.
-    # The auto-zero level runs from about 0.9 V (ss_cold) to 1.4 V (ff_hot), and an NMOS with its
-    # gate at VDD stops conducting near the top of that range, so the feedback switches are
-    # transmission gates. Their PMOS is long, which keeps its leakage into the floating gate
-    # node in the femtoampere range at ff_hot when the output rails.
+    # The auto-zero level runs from about 0.9 V (ss_cold) to 1.4 V (ff_hot). The low-threshold
+    # NMOS carries it at ss_cold, and the PMOS near the top of the range at ff_hot.
     lines += [f"* {prefix}: each output back to its own pair gate, and the equaliser"]
     for side, out, gate in (("p", outm, inp), ("m", outp, inm)):
-        lines += [mos(f"{prefix}_fb_{side}n", out, fb, gate, "VSS", NFET, c["feedback_w"], c["feedback_l"]),
-                  mos(f"{prefix}_fb_{side}p", out, f"{fb}B", gate, "VDD", PFET, c["feedback_pw"], c["feedback_pl"])]
+        lines += [mos(f"{prefix}_fb_{side}n", out, fb, gate, "VSS", switch_n, c["feedback_w"], c["feedback_l"]),
+                  mos(f"{prefix}_fb_{side}p", out, f"{fb}B", gate, "VDD", switch_p,
+                      c[f"feedback{stage}_pw"], c[f"feedback{stage}_pl"])]
     lines += [mos(f"{prefix}_eq_n", outp, eq, outm, "VSS", NFET_LVT, 1.0, 0.15),
               mos(f"{prefix}_eq_p", outp, f"{eq}B", outm, "VDD", PFET_LVT, 1.0, 0.35)]
     return lines
@@ -147,14 +153,15 @@ def bias(sizes: dict, mim: tuple) -> str:
          for unit in range(c["bleed_ref_units"])] + [".ends bias"])
 
 
-def slice_k(k: int, sizes: dict, bits: int = 4) -> str:
-    """Slice k: 4-bit array on nets N8, NH and NL, nine bottom-plate gates, S1, dummy and comparator."""
+def slice_devices(k: int, sizes: dict, bits: int = 4) -> list:
+    """Slice k without its comparator: 4-bit array on nets N8, NH and NL, nine bottom-plate gates,
+    S1 and the replica."""
     if not 1 <= k < 2 ** bits:
         raise NetlistError(f"slice {k} is outside 1..{2 ** bits - 1}")
     s = sizes["slice"]
     top_bit = 2 ** (bits - 1)
     n8_ref = "VHI" if k & top_bit else "VLO"
-    lines = [f".subckt slice_k{k:02d} {' '.join(SLICE_PORTS)}", f"* slice {k}: C8 to {n8_ref} in step 2"]
+    lines = [f"* slice {k}: C8 to {n8_ref} in step 2"]
     unit = 0
     used = set()
     for weight in (0, 1, 2, 4, top_bit):
@@ -172,16 +179,63 @@ def slice_k(k: int, sizes: dict, bits: int = 4) -> str:
     for net, sources in gates.items():
         for source in sources:
             enable, enable_b = controls[source]
-            lines.append(f"XS_{net}_{source} {source} {net} {enable} {enable_b} VDD VSS switch_tg")
-    lines += ["* top-plate reset to the mirror tap, and the dummy node reset by a scaled copy",
-              "XS1 TM TOP RST RSTB VDD VSS switch_tg"]
+            cell = "switch_vin" if source == "VIN" else "switch_tg"
+            lines.append(f"XS_{net}_{source} {source} {net} {enable} {enable_b} VDD VSS {cell}")
+    lines += ["* top-plate reset to the mirror tap, and the replica reset by a copy of it",
+              "XS1 TM TOP RST RSTB VDD VSS switch_reset"]
     for index in range(s["dummy_units"]):
         lines.append(f"XD{index} DUMMY VSS cap_unit")
-    lines += [mos("S1D_n", "TM", "RST", "DUMMY", "VSS", NFET, s["s1_copy_wn"], s["s1_copy_ln"]),
-              mos("S1D_p", "TM", "RSTB", "DUMMY", "VDD", PFET, s["s1_copy_wp"], s["s1_copy_lp"]),
-              "XC TOP DUMMY OUT OUTB FB1 FB1B FB2 FB2B EQ1 EQ1B EQ2 EQ2B STROBE VBN VBP VDD VSS comparator",
-              f".ends slice_k{k:02d}"]
-    return "\n".join(lines)
+    lines.append("XS1D TM DUMMY RST RSTB VDD VSS switch_reset")
+    return lines
+
+
+def slice_k(k: int, sizes: dict, bits: int = 4) -> str:
+    """Slice k: array, bottom-plate gates, S1, replica and comparator."""
+    body = slice_devices(k, sizes, bits)
+    return "\n".join([f".subckt slice_k{k:02d} {' '.join(SLICE_PORTS)}"] + body + [
+        "XC TOP DUMMY OUT OUTB FB1 FB1B FB2 FB2B EQ1 EQ1B EQ2 EQ2B STROBE VBN VBP VDD VSS comparator",
+        f".ends slice_k{k:02d}"])
+
+
+def slice_load(k: int, sizes: dict, mim: tuple, bits: int = 4) -> str:
+    """Slice k as a load on the string for the offset bench: everything but the comparator, whose
+    inputs are the first coupling capacitors onto the stage-1 gate capacitance."""
+    c = sizes["comparator"]
+    side = mim_side_um(c["coupling1_ff"], *mim)
+    ports = [port for port in SLICE_PORTS if port not in LOAD_UNUSED]
+    body = slice_devices(k, sizes, bits)
+    return "\n".join([f".subckt slice_load_k{k:02d} {' '.join(ports)}"] + body + [
+        "* the comparator's inputs",
+        f"XCVP GP TOP {MIM} W={side:.4g} L={side:.4g} MF=1",
+        f"XCVM GM DUMMY {MIM} W={side:.4g} L={side:.4g} MF=1",
+        f"CGP GP VSS {c['gate_load_ff']:.4g}f",
+        f"CGM GM VSS {c['gate_load_ff']:.4g}f",
+        f".ends slice_load_k{k:02d}"])
+
+
+def bench_cells(sizes: dict, mim: tuple, full: list, loads: list, cells: Path) -> str:
+    """Full slices and load slices for the offset bench, every subcircuit renamed with a b_ prefix
+    so that none clashes with the cell under test, schematic or extracted."""
+    blocks = [latch(sizes), comparator(sizes, mim), bias(sizes, mim)] + [slice_k(k, sizes) for k in full] + \
+        [slice_load(k, sizes, mim) for k in loads]
+    for leaf in ("cap_unit", "switch_tg", "switch_vin", "switch_reset"):
+        path = cells / f"{leaf}.spice"
+        if not path.is_file():
+            raise NetlistError(f"{path}: no schematic of {leaf}")
+        blocks.append(path.read_text())
+    text = "\n".join(blocks)
+    names = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    renamed = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in (".subckt", ".ends") and len(fields) > 1 and fields[1] in names:
+            fields[1] = "b_" + fields[1]
+            line = " ".join(fields)
+        elif fields and fields[0][0] in "Xx" and fields[-1] in names:
+            fields[-1] = "b_" + fields[-1]
+            line = " ".join(fields)
+        renamed.append(line)
+    return "\n".join(renamed) + "\n"
 
 
 def column(slices=COLUMN_SLICES) -> tuple[str, str, list]:
@@ -228,6 +282,8 @@ def write_all(sizes_path: Path, out: Path, process_table: Path) -> list[Path]:
         blocks[f"slice_k{k:02d}"] = slice_k(k, sizes)
     text, name, _ = column()
     blocks[name] = text
+    bench = bench_cells(sizes, mim, list(BENCH_FULL), list(range(1, 16)), Path(__file__).parents[1] / "cells")
+    blocks["offset_bench_cells"] = bench
     for block, text in blocks.items():
         path = out / f"{block}.spice"
         path.write_text(f"{header}\n{text}\n")

@@ -24,6 +24,7 @@ SCHEMA = {
     "string": {
         "forcing": TEXT, "units": INTEGER, "halves": INTEGER, "lengths": ["m"],
         "widths": ["m"], "montecarlo_draws": INTEGER, "seed": INTEGER,
+        "tap_wire_fixed": "m", "tap_wire_per_row": "m",
     },
     "array": {
         "pitch_extra_x": "m", "pitch_extra_y": "m", "bus_length": "m",
@@ -32,12 +33,15 @@ SCHEMA = {
     },
     "switch_tg": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
     "switch_mux": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
+    "switch_vin": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
+    "switch_reset": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
     "comparator": {
         "stage1_tail": "A", "stage2_tail": "A", "load_w": "m", "load_l": "m", "bias_unit": "A",
         "tail_w": "m", "tail_l": "m", "bleed_unit": "A", "bleed_w": "m", "bleed_l": "m",
         "pair2_w": "m", "pair2_l": "m", "coupling2": "F", "gate_wiring": "F",
-        "feedback_w": "m", "feedback_l": "m", "feedback_pw": "m", "feedback_pl": "m", "latch_load": "F",
-        "dummy_grid": "m",
+        "feedback_nfet": TEXT, "feedback_w": "m", "feedback_l": "m",
+        "feedback1_pfet": TEXT, "feedback1_pw": "m", "feedback1_pl": "m",
+        "feedback2_pfet": TEXT, "feedback2_pw": "m", "feedback2_pl": "m", "latch_load": "F",
     },
     "search": {"unit_sizes": ["m"], "coupling1": ["F"], "bleed": [["%", "%"]], "pair1": [["m", "m"]],
                "latch": [["m", "m"]]},

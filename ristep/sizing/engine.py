@@ -138,14 +138,40 @@ def array_wire_um(design: dict) -> float:
     return sum(sum(parts.values()) for parts in place.wire_lengths().values())
 
 
+def switch_junction(cell: dict, corner_table: dict) -> float:
+    """Drain junction capacitance on one side of a transmission gate."""
+    return sum(_get(corner_table, cell[device], "cj_f_per_m") * cell[width]
+               for device, width in (("nfet", "wn"), ("pfet", "wp")))
+
+
+def switch_gate(cell: dict, corner_table: dict) -> float:
+    return sum(_get(corner_table, cell[device], "cgg_f_per_m2") * cell[width] * cell[length]
+               for device, width, length in (("nfet", "wn", "ln"), ("pfet", "wp", "lp")))
+
+
+def tap_capacitance(design: dict, corner_table: dict) -> list:
+    """Capacitance on each tap line T1 to T15, until the layout gives it: the line runs from the
+    string to slice k's first-step gates and to slice 16 - k's reset, so its length grows with the
+    rows between them; both multiplexer gates of the tap hang on it too."""
+    string = design["string"]
+    taps = string["units"]
+    mux = 2 * _get(corner_table, "switch_mux", "cj_f")
+    result = []
+    for tap in range(1, taps):
+        length = string["tap_wire_fixed"] + string["tap_wire_per_row"] * abs(2 * tap - taps)
+        result.append(length * 1e6 * design["array"]["bus_cap_per_um"] + mux)
+    return result
+
+
 def array_load(design: dict, corner_table: dict, unit_f: float, bottom_parasitic_f: float) -> dict:
     """What one reference bus (VLO or VHI) carries in the second step."""
     bits = design["converter"]["lsb_bits"]
     slices = 2 ** design["converter"]["msb_bits"] - 1
     series = eq.array_load_units(bits) * unit_f
     mux = 2 ** design["converter"]["msb_bits"] * _get(corner_table, "switch_mux", "cj_f")
-    # about half the bottom-plate switches, units and array wiring of every slice hang on each bus
-    slice_switches = slices * 1.5 * _get(corner_table, "switch_tg", "cj_f")
+    # about half the bottom-plate switches, units and array wiring of every slice hang on each bus;
+    # the input gates are larger than the others
+    slice_switches = slices * 1.5 * (_get(corner_table, "switch_tg", "cj_f") + switch_junction(design["switch_vin"], corner_table))
     one_array_plates = 2 ** bits * bottom_parasitic_f
     one_array_wiring = array_wire_um(design) * design["array"]["wire_cap_per_um"]
     bottom = slices * one_array_plates / 2
@@ -216,12 +242,15 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
 
     avt = nfet["avt_v_m"]
     cox = nfet["cox_f_per_m2"]
-    tg = design["switch_tg"]
+    reset = design["switch_reset"]
+    reset_n = _get(corner_table, reset["nfet"])
+    reset_p = _get(corner_table, reset["pfet"])
     top_f = array_f + top_parasitic + comp["coupling1"] * gate_f / (comp["coupling1"] + gate_f)
-    s1_n = eq.injection_mismatch_sigma(cox, avt, tg["wn"], tg["ln"], top_f)
-    s1_p = eq.injection_mismatch_sigma(pfet["cox_f_per_m2"], pfet["avt_v_m"], tg["wp"], tg["lp"], top_f)
-    feedback = eq.injection_mismatch_sigma(cox, avt, comp["feedback_w"], comp["feedback_l"],
-                                           comp["coupling2"] + gate2_f)
+    s1_n = eq.injection_mismatch_sigma(reset_n["cox_f_per_m2"], reset_n["avt_v_m"], reset["wn"], reset["ln"], top_f)
+    s1_p = eq.injection_mismatch_sigma(reset_p["cox_f_per_m2"], reset_p["avt_v_m"], reset["wp"], reset["lp"], top_f)
+    switch_n = _get(corner_table, comp["feedback_nfet"])
+    feedback = eq.injection_mismatch_sigma(switch_n["cox_f_per_m2"], switch_n["avt_v_m"], comp["feedback_w"],
+                                           comp["feedback_l"], comp["coupling2"] + gate2_f)
     refer = eq.refer_to_vin
     pair_sigma = eq.pair_offset_sigma(avt, comp["pair1_w"], comp["pair1_l"])
     terms = {
@@ -235,21 +264,12 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
     }
     residual = dict(terms, total=eq.root_sum_square(terms))
 
-    # the dummy node is reset by a copy of S1 scaled to the same charge per farad; the mean
-    # offset is what the grid leaves of that scaling
-    dummy_f = design["slice"]["dummy_units"] * unit_f + design["slice"]["dummy_units"] * plate_parasitics(design)[0] \
+    # the replica's top node is reset by a copy of S1, so the mean offset is what the two nodes'
+    # capacitances leave of the same injected charge
+    dummy_f = design["slice"]["dummy_units"] * (unit_f + plate_parasitics(design)[0]) \
         + comp["coupling1"] * gate_f / (comp["coupling1"] + gate_f)
-    scale = dummy_f / top_f
-    grid = comp["dummy_grid"]
-    copy = {}
-    mismatch = []
-    for device in ("n", "p"):
-        wanted = tg[f"w{device}"] * scale
-        copy[f"w{device}"] = max(round(wanted / grid) * grid, 0.42e-6)
-        copy[f"l{device}"] = tg[f"l{device}"]
-        mismatch.append((copy[f"w{device}"] - wanted) / wanted)
-    injection = 0.5 * cox * (tg["wn"] * tg["ln"]) * (corner.vdd - 0.9) / top_f
-    mean = injection * mismatch[0] / divider_1
+    injection = 0.5 * reset_n["cox_f_per_m2"] * reset["wn"] * reset["ln"] * (corner.vdd - 0.9)
+    mean = injection * (1 / top_f - 1 / dummy_f) / divider_1
 
     # stage-1 self-bias and the gate's excursion in step 1 (the top plate moves by up to 15/16 of the span)
     rest = self_bias(nfet, comp["stage1_tail"] / 2 * (1 - bleeds[0]), load_ratio, corner.vdd, ut)
@@ -270,7 +290,7 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
         "gain_1": gain_1, "gain_2": gain_2, "coupling_2": coupling_2, "gate_f": gate_f, "top_f": top_f,
         "divider_1": divider_1, "divider_2": divider_2, "vin_gain": vin_gain, "offset_terms_v": residual,
         "offset_sigma_v": residual["total"], "offset_mean_v": mean, "pair_sigma_v": pair_sigma,
-        "stage_sigma_v": stage_sigma, "dummy_f": dummy_f, "s1_copy": copy,
+        "stage_sigma_v": stage_sigma, "dummy_f": dummy_f,
         "rest_v": rest, "gate_low_v": rest - swing, "gate_high_v": rest + swing,
         "latch_tau_s": tau, "latch_node_f": node_f, "latch_gm_s": gm_n + gm_p,
         "stages_optimum": eq.optimum_stage_count(gain_1 * gain_2)[0],
@@ -364,7 +384,8 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
         "logic leakage": design["logic"]["leakage_ff_hot"] if corner.name == "ff_hot" else 0.0,
         "switching": conv["rate"] * (
             slices * 2 ** conv["lsb_bits"] * array["unit_f"] * (span / 2) ** 2 * 2
-            + slices * design["switching"]["switches_per_slice"] * design["switching"]["gate_cap_per_switch"]
+            + slices * (design["switching"]["switches_per_slice"] * design["switching"]["gate_cap_per_switch"]
+                        + 3 * (switch_gate(design["switch_vin"], corner_table) - design["switching"]["gate_cap_per_switch"]))
             * corner.vdd ** 2 * 2
             + slices * 2 * design["switching"]["latch_cap"] * corner.vdd ** 2),
     }
@@ -391,6 +412,7 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
         "string_total_ohm": total_ohm, "string_total_ngspice_ohm": ngspice_ohm,
         "string_output_ohm": output_ohm, "mux_worst_ohm": mux_ohm,
         "unit_cap_f": array["unit_f"], "load": load, "string_tau_s": tau, "step2_window_s": window,
+        "tap_cap_f": tap_capacitance(design, corner_table),
         "tap_error_lsb": tap_error,
         "comparator": comp,
         "power_w": power,
@@ -492,24 +514,27 @@ def size(design_path: Path) -> dict:
     }
 
 
+SWITCHES = ("switch_tg", "switch_mux", "switch_vin", "switch_reset")
+
+
+def switch(cell: dict) -> dict:
+    um = 1e6
+    return {"nmodel": cell["nfet"], "wn": cell["wn"] * um, "ln": cell["ln"] * um,
+            "pmodel": cell["pfet"], "wp": cell["wp"] * um, "lp": cell["lp"] * um}
+
+
 def cell_parameters(design: dict, string: dict, typical: dict) -> dict:
     """Sizes of the leaf cells' Tcl parameters and of the netlister's blocks, in um and fF."""
     um = 1e6
     array = design["array"]
-    tg = design["switch_tg"]
-    mux = design["switch_mux"]
     comp = design["comparator"]
-    copy = typical["comparator"]["s1_copy"]
     return {
         "cap_unit": {"w": array["unit_w"] * um, "l": array["unit_l"] * um,
                      "pitch_x": array["pitch_x"] * um, "pitch_y": array["pitch_y"] * um},
         "cap_dummy": {"w": array["unit_w"] * um, "l": array["unit_l"] * um,
                       "pitch_x": array["pitch_x"] * um, "pitch_y": array["pitch_y"] * um},
         "res_half": {"w": string["width_m"] * um, "l": string["length_m"] / design["string"]["halves"] * um},
-        "switch_tg": {"nmodel": tg["nfet"], "wn": tg["wn"] * um, "ln": tg["ln"] * um,
-                      "pmodel": tg["pfet"], "wp": tg["wp"] * um, "lp": tg["lp"] * um},
-        "switch_mux": {"nmodel": mux["nfet"], "wn": mux["wn"] * um, "ln": mux["ln"] * um,
-                       "pmodel": mux["pfet"], "wp": mux["wp"] * um, "lp": mux["lp"] * um},
+        **{cell: switch(design[cell]) for cell in SWITCHES},
         "comparator": {
             "pair1_w": comp["pair1_w"] * um, "pair1_l": comp["pair1_l"] * um,
             "pair2_w": comp["pair2_w"] * um, "pair2_l": comp["pair2_l"] * um,
@@ -522,14 +547,17 @@ def cell_parameters(design: dict, string: dict, typical: dict) -> dict:
             "bleed_ref_units": round(comp["bias_unit"] / comp["bleed_unit"]),
             "bleed_w": comp["bleed_w"] * um, "bleed_l": comp["bleed_l"] * um,
             "coupling1_ff": comp["coupling1"] * 1e15, "coupling2_ff": comp["coupling2"] * 1e15,
+            "feedback_nfet": comp["feedback_nfet"],
             "feedback_w": comp["feedback_w"] * um, "feedback_l": comp["feedback_l"] * um,
-            "feedback_pw": comp["feedback_pw"] * um, "feedback_pl": comp["feedback_pl"] * um,
+            "feedback1_pfet": comp["feedback1_pfet"],
+            "feedback1_pw": comp["feedback1_pw"] * um, "feedback1_pl": comp["feedback1_pl"] * um,
+            "feedback2_pfet": comp["feedback2_pfet"],
+            "feedback2_pw": comp["feedback2_pw"] * um, "feedback2_pl": comp["feedback2_pl"] * um,
             "latch_w": comp["latch_w"] * um, "latch_l": comp["latch_l"] * um,
             "bypass_ff": design["bias"]["bypass"] * 1e15,
+            "gate_load_ff": typical["comparator"]["gate_f"] * 1e15,
         },
-        "slice": {"dummy_units": design["slice"]["dummy_units"],
-                  "s1_copy_wn": copy["wn"] * um, "s1_copy_ln": copy["ln"] * um,
-                  "s1_copy_wp": copy["wp"] * um, "s1_copy_lp": copy["lp"] * um},
+        "slice": {"dummy_units": design["slice"]["dummy_units"]},
     }
 
 
