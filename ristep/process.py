@@ -51,6 +51,15 @@ MIM_SIZES = (2.0, 4.0)
 RES_HALF = (1.41, 14.0)
 RES_UNIT = (1.41, 28.0)
 
+# the comparator's stage-1 input pair at its bias: ten bleed units carry the bias unit, nine of
+# them per side carry 90% of each side's current and the diode load the rest
+PAIR = (8.0, 2.0)
+PAIR_TAIL = 200e-9
+PAIR_LOAD = (1.0, 4.0)
+BLEED_UNIT = (1.0, 4.0)
+BLEED_UNITS, BLEED_REFERENCE_UNITS = 9, 10
+PAIR_FREQUENCY = 10e3
+
 # plan figures for the notes
 PLAN_MIM_FF, PLAN_MIM_PCT = 9.25, 0.22
 PLAN_UNIT_OHM, PLAN_UNIT_PCT = 41e3, 0.74
@@ -397,6 +406,67 @@ def device_row(model: str, corner: kit.Corner, header: str, folder: Path) -> tup
     return row, extra
 
 
+# input pair
+
+def pair_lines(corner: kit.Corner, gate_p: str, gate_m: str) -> list[str]:
+    nfet, pfet = "nfet_01v8", "pfet_01v8"
+    lines = [
+        f"vsup vdd 0 {corner.vdd:g}",
+        f"itail s 0 {PAIR_TAIL:g}",
+        instance("xp", nfet, "dm", gate_p, "s", "0", *PAIR),
+        instance("xm", nfet, "dp", gate_m, "s", "0", *PAIR),
+        instance("xlp", nfet, "vdd", "vdd", "dm", "0", *PAIR_LOAD),
+        instance("xlm", nfet, "vdd", "vdd", "dp", "0", *PAIR_LOAD),
+        f"iref vbp 0 {PAIR_TAIL / 2:g}",
+    ]
+    lines += [instance(f"xr{unit}", pfet, "vbp", "vbp", "vdd", "vdd", *BLEED_UNIT) for unit in range(BLEED_REFERENCE_UNITS)]
+    lines += [instance(f"xb{drain}{unit}", pfet, drain, "vbp", "vdd", "vdd", *BLEED_UNIT)
+              for drain in ("dm", "dp") for unit in range(BLEED_UNITS)]
+    return lines
+
+
+def pair_row(corner: kit.Corner, header: str, folder: Path) -> tuple[dict, dict]:
+    """Load of one gate of the stage-1 pair with the other gate held, and the charge that the common
+    source pushes into the held gate, both per volt on the driven gate and per drawn gate area."""
+    rest_run = folder / "nfet_01v8_pair_rest"
+    text = f"""
+{chr(10).join(pair_lines(corner, "dm", "dp"))}
+.control
+set num_threads=1
+op
+let rest = v(dm)
+let load = abs({inner("xlp", "nfet_01v8", "id")})
+print rest load
+.endc"""
+    figures = simulate(deck("nfet_01v8 pair, each gate on its own drain", header, text), rest_run, "nfet_01v8_pair_rest")
+    rest = need(figures, "rest", rest_run)
+    load = need(figures, "load", rest_run)
+
+    ac_run = folder / "nfet_01v8_pair_ac"
+    text = f"""
+{chr(10).join(pair_lines(corner, "gp", "gm"))}
+vgp gp 0 {rest:.6f} ac 1
+vgm gm 0 {rest:.6f}
+.control
+set num_threads=1
+ac lin 1 {PAIR_FREQUENCY:g} {PAIR_FREQUENCY:g}
+let c_in = -imag(i(vgp)) / (2 * pi * {PAIR_FREQUENCY:g})
+let c_cross = imag(i(vgm)) / (2 * pi * {PAIR_FREQUENCY:g})
+print c_in c_cross
+.endc"""
+    figures = simulate(deck("nfet_01v8 pair, one gate driven", header, text), ac_run, "nfet_01v8_pair_ac")
+    area = PAIR[0] * PAIR[1] * 1e-12
+    row = {
+        "w_m": PAIR[0] * 1e-6,
+        "l_m": PAIR[1] * 1e-6,
+        "tail_a": PAIR_TAIL,
+        "rest_v": rest,
+        "c_in_f_per_m2": need(figures, "c_in", ac_run) / area,
+        "c_cross_f_per_m2": need(figures, "c_cross", ac_run) / area,
+    }
+    return row, {"load_a": load}
+
+
 # switches
 
 def switch_devices(cell: str) -> list[tuple[str, float, float]]:
@@ -594,6 +664,7 @@ def corner_table(corner: kit.Corner, work: Path) -> tuple[dict, dict]:
     table, extra = {}, {}
     for model in MOS:
         table[model], extra[model] = device_row(model, corner, header, folder)
+    table["nfet_01v8_pair"], extra["nfet_01v8_pair"] = pair_row(corner, header, folder)
     for cell in SWITCHES:
         table[cell] = switch_row(cell, corner, header, folder)
     passives = kit_passives(corner)
@@ -643,7 +714,7 @@ def build(limits: Path, work: Path) -> tuple[dict, int]:
         "corners": {name: tables[name] for name in corners},
         "notes": notes(tables, extras, mismatch, corners),
     }
-    runs = len(corners) * (3 * len(MOS) + 2 * len(SWITCHES) + 2) + len(MOS) * MC_RUNS
+    runs = len(corners) * (3 * len(MOS) + 2 * len(SWITCHES) + 2 + 2) + len(MOS) * MC_RUNS
     return table, runs
 
 
@@ -701,6 +772,20 @@ def notes(tables: dict, extras: dict, mismatch: dict, corners: dict) -> list[str
             "The op cgg of BSIM4 leaves out the overlap capacitance and is lower at tt by: ",
             [f"{model} {100 * (1 - tt_extra[model]['cgg_op_f_per_m2'] / tt[model]['cgg_f_per_m2']):.0f}%"
              for model in MOS]),
+        f"nfet_01v8_pair is one gate of the comparator's stage-1 pair, two {PAIR[0]:g}/{PAIR[1]:g} um nfet_01v8 devices "
+        f"at their bias: an ideal {PAIR_TAIL * 1e9:g} nA tail, diode-connected {PAIR_LOAD[0]:g}/{PAIR_LOAD[1]:g} um NMOS "
+        f"loads to VDD, and {BLEED_UNITS} PMOS bleed units of {BLEED_UNIT[0]:g}/{BLEED_UNIT[1]:g} um per side, mirrored "
+        f"from {BLEED_REFERENCE_UNITS} that carry {PAIR_TAIL / 2 * 1e9:g} nA. The tail may be ideal, because the pair's "
+        "transconductance, not the tail's output conductance, holds the common source. With each gate on its own "
+        f"drain, as in auto-zero, both gates settle at rest_v. One gate is then driven at {PAIR_FREQUENCY / 1e3:g} kHz with the "
+        "other held at rest_v. c_in_f_per_m2 is the current into the driven gate and c_cross_f_per_m2 the current "
+        "that the common source pushes out of the held gate, each per volt and over the drawn W L of one device. "
+        + each("The diode load carries: ",
+               [f"{name} {extras[name]['nfet_01v8_pair']['load_a'] * 1e9:.1f} nA" for name in tables])
+        + " " + each("c_in_f_per_m2 against cgg_f_per_m2, whose source is held: ",
+                     [f"{name} {100 * tables[name]['nfet_01v8_pair']['c_in_f_per_m2'] / tables[name]['nfet_01v8']['cgg_f_per_m2']:.0f}%"
+                      for name in tables])
+        + " The overlap part grows with W alone, so the figure per area fits pairs of the same length best.",
         f"cj_f_per_m is the op capbd at {CJ_REVERSE:g} V reverse bias with ad = {AD_PER_UM:g} um2 and "
         f"pd = {PD_PER_UM:g} um per um of width (as and ps the same), over W.",
         "leak_a_per_m is the drain current of the 4/1 um device with the gate at its off rail: gate 0 V, source "

@@ -106,6 +106,7 @@ DEVICE_KEYS = {"l_ref_m", "w_ref_m", "n", "vth_v", "ispec_a", "vth_sb_v", "n_sb"
 SWITCH_KEYS = {"r_on_ohm", "r_on_worst_ohm", "r_on_worst_at_v", "leak_a", "cj_f"}
 CAP_KEYS = {"c_area_f_per_m2", "c_perim_f_per_m", "sigma_pct_m", "c_unit_2x2_f"}
 RES_KEYS = {"r_sheet_ohm", "r_head_ohm_m", "r_half_ohm", "sigma_pct_m", "tc1_per_k", "tc2_per_k2", "tnom_c"}
+PAIR_KEYS = {"w_m", "l_m", "tail_a", "rest_v", "c_in_f_per_m2", "c_cross_f_per_m2"}
 
 
 def positive(value):
@@ -120,7 +121,7 @@ def test_committed_table_is_complete_and_sane():
     assert set(table["corners"]) == set(kit.load_corners(LIMITS))
     taps = {pr.tap_key(0.3 + k * 0.075) for k in range(17)}
     for name, corner in table["corners"].items():
-        assert set(corner) == set(pr.MOS) | set(pr.SWITCHES) | {"cap_mim_m3_1", "res_xhigh_po"}, name
+        assert set(corner) == set(pr.MOS) | set(pr.SWITCHES) | {"nfet_01v8_pair", "cap_mim_m3_1", "res_xhigh_po"}, name
         for model in pr.MOS:
             device = corner[model]
             assert set(device) == DEVICE_KEYS, (name, model)
@@ -133,6 +134,12 @@ def test_committed_table_is_complete_and_sane():
             assert 1e-9 < device["avt_v_m"] < 3e-8
             assert 5e-3 < device["cox_f_per_m2"] < 1.2e-2
             assert 1e-3 < device["cgg_f_per_m2"] < device["cox_f_per_m2"]
+        pair = corner["nfet_01v8_pair"]
+        assert set(pair) == PAIR_KEYS, name
+        assert all(positive(value) for value in pair.values()), name
+        # the common source takes part of the gate's load off cgg and carries less than that to the partner
+        assert 0 < pair["c_cross_f_per_m2"] < pair["c_in_f_per_m2"] < corner["nfet_01v8"]["cgg_f_per_m2"], name
+        assert 0.5 < pair["rest_v"] < 1.5, name
         for cell in pr.SWITCHES:
             switch = corner[cell]
             assert set(switch) == SWITCH_KEYS, (name, cell)
@@ -163,3 +170,27 @@ def test_committed_table_has_the_body_effect():
             expected = pr.body_gamma(device["vth_sb_v"] - device["vth_v"])
             assert device["gamma_sqrt_v"] == pytest.approx(expected, rel=1e-12), (name, model)
     assert any("gamma_sqrt_v" in note and "phi = 0.8 V" in note for note in table["notes"])
+
+
+@pytest.mark.parametrize("rest, ac, message", [
+    ({"load": 1e-8}, {"c_in": 5e-14, "c_cross": 3e-14}, "printed no rest"),
+    ({"rest": 1.1, "load": 1e-8}, {"c_cross": 3e-14}, "printed no c_in"),
+    ({"rest": 1.1, "load": 1e-8}, {"c_in": float("nan"), "c_cross": 3e-14}, "c_in = nan is not a positive number"),
+    ({"rest": 1.1, "load": 1e-8}, {"c_in": 5e-14, "c_cross": -3e-14}, "c_cross = -3e-14 is not a positive number"),
+])
+def test_pair_row_missing_or_garbled(tmp_path, monkeypatch, rest, ac, message):
+    printed = iter([rest, ac])
+    monkeypatch.setattr(pr, "simulate", lambda deck, folder, name: next(printed))
+    corner = kit.load_corners(LIMITS)["tt"]
+    with pytest.raises(pr.ProcessError, match=message):
+        pr.pair_row(corner, "* header\n", tmp_path)
+
+
+def test_pair_row_per_area(tmp_path, monkeypatch):
+    printed = iter([{"rest": 1.1, "load": 1.05e-8}, {"c_in": 51.9e-15, "c_cross": 28.4e-15}])
+    monkeypatch.setattr(pr, "simulate", lambda deck, folder, name: next(printed))
+    row, extra = pr.pair_row(kit.load_corners(LIMITS)["tt"], "* header\n", tmp_path)
+    # 51.9 and 28.4 fF over 8 x 2 um
+    assert row["c_in_f_per_m2"] == pytest.approx(3.244e-3, rel=1e-3, abs=0)
+    assert row["c_cross_f_per_m2"] == pytest.approx(1.775e-3, rel=1e-3, abs=0)
+    assert row["rest_v"] == 1.1 and extra["load_a"] == pytest.approx(10.5e-9, rel=1e-12, abs=0)
