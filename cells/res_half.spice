@@ -1,4 +1,4 @@
 * res_half: half unit of the reference string
 .subckt res_half A B VSS
-XR1 A B VSS sky130_fd_pr__res_xhigh_po_1p41 L=14
+XR1 A B VSS sky130_fd_pr__res_xhigh_po_2p85 L=24.255
 .ends

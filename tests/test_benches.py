@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import gate_gain  # noqa: E402
 import latch  # noqa: E402
 import offset  # noqa: E402
 
@@ -61,3 +62,64 @@ def test_regeneration_tau_rejects_no_growth():
         latch.regeneration_tau(times, np.full_like(times, 0.05))
     with pytest.raises(latch.LatchError):
         latch.regeneration_tau(times, np.full_like(times, 1e-4))
+
+
+def step_waveforms(plates_v, overshoot_v):
+    """Bottom plates stepping at 10 ns, the gate following at 0.8 with an overshoot that dies out."""
+    times = np.linspace(0, 200e-9, 2001)
+    moving = times >= 10e-9
+    bottom = 0.3 + plates_v * moving
+    gate = 1.1 + (0.8 * plates_v + overshoot_v * np.exp(-(times - 10e-9) / 20e-9)) * moving
+    return times, bottom, gate
+
+
+@pytest.mark.parametrize("plates_v, overshoot_v", [(1.0, 0.05), (-1.0, -0.05), (1.0, -0.05), (-1.0, 0.05)])
+def test_step_gains_take_the_extreme_in_the_direction_of_the_step(plates_v, overshoot_v):
+    found = gate_gain.step_gains(*step_waveforms(plates_v, overshoot_v), 5e-9, 190e-9)
+    assert found["gain"] == pytest.approx(0.8, rel=1e-3)
+    # an overshoot against the step leaves the extreme at the settled move
+    beyond = overshoot_v if overshoot_v * plates_v > 0 else 0.0
+    assert found["extreme_gain"] == pytest.approx(0.8 + beyond / plates_v, rel=2e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("small", "too little"),
+    ("nan", "not finite"),
+    ("short", "unequal"),
+    ("late", "outside the transient"),
+])
+def test_step_gains_refuse_missing_or_garbled_waveforms(change, message):
+    times, bottom, gate = step_waveforms(1.0, 0.0)
+    start, decide = 5e-9, 190e-9
+    if change == "small":
+        bottom = 0.3 + (bottom - 0.3) * 0.9e-3
+    elif change == "nan":
+        gate = gate.copy()
+        gate[100] = np.nan
+    elif change == "short":
+        gate = gate[:-1]
+    else:
+        decide = 250e-9
+    with pytest.raises(offset.BenchError, match=message):
+        gate_gain.step_gains(times, bottom, gate, start, decide)
+
+
+def test_null_gains_by_hand():
+    low = {"gate": 1.1004, "partner": 1.10005}
+    high = {"gate": 1.1000, "partner": 1.1000}
+    found = gate_gain.null_gains(low, high, 0.5e-3)
+    assert found["gate"] == pytest.approx(0.8, rel=1e-6)
+    assert found["partner"] == pytest.approx(0.1, rel=1e-6)
+    assert found["pair"] == pytest.approx(0.7, rel=1e-6)
+    with pytest.raises(offset.BenchError, match="no finite"):
+        gate_gain.null_gains({"gate": math.nan, "partner": 1.1}, high, 0.5e-3)
+    with pytest.raises(offset.BenchError, match="no partner level"):
+        gate_gain.null_gains({"gate": 1.1}, high, 0.5e-3)
+
+
+def test_gate_gain_without_a_finished_run(tmp_path):
+    result = subprocess.run([sys.executable, "benches/gate_gain.py", str(tmp_path / "none"), "--corner", "tt",
+                             "--vdd", "1.8"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "gate_gain:" in result.stderr
+    assert "gain" not in result.stdout

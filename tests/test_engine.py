@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ristep import kit
 from ristep.sizing import design as design_file
 from ristep.sizing import engine
 
@@ -61,8 +62,10 @@ def test_design_reads_units():
     assert design["comparator"]["coupling2"] == pytest.approx(100e-15, abs=0)
     assert design["search"]["pair1"][0] == pytest.approx([4e-6, 2e-6])
     assert design["converter"]["rate"] == pytest.approx(1e5)
+    # select at cycle 19, strobe 2 rising at cycle 26, where the latch decides
+    assert engine.step2_window_s(design) == pytest.approx(7 / 3.2e6, rel=1e-12, abs=0)
     assert design_file.phase_end_s(design, "strobe2") - design_file.phase_start_s(design, "select") == \
-        pytest.approx(2.5e-6)
+        pytest.approx(8 / 3.2e6, rel=1e-12, abs=0)
 
 
 def test_string_inl_by_hand():
@@ -128,6 +131,42 @@ def test_string_grows_until_pass_rate(monkeypatch):
     grown = engine.string_sizes(design, table)
     assert grown["width_m"] > chosen["width_m"]
     assert [entry["width_m"] for entry in grown["tried"]][0] == pytest.approx(1.41e-6)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    design = design_file.load(DESIGN)
+    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])
+    choice = {"unit_m": 3e-6, "coupling1_f": 800e-15, "bleed_pct": [90.0, 80.0], "pair1": [8e-6, 2e-6],
+              "latch": [4e-6, 2e-6]}
+    return engine.apply_choice(design, choice), table["tt"], kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")["tt"]
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "has no nfet_01v8_pair/c_in_f_per_m2"),
+    ("3.2e-3", "not a positive number"),
+    (float("nan"), "not a positive number"),
+    (-3.2e-3, "not a positive number"),
+    (0.0, "not a positive number"),
+])
+def test_pair_figure_missing_or_garbled(typical, value, message):
+    trial, corner_table, corner = typical
+    broken = copy.deepcopy(corner_table)
+    if value is None:
+        del broken["nfet_01v8_pair"]["c_in_f_per_m2"]
+    else:
+        broken["nfet_01v8_pair"]["c_in_f_per_m2"] = value
+    with pytest.raises(engine.EngineError, match=message):
+        engine.comparator(trial, broken, corner, 20e-15)
+
+
+def test_pair_partner_follows_less_with_a_larger_dummy(typical):
+    trial, corner_table, corner = typical
+    small = engine.comparator(trial, corner_table, corner, 20e-15)
+    large = engine.comparator(trial, corner_table, corner, 25e-15)
+    assert 0 < large["gate_follow"] < small["gate_follow"] < 1
+    assert small["pair_input_gain"] == pytest.approx(small["vin_gain"] * (1 - small["gate_follow"]), rel=1e-12)
+    assert small["vin_gain_schematic"] > small["vin_gain"]
 
 
 def test_process_table_missing_corner(tmp_path):

@@ -1,5 +1,6 @@
-"""Engine figures at the plan's starting point (tt) against the hand numbers of doc/engine.md."""
+"""Engine figures at the plan's starting point against the hand numbers of doc/engine.md."""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -12,15 +13,19 @@ ROOT = Path(__file__).parents[1]
 PLAN = {"unit_m": 2e-6, "coupling1_f": 200e-15, "bleed_pct": [90.0, 80.0], "pair1": [8e-6, 4e-6], "latch": [1e-6, 0.5e-6]}
 
 
-@pytest.fixture(scope="module")
-def budget():
+def plan_budget(corner):
     design = design_file.load(ROOT / "design" / "adc8.toml")
     corners = kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")
-    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])
+    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt", corner])
     trial = engine.apply_choice(design, PLAN)
     trial["string"] = dict(design["string"], length=28e-6, montecarlo_draws=2000)
     string = engine.string_sizes(trial, table)
-    return engine.corner_budget(trial, table, corners["tt"], string)
+    return engine.corner_budget(trial, table, corners[corner], string)
+
+
+@pytest.fixture(scope="module")
+def budget():
+    return plan_budget("tt")
 
 
 def test_array_load_by_hand(budget):
@@ -35,14 +40,39 @@ def test_string_tau_by_hand(budget):
     assert budget["string_tau_s"] == pytest.approx(121e-9, rel=0.05, abs=0)
 
 
+def test_tap_error_at_the_strobe_edge_by_hand():
+    cold = plan_budget("ss_cold")
+    # select at cycle 19 to strobe 2 rising at cycle 26, 7 x 312.5 ns
+    assert cold["step2_window_s"] == pytest.approx(2.1875e-6, rel=1e-12, abs=0)
+    # 0.35 V / (1.2 V / 256) x exp(-2.1875 us / tau)
+    assert cold["tap_error_lsb"] == pytest.approx(74.667 * math.exp(-2.1875e-6 / cold["string_tau_s"]), rel=1e-4)
+    # (868.6 kOhm / 4 + 26.5 kOhm) x 827.9 fF = 201.7 ns, 0.0015 LSB; the strobe's end, 2.5 us, would give 0.0003 LSB
+    assert cold["tap_error_lsb"] == pytest.approx(0.00146, rel=0.05)
+
+
+def test_vin_gain_by_hand(budget):
+    comp = budget["comparator"]
+    # 3.244 fF/um2 x 32 um2 + 5 fF at the gate and 1.776 fF/um2 x 32 um2 through the common source; the
+    # partner sits on 200 fF in series with 16 x (9.245 + 0.34) fF, 86.8 fF
+    follow = 56.8 / (108.8 + 86.8)
+    assert comp["gate_follow"] == pytest.approx(follow, rel=0.01)
+    gate_ff = 108.8 - 56.8 * follow
+    assert comp["gate_f"] == pytest.approx(gate_ff * 1e-15, rel=0.01, abs=0)
+    series_ff = 200 * gate_ff / (200 + gate_ff)
+    divider_1 = 147.9 / (147.9 + 5.4 + series_ff)
+    divider_2 = 200 / (200 + gate_ff)
+    assert comp["vin_gain"] == pytest.approx(divider_1 * divider_2, rel=0.01)
+    assert comp["pair_input_gain"] == pytest.approx(divider_1 * divider_2 * (1 - follow), rel=0.01)
+
+
 def test_residual_offset_by_hand(budget):
     terms = budget["comparator"]["offset_terms_v"]
     # pair 0.93 mV, load 0.26 uS x 2.63 mV / 2.52 uS, bleed 1.29 uS x 1.31 mV / 2.52 uS
     stage = (0.93e-3 ** 2 + 0.27e-3 ** 2 + 0.67e-3 ** 2) ** 0.5
-    assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.363, rel=0.05)
-    # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.8 x 0.72 x 5.1) / 0.363
-    assert terms["latch"] == pytest.approx(0.80e-3, rel=0.05)
-    assert terms["total"] == pytest.approx(0.88e-3, rel=0.05)
+    assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.332, rel=0.05)
+    # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.8 x 0.72 x 5.1) / 0.332
+    assert terms["latch"] == pytest.approx(0.88e-3, rel=0.05)
+    assert terms["total"] == pytest.approx(0.97e-3, rel=0.05)
 
 
 def test_latch_tau_by_hand(budget):

@@ -79,6 +79,14 @@ def test_divider_gains_by_hand():
     assert second == pytest.approx(200 / 240)
 
 
+def test_pair_gate_load_by_hand():
+    # 20 fF into a partner that holds 50 + 150 fF: it follows a tenth, and 2 fF comes back
+    load, follow = eq.pair_gate_load(50e-15, 20e-15, 150e-15)
+    assert follow == pytest.approx(0.1, rel=1e-12)
+    assert load == pytest.approx(48e-15, rel=1e-12, abs=0)
+    assert eq.pair_gate_load(50e-15, 0.0, 150e-15) == (50e-15, 0.0)
+
+
 def test_referral_divides_by_both():
     assert eq.refer_to_vin(1e-3, 10.0, 0.5) == pytest.approx(0.2e-3)
     assert eq.root_sum_square({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)

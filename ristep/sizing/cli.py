@@ -27,6 +27,10 @@ def budget_table(result: dict) -> str:
             add(f"  {term}", [b["comparator"]["offset_terms_v"][term] * 1e3 for b in budgets], "mV")
     add("offset mean at VIN", [b["comparator"]["offset_mean_v"] * 1e3 for b in budgets], "mV")
     add("VIN-to-gate gain", [b["comparator"]["vin_gain"] for b in budgets], "")
+    add("VIN to the pair's input (partner follows)", [b["comparator"]["pair_input_gain"] for b in budgets], "")
+    rows.append(("  both without layout parasitics", [f"{b['comparator']['vin_gain_schematic']:.3f}, "
+                                                     f"{b['comparator']['pair_input_gain_schematic']:.3f}"
+                                                     for b in budgets], ""))
     add("stage gains A1, A2", [b["comparator"]["gain_1"] for b in budgets], "", "{:.1f}")
     rows[-1] = (rows[-1][0], [f"{b['comparator']['gain_1']:.1f}, {b['comparator']['gain_2']:.1f}" for b in budgets], "")
     add("predicted DNL", [b["dnl_lsb"] for b in budgets], "LSB")

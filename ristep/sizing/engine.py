@@ -13,6 +13,7 @@ from . import design as design_file
 from . import equations as eq
 
 LSB_CODES_PER_SAMPLE = 255
+GRID_M = 5e-9
 
 
 class EngineError(Exception):
@@ -42,6 +43,13 @@ def _get(table: dict, *keys):
     return node
 
 
+def _positive(table: dict, *keys) -> float:
+    value = _get(table, *keys)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise EngineError(f"process table has {'/'.join(keys)} = {value!r}, not a positive number")
+    return float(value)
+
+
 # string
 
 def string_sizes(design: dict, table: dict) -> dict:
@@ -51,11 +59,13 @@ def string_sizes(design: dict, table: dict) -> dict:
     tt = table["tt"]
     sigma_coefficient = _get(tt, "res_xhigh_po", "sigma_pct_m")
     tried = []
+    halves = string["halves"]
     for width in string["widths"]:
-        length = string["length"] * width / string["widths"][0]
+        # a wider unit keeps the squares, with each half drawn on the grid
+        length = round(string["length"] * width / string["widths"][0] / (halves * GRID_M)) * halves * GRID_M
         # halves in series: each half has half the area
-        sigma_half = sigma_coefficient / math.sqrt(width * length / string["halves"]) / 100.0
-        sigma_unit = sigma_half / math.sqrt(string["halves"])
+        sigma_half = sigma_coefficient / math.sqrt(width * length / halves) / 100.0
+        sigma_unit = sigma_half / math.sqrt(halves)
         pass_rate, single = inl_pass_rate(sigma_unit, design)
         tried.append({"width_m": width, "length_m": length, "sigma_unit": sigma_unit,
                       "pass_rate": pass_rate, "sample_pass": single})
@@ -204,12 +214,21 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
                                      + (load_current / gm_pair) ** 2 + (bleed_current / gm_pair) ** 2))
     gain_1, gain_2 = gains
 
-    gate_f = nfet["cgg_f_per_m2"] * comp["pair1_w"] * comp["pair1_l"] + comp["gate_wiring"]
+    # Stage 1 is driven from one side, so its common source follows the gate; the pair's own
+    # figures replace cgg there. Stage 2 is driven from both sides and keeps cgg.
+    area_1 = comp["pair1_w"] * comp["pair1_l"]
+    input_f = _positive(corner_table, "nfet_01v8_pair", "c_in_f_per_m2") * area_1
+    cross_f = _positive(corner_table, "nfet_01v8_pair", "c_cross_f_per_m2") * area_1
     gate2_f = nfet["cgg_f_per_m2"] * comp["pair2_w"] * comp["pair2_l"] + comp["gate_wiring"]
     array_f = 2 ** conv["lsb_bits"] * unit_f
     top_parasitic = 2 ** conv["lsb_bits"] * plate_parasitics(design)[0]
-    divider_1, divider_2 = eq.divider_gains(array_f, top_parasitic, comp["coupling1"], gate_f)
-    vin_gain = divider_1 * divider_2
+    dummy_units = design["slice"]["dummy_units"]
+    gains = input_gains(array_f, top_parasitic, comp["coupling1"], input_f + comp["gate_wiring"], cross_f,
+                        dummy_units * (unit_f + plate_parasitics(design)[0]))
+    # the schematic has neither the plate parasitics nor the gate wiring
+    bare = input_gains(array_f, 0.0, comp["coupling1"], input_f, cross_f, dummy_units * unit_f)
+    gate_f, divider_1, divider_2 = gains["gate_f"], gains["divider_1"], gains["divider_2"]
+    vin_gain, pair_gain = gains["vin_gain"], gains["pair_input_gain"]
     # stage 1 drives stage 2 through the second coupling capacitor
     coupling_2 = comp["coupling2"] / (comp["coupling2"] + gate2_f)
     ahead_2 = gain_1 * coupling_2
@@ -225,19 +244,19 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
     refer = eq.refer_to_vin
     pair_sigma = eq.pair_offset_sigma(avt, comp["pair1_w"], comp["pair1_l"])
     terms = {
-        "stage 1 (pair, load, bleed)": refer(stage_sigma[0], 1 + gain_1, vin_gain),
-        "stage 2 (pair, load, bleed)": refer(stage_sigma[1], ahead_2 * (1 + gain_2), vin_gain),
-        "stage-2 feedback and equaliser injection": refer(feedback * math.sqrt(2), ahead_2, vin_gain),
+        "stage 1 (pair, load, bleed)": refer(stage_sigma[0], 1 + gain_1, pair_gain),
+        "stage 2 (pair, load, bleed)": refer(stage_sigma[1], ahead_2 * (1 + gain_2), pair_gain),
+        "stage-2 feedback and equaliser injection": refer(feedback * math.sqrt(2), ahead_2, pair_gain),
         "S1 and dummy injection": math.hypot(s1_n, s1_p) * math.sqrt(2) / divider_1,
         # the input pair and the cross-coupled NMOS pair of the latch both set its offset
         "latch": refer(math.sqrt(2) * eq.pair_offset_sigma(avt, comp["latch_w"], comp["latch_l"]),
-                       ahead_2 * gain_2, vin_gain),
+                       ahead_2 * gain_2, pair_gain),
     }
     residual = dict(terms, total=eq.root_sum_square(terms))
 
     # the dummy node is reset by a copy of S1 scaled to the same charge per farad; the mean
     # offset is what the grid leaves of that scaling
-    dummy_f = design["slice"]["dummy_units"] * unit_f + design["slice"]["dummy_units"] * plate_parasitics(design)[0] \
+    dummy_f = dummy_units * unit_f + dummy_units * plate_parasitics(design)[0] \
         + comp["coupling1"] * gate_f / (comp["coupling1"] + gate_f)
     scale = dummy_f / top_f
     grid = comp["dummy_grid"]
@@ -268,13 +287,25 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
 
     return {
         "gain_1": gain_1, "gain_2": gain_2, "coupling_2": coupling_2, "gate_f": gate_f, "top_f": top_f,
-        "divider_1": divider_1, "divider_2": divider_2, "vin_gain": vin_gain, "offset_terms_v": residual,
+        "divider_1": divider_1, "divider_2": divider_2, "vin_gain": vin_gain, "pair_input_gain": pair_gain,
+        "gate_follow": gains["follow"], "vin_gain_schematic": bare["vin_gain"],
+        "pair_input_gain_schematic": bare["pair_input_gain"], "offset_terms_v": residual,
         "offset_sigma_v": residual["total"], "offset_mean_v": mean, "pair_sigma_v": pair_sigma,
         "stage_sigma_v": stage_sigma, "dummy_f": dummy_f, "s1_copy": copy,
         "rest_v": rest, "gate_low_v": rest - swing, "gate_high_v": rest + swing,
         "latch_tau_s": tau, "latch_node_f": node_f, "latch_gm_s": gm_n + gm_p,
         "stages_optimum": eq.optimum_stage_count(gain_1 * gain_2)[0],
     }
+
+
+def input_gains(array_f: float, top_parasitic_f: float, coupling_f: float, input_f: float, cross_f: float,
+                dummy_plate_f: float) -> dict:
+    """VIN to the stage-1 gate, and to the pair's input, the gate less its partner on the dummy side."""
+    partner_f = coupling_f * dummy_plate_f / (coupling_f + dummy_plate_f)
+    gate_f, follow = eq.pair_gate_load(input_f, cross_f, partner_f)
+    divider_1, divider_2 = eq.divider_gains(array_f, top_parasitic_f, coupling_f, gate_f)
+    return {"gate_f": gate_f, "follow": follow, "divider_1": divider_1, "divider_2": divider_2,
+            "vin_gain": divider_1 * divider_2, "pair_input_gain": divider_1 * divider_2 * (1 - follow)}
 
 
 def comparator_candidates(design: dict, table: dict, corners: dict) -> list[dict]:
@@ -336,6 +367,11 @@ def comparator_area(design: dict) -> float:
 
 # one corner
 
+def step2_window_s(design: dict) -> float:
+    """From the select phase to strobe 2's rising edge, where the latch decides."""
+    return design_file.phase_start_s(design, "strobe2") - design_file.phase_start_s(design, "select")
+
+
 def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -> dict:
     conv = design["converter"]
     targets = design["targets"]
@@ -351,7 +387,7 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
     load = array_load(design, corner_table, array["unit_f"], plate_parasitics(design)[1])
     mux_ohm = _get(corner_table, "switch_mux", "r_on_worst_ohm")
     tau = (output_ohm + mux_ohm) * load["total_f"]
-    window = design_file.phase_end_s(design, "strobe2") - design_file.phase_start_s(design, "select")
+    window = step2_window_s(design)
     tap_error = eq.settled_error(targets["settling_start"], window, tau) / lsb
 
     comp = comparator(design, corner_table, corner, array["unit_f"])
@@ -380,7 +416,7 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
 
     top_f = 2 ** conv["lsb_bits"] * array["unit_f"]
     ktc = math.sqrt(2) * eq.ktc_noise(top_f, corner.temp) / comp["divider_1"]
-    preamp = eq.ktc_noise(design["comparator"]["coupling1"], corner.temp) * math.sqrt(_get(corner_table, "nfet_01v8", "n")) / comp["vin_gain"]
+    preamp = eq.ktc_noise(design["comparator"]["coupling1"], corner.temp) * math.sqrt(_get(corner_table, "nfet_01v8", "n")) / comp["pair_input_gain"]
     noise = math.hypot(ktc, preamp)
 
     conversion = design_file.phase_start_s(design, "output") - design_file.phase_start_s(design, "sample")

@@ -87,6 +87,16 @@ def pair_offset_sigma(avt_v_m: float, width_m: float, length_m: float,
     return math.hypot(threshold, current)
 
 
+def pair_gate_load(input_f: float, cross_f: float, partner_f: float) -> tuple[float, float]:
+    """Load of a pair gate whose partner gate floats on partner_f, and the share of its move that the partner follows.
+
+    Moving one gate by a volt pushes cross_f of charge through the common source into the partner, whose
+    own load is input_f + partner_f; the same coupling takes cross_f times the partner's move back from the
+    driven gate."""
+    follow = cross_f / (input_f + partner_f)
+    return input_f - cross_f * follow, follow
+
+
 def divider_gains(array_f: float, top_parasitic_f: float, coupling_f: float, gate_f: float) -> tuple[float, float]:
     """Gains of the two capacitive dividers from VIN to the stage-1 gate."""
     series = coupling_f * gate_f / (coupling_f + gate_f)
