@@ -25,10 +25,13 @@ MISMATCH_SLICE = 15
 TIE_V = 0.05e-3
 START_CYCLE = 11.9
 STOP_CYCLE = 27.0
-# Charge tolerance well under the reset switch's injected charge (about 0.1 fC); with ngspice's
-# default of 10 fC the truncation-error control ignores it and the sensitivity of the offset to
-# the switch's threshold came out 2.6 times too large.
-ACCURATE = (".option reltol=2e-4 chgtol=1e-18 method=gear", "20n")
+# Nominal runs keep the charge tolerance well under the reset switch's injected charge (about
+# 0.1 fC). At ngspice's default of 10 fC the truncation-error control ignores that charge, and on
+# a bare tap the offset's sensitivity to the switch's threshold came out 2.6 times too large.
+# These settings agree with reltol 2e-5 within 10 uV at tt and ss_cold. A Monte Carlo sample at
+# tt uses the faster ones, whose sigma agrees with reltol 5e-4 within 5% (doc/comparator.md).
+ACCURATE = (".option reltol=1e-3 chgtol=1e-18 method=gear", "20n")
+FAST = (".option reltol=2e-3 method=trap", "40n")
 CONTROL_LINES = {
     "ACQ": ("acq", False), "ACQB": ("acq", True), "STEP1": ("step1", False), "STEP1B": ("step1", True),
     "STEP2": ("step2", False), "STEP2B": ("step2", True), "RST": ("rst", False), "RSTB": ("rst", True),
@@ -317,31 +320,33 @@ def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
     return flips
 
 
-def measure(column: Column, slices, together: bool = False) -> dict:
+def measure(column: Column, slices, together: bool = False, every_segment: bool = True) -> dict:
     """Each slice in each input segment. One at a time, the other slices share its input as in the
-    converter; together, each slice has its own input, which a Monte Carlo sample uses to save time."""
+    converter; together, each slice has its own input within the same segment, which takes a third
+    of the transients. The latch's flip is found in every segment, or only in the bottom one and
+    referred to the others through the ratio of the measured gains, which suits a random offset
+    but not a systematic one: at ff, 85 C, 1.62 V slice 1's preamp null moved by 0.46 mV between
+    segments while its flip stayed at the threshold."""
     groups = [list(slices)] if together else [[k] for k in slices]
     nulls = {direction: {} for direction in DIRECTIONS}
-    flips = {}
+    flips = {direction: {} for direction in DIRECTIONS}
     for group in groups:
         for direction in DIRECTIONS:
             nulls[direction].update(secant(column, group, direction))
-        # the latch's flip is found once, after the hard low first step, and referred to the
-        # other segments through the ratio of the measured gains
-        for k in group:
-            column.set_segment(k, DIRECTIONS["low"], column.design["targets"]["settling_start"])
-        flips.update(bisect(column, group, "low", nulls["low"]))
+            if every_segment or direction == "low":
+                flips[direction].update(bisect(column, group, direction, nulls[direction]))
     report = {}
     for k in slices:
-        latch_low = flips[k]["latch_v"]
-        residual = {d: nulls[d][k]["offset_v"] + latch_low * nulls["low"][k]["gain"] / nulls[d][k]["gain"]
-                    for d in DIRECTIONS}
+        latch = {d: (flips[d][k]["latch_v"] if k in flips[d]
+                     else flips["low"][k]["latch_v"] * nulls["low"][k]["gain"] / nulls[d][k]["gain"])
+                 for d in DIRECTIONS}
+        residual = {d: nulls[d][k]["offset_v"] + latch[d] for d in DIRECTIONS}
         worst = max(residual.values(), key=abs)
         report[k] = {"residual_v": worst, "residual": residual, "nulls": {d: nulls[d][k] for d in nulls},
-                     "latch_v": latch_low,
+                     "latch_v": latch["low"], "latch": latch,
                      "recovery_v": (nulls["low"][k]["offset_v"] - nulls["high"][k]["offset_v"]) / 2,
                      "gain": nulls["low"][k]["gain"], "gate1_v": nulls["low"][k]["gate1_v"],
-                     "resolution_v": flips[k]["resolution_v"]}
+                     "resolution_v": max(f[k]["resolution_v"] for f in flips.values() if k in f)}
     return report
 
 
@@ -388,9 +393,9 @@ def main() -> int:
         budget = engine_corner(ROOT / "signoff" / "adc8.limits.toml", corner, os.environ.get("SIGNOFF_PROCESS"), temp)
         # a Monte Carlo sample measures the whole column at once on the bare string; the string's
         # other loads shape the taps' settling, which the nominal runs measure
-        column = Column(header, netlist, folder, corner, vdd, SLICES, ACCURATE, budget, loads=not sampled,
-                        full=STEP1_SLICES if step1 else ())
-        report = measure(column, SLICES, together=sampled)
+        column = Column(header, netlist, folder, corner, vdd, SLICES, FAST if sampled else ACCURATE, budget,
+                        loads=not sampled, full=STEP1_SLICES if step1 else ())
+        report = measure(column, SLICES, together=True, every_segment=not sampled)
         first = measure_step1(column, STEP1_SLICES) if step1 else {}
     except (BenchError, SharedError, design_file.DesignError, kit.KitError, phases.PhaseError) as error:
         print(f"offset: {error}", file=sys.stderr)

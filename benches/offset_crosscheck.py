@@ -20,18 +20,26 @@ def flip(column, k, direction) -> float:
     segment = offset.DIRECTIONS[direction]
     sign = 1.0 if segment < 8 else -1.0
     column.set_segment(k, segment, column.design["targets"]["settling_start"] * sign)
+    for j in column.slices:
+        column.set_segment(j, segment, column.design["targets"]["settling_start"] * sign)
     threshold = column.threshold(k, segment)
+    # the other slices sit at their own thresholds, as in the offset bench
+    others = {j: column.threshold(j, segment) for j in column.slices if j != k}
+
+    def run(x):
+        return column.run(dict(others, **{k: x}))[k]
+
     low, high = threshold - SPAN_V, threshold + SPAN_V
-    ends = column.run({k: low})[k]["decision"], column.run({k: high})[k]["decision"]
+    ends = run(low)["decision"], run(high)["decision"]
     if ends != (True, False):
         raise offset.BenchError(f"slice {k}, {direction}: the latch does not flip within {SPAN_V * 1e3:g} mV")
     for _ in range(STEPS):
         middle = (low + high) / 2
-        if column.run({k: middle})[k]["decision"]:
+        if run(middle)["decision"]:
             low = middle
         else:
             high = middle
-    result = column.run({k: (low + high) / 2})[k]
+    result = run((low + high) / 2)
     reference = result["vlo"] + k / 16 * (result["vhi"] - result["vlo"])
     return (low + high) / 2 - reference
 
@@ -44,12 +52,14 @@ def main(argv=None) -> int:
     parser.add_argument("--slice", type=int, default=8)
     parser.add_argument("--process", help="for a corner that only the project runs")
     parser.add_argument("--temp", type=float, help="for a corner that only the project runs")
-    parser.add_argument("--sampled", action="store_true", help="a Monte Carlo run, which has no load slices")
+    parser.add_argument("--sampled", action="store_true", help="a Monte Carlo run, which has no load slices and "
+                        "uses the faster settings")
     args = parser.parse_args(argv)
     bench = json.loads((args.run / "offset.json").read_text())["slices"][str(args.slice)]
     budget = offset.engine_corner(offset.ROOT / "signoff" / "adc8.limits.toml", args.corner, args.process, args.temp)
     column = offset.Column(args.run / "header.spice", args.run / "cells.spice", args.run / "crosscheck",
-                           args.corner, args.vdd, offset.SLICES, offset.ACCURATE, budget, loads=not args.sampled)
+                           args.corner, args.vdd, offset.SLICES, offset.FAST if args.sampled else offset.ACCURATE,
+                           budget, loads=not args.sampled)
     for direction in offset.DIRECTIONS:
         found = flip(column, args.slice, direction)
         print(f"slice {args.slice}, {direction} first step: bisection {found * 1e3:.4f} mV, "

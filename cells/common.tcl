@@ -121,7 +121,8 @@ proc ristep::mim_unit {cell p dummy} {
     # and the bottom-plate strip, so the tiler can join units in a column on m4. The dummy
     # has none, which leaves its column free for the top plate's way out of the ring.
     if {!$dummy} {
-        set strap_x1 [expr {$top_x2 + 0.3}]
+        # 0.4 um from the plate, which is wide metal4 (met4.5b) once the unit passes 3 um
+        set strap_x1 [expr {$top_x2 + 0.4}]
         set strap_x2 [expr {$strip_x1 - 0.3}]
         if {$strap_x2 - $strap_x1 < 0.3} {
             error "no room for the top-plate strap between x $strap_x1 and $strap_x2"

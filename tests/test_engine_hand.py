@@ -1,5 +1,6 @@
-"""Engine figures at the plan's starting point (tt) against the hand numbers of doc/engine.md."""
+"""Engine figures at the plan's starting point against the hand numbers of doc/engine.md."""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -12,37 +13,71 @@ ROOT = Path(__file__).parents[1]
 PLAN = {"unit_m": 2e-6, "coupling1_f": 200e-15, "bleed_pct": [90.0, 80.0], "pair1": [8e-6, 4e-6], "latch": [1e-6, 0.5e-6]}
 
 
-@pytest.fixture(scope="module")
-def budget():
+def plan_budget(corner):
     design = design_file.load(ROOT / "design" / "adc8.toml")
     corners = kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")
-    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])
+    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt", corner])
     trial = engine.apply_choice(design, PLAN)
     trial["string"] = dict(design["string"], length=28e-6, montecarlo_draws=2000)
     string = engine.string_sizes(trial, table)
-    return engine.corner_budget(trial, table, corners["tt"], string)
+    return engine.corner_budget(trial, table, corners[corner], string)
+
+
+@pytest.fixture(scope="module")
+def budget():
+    return plan_budget("tt")
 
 
 def test_array_load_by_hand(budget):
-    # 42.5 x 9.24 fF + 16 x 3.35 fF + 22.5 x 1.34 fF + 120 x 0.77 fF + 60 fF, plus half of
+    # 42.5 x 9.24 fF + 16 x 3.35 fF + 22.5 x (1.34 + 8 x 0.399 + 8 x 0.437) fF for the slice gates,
+    # the input gates being 8 um low-threshold devices, + 120 x 0.77 fF + 60 fF, plus half of
     # 15 arrays' wiring at 0.048 fF/um: tracks 172.8, jogs 21.6 and buses 98.3 um at a
     # 5 x 4.2 um pitch, 105 fF
-    assert budget["load"]["total_f"] == pytest.approx(734e-15, rel=0.05, abs=0)
+    assert budget["load"]["total_f"] == pytest.approx(885e-15, rel=0.05, abs=0)
 
 
 def test_string_tau_by_hand(budget):
-    # (640 kOhm / 4 + 5.4 kOhm) x 734 fF
-    assert budget["string_tau_s"] == pytest.approx(121e-9, rel=0.05, abs=0)
+    # (637 kOhm / 4 + 5.4 kOhm) x 885 fF
+    assert budget["string_tau_s"] == pytest.approx(146e-9, rel=0.05, abs=0)
+
+
+def test_tap_error_at_the_strobe_edge_by_hand():
+    cold = plan_budget("ss_cold")
+    # select at cycle 19 to strobe 2 rising at cycle 26, 7 x 312.5 ns
+    assert cold["step2_window_s"] == pytest.approx(2.1875e-6, rel=1e-12, abs=0)
+    # 0.35 V / (1.2 V / 256) x exp(-2.1875 us / tau)
+    assert cold["tap_error_lsb"] == pytest.approx(74.667 * math.exp(-2.1875e-6 / cold["string_tau_s"]), rel=1e-4)
+    # (868.6 kOhm / 4 + 26.5 kOhm) x 990.4 fF = 241.3 ns, 0.0086 LSB; the strobe's end, 2.5 us, would give 0.0024 LSB
+    assert cold["tap_error_lsb"] == pytest.approx(0.00863, rel=0.05)
+
+
+def test_vin_gain_by_hand(budget):
+    comp = budget["comparator"]
+    # 3.244 fF/um2 x 32 um2 + 5 fF at the gate and 1.776 fF/um2 x 32 um2 through the common source; the
+    # partner sits on 200 fF in series with 16 x (9.245 + 0.34) fF, 86.8 fF
+    follow = 56.8 / (108.8 + 86.8)
+    assert comp["gate_follow"] == pytest.approx(follow, rel=0.01)
+    gate_ff = 108.8 - 56.8 * follow
+    assert comp["gate_f"] == pytest.approx(gate_ff * 1e-15, rel=0.01, abs=0)
+    series_ff = 200 * gate_ff / (200 + gate_ff)
+    divider_1 = 147.9 / (147.9 + 5.4 + series_ff)
+    divider_2 = 200 / (200 + gate_ff)
+    assert comp["vin_gain"] == pytest.approx(divider_1 * divider_2, rel=0.01)
+    assert comp["pair_input_gain"] == pytest.approx(divider_1 * divider_2 * (1 - follow), rel=0.01)
 
 
 def test_residual_offset_by_hand(budget):
     terms = budget["comparator"]["offset_terms_v"]
     # pair 0.93 mV, load 0.26 uS x 2.63 mV / 2.52 uS, bleed 1.29 uS x 1.31 mV / 2.52 uS
     stage = (0.93e-3 ** 2 + 0.27e-3 ** 2 + 0.67e-3 ** 2) ** 0.5
-    assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.363, rel=0.05)
-    # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.8 x 0.72 x 5.1) / 0.363
-    assert terms["latch"] == pytest.approx(0.80e-3, rel=0.05)
-    assert terms["total"] == pytest.approx(0.88e-3, rel=0.05)
+    assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.332, rel=0.05)
+    # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.8 x 0.72 x 5.1) / 0.332
+    assert terms["latch"] == pytest.approx(0.88e-3, rel=0.05)
+    # low-threshold S1 and its copy: half of 8.32 fF/um2 x sqrt(0.15) um x 8.12 mV um, 13.1 aC, for the
+    # NMOS and of 8.16 fF/um2 x sqrt(0.84) um x 14.81 mV um, 55.4 aC, for the PMOS, together 56.9 aC
+    # on 216.5 fF, times sqrt(2), over the array divider 0.683
+    assert terms["S1 and dummy injection"] == pytest.approx(0.544e-3, rel=0.05)
+    assert terms["total"] == pytest.approx(1.09e-3, rel=0.05)
 
 
 def test_latch_tau_by_hand(budget):
@@ -60,3 +95,20 @@ def test_string_temperature_coefficient_by_hand():
     assert cold / plain == pytest.approx(1.1817, rel=1e-3)
     # 32 halves of 2300 x 14 / 1.41 + 188.2 / 1.41
     assert plain == pytest.approx(32 * (2300 * 14 / 1.41 + 188.2 / 1.41), rel=1e-6)
+
+
+def test_tap_line_capacitance_by_hand(budget):
+    taps = budget["tap_cap_f"]
+    assert len(taps) == 15
+    # tap 8 serves slice 8 twice, in one row: 50 um x 0.1 fF/um and two 3.346 fF multiplexer junctions
+    assert taps[7] == pytest.approx((5.0 + 2 * 3.346) * 1e-15, rel=1e-3, abs=0)
+    # tap 1 runs from slice 1 to slice 15, 14 rows of 40 um more
+    assert taps[0] == pytest.approx((61.0 + 2 * 3.346) * 1e-15, rel=1e-3, abs=0)
+    assert taps[0] == pytest.approx(taps[14], rel=1e-12, abs=0)
+
+
+def test_input_gate_junction_by_hand():
+    design = design_file.load(ROOT / "design" / "adc8.toml")
+    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])["tt"]
+    # 8 um of each low-threshold device, 0.399 and 0.437 fF/um of drain junction
+    assert engine.switch_junction(design["switch_vin"], table) == pytest.approx(6.69e-15, rel=2e-3, abs=0)

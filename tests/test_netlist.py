@@ -10,10 +10,13 @@ SIZES = {
     "comparator": {"pair1_w": 8, "pair1_l": 2, "pair2_w": 4, "pair2_l": 2, "load_w": 1, "load_l": 4, "tail_w": 1,
                    "tail_l": 4, "tail1_units": 2, "tail2_units": 1, "bleed1_units": 9, "bleed2_units": 4,
                    "bleed_ref_units": 10, "bleed_w": 1, "bleed_l": 4, "coupling1_ff": 400, "coupling2_ff": 100,
-                   "feedback_w": 0.42, "feedback_l": 0.15, "feedback_pw": 0.42, "feedback_pl": 0.5,
-                   "latch_w": 4, "latch_l": 2, "bypass_ff": 4000},
-    "slice": {"dummy_units": 16, "s1_copy_wn": 1, "s1_copy_ln": 0.15, "s1_copy_wp": 2, "s1_copy_lp": 0.15},
+                   "feedback_nfet": "nfet_01v8_lvt", "feedback_w": 0.42, "feedback_l": 0.15,
+                   "feedback1_pfet": "pfet_01v8_hvt", "feedback1_pw": 0.42, "feedback1_pl": 0.65,
+                   "feedback2_pfet": "pfet_01v8", "feedback2_pw": 0.42, "feedback2_pl": 0.5,
+                   "latch_w": 4, "latch_l": 2, "bypass_ff": 4000, "gate_load_ff": 90},
+    "slice": {"dummy_units": 16},
 }
+CELLS = Path(__file__).parents[1] / "cells"
 
 
 def units_to_vhi(k):
@@ -66,3 +69,42 @@ def test_missing_or_garbled_sizes(tmp_path):
     partial.write_text(json.dumps({"sizes": {"comparator": {}}}))
     with pytest.raises(netlist.NetlistError, match="no slice sizes"):
         netlist.write_all(partial, tmp_path / "out", tmp_path / "table.json")
+
+
+def test_input_gates_and_reset_use_their_own_cells():
+    text = netlist.slice_k(15, SIZES)
+    assert len(re.findall(r"^XS_\w+_VIN VIN \w+ ACQ ACQB VDD VSS switch_vin$", text, re.MULTILINE)) == 3
+    assert "XS1 TM TOP RST RSTB VDD VSS switch_reset" in text
+    assert "XS1D TM DUMMY RST RSTB VDD VSS switch_reset" in text
+
+
+def test_feedback_devices_follow_the_design_file():
+    text = netlist.comparator(SIZES, (2.0, 0.19))
+    assert re.search(r"^Xs1_fb_pp O1M FB1B G1P VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.65$", text, re.MULTILINE)
+    assert re.search(r"^Xs2_fb_mp O2P FB2B G2M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5$", text, re.MULTILINE)
+    assert len(re.findall(r"^Xs[12]_fb_[pm]n .* sky130_fd_pr__nfet_01v8_lvt ", text, re.MULTILINE)) == 4
+
+
+def test_load_slice_has_the_array_and_switches_but_no_comparator():
+    text = netlist.slice_load(9, SIZES, (2.0, 0.19))
+    header = text.splitlines()[0].split()
+    assert header[1] == "slice_load_k09"
+    assert "OUT" not in header and "STROBE" not in header and "VIN" in header and "TM" in header
+    assert not re.search(r"^X\S* .* comparator$", text, re.MULTILINE)
+    assert len(re.findall(r"^XU\d+ TOP ", text, re.MULTILINE)) == 16
+    assert re.search(r"^CGP GP VSS 90f$", text, re.MULTILINE)
+
+
+def test_bench_cells_are_renamed_and_complete():
+    text = netlist.bench_cells(SIZES, (2.0, 0.19), [4], [2, 3], CELLS)
+    defined = set(re.findall(r"^\.subckt (\S+)", text, re.MULTILINE))
+    assert defined == {"b_latch", "b_comparator", "b_bias", "b_slice_k04", "b_slice_load_k02", "b_slice_load_k03",
+                       "b_cap_unit", "b_switch_tg", "b_switch_vin", "b_switch_reset"}
+    used = {line.split()[-1] for line in text.splitlines() if line.startswith(("X", "x")) and "=" not in line}
+    assert {name for name in used if not name.startswith("sky130_fd_pr__")} <= defined
+    assert len(re.findall(r"^\.ends\b", text, re.MULTILINE)) == len(defined)
+
+
+def test_bench_cells_without_a_leaf_schematic_fail(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no schematic of cap_unit"):
+        netlist.bench_cells(SIZES, (2.0, 0.19), [], [2], tmp_path)
