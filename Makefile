@@ -1,4 +1,4 @@
-CELLS := cap_unit cap_dummy res_half switch_tg switch_mux switch_vin switch_reset
+CELLS := cap_unit cap_dummy res_half switch_tg switch_mux switch_vin switch_reset switch_reset_mid
 GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN := design/adc8.toml
 SIZES := build/design/adc8.json

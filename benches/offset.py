@@ -48,6 +48,7 @@ STEP1_CORNERS = ("ss_cold",)
 SECANT_RUNS = 3
 FIRST_STEP_V = 0.5e-3
 SETTLED_V = 2e-6
+MAX_STEP_V = 3e-3
 BISECTION_RUNS = 4
 BRACKET_V = 0.3e-3
 WIDENINGS = 4
@@ -104,6 +105,7 @@ class Column:
         self.slices = tuple(slices)
         self.loads = [k for k in range(1, 16) if k not in SLICES and k not in self.full] if loads else []
         self.runs = 0
+        self.retried = 0
         self.options, self.step = settings
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "column.sp"
@@ -193,7 +195,16 @@ class Column:
             self.spice.command(f"alter vin{k:02d} dc={vin:.9g}")
         if self.loads:
             self.spice.command(f"alter vinl dc={next(iter(vins.values())):.9g}")
-        self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
+        try:
+            self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
+        except SharedError:
+            if self.options == ACCURATE[0]:
+                raise
+            # the trapezoidal settings can fail where gear holds; the sample goes on with gear
+            self.options, self.step = ACCURATE
+            self.retried += 1
+            self.spice.command("option " + self.options.removeprefix(".option "))
+            self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
         time_axis = self.spice.vector("time")
         at = self.t_strobe[strobe] - 1e-9
         # the holding latch keeps the first decision until the second strobe
@@ -249,8 +260,10 @@ def secant(column: Column, slices, direction: str, strobe: int = 1) -> dict:
             slope = (r_b["out2"] - r_a["out2"]) / (x_b - x_a)
             if slope == 0:
                 raise BenchError(f"slice {k}: the preamp output does not move with the input")
-            x[k] = x_b - r_b["out2"] / slope
-            if abs(x[k] - x_b) < SETTLED_V:
+            # a saturated preamp gives a slope near zero and a step past any sensible input
+            step = max(-MAX_STEP_V, min(MAX_STEP_V, -r_b["out2"] / slope))
+            x[k] = x_b + step
+            if abs(step) < SETTLED_V:
                 done.add(k)
         if len(done) == len(slices):
             break
@@ -435,7 +448,8 @@ def main() -> int:
     if not sampled and not first:
         loads = 2 * column.design["converter"]["ibias"]
         print(f"comparator current in step 2 {(column.supply - loads) / len(SLICES) * 1e9:.1f} nA")
-    print(f"{column.runs} transients in {time.monotonic() - start:.1f} s")
+    retried = f", {column.retried} of them again with the gear settings" if column.retried else ""
+    print(f"{column.runs} transients{retried} in {time.monotonic() - start:.1f} s")
     (folder / "offset.json").write_text(json.dumps(
         {"slices": {str(k): report[k] for k in SLICES}, "step1": {str(k): first[k] for k in first},
          "reported": worst}, indent=1, default=str))

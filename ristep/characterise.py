@@ -15,7 +15,11 @@ CELL_PORTS = {
     "res_half": ["A", "B", "VSS"],
     "switch_tg": ["A", "B", "EN", "ENB", "VDD", "VSS"],
     "switch_mux": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+    "switch_vin": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+    "switch_reset": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+    "switch_reset_mid": ["A", "B", "EN", "ENB", "VDD", "VSS"],
 }
+SWITCHES = ("switch_tg", "switch_mux", "switch_vin", "switch_reset", "switch_reset_mid")
 ARRAYS = ("cap_array2", "cap_array3", "cap_array4", "cap_array5", "cap_replica")
 SWITCH_POINTS = (0.3, 0.9, 1.5)
 SWEEP = (0.3, 1.5, 0.025)
@@ -302,7 +306,7 @@ def characterise(extracted: Path, limits: Path, corner_names: list[str], work: P
         row = {}
         row["cap_unit"] = measure_cap(cells["cap_unit"]["path"], corner, folder)
         row["res_half"] = measure_res(cells["res_half"]["path"], corner, folder)
-        for cell in ("switch_tg", "switch_mux"):
+        for cell in SWITCHES:
             row[cell] = measure_switch(cell, cells[cell]["path"], corner, folder)
         results[name] = row
     results["hand"] = hand_checks(cells, results, corners.get("tt"), work)
@@ -351,7 +355,7 @@ def hand_checks(cells: dict, results: dict, corner: kit.Corner, work: Path) -> d
         "cap_unit": compare(results["tt"]["cap_unit"]["c_unit_fF"], hand_cap_fF(cap["w"], cap["l"])),
         "res_half": compare(results["tt"]["res_half"]["r_half_ohm"], hand_res_ohm(width, res["l"])),
     }
-    for cell in ("switch_tg", "switch_mux"):
+    for cell in SWITCHES:
         lone = lone_devices_ohm(cell, cells[cell]["devices"], corner, 0.3, work / "tt")
         checks[cell] = compare(results["tt"][cell]["r_on_0.3V_ohm"], lone, "devices alone at 0.3 V")
     return checks

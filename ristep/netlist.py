@@ -181,11 +181,12 @@ def slice_devices(k: int, sizes: dict, bits: int = 4) -> list:
             enable, enable_b = controls[source]
             cell = "switch_vin" if source == "VIN" else "switch_tg"
             lines.append(f"XS_{net}_{source} {source} {net} {enable} {enable_b} VDD VSS {cell}")
+    reset = "switch_reset_mid" if k in s.get("reset_mid_slices", []) else "switch_reset"
     lines += ["* top-plate reset to the mirror tap, and the replica reset by a copy of it",
-              "XS1 TM TOP RST RSTB VDD VSS switch_reset"]
+              f"XS1 TM TOP RST RSTB VDD VSS {reset}"]
     for index in range(s["dummy_units"]):
         lines.append(f"XD{index} DUMMY VSS cap_unit")
-    lines.append("XS1D TM DUMMY RST RSTB VDD VSS switch_reset")
+    lines.append(f"XS1D TM DUMMY RST RSTB VDD VSS {reset}")
     return lines
 
 
@@ -218,7 +219,7 @@ def bench_cells(sizes: dict, mim: tuple, full: list, loads: list, cells: Path) -
     so that none clashes with the cell under test, schematic or extracted."""
     blocks = [latch(sizes), comparator(sizes, mim), bias(sizes, mim)] + [slice_k(k, sizes) for k in full] + \
         [slice_load(k, sizes, mim) for k in loads]
-    for leaf in ("cap_unit", "switch_tg", "switch_vin", "switch_reset"):
+    for leaf in ("cap_unit", "switch_tg", "switch_vin", "switch_reset", "switch_reset_mid"):
         path = cells / f"{leaf}.spice"
         if not path.is_file():
             raise NetlistError(f"{path}: no schematic of {leaf}")

@@ -38,7 +38,7 @@ def test_resistor_schematic_matches_engine(sizes):
     assert params["l"] == pytest.approx(sizes["res_half"]["l"])
 
 
-@pytest.mark.parametrize("cell", ["switch_tg", "switch_mux", "switch_vin", "switch_reset"])
+@pytest.mark.parametrize("cell", ["switch_tg", "switch_mux", "switch_vin", "switch_reset", "switch_reset_mid"])
 def test_switch_schematic_matches_engine(sizes, cell):
     wanted = sizes[cell]
     found = {model.removeprefix("sky130_fd_pr__"): params for model, params in schematic_devices(cell)}

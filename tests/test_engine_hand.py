@@ -112,3 +112,9 @@ def test_input_gate_junction_by_hand():
     table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])["tt"]
     # 8 um of each low-threshold device, 0.399 and 0.437 fF/um of drain junction
     assert engine.switch_junction(design["switch_vin"], table) == pytest.approx(6.69e-15, rel=2e-3, abs=0)
+
+
+def test_mid_band_slices_by_hand():
+    design = design_file.load(ROOT / "design" / "adc8.toml")
+    # mirror taps of slices 7 and 8 are 0.975 and 0.9 V; slice 9's 0.825 V and slice 6's 1.05 V lie outside
+    assert engine.mid_reset_slices(design) == [7, 8]

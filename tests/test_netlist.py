@@ -99,7 +99,7 @@ def test_bench_cells_are_renamed_and_complete():
     text = netlist.bench_cells(SIZES, (2.0, 0.19), [4], [2, 3], CELLS)
     defined = set(re.findall(r"^\.subckt (\S+)", text, re.MULTILINE))
     assert defined == {"b_latch", "b_comparator", "b_bias", "b_slice_k04", "b_slice_load_k02", "b_slice_load_k03",
-                       "b_cap_unit", "b_switch_tg", "b_switch_vin", "b_switch_reset"}
+                       "b_cap_unit", "b_switch_tg", "b_switch_vin", "b_switch_reset", "b_switch_reset_mid"}
     used = {line.split()[-1] for line in text.splitlines() if line.startswith(("X", "x")) and "=" not in line}
     assert {name for name in used if not name.startswith("sky130_fd_pr__")} <= defined
     assert len(re.findall(r"^\.ends\b", text, re.MULTILINE)) == len(defined)
@@ -108,3 +108,10 @@ def test_bench_cells_are_renamed_and_complete():
 def test_bench_cells_without_a_leaf_schematic_fail(tmp_path):
     with pytest.raises(netlist.NetlistError, match="no schematic of cap_unit"):
         netlist.bench_cells(SIZES, (2.0, 0.19), [], [2], tmp_path)
+
+
+def test_mid_slices_take_the_wide_reset_switch():
+    sizes = dict(SIZES, slice={"dummy_units": 16, "reset_mid_slices": [7, 8]})
+    assert "XS1 TM TOP RST RSTB VDD VSS switch_reset_mid" in netlist.slice_k(8, sizes)
+    assert "XS1D TM DUMMY RST RSTB VDD VSS switch_reset_mid" in netlist.slice_k(7, sizes)
+    assert "XS1 TM TOP RST RSTB VDD VSS switch_reset\n" in netlist.slice_k(9, sizes)

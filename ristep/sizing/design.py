@@ -35,6 +35,7 @@ SCHEMA = {
     "switch_mux": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
     "switch_vin": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
     "switch_reset": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
+    "switch_reset_mid": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m", "mid_band": ["V"]},
     "comparator": {
         "stage1_tail": "A", "stage2_tail": "A", "load_w": "m", "load_l": "m", "bias_unit": "A",
         "tail_w": "m", "tail_l": "m", "bleed_unit": "A", "bleed_w": "m", "bleed_l": "m",

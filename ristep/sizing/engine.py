@@ -261,7 +261,7 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
 
     avt = nfet["avt_v_m"]
     cox = nfet["cox_f_per_m2"]
-    reset = design["switch_reset"]
+    reset = design["switch_reset_mid"]
     reset_n = _get(corner_table, reset["nfet"])
     reset_p = _get(corner_table, reset["pfet"])
     top_f = array_f + top_parasitic + comp["coupling1"] * gate_f / (comp["coupling1"] + gate_f)
@@ -550,7 +550,16 @@ def size(design_path: Path) -> dict:
     }
 
 
-SWITCHES = ("switch_tg", "switch_mux", "switch_vin", "switch_reset")
+SWITCHES = ("switch_tg", "switch_mux", "switch_vin", "switch_reset", "switch_reset_mid")
+
+
+def mid_reset_slices(design: dict) -> list:
+    """Slices whose mirror tap lies in the reset switch's mid band."""
+    conv = design["converter"]
+    low, high = design["switch_reset_mid"]["mid_band"]
+    segments = 2 ** conv["msb_bits"]
+    step = (conv["vrefp"] - conv["vrefn"]) / segments
+    return [k for k in range(1, segments) if low <= conv["vrefn"] + (segments - k) * step <= high]
 
 
 def switch(cell: dict) -> dict:
@@ -593,7 +602,7 @@ def cell_parameters(design: dict, string: dict, typical: dict) -> dict:
             "bypass_ff": design["bias"]["bypass"] * 1e15,
             "gate_load_ff": typical["comparator"]["gate_f"] * 1e15,
         },
-        "slice": {"dummy_units": design["slice"]["dummy_units"]},
+        "slice": {"dummy_units": design["slice"]["dummy_units"], "reset_mid_slices": mid_reset_slices(design)},
     }
 
 

@@ -1,32 +1,38 @@
 # Leaf cells
 
-Every block of adc8 is tiled from five leaf cells, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3 l 3 pitch_x 6.0 pitch_y 5.2" cells/magic.sh cap_unit`). `make` takes them from the sizing engine's build/design/adc8.json through `ristep params CELL` (doc/engine.md), and tests/test_cell_sizes.py fails when a hand-written schematic no longer has the engine's sizes. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
+Every block of adc8 is tiled from seven leaf cells, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3.5 l 3.5 pitch_x 6.5 pitch_y 5.7" cells/magic.sh cap_unit`). `make` takes them from the sizing engine's build/design/adc8.json through `ristep params CELL` (doc/engine.md), and tests/test_cell_sizes.py fails when a hand-written schematic no longer has the engine's sizes. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
 
 | Cell | Devices | Ports | Size (um) |
 |---|---|---|---|
-| cap_unit | cap_mim_m3_1, 3 x 3 um | TOP (m4), BOT (m3) | 6.0 x 5.2 |
-| cap_dummy | cap_mim_m3_1, 3 x 3 um, plates shorted | DUM (m4) | 6.0 x 5.2 |
-| res_half | res_xhigh_po, W = 1.41 um, L = 14 um, in a substrate guard ring | A, B, VSS (m1) | 3.07 x 19.82 |
+| cap_unit | cap_mim_m3_1, 3.5 x 3.5 um | TOP (m4), BOT (m3) | 6.5 x 5.7 |
+| cap_dummy | cap_mim_m3_1, 3.5 x 3.5 um, plates shorted | DUM (m4) | 6.5 x 5.7 |
+| res_half | res_xhigh_po, W = 2.85 um, L = 12.13 um, in a substrate guard ring | A, B, VSS (m1) | 4.51 x 17.95 |
 | switch_tg | nfet_01v8 1/0.15, pfet_01v8 2/0.15 | A, EN, ENB, VDD, VSS (m1), B (m2) | 4.82 x 5.14 |
 | switch_mux | nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 4/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 7.14 |
+| switch_vin | nfet_01v8_lvt 8/0.15, pfet_01v8_lvt 8/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 11.14 |
+| switch_reset | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 4.09 |
+
+The sizes are the engine's present choice (doc/engine.md).
 
 ## Capacitor unit
 
 The top plate (capm, contacted up to m4) is the sensitive node and rises to an m4 rail along the top edge. An m4 strap runs from the bottom edge up to the rail, between the plate's contact and the bottom-plate strip, so the tiler can join units stacked in a column. The bottom plate (m3) drops a tab to the bottom edge, where the tiler takes it down to the bottom-plate wiring in the channel under the unit (doc/arrays.md). Both rails stop 0.15 um short of the side edges, so a unit can abut a neighbour on another net (a dummy, for instance) and the tiler bridges neighbours on the same net. The dummy is the same drawing with both plates tied to its rail and without the strap.
 
-The pitch is the unit plus 3.0 um across and plus 2.2 um up. Magic's rule capm.11 keeps a MiM 1.34 um from any metal3 that does not surround it. The bottom plate reaches 1.86 um past the unit on the side of its contact strip, which sets the width, and the tab of the unit above sets the height. The script stops with an error on a pitch that breaks either.
+The pitch is the unit plus 3.0 um across and plus 2.2 um up. Magic's rule capm.11 keeps a MiM 1.34 um from any metal3 that does not surround it. The bottom plate reaches 1.86 um past the unit on the side of its contact strip, which sets the width, and the tab of the unit above sets the height. The script stops with an error on a pitch that breaks either. The strap keeps 0.4 um from the plate's contact, because above a 3 um unit that metal4 is wider than 3 um (met4.5b).
 
 ## String half unit
 
-Each half is its own device with its own heads, so the string has no special end resistors. The guard ring ties the substrate under the body to VSS, which is the resistor's third terminal in the kit's model. The engine keeps the plan's 28 um unit (two 14 um halves).
+Each half is its own device with its own heads, so the string has no special end resistors. The guard ring ties the substrate under the body to VSS, which is the resistor's third terminal in the kit's model. The engine now chooses a unit of 2.85 x 24.26 um (two 12.13 um halves), wider and shorter than the plan's, because the string must settle faster than the plan's did (doc/engine.md).
 
 Note that ngspice gives the res_xhigh_po body no temperature dependence. The body's resistance expression depends on the voltage across it, and the model's tc1 (about -2.6e-3/K at the high sheet value) does not act on it: the kit's own half measures 20724, 20728 and 20718 Ohm at -40, 27 and 85 C (`python3 benches/res_temperature.py`). The plan's 225 kOhm for the middle of the string at ss_cold assumes that coefficient, and so does the sizing engine, which applies the model's coefficients itself (18% more at -40 C, 13% less at 85 C). A bench in ngspice therefore sees a string that is faster at ss_cold and slower at ff_hot than the silicon the engine sizes for.
 
 ## Switches
 
-Both switches are transmission gates. Sources drop on m1 to the A bar under the devices, drains drop to vias onto the m2 B bar just above it, and the gates rise on m1 to the top edge. The NMOS guard ring brings VSS out on its left side and the PMOS ring (in its own n-well) brings VDD out on its right side.
+Every switch is a transmission gate, drawn by one Tcl procedure. Sources drop on m1 to the A bar under the devices, drains drop to vias onto the m2 B bar just above it, and the gates rise on m1 to the top edge. The NMOS guard ring brings VSS out on its left side and the PMOS ring (in its own n-well) brings VDD out on its right side.
 
-switch_tg keeps the plan's sizes. At ss_cold it has a dead zone of about 1 MOhm at 0.875 V, which is harmless on the VIN and tap nets it serves (about 60 ns with 80 fF, against 4.7 us of acquisition).
+switch_tg keeps the plan's sizes and serves the first- and second-step bottom-plate gates. At ss_cold it has a dead zone of about 1 MOhm at 0.875 V, which is harmless there, because those gates drive the bottom plates from taps and references that stay at their level through the step.
+
+The input gates and the top-plate reset S1 could not stay switch_tg. switch_vin holds the bottom plates firmly at every input level at ss_cold, so that S1's charge splits alike in the array and in the replica, whose plate is grounded (doc/comparator.md); its leakage only flows between driven nodes. switch_reset must conduct at every tap at ss_cold, so that the top plate settles in the acquisition, and must leak little from the floating top plate at ff, 85 C and 1.62 V, where the plate reaches 1.5 V. A regular 2/0.15 PMOS leaks 0.4 nA there with its source at 1.425 V; the low-threshold 0.42/2 PMOS leaks 3 pA, and 23 pA at 1.5 V, and with the 1 um low-threshold NMOS the gate is at most about 400 kOhm at ss_cold, near 0.9 V.
 
 switch_mux had to be at most 100 kOhm at 0.9 V in ss_cold, with the PMOS at L >= 0.3 um to keep its leakage off the multiplexer buses. The study `python3 benches/mux_sizing.py` shows why regular-threshold devices cannot do this. At L = 0.3 um the regular PMOS is so much weaker than at 0.15 um that the dead zone grows to 2.5 MOhm and moves up to 0.95 V, and closing it would take PMOS widths of hundreds of um. Low-threshold devices close it, and the PMOS length then sets the leakage:
 
