@@ -29,16 +29,16 @@ def budget():
 
 
 def test_array_load_by_hand(budget):
-    # 42.5 x 9.24 fF + 16 x 3.35 fF + 22.5 x (1.34 + 8 x 0.399 + 8 x 0.437) fF for the slice gates,
-    # the input gates being 8 um low-threshold devices, + 120 x 0.77 fF + 60 fF, plus half of
+    # 42.5 x 9.24 fF + 16 x 3.35 fF + 22.5 x (1.34 + 16 x 0.399 + 16 x 0.437) fF for the slice gates,
+    # the input gates being 16 um low-threshold devices, + 120 x 0.77 fF + 60 fF, plus half of
     # 15 arrays' wiring at 0.048 fF/um: tracks 172.8, jogs 21.6 and buses 98.3 um at a
     # 5 x 4.2 um pitch, 105 fF
-    assert budget["load"]["total_f"] == pytest.approx(885e-15, rel=0.05, abs=0)
+    assert budget["load"]["total_f"] == pytest.approx(1035e-15, rel=0.05, abs=0)
 
 
 def test_string_tau_by_hand(budget):
-    # (637 kOhm / 4 + 5.4 kOhm) x 885 fF
-    assert budget["string_tau_s"] == pytest.approx(146e-9, rel=0.05, abs=0)
+    # (637 kOhm / 4 + 5.4 kOhm) x 1035 fF
+    assert budget["string_tau_s"] == pytest.approx(170.4e-9, rel=0.05, abs=0)
 
 
 def test_tap_error_at_the_strobe_edge_by_hand():
@@ -47,8 +47,8 @@ def test_tap_error_at_the_strobe_edge_by_hand():
     assert cold["step2_window_s"] == pytest.approx(2.1875e-6, rel=1e-12, abs=0)
     # 0.35 V / (1.2 V / 256) x exp(-2.1875 us / tau)
     assert cold["tap_error_lsb"] == pytest.approx(74.667 * math.exp(-2.1875e-6 / cold["string_tau_s"]), rel=1e-4)
-    # (868.6 kOhm / 4 + 26.5 kOhm) x 990.4 fF = 241.3 ns, 0.0086 LSB; the strobe's end, 2.5 us, would give 0.0024 LSB
-    assert cold["tap_error_lsb"] == pytest.approx(0.00863, rel=0.05)
+    # (868.6 kOhm / 4 + 26.5 kOhm) x 1152.9 fF = 280.9 ns, 0.031 LSB; the strobe's end, 2.5 us, would give 0.0102 LSB
+    assert cold["tap_error_lsb"] == pytest.approx(0.0310, rel=0.05)
 
 
 def test_vin_gain_by_hand(budget):
@@ -71,8 +71,8 @@ def test_residual_offset_by_hand(budget):
     # pair 0.93 mV, load 0.26 uS x 2.63 mV / 2.52 uS, bleed 1.29 uS x 1.31 mV / 2.52 uS
     stage = (0.93e-3 ** 2 + 0.27e-3 ** 2 + 0.67e-3 ** 2) ** 0.5
     assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.332, rel=0.05)
-    # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.8 x 0.72 x 5.1) / 0.332
-    assert terms["latch"] == pytest.approx(0.88e-3, rel=0.05)
+    # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.84 x 0.718 x 5.22) / 0.332, 0.86 mV
+    assert terms["latch"] == pytest.approx(0.86e-3, rel=0.05)
     # low-threshold S1 and its copy: half of 8.32 fF/um2 x sqrt(0.15) um x 8.12 mV um, 13.1 aC, for the
     # NMOS and of 8.16 fF/um2 x sqrt(0.84) um x 14.81 mV um, 55.4 aC, for the PMOS, together 56.9 aC
     # on 216.5 fF, times sqrt(2), over the array divider 0.683
@@ -110,8 +110,8 @@ def test_tap_line_capacitance_by_hand(budget):
 def test_input_gate_junction_by_hand():
     design = design_file.load(ROOT / "design" / "adc8.toml")
     table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])["tt"]
-    # 8 um of each low-threshold device, 0.399 and 0.437 fF/um of drain junction
-    assert engine.switch_junction(design["switch_vin"], table) == pytest.approx(6.69e-15, rel=2e-3, abs=0)
+    # 16 um of each low-threshold device, 0.399 and 0.437 fF/um of drain junction
+    assert engine.switch_junction(design["switch_vin"], table) == pytest.approx(13.38e-15, rel=2e-3, abs=0)
 
 
 def test_mid_band_slices_by_hand():
