@@ -191,3 +191,22 @@ def test_params_of_a_missing_cell_or_sizes(tmp_path):
     known = subprocess.run([sys.executable, "-m", "ristep.cli", "params", "cap_unit", "--sizes", str(sizes)],
                            cwd=ROOT, capture_output=True, text=True)
     assert known.stdout.strip() == "w 3 l 3"
+
+
+def _misses(*pairs):
+    return [{"name": name, "miss": miss, "limit": limit} for name, miss, limit in pairs]
+
+
+# one candidate misses the offset by 8% (0.02 of 0.25 mV), the other the tap error by 145%
+OFFSET_MISS = _misses(("offset", 0.02e-3, 0.25e-3), ("tap", 0.0, 0.02), ("power", 9.6e-6, 20e-6))
+TAP_MISS = _misses(("offset", 0.0, 0.25e-3), ("tap", 0.029, 0.02), ("power", 9.7e-6, 20e-6))
+
+
+@pytest.mark.parametrize("reports, chosen", [([OFFSET_MISS, TAP_MISS], 0), ([TAP_MISS, OFFSET_MISS], 1)])
+def test_least_total_miss_either_order(reports, chosen):
+    assert engine.least_total_miss(reports) == chosen
+
+
+def test_least_total_miss_of_nothing_fails():
+    with pytest.raises(engine.EngineError, match="no candidate"):
+        engine.least_total_miss([])

@@ -68,8 +68,9 @@ def test_vin_gain_by_hand(budget):
 
 def test_residual_offset_by_hand(budget):
     terms = budget["comparator"]["offset_terms_v"]
-    # pair 0.93 mV, load 0.26 uS x 2.63 mV / 2.52 uS, bleed 1.29 uS x 1.31 mV / 2.52 uS
-    stage = (0.93e-3 ** 2 + 0.27e-3 ** 2 + 0.67e-3 ** 2) ** 0.5
+    # pair 0.93 mV, load 0.26 uS x 2.63 mV / 2.52 uS, bleed 1.29 uS x 7.84 mV um / sqrt(9 x 2.5 um x 10 um)
+    # / 2.52 uS, nine bleed units of 2.5/10 um
+    stage = (0.93e-3 ** 2 + 0.27e-3 ** 2 + (1.29 * 0.523e-3 / 2.52) ** 2) ** 0.5
     assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.332, rel=0.05)
     # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.84 x 0.718 x 5.22) / 0.332, 0.86 mV
     assert terms["latch"] == pytest.approx(0.86e-3, rel=0.05)

@@ -328,6 +328,15 @@ def input_gains(array_f: float, top_parasitic_f: float, coupling_f: float, input
             "vin_gain": divider_1 * divider_2, "pair_input_gain": divider_1 * divider_2 * (1 - follow)}
 
 
+def least_total_miss(reports: list) -> int:
+    """Index of the target report whose misses, each relative to its target, add up least; the
+    first of equal ones."""
+    if not reports:
+        raise EngineError("no candidate to choose from")
+    totals = [sum(row["miss"] / max(abs(row["limit"]), 1e-30) for row in report) for report in reports]
+    return totals.index(min(totals))
+
+
 def comparator_candidates(design: dict, table: dict, corners: dict) -> list[dict]:
     """Unit capacitor, first coupling capacitor, bleed, input pair and latch pair, judged together.
 
@@ -529,10 +538,12 @@ def size(design_path: Path) -> dict:
     if chosen is None:
         # Nothing meets every target: keep the smallest total miss, each relative to its target.
         # Counting misses first would trade a few percent of power for a tap error many times
-        # its target.
-        pool = [c for c in candidates if c["feasible"]] or [c for c in candidates if c["bounded"]] or candidates
+        # its target, and so would taking only the candidates that meet the offset target: with
+        # the tap error left out of that choice, one of them missed it by 145% where another
+        # missed the offset by 8%. Only the stage-1 gate's bounds are kept as a condition.
+        pool = [c for c in candidates if c["bounded"]] or candidates
         options = [(c,) + evaluate(c, length) for c in pool for length in design["string"]["lengths"]]
-        chosen = min(options, key=lambda o: sum(row["miss"] / max(abs(row["limit"]), 1e-30) for row in o[4]))
+        chosen = options[least_total_miss([o[4] for o in options])]
     choice, design, string, budgets, report = chosen
     design["_corners"] = corners
     del design["_corners"]

@@ -1,6 +1,6 @@
 # Leaf cells
 
-Every block of adc8 is tiled from seven leaf cells, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3.5 l 3.5 pitch_x 6.5 pitch_y 5.7" cells/magic.sh cap_unit`). `make` takes them from the sizing engine's build/design/adc8.json through `ristep params CELL` (doc/engine.md), and tests/test_cell_sizes.py fails when a hand-written schematic no longer has the engine's sizes. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
+Every block of adc8 is tiled from eight leaf cells, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3.5 l 3.5 pitch_x 6.5 pitch_y 5.7" cells/magic.sh cap_unit`). `make` takes them from the sizing engine's build/design/adc8.json through `ristep params CELL` (doc/engine.md), and tests/test_cell_sizes.py fails when a hand-written schematic no longer has the engine's sizes. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
 
 | Cell | Devices | Ports | Size (um) |
 |---|---|---|---|
@@ -9,8 +9,9 @@ Every block of adc8 is tiled from seven leaf cells, each drawn by a Magic Tcl sc
 | res_half | res_xhigh_po, W = 2.85 um, L = 12.13 um, in a substrate guard ring | A, B, VSS (m1) | 4.51 x 17.95 |
 | switch_tg | nfet_01v8 1/0.15, pfet_01v8 2/0.15 | A, EN, ENB, VDD, VSS (m1), B (m2) | 4.82 x 5.14 |
 | switch_mux | nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 4/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 7.14 |
-| switch_vin | nfet_01v8_lvt 8/0.15, pfet_01v8_lvt 8/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 11.14 |
-| switch_reset | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 4.09 |
+| switch_vin | nfet_01v8_lvt 16/0.15, pfet_01v8_lvt 16/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 19.14 |
+| switch_reset | nfet_01v8_lvt 0.42/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 3.56 |
+| switch_reset_mid | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 4.09 |
 
 The sizes are the engine's present choice (doc/engine.md).
 
@@ -32,7 +33,7 @@ Every switch is a transmission gate, drawn by one Tcl procedure. Sources drop on
 
 switch_tg keeps the plan's sizes and serves the first- and second-step bottom-plate gates. At ss_cold it has a dead zone of about 1 MOhm at 0.875 V, which is harmless there, because those gates drive the bottom plates from taps and references that stay at their level through the step.
 
-The input gates and the top-plate reset S1 could not stay switch_tg. switch_vin holds the bottom plates firmly at every input level at ss_cold, so that S1's charge splits alike in the array and in the replica, whose plate is grounded (doc/comparator.md); its leakage only flows between driven nodes. switch_reset must conduct at every tap at ss_cold, so that the top plate settles in the acquisition, and must leak little from the floating top plate at ff, 85 C and 1.62 V, where the plate reaches 1.5 V. A regular 2/0.15 PMOS leaks 0.4 nA there with its source at 1.425 V; the low-threshold 0.42/2 PMOS leaks 3 pA, and 23 pA at 1.5 V, and with the 1 um low-threshold NMOS the gate is at most about 400 kOhm at ss_cold, near 0.9 V.
+The input gates and the top-plate reset S1 could not stay switch_tg. switch_vin holds the bottom plates firmly at every input level at ss_cold, so that S1's charge splits alike in the array and in the replica, whose plate is grounded (doc/comparator.md); its leakage only flows between driven nodes. switch_reset must conduct at every tap at ss_cold, so that the top plate settles in the acquisition, and must leak little from the floating top plate at ff, 85 C and 1.62 V, where the plate reaches 1.5 V. A regular 2/0.15 PMOS leaks 0.4 nA there with its source at 1.425 V; the low-threshold 0.42/2 PMOS leaks 3 pA, and 23 pA at 1.5 V. Near 0.9 V at ss_cold neither device of the narrow gate conducts well, so the two slices whose mirror tap lies between 0.85 and 1 V (slices 7 and 8) take switch_reset_mid, with a 1 um NMOS that keeps the gate at most about 400 kOhm there; the other slices keep the 0.42 um NMOS, which injects less charge (doc/comparator.md).
 
 switch_mux had to be at most 100 kOhm at 0.9 V in ss_cold, with the PMOS at L >= 0.3 um to keep its leakage off the multiplexer buses. The study `python3 benches/mux_sizing.py` shows why regular-threshold devices cannot do this. At L = 0.3 um the regular PMOS is so much weaker than at 0.15 um that the dead zone grows to 2.5 MOhm and moves up to 0.95 V, and closing it would take PMOS widths of hundreds of um. Low-threshold devices close it, and the PMOS length then sets the leakage:
 
