@@ -195,6 +195,7 @@ class Column:
             self.spice.command(f"alter vin{k:02d} dc={vin:.9g}")
         if self.loads:
             self.spice.command(f"alter vinl dc={next(iter(vins.values())):.9g}")
+        first_line = len(self.spice.lines)
         try:
             self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
         except SharedError:
@@ -205,6 +206,9 @@ class Column:
             self.retried += 1
             self.spice.command("option " + self.options.removeprefix(".option "))
             self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
+        if fell_back(self.spice.lines[first_line:]):
+            raise BenchError("the operating point at the start did not converge, and ngspice fell back to a "
+                             "pseudo-transient start (see ngspice.log)")
         time_axis = self.spice.vector("time")
         at = self.t_strobe[strobe] - 1e-9
         # the holding latch keeps the first decision until the second strobe
@@ -233,6 +237,12 @@ class Column:
         # operating point, which draws crowbar current until the first strobe sets it
         self.supply = -value("vdd#branch", self.t_strobe[1] - 11e-9)
         return result
+
+
+def fell_back(lines: list) -> bool:
+    """Whether ngspice's log lines of one transient show that its operating point failed and a
+    pseudo-transient start stood in for it."""
+    return any("Transient op started" in line for line in lines)
 
 
 def secant(column: Column, slices, direction: str, strobe: int = 1) -> dict:

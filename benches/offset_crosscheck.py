@@ -27,7 +27,7 @@ def flip(column, k, direction) -> float:
     others = {j: column.threshold(j, segment) for j in column.slices if j != k}
 
     def run(x):
-        return column.run(dict(others, **{k: x}))[k]
+        return column.run({**others, k: x})[k]
 
     low, high = threshold - SPAN_V, threshold + SPAN_V
     ends = run(low)["decision"], run(high)["decision"]

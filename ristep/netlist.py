@@ -211,6 +211,11 @@ def slice_load(k: int, sizes: dict, mim: tuple, bits: int = 4) -> str:
         f"XCVM GM DUMMY {MIM} W={side:.4g} L={side:.4g} MF=1",
         f"CGP GP VSS {c['gate_load_ff']:.4g}f",
         f"CGM GM VSS {c['gate_load_ff']:.4g}f",
+        # In the comparator the feedback switch gives each gate its DC level. Without a path the
+        # operating point is singular, and ngspice falls back to a pseudo-transient start in which
+        # the bias lines are far from their levels; 1 TOhm on 200 fF is 0.2 s, far past the bench.
+        "RGP GP VSS 1T",
+        "RGM GM VSS 1T",
         f".ends slice_load_k{k:02d}"])
 
 

@@ -140,3 +140,13 @@ def test_gate_gain_without_a_finished_run(tmp_path):
     assert result.returncode == 1
     assert "gate_gain:" in result.stderr
     assert "gain" not in result.stdout
+
+
+@pytest.mark.parametrize("lines, fell", [
+    (["Note: Starting source stepping", "Warning: source stepping failed", "Note: Transient op started",
+      "Note: Transient op finished successfully"], True),
+    (["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "Initial Transient Solution"], False),
+    ([], False),
+])
+def test_a_pseudo_transient_start_is_caught(lines, fell):
+    assert offset.fell_back(lines) is fell

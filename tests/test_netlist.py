@@ -93,6 +93,8 @@ def test_load_slice_has_the_array_and_switches_but_no_comparator():
     assert not re.search(r"^X\S* .* comparator$", text, re.MULTILINE)
     assert len(re.findall(r"^XU\d+ TOP ", text, re.MULTILINE)) == 16
     assert re.search(r"^CGP GP VSS 90f$", text, re.MULTILINE)
+    # each gate has a DC path, or the bench's operating point is singular
+    assert re.search(r"^RGP GP VSS 1T$", text, re.MULTILINE) and re.search(r"^RGM GM VSS 1T$", text, re.MULTILINE)
 
 
 def test_bench_cells_are_renamed_and_complete():
