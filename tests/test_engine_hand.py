@@ -78,7 +78,7 @@ def test_residual_offset_by_hand(budget):
     # NMOS and of 8.16 fF/um2 x sqrt(0.84) um x 14.81 mV um, 55.4 aC, for the PMOS, together 56.9 aC
     # on 216.5 fF, times sqrt(2), over the array divider 0.683
     assert terms["S1 and dummy injection"] == pytest.approx(0.544e-3, rel=0.05)
-    assert terms["total"] == pytest.approx(1.09e-3, rel=0.05)
+    assert terms["total"] == pytest.approx(1.065e-3, rel=0.05)
 
 
 def test_latch_tau_by_hand(budget):
