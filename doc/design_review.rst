@@ -237,10 +237,12 @@ Findings
        single slice cannot stand for the column.
      - minor
      - The nominal offset runs take slices 1, 8 and 15.
-     - The offset bench's nominal runs at every corner (doc/comparator.md):
-       slices 1 and 15 show up to 0.68 and 0.79 mV that slice 8 does not, from
-       the reset switch's charge splitting against the VIN switches'
-       resistance. The laid-out slices come with the capacitor arrays
+     - The offset bench's nominal runs at every corner (doc/comparator.md)
+       take slices 1, 8 and 15 in three input segments each; the offsets
+       that differed between slices came from the reset switch's charge
+       splitting against the input gates' resistance and were fixed under
+       the review of the as-built comparator (below). The laid-out slices
+       come with the layout of the slices
 
 Second review
 -------------
@@ -277,8 +279,9 @@ the description of the pending row that will bring its test.
        while both DNL rows pass.
      - not built yet: the rule is in the description of
        ``todo:bench:linearity`` (each slice gets its own nominal offset at
-       each corner, interpolated from the measured slices 1, 8 and 15, and
-       the random draw is added to it)
+       each corner and input segment, interpolated from the measured slices
+       1, 8 and 15 in the bottom, eighth and top segments, and the random
+       draw is added to it)
    * - 3
      - The offset bench nulls the preamp output, so ``residual_mv`` carries
        no latch offset. A latch sigma of 25 mV (0.44 mV at VIN) would put the
@@ -289,3 +292,90 @@ the description of the pending row that will bring its test.
        threshold, so the latch's own offset is in it with its sign. On the
        Monte Carlo the latch contributes 0.24 mV sigma at VIN, close to what
        the case supposed
+
+Review of the as-built comparator
+---------------------------------
+
+The review of the as-built comparator (Design review of the adc8 plan,
+section Review of the as-built comparator) raised findings A1 to A5, and the
+issue that closes them on the schematic names seven cases. Each case's figure
+and run are in doc/comparator.md; the runs are ``signoff run
+signoff/adc8.toml`` at commit 2a4a944 unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Case
+     - What goes wrong
+     - Status and run
+   * - 1 (A1)
+     - Slices 1 and 15 carried up to 0.79 mV that slice 8 did not, because
+       S1's charge splits against the input gates' resistance in the array
+       and against a grounded plate in the replica. The new goal
+       offset_worst_slice_mv read 1.59 mV.
+     - Fixed at the cause: 16/16 um low-threshold input gates and a narrow
+       low-threshold S1 (switch_reset, switch_reset_mid for slices 7 and 8).
+       The nominal offsets of slices 1, 8 and 15 over all corners and
+       segments are at most 0.230 mV (slice 1 at ff_low), 0.481 mV with the
+       first-step cases at ss_cold. offset_corners plus three Monte Carlo
+       sigmas reads 0.481 + 3 x 0.124 = 0.853 mV against the 1.5 mV limit,
+       and 1.108 mV with the largest sigma of the three slices (0.209 mV,
+       slice 1)
+   * - 2 (A4)
+     - The bench measured only with VIN in the bottom or top segment, where
+       the input gates are at 1 to 3 kOhm.
+     - Fixed. The bench measures slices 1, 8 and 15 in the bottom, the
+       eighth and the top segment at every corner, with the latch's flip
+       bisected in each. The largest spread between the segments of one
+       slice is 0.213 mV at ff_hot (slice 8) and 0.188 mV at ff_low
+       (slice 1); at ss_cold all three slices spread by about 0.37 mV alike,
+       which is the preamp's lag behind the settling references, not S1.
+       These per-segment offsets are a linearity term, and the rule for it
+       is in ``todo:bench:linearity``
+   * - 3 (A3)
+     - S1's regular PMOS leaks about 0.35 nA at ff, 85 C, 1.62 V while the
+       replica's copy sees no voltage.
+     - Fixed. S1's PMOS is low-threshold 0.42/2 um (3 pA at 1.425 V). The
+       project's corner ff_low runs the offset bench there in all three
+       segments; slice 1's offsets there move by 0.188 mV between the
+       bottom and top segments, which bounds the leakage's share under the
+       0.05 LSB (0.234 mV) that the case asks for
+   * - 4 (A2)
+     - At cycle 15 all fifteen arrays switch to their taps at once, and the
+       bench's lumped tap drive could not show the disturbance at T4 and
+       T12.
+     - Fixed in the bench. The taps come from a sixteen-resistor string
+       with each tap line's capacitance, loaded by all fifteen slices
+       switching together; at ss_cold slices 4 and 12 are whole slices whose
+       first-step decisions half an LSB either side of the tap must be
+       right, or the run fails. Both are right, with step-1 offsets of
+       -0.343 and 0.481 mV
+   * - 5
+     - At ss_cold the bench read up to 0.25 mV more than a plain bisection.
+     - Closed. The former bench bisected the latch's flip only after the
+       low first step and referred it to the high one through the ratio of
+       the gains, and the largest disagreement was in the high direction.
+       The bench now bisects in every segment, bounds its secant steps and
+       fails a run whose first operating point did not converge, and the
+       circuit no longer keeps several mV of the previous conversion at
+       ss_cold. Which of these did how much was not measured apart.
+       ``python3 benches/offset_crosscheck.py`` on the ss_cold run (slices 8
+       and 15) and the tt run (slice 15): the plain bisection and the bench
+       agree within 20.4 uV in all nine cases, against the 0.05 mV the case
+       asks for
+   * - 6 (A1)
+     - The Monte Carlo covered slice 8 only, whose nominal offset is near
+       zero.
+     - Fixed. Each of the 40 samples simulates the whole test column and
+       reports slice 15, the slice with the worst nominal offset at tt
+       (checked in the tt run, within 0.05 mV), with slices 1 and 8 printed
+       beside it. Sigma 0.124 mV (slice 15); slices 1 and 8 0.209 and 0.197 mV
+   * - 7 (A5)
+     - The engine's VIN-to-gate gain was 10% below the simulation, and its
+       step-2 window ended a cycle after the latch decides.
+     - Fixed in the engine: the window ends at strobe 2's rising edge, and
+       the stage-1 gate load comes from the pair's own measured figures
+       (doc/engine.md, tests/test_engine_hand.py). The engine chose again;
+       its stage-1 gate bounds against the simulated ones are in
+       doc/comparator.md

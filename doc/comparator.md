@@ -1,6 +1,6 @@
 # Comparator
 
-Each of the fifteen slices has one comparator: two auto-zeroed preamp stages coupled by MiM capacitors, and a strobed latch behind them. The netlister (`ristep netlist`, ristep/netlist.py) writes it from the sizes in build/design/adc8.json, together with the bias block, any slice k and the test column of slices 1, 8 and 15 that the offset bench simulates. Nothing is laid out yet, so every figure below is from the schematic.
+Each of the fifteen slices has one comparator: two auto-zeroed preamp stages coupled by MiM capacitors, and a strobed latch behind them. The netlister (`ristep netlist`, ristep/netlist.py) writes it from the sizes in build/design/adc8.json, together with the bias block, any slice k, the test column of slices 1, 8 and 15 that the offset bench simulates, and the bench's own copies of the other slices (build/netlist/offset_bench_cells.spice). Nothing of the comparator is laid out yet, so every figure below is from the schematic.
 
 ## Circuit
 
@@ -9,97 +9,148 @@ A preamp stage is an NMOS pair with diode-connected NMOS loads to VDD and PMOS b
 | Device | Size (um) | Note |
 |---|---|---|
 | coupling capacitors Cv1, Cv2 | 800 fF, 100 fF | MiM, top plate on the gate side |
-| stage-1 pair | 8/2 | tail of two 1/4 units (200 nA) |
-| stage-2 pair | 4/2 | tail of one 1/4 unit (100 nA) |
+| stage-1 pair | 8/4 | tail of two units (200 nA) |
+| stage-2 pair | 4/2 | tail of two units (200 nA) |
+| tail units | 4/16, 100 nA each | NMOS, the bias block's diode is one of them |
 | diode loads | 1/4 | |
-| bleed sources | 1/4 units of 10 nA | nine per side in stage 1 (90%), four in stage 2 (80%) |
-| feedback switches | NMOS 0.42/0.15 and PMOS 0.42/0.5 | transmission gates |
+| bleed units | 2.5/10, 10 nA each | PMOS; nine per side in both stages (90%), ten in the bias block's reference |
+| feedback switches, stage 1 | low-threshold NMOS 0.42/0.15, high-threshold PMOS 0.42/0.65 | transmission gates |
+| feedback switches, stage 2 | low-threshold NMOS 0.42/0.15, regular PMOS 0.42/0.5 | transmission gates |
 | equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs |
 | bleed diversion | transmission gate 1/0.15 and 2/0.15 to the output, NMOS 0.42/0.15 to VSS | per side and stage |
 | latch pairs | 4/2 | input, cross-coupled NMOS and PMOS |
 | latch tail, precharge, buffers and holding latch | L = 0.5 | at 0.15 um they leaked about 240 nA a comparator at ff_hot |
-| bias | 1/4 NMOS diode, 10 PMOS bleed units as the reference, 4 pF MiM on each line | at the column end |
+| bias | one tail unit as the diode, ten bleed units as the reference, 4 pF MiM on each line | at the column end |
 
-The sizes of the capacitors, the input pair, the bleeds and the latch are the sizing engine's choice (doc/engine.md). The reset of the comparator's other input is a full replica: sixteen units and a copy of S1, because a scaled copy cannot cancel the reset switch's charge at the ends of the tap range.
+The slice around it (doc/cells.md has the cells):
+
+| Device | Cell | Size (um) |
+|---|---|---|
+| input gates, one on each bottom-plate net | switch_vin | low-threshold NMOS 16/0.15, PMOS 16/1 |
+| first- and second-step gates | switch_tg | NMOS 1/0.15, PMOS 2/0.15 |
+| S1 and its copy on the replica, slices 7 and 8 | switch_reset_mid | low-threshold NMOS 1/0.15, PMOS 0.42/2 |
+| S1 and its copy, the other slices | switch_reset | low-threshold NMOS 0.42/0.15, PMOS 0.42/2 |
+| replica | 16 units of cap_unit, bottom plates on VSS | |
+
+The capacitor sizes, the input pair, the bleeds and the latch are the sizing engine's choice (doc/engine.md). The reset of the comparator's other input is a full replica: sixteen units and a copy of S1, because a scaled copy cannot cancel the reset switch's charge at the ends of the tap range.
 
 ### Where the schematic differs from the plan
 
-Running the offset bench on the plan's comparator showed five things that had to change.
+The first offset runs on the plan's comparator showed five things that had to change.
 
-The feedback switches are transmission gates, not NMOS alone. The auto-zero level sits between 0.89 V (ss_cold) and 1.33 V (ff_hot), and an NMOS with its gate at VDD stops conducting near the top of that range, so stage 2 was left out of feedback. The plan chose NMOS to keep a PMOS from leaking about 1 nA into the floating gate node at ff_hot when the output rails. In the leakage study of doc/cells.md a regular PMOS of 0.3 um leaks 0.00002 nA with 1.2 V across at ff, 85 C, and this one is 0.5 um long, so the transmission gate keeps the plan's point.
+The feedback switches are transmission gates, not NMOS alone. The auto-zero level sits between 0.88 V (ss_cold) and 1.33 V (ff_hot), and an NMOS with its gate at VDD stops conducting near the top of that range. The plan chose NMOS to keep a PMOS from leaking into the floating gate node at ff_hot when the output rails; the PMOS here is 0.5 um long or high-threshold, so that point still holds (below).
 
-Equalising alone does not bring a railed stage back. After a hard first step one output of each stage sits at VDD, and shorting the outputs only averages them. The common mode then comes down with the 10% of the pair current that the bleed leaves, which took over 2 us at ss_cold. While a stage is equalised its bleed current is now turned aside to VSS, so the full pair current pulls it down. The bleed devices keep their bias during that time, so the shared bias line only sees their drain swing. The equalisers are low-threshold gates, because with the bleed turned aside the outputs sit at mid-rail, where a regular gate has its dead zone at ss_cold.
+Equalising alone does not bring a railed stage back. After a hard first step one output of each stage sits at VDD, and shorting the outputs only averages them. While a stage is equalised its bleed current is turned aside to VSS, so the full pair current pulls the common mode down. The bleed devices keep their bias during that time, so the shared bias line only sees their drain swing. The equalisers are low-threshold gates, because with the bleed turned aside the outputs sit at mid-rail, where a regular gate has its dead zone at ss_cold.
 
-Both stages are equalised in both steps, until the taps have settled (second review, case 1). Stage 1 is released four cycles into step 2 and stage 2 five cycles in. Stage 1 then carries the last few mV of tap settling without railing, and stage 2 starts from its equalised state with the input settled. In step 1 both stages are equalised for the first cycle.
+Both stages are equalised in both steps, until the taps have settled (second review, case 1). Stage 1 is released four cycles into step 2 and stage 2 five cycles in. In step 1 both stages are equalised for the first cycle.
 
-The mirrors are built from repeated unit devices. The kit's pfet_01v8 changes its fitted parameters from one width bin to the next, and a bleed source of 1.8 um mirrored from a reference of 4 um carried so much more than its share that stage 2 sat at VDD. For the same reason stage 2's bleed is 80% (four units of 10 nA), not 90%.
+The mirrors are built from repeated unit devices, because the kit's pfet_01v8 changes its fitted parameters from one width bin to the next: a bleed source of 1.8 um mirrored from a reference of 4 um carried so much more than its share that stage 2 sat at VDD.
 
-The latch gets a whole strobe cycle. At ss_cold its regeneration constant is about 25 ns (below), and in half a cycle a small input was left unresolved. Latch pairs above 4/2 um are slower still and are not offered to the engine.
+The latch gets a whole strobe cycle. At ss_cold its regeneration constant is about 25 ns, and in half a cycle a small input was left unresolved. Latch pairs above 4/2 um are slower still and are not offered to the engine.
+
+### What the as-built review changed
+
+The review of the as-built comparator (Design review of the adc8 plan, section Review of the as-built comparator) found that the offset limit held for slice 8 but not for slices 1 and 15, nor across the input range, nor at ff, 85 C, 1.62 V. The changes below close those cases on the schematic. doc/design_review.rst lists each case with the run that covers it. Figures in this section that name no run come from experiments on the offset bench's deck made while choosing each change, which are not kept; the runs in the Figures section below are the record.
+
+S1 is a low-threshold transmission gate of its own (switch_reset) with a 0.42/2 um PMOS. The plan's switch_tg at ss_cold has a dead zone of about 1 MOhm near 0.9 V, so a top plate reset there did not settle in the acquisition and kept part of the previous conversion. A regular 2/0.15 PMOS leaks about 0.4 nA from the floating top plate at ff, 85 C, 1.62 V (case 3 of the review); with a 0.42/1 PMOS the leak still moved slice 1's threshold by about 0.4 mV there, and at 2 um it leaks 3 pA at 1.425 V and 23 pA at 1.5 V. The narrow devices inject little charge, and the replica's copy cancels most of it.
+
+Slices 7 and 8 take switch_reset_mid, whose NMOS is 1 um wide. Their mirror taps lie at 0.975 and 0.9 V, where neither narrow device conducts well at ss_cold, and slice 8 kept 0.9 mV of the previous conversion with the narrow one. Elsewhere the wider NMOS would only inject more charge, so the engine gives it to the slices whose mirror tap lies in the design's mid band (0.85 to 1 V).
+
+The input gates are low-threshold 16/16 um gates (switch_vin). S1's channel charge divides between the top plate and the tap, and the top plate reaches ground through the array and the input gates, while the replica's plate is grounded directly. At about 1 MOhm (the plan's gate at ss_cold, mid-rail) slices 1 and 15 moved by up to 1.5 mV with the input; with 8 um low-threshold devices slice 8 still moved by 0.37 mV at ff_hot, and at 16 um the run at commit 2a4a944 gives 0.21 mV. This is the review's cases 1 and 2, fixed at the cause: the path through the array is held low enough in resistance at every input that it splits the charge like the grounded replica.
+
+The feedback NMOS is low-threshold. A regular NMOS passes the 0.88 V auto-zero level at ss_cold with only 0.74 V on its gate, and the stored offset kept 4.6 mV of the previous conversion (input-referred); with the low-threshold one it is under 0.1 mV. Stage 1's gate went up to 0.28 V above VDD at ff, 85 C, 1.62 V in the first runs there, so its PMOS is high-threshold; 0.42/0.5 um has no valid model bin at ss in the kit, hence 0.65 um.
+
+Stage 2 carries 200 nA with 90% bleed, where it had 100 nA and 80%. Its gain rises from about 4.5 to about 9.5, and with it what the latch's own offset costs at VIN halves: in a 40-sample Monte Carlo at the former stage 2 (run at commit 79a9948) the latch contributed 0.24 mV of sigma at VIN, the largest share.
+
+The tail and bleed units are 4/16 and 2.5/10 um, where they were 1/4 um. At 90% bleed a load carries a tenth of its side's current, so the load current moves ten times as much as the tail and bleed currents do. With 1/4 um units the Monte Carlo's stage gains ran from 4 to 30, and the samples with the highest gain kept up to 2.7 mV of the first step's answer (sample 21, slice 15, run at commit 86bb30a). The larger units keep W/L = 1/4 with 16 and 6.25 times the area; the gains now run from 7.2 to 13.7 over the 40 samples of the run at commit 2a4a944 (below). Each stays within one model bin, as does the bias block's diode and reference, so the mirror ratios hold. The bias lines carry about 30 pF (tail) and 100 pF (bleed) of gate over the fifteen slices, estimated from the gate areas, which slows the bias's start-up; no bench simulates that yet.
+
+The step-1 timing did not change. With the string loaded by all fifteen slices, slices 4 and 12 at ss_cold decide right half an LSB either side of their taps (case 4 of the review).
 
 ## Offset bench
 
-`benches/offset.py` is the signoff bench offset. It simulates the test column from release 1 to the end of strobe 2 through ngspice's shared library, so one loaded deck serves every transient and the sample's mismatch stays the same throughout. The phase sources come from the phase table of design/adc8.toml (ristep/phases.py). Each tap reaches its slice through the string's output resistance at that tap, and VLO and VHI start 0.35 V away from their final taps, in the direction of the first step, and settle with the engine's string time constant for the corner.
+`benches/offset.py` is the signoff bench offset. It simulates the test column from release 1 to the end of strobe 2 through ngspice's shared library, so one loaded deck serves every transient and a sample's mismatch stays the same throughout. The phase sources come from the phase table of design/adc8.toml (ristep/phases.py).
 
-For each slice and each direction of the first step (VIN in the bottom segment, so that Tk - VIN is large and positive, or in the top segment), the bench finds the input at which the stage-2 output is zero at the start of strobe 2, by a secant of three transients. The slices not being measured get the same input, as in the converter, so they decide far from their thresholds. After the low first step it then bisects the latch's flip around that null, starting from the decisions it already has, in four steps after a bracket is found. The latch's share is referred to the other direction by the ratio of the measured gains. `residual_mv` is the larger of the two flips against the ideal threshold VLO + k/16 (VHI - VLO), taken from the simulated references at the strobe. `pair_mv` is stage 1's own offset, the stored gate difference in the auto-zero phase scaled by 1 + 1/A1.
+The taps come from a string of sixteen resistors (the engine's total at the corner) with each tap line's wiring and multiplexer junctions (the engine's tap_cap_f), loaded by all fifteen slices switching at the same instants: slices 1, 8 and 15 in the test column, and the other twelve as load slices with their arrays, gates, S1 and replica, and the stage-1 gates as a coupling capacitor on the engine's gate load. At ss_cold slices 4 and 12 are whole slices with their own comparators and bias, for the step-1 cases. VLO and VHI of each slice start 0.35 V away from their final taps, in the direction of the first step, and settle with the engine's string time constant through the multiplexer's worst resistance.
 
-The Monte Carlo runs simulate slice 8 alone (with the bias block), because the schematic netlist holds it as a block of its own. Once the column is extracted flat, the bench has to simulate the whole test column. Monte Carlo runs use trapezoidal integration at reltol 2e-3. The corner runs use gear at reltol 1e-3, because at ss_cold the latch's flip moved by up to 0.7 mV with the fast settings, while at tt the fast settings agree with reltol 1e-4 within 40 uV (a check on sample 17 of the run at commit 05a317b).
+For each slice and each input segment (the bottom, the eighth and the top one, so that in step 1 VIN lies below, among and above the taps), the bench finds the input at which the stage-2 output is zero at the start of strobe 2, by a secant of three transients, with each step bounded to 3 mV. All three slices run together, each with its own input in the same segment. It then bisects the latch's flip around that null, from the decisions it already has, in four steps after a bracket is found. `residual_mv` is the worst flip over the three slices and three segments against the ideal threshold VLO + k/16 (VHI - VLO), taken from the simulated references at the strobe; at ss_cold the step-1 offsets of slices 4 and 12 enter it too, and a wrong step-1 decision half an LSB from the tap fails the run. `pair_mv` is stage 1's own offset, the stored gate difference in the auto-zero phase scaled by 1 + 1/A1.
+
+The project adds a corner for this bench, ff_low (ff, 85 C, 1.62 V, low resistance and capacitance), the crossing at which S1 leaks most. The bench takes the engine's figures for the string and its load from the engine corner of the same process and temperature, ff_hot.
+
+A Monte Carlo sample simulates the test column on the bare string, with the latch's flip found in the bottom segment and referred to the others through the ratio of the measured gains, and reports slice 15, the slice with the worst nominal offset at tt (within 0.05 mV; the tt run fails when another slice is worse by more). The other slices are printed beside it.
+
+Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20 ns step limit. At ngspice's default charge tolerance of 10 fC the truncation-error control ignores the reset switch's charge (about 0.1 fC), and on a bare tap the offset's sensitivity to the switch's threshold came out 2.6 times too large. These settings agree with reltol 2e-5 within 10 uV at tt and ss_cold. Monte Carlo samples use trapezoidal integration at reltol 2e-3 and a 40 ns limit; on the loaded string their sigma agreed with the tight settings within 5% over 16 samples. A transient that fails with the fast settings is run again with gear. A run whose operating point did not converge, so that ngspice fell back to a pseudo-transient start, fails. In each of the four nominal runs at commit c7e7e39 the first transient started that way, with the bias line VBP at VDD, because the load slices' stage-1 gates had no DC path; they now have 1 TOhm to VSS, and the secant's first point and its decision are sound.
 
 ## Figures
 
-From `signoff run signoff/adc8.toml` at commit 79a9948 (schematic; the offset rows stay under their locked pending rows until the layout exists), and `python3 benches/latch.py` at the same commit. Engine figures are from `ristep size design/adc8.toml`.
+From `signoff run signoff/adc8.toml` at commit 2a4a944 (schematic; the offset rows stay under their locked pending rows until the layout exists). Engine figures are from `ristep size design/adc8.toml` at the same commit.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| stage outputs in auto-zero, simulated | 1.108, 1.104 V | 0.885, 0.882 V | 1.325, 1.319 V |
-| stage-1 output in auto-zero, engine | 1.112 V | 0.889 V | 1.352 V |
-| stage gains A1, A2 at the null (slice 8), simulated | 8.97, 4.45 | 8.83, 4.95 | 9.03, 4.37 |
-| stage gains, engine | 10.3, 5.1 | 10.5, 5.2 | 10.2, 5.1 |
-| gain from VIN to the stage-2 output at strobe 2 (slice 8) | 21 | 24 | 20 |
-| comparator supply current in step 2 | 304 nA | 293 nA | 310 nA |
-| stage-1 gate in step 1, lowest and highest over slices 1, 8, 15 | 0.19, 2.015 V | -0.04, 1.81 V | 0.42, 2.19 V |
-| stage-1 gate in step 1, engine bounds | 0.28, 1.94 V | 0.04, 1.74 V | 0.55, 2.16 V |
-| residual offset, slice 1, low and high first step | -0.24, -0.51 mV | 0.33, -0.67 mV | -0.35, -0.68 mV |
-| residual offset, slice 8 | 0.01, 0.00 mV | 0.42, -0.52 mV | -0.06, -0.07 mV |
-| residual offset, slice 15 | 0.28, 0.51 mV | 0.55, -0.27 mV | 0.29, 0.79 mV |
-| offset_corners (worst) | -0.51 mV | -0.67 mV | 0.79 mV |
-| recovery memory, half the difference of the two directions, worst slice | 0.14 mV | 0.50 mV | 0.25 mV |
-| latch regeneration constant, simulated | 2.45 ns | 24.9 ns | 1.27 ns |
-| latch regeneration constant, engine C/(gmN + gmP) | 0.65 ns | 1.41 ns | 0.45 ns |
-
-Monte Carlo, 40 samples of slice 8 at tt:
-
-| Figure | Simulated | Engine |
-|---|---|---|
-| residual offset sigma (offset_sigma) | 0.268 mV | 0.229 mV (15% under) |
-| residual offset mean | 0.014 mV | 0.000 mV |
-| residual offset, mean +- 3 sigma (offset row) | -0.79 to 0.82 mV | |
-| stage-1 offset sigma, pair, load and bleed (pair_offset_sigma) | 1.26 mV | 1.49 mV (18% over) |
-| preamp null sigma, low and high first step | 0.082, 0.089 mV | |
-| latch share at VIN, sigma | 0.244 mV | 0.094 mV |
-| recovery memory, largest | 0.06 mV | |
-| one sample on one core | 4.2 to 8.1 s (eight in parallel) | |
-
-The latch dominates the Monte Carlo. Its offset at its own input is about 5 mV sigma (0.244 mV times the gain of 21), twice the 2.6 mV that the engine takes for two pairs of 4/2 um, while the preamp nulls spread half as much as the engine's stage terms. The engine's total comes out within 15% because the two errors offset each other, which the prediction goals will not rely on.
-
-### Cross-check of the method
-
-`python3 benches/offset_crosscheck.py RUN --corner C --vdd V --slice K` repeats a finished offset run's deck with a plain bisection of the latch's flip, twelve steps over the threshold plus or minus 3 mV, for both directions. It was run on the largest-offset Monte Carlo sample (17) and at ss_cold, from the run above:
-
-| Run | Direction | Bisection | Offset bench | Difference |
+| Figure | tt | ss_cold | ff_hot | ff_low |
 |---|---|---|---|---|
-| tt, sample 17, slice 8 | low | -0.680 mV | -0.660 mV | 20 uV |
-| tt, sample 17, slice 8 | high | -0.608 mV | -0.593 mV | 15 uV |
-| ss_cold, slice 8 | low | 0.299 mV | 0.419 mV | 120 uV |
-| ss_cold, slice 8 | high | -0.272 mV | -0.522 mV | 249 uV |
-| ss_cold, slice 15 | low | 0.466 mV | 0.545 mV | 79 uV |
-| ss_cold, slice 15 | high | -0.041 mV | -0.274 mV | 233 uV |
+| stage outputs in auto-zero, slice 8 | 1.107, 1.107 V | 0.884, 0.884 V | 1.323, 1.323 V | 1.012, 1.013 V |
+| stage-1 output in auto-zero, engine | 1.112 V | 0.889 V | 1.352 V | |
+| stage gains A1, A2 at the null (slice 8, bottom segment) | 9.79, 9.26 | 10.03, 9.84 | 9.48, 8.77 | 8.96, 8.28 |
+| stage gains, engine | 9.84, 9.84 | 9.74, 9.74 | 9.88, 9.88 | |
+| gain from VIN to the stage-2 output at strobe 2 (slice 8) | 40.4 | 46.6 | 35.3 | 30.5 |
+| comparator supply current in step 2 | 399 nA | not printed (the run has the step-1 slices' currents in it) | 407 nA | 400 nA |
+| stage-1 gate in step 1, lowest and highest over slices 1, 8, 15 and the three segments | 0.267, 1.916 V | 0.030, 1.708 V | 0.504, 2.099 V | 0.209, 1.789 V |
+| stage-1 gate in step 1, engine bounds | 0.297, 1.927 V | 0.063, 1.715 V | 0.554, 2.149 V | |
+| residual offset, slice 1, bottom, eighth and top segment | -0.010, 0.010, 0.008 mV | 0.172, 0.191, -0.145 mV | 0.016, 0.007, 0.024 mV | -0.230, -0.212, -0.042 mV |
+| residual offset, slice 8 | -0.016, -0.013, -0.018 mV | 0.153, 0.203, -0.145 mV | -0.008, -0.042, -0.221 mV | -0.018, -0.015, 0.017 mV |
+| residual offset, slice 15 | 0.003, 0.002, 0.021 mV | 0.177, 0.226, -0.144 mV | -0.021, 0.027, 0.056 mV | -0.020, 0.018, 0.030 mV |
+| largest spread between the segments of one slice | 0.021 mV (slice 15) | 0.370 mV (slice 15) | 0.213 mV (slice 8) | 0.188 mV (slice 1) |
+| latch's share at VIN, slices 1, 8, 15, bottom segment | -0.009, -0.009, 0.000 mV | -0.004, -0.018, -0.003 mV | 0.015, -0.004, -0.005 mV | -0.006, -0.006, -0.007 mV |
+| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -0.343 mV, 0.481 mV (both right) | | |
+| residual_mv, the worst of the run | 0.021 mV | 0.481 mV (slice 12, first step) | -0.221 mV | -0.230 mV |
+| transients, wall time on one core | 24, 159 s | 32, 336 s | 24, 154 s | 23, 159 s |
 
-At tt the bench's short search agrees with the plain bisection within 0.02 mV. At ss_cold it reads larger by up to 0.25 mV in all four cases: there the preamp output is still drifting at the strobe and the latch regenerates slowly, so its decision near the flip is not monotonic in the input over a band of about that width, and the two searches land at different points of it.
+The engine's gate bounds span within 2% of the simulated swing at each corner, and sit 10 to 50 mV above the simulated levels; above VDD the simulation reaches 0.12 V at tt and at ff_hot and 0.17 V at ff_low (1.62 V), inside the engine's 0.2 V target. The tt run's worst slice is slice 15, so the Monte Carlo's fixed choice holds.
+
+At ss_cold every slice reads about 0.15 to 0.2 mV in the bottom and eighth segments and -0.145 mV in the top one. The sign follows the direction from which the references settle, and the bench takes the threshold from the simulated references at the strobe, so this is the preamp's lag behind the settling references (the engine's tap error there is 0.0118 LSB, 0.055 mV), not S1. It varies with VIN and is a linearity term of 0.08 LSB.
+
+Monte Carlo, 40 samples of the test column at tt (seeds as signoff sets them):
+
+| Figure | Slice 1 | Slice 8 | Slice 15 (reported) | Engine |
+|---|---|---|---|---|
+| residual offset sigma | 0.209 mV | 0.197 mV | 0.124 mV (offset_sigma) | 0.253 mV |
+| residual offset mean | 0.033 mV | 0.094 mV | 0.019 mV (offset_mean) | 0 |
+| lowest and highest sample | -0.378, 0.401 mV | -0.463, 0.366 mV | -0.194, 0.362 mV | |
+| preamp null sigma, bottom segment | 0.146 mV | 0.124 mV | 0.080 mV | |
+| latch's share at VIN, sigma | 0.111 mV | 0.114 mV | 0.088 mV | 0.061 mV |
+| mean + 3 sigma, the offset row | | | 0.392 mV | |
+
+Stage-1 offset sigma (pair_offset_sigma): 0.965 mV simulated, 1.005 mV from the engine (4% over). Stage gains over all samples and slices run from 7.2 to 13.7, and the largest recovery term (half the bottom-top difference) of any sample is 0.083 mV. A sample takes 13 to 23 s on one core, 680 s for the 40.
+
+The worst nominal offset plus three sigmas of the reported slice, the figure that the goal offset_worst_slice_mv reads from the laid-out blocks, is 0.481 + 3 x 0.124 = 0.853 mV on the schematic. Slice 15 has the smallest sigma of the three; with slice 1's 0.209 mV the sum would be 1.108 mV, still 0.39 mV under the 1.5 mV limit. The engine's prediction is 0.253 mV for every slice; the simulated slices come out 17 to 51% under it.
+
+At the former 1/4 um mirror units (run at commit 86bb30a) the same Monte Carlo gave 0.247, 0.307 and 0.490 mV, with slice 15 at -2.68 mV in sample 21, whose stage 1 rested at 1.39 V with a gain of 30.
+
+## Cross-check of the method
+
+`python3 benches/offset_crosscheck.py RUN --corner C --vdd V --slice K` repeats a finished offset run's deck with a plain bisection of the latch's flip, twelve steps over the threshold plus or minus 3 mV, in each segment, with the other slices at their thresholds as in the bench.
+
+It was run on the ss_cold and tt runs of commit 2a4a944, from copies of their run folders. At ss_cold the bench's slices 4 and 12 are whole slices for the step-1 cases, while the cross-check's deck has them as load slices.
+
+| Run | Segment | Bisection | Offset bench | Difference |
+|---|---|---|---|---|
+| ss_cold, slice 8 | bottom | 0.1688 mV | 0.1532 mV | 15.6 uV |
+| ss_cold, slice 8 | eighth | 0.2040 mV | 0.2030 mV | 1.1 uV |
+| ss_cold, slice 8 | top | -0.1483 mV | -0.1453 mV | -3.0 uV |
+| ss_cold, slice 15 | bottom | 0.1568 mV | 0.1772 mV | -20.4 uV |
+| ss_cold, slice 15 | eighth | 0.2125 mV | 0.2255 mV | -13.0 uV |
+| ss_cold, slice 15 | top | -0.1581 mV | -0.1442 mV | -13.9 uV |
+| tt, slice 15 | bottom | 0.0036 mV | 0.0029 mV | 0.7 uV |
+| tt, slice 15 | eighth | 0.0022 mV | 0.0022 mV | -0.1 uV |
+| tt, slice 15 | top | 0.0243 mV | 0.0208 mV | 3.5 uV |
+
+The two agree within 21 uV at ss_cold and 4 uV at tt, inside the 0.05 mV that the review's case 5 asks for. At commit 79a9948 the bench read up to 0.25 mV more than this bisection at ss_cold (slice 8, high first step). That bench bisected the flip only after the low first step and referred it to the high one through the ratio of the gains, and the comparator then kept several mV of the previous conversion at ss_cold; both have changed since, and their shares in the former disagreement were not measured apart. Each cross-check took 45 transients.
 
 ## Open points
 
-- Slices 1 and 15 show an offset of up to 0.68 and 0.79 mV (ff_hot) that slice 8 does not. The reset switch's channel charge divides between the top plate and the tap, and the top plate reaches ground only through the array and the VIN switches, whose resistance changes the division, while the dummy reaches ground directly. A lone switch pair with 1 kOhm in one path shows the same 0.5 mV at a 0.375 V tap. The linearity bench must carry these per-slice offsets (second review, case 2).
-- The stage-1 gate passes VDD + 0.2 V by 15 mV at tt and 10 mV at ff_hot in slice 15, where the engine predicts 60 and 20 mV of margin. The simulated VIN-to-gate gain (about 0.81) is above the engine's 0.72 to 0.74.
-- The engine's latch constant is 2.8 (ff_hot) to 17.6 (ss_cold) times too small. It evaluates both pairs at half the supply, while in the simulated latch the cross-coupled NMOS is degenerated by the input pair and the PMOS pair only joins late. The prediction row for the latch comes with the prediction bench.
-- At ss_cold the bench's figure reads up to 0.25 mV larger than a plain bisection (cross-check above).
-- The Monte Carlo sigma (0.268 mV) is 0.018 mV over the engine's target of 0.25 mV.
+- The engine's latch constant is 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py` (24.9 ns simulated at ss_cold against 1.41 ns, run at commit 79a9948; the latch has not changed since). It evaluates both pairs at half the supply, while in the simulated latch the cross-coupled NMOS is degenerated by the input pair and the PMOS pair only joins late. The prediction row for the latch comes with the prediction bench.
+- The engine predicts 0.253 mV of offset sigma for every slice; the Monte Carlo gives 0.124 to 0.209 mV. Its S1 term takes both of S1's devices as conducting, which holds only for a slice in the middle of the string, and its latch term is 0.061 mV where the simulated share is 0.09 to 0.11 mV. The goal offset_sigma_error_pct compares the two on the laid-out slice.
+- The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
+- At ss_cold the offset moves by about 0.37 mV between the bottom and top segments in every slice, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.08 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
+- Slice 12's first-step offset at ss_cold, 0.481 mV, is the worst figure of the corners. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`.
+- Memory of the previous conversion through S1 and the feedback switches (4.6 mV with the former regular feedback NMOS at ss_cold, under 0.1 mV now, and 0.9 mV with the narrow S1 at slice 8) was measured in two-conversion experiments that are not among the project's benches. The offset bench starts each run from the operating point of the acquisition, so a regression there would not show in sign-off.
+- The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
+- Everything here is the schematic. The offset rows are signed off on the laid-out slice, and they stay under their locked pending rows until the slices are laid out and extracted.
