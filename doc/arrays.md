@@ -9,11 +9,11 @@ Every capacitor array of the converter family is tiled from the two MiM leaf cel
 
 | Cell | Units | Active block | Dummies | Size (um) | Ports |
 |---|---|---|---|---|---|
-| cap_array2 | 4 | 2 x 2 | 12 | 26 x 23.8 | TOP, BOT0, BOT1, BOT2, DUM |
-| cap_array3 | 8 | 2 x 4 | 16 | 38 x 24.6 | TOP, BOT0, BOT1, BOT2, BOT4, DUM |
-| cap_array4 | 16 | 4 x 4 | 20 | 38 x 35.8 | TOP, BOT0, BOT1, BOT2, BOT4, BOT8, DUM |
-| cap_array5 | 32 | 4 x 8 | 28 | 62 x 36.6 | TOP, BOT0 to BOT16, DUM |
-| cap_replica | 16 | 4 x 4 | 20 | 38 x 32.6 | TOP, BOT, DUM |
+| cap_array2 | 4 | 2 x 2 | 12 | 28 x 25.8 | TOP, BOT0, BOT1, BOT2, DUM |
+| cap_array3 | 8 | 2 x 4 | 16 | 41 x 26.6 | TOP, BOT0, BOT1, BOT2, BOT4, DUM |
+| cap_array4 | 16 | 4 x 4 | 20 | 41 x 38.8 | TOP, BOT0, BOT1, BOT2, BOT4, BOT8, DUM |
+| cap_array5 | 32 | 4 x 8 | 28 | 67 x 39.6 | TOP, BOT0 to BOT16, DUM |
+| cap_replica | 16 | 4 x 4 | 20 | 41 x 35.6 | TOP, BOT, DUM |
 
 An n-bit array holds the terminating unit C0 and the binary capacitors C1 to C2^(n-1), each on its own bottom-plate net (BOT0, BOT1, BOT2 and so on), with one top plate TOP. The replica is the comparator's dummy input, sixteen units on one bottom-plate net. Every array has a complete ring of dummy units, whose plates are all tied to DUM. The sizes are the boundary of the cell, including the bus channel below the ring and a 1 um pin margin on each side.
 
@@ -44,58 +44,58 @@ The picture is drawn from build/gds/cap_array4.gds by `python3 -m ristep.picture
 
 ## Extracted capacitance
 
-Each array was extracted by `signoff extract` and measured in ngspice at tt by `make characterise` on the build of commit 21b1e87. Each bottom-plate net is driven alone with every other port at AC ground, which gives its capacitance to the top plate. Driving the top plate alone, and all bottom plates together, gives what each plate carries besides. The hand value of a unit is the kit's 2 fF/um2 over 9 um2 plus 0.19 fF/um over 12 um of edge, 20.28 fF.
+Each array was extracted by `signoff extract` and measured in ngspice at tt by `make characterise` on the build of commit 28e0fd1, with the 3.5 um unit of the engine's present choice. Each bottom-plate net is driven alone with every other port at AC ground, which gives its capacitance to the top plate. Driving the top plate alone, and all bottom plates together, gives what each plate carries besides. The hand value of a unit is the kit's 2 fF/um2 over 12.25 um2 plus 0.19 fF/um over 14 um of edge, 27.16 fF.
 
 | Cell | Between the plates | By hand | Ratio | Top plate to the rest | Bottom plates to the rest |
 |---|---|---|---|---|---|
-| cap_array2 | 87.41 fF | 81.12 fF | 1.078 | 3.31 fF | 8.75 fF |
-| cap_array3 | 175.06 fF | 162.24 fF | 1.079 | 4.85 fF | 16.29 fF |
-| cap_array4 | 350.76 fF | 324.48 fF | 1.081 | 6.57 fF | 26.73 fF |
-| cap_array5 | 702.05 fF | 648.96 fF | 1.082 | 10.79 fF | 51.21 fF |
-| cap_replica | 350.46 fF | 324.48 fF | 1.080 | 6.68 fF | 21.39 fF |
+| cap_array2 | 116.34 fF | 108.64 fF | 1.071 | 3.57 fF | 9.68 fF |
+| cap_array3 | 232.96 fF | 217.28 fF | 1.072 | 5.23 fF | 18.03 fF |
+| cap_array4 | 466.55 fF | 434.56 fF | 1.074 | 7.11 fF | 29.76 fF |
+| cap_array5 | 933.71 fF | 869.12 fF | 1.074 | 11.70 fF | 57.03 fF |
+| cap_replica | 466.26 fF | 434.56 fF | 1.073 | 7.22 fF | 24.10 fF |
 
-The extracted unit is 8% above the hand value, about 1.6 fF, from the wiring between the plates (the top-plate strap beside the bottom-plate strip, and the plate contacts). The lone unit shows 7% (21.70 fF in doc/cells.md).
+The extracted unit is 7% above the hand value, about 2 fF, from the wiring between the plates (the top-plate strap beside the bottom-plate strip, and the plate contacts). The lone unit shows 6.5% (28.92 fF in doc/cells.md).
 
 The ratio error of a capacitor is its share of the total less its nominal share. Code j of the second step puts the capacitors of its set bits on VHI, so a ratio error moves its threshold by the error times the span of the step, which is as many LSB as the array has units (16 LSB for the 4-bit array of adc8). The cost in LSB below is for a converter whose second step is that array.
 
 | Cell | Capacitor | Measured | Ideal | Ratio error | Cost |
 |---|---|---|---|---|---|
-| cap_array2 | C0 | 21.851 fF | 21.853 fF | -0.002% | -0.0001 LSB |
-| | C1 | 21.868 fF | 21.853 fF | +0.017% | +0.0007 LSB |
-| | C2 | 43.694 fF | 43.706 fF | -0.014% | -0.0006 LSB |
-| cap_array3 | C0 | 21.857 fF | 21.883 fF | -0.015% | -0.0012 LSB |
-| | C1 | 21.959 fF | 21.883 fF | +0.044% | +0.0035 LSB |
-| | C2 | 43.719 fF | 43.766 fF | -0.027% | -0.0022 LSB |
-| | C4 | 87.529 fF | 87.532 fF | -0.002% | -0.0001 LSB |
-| cap_array4 | C0 | 21.963 fF | 21.922 fF | +0.011% | +0.0018 LSB |
-| | C1 | 21.977 fF | 21.922 fF | +0.016% | +0.0025 LSB |
-| | C2 | 43.835 fF | 43.845 fF | -0.003% | -0.0005 LSB |
-| | C4 | 87.583 fF | 87.690 fF | -0.031% | -0.0049 LSB |
-| | C8 | 175.401 fF | 175.379 fF | +0.006% | +0.0010 LSB |
-| cap_array5 | C0 | 21.963 fF | 21.939 fF | +0.003% | +0.0011 LSB |
-| | C1 | 21.977 fF | 21.939 fF | +0.005% | +0.0017 LSB |
-| | C2 | 43.940 fF | 43.878 fF | +0.009% | +0.0028 LSB |
-| | C4 | 87.774 fF | 87.756 fF | +0.003% | +0.0008 LSB |
-| | C8 | 175.303 fF | 175.512 fF | -0.030% | -0.0095 LSB |
-| | C16 | 351.089 fF | 351.024 fF | +0.009% | +0.0030 LSB |
+| cap_array2 | C0 | 29.090 fF | 29.084 fF | +0.005% | +0.0002 LSB |
+| | C1 | 29.091 fF | 29.084 fF | +0.006% | +0.0002 LSB |
+| | C2 | 58.156 fF | 58.169 fF | -0.011% | -0.0004 LSB |
+| cap_array3 | C0 | 29.096 fF | 29.120 fF | -0.010% | -0.0008 LSB |
+| | C1 | 29.204 fF | 29.120 fF | +0.036% | +0.0029 LSB |
+| | C2 | 58.182 fF | 58.239 fF | -0.025% | -0.0020 LSB |
+| | C4 | 116.474 fF | 116.478 fF | -0.002% | -0.0001 LSB |
+| cap_array4 | C0 | 29.207 fF | 29.159 fF | +0.010% | +0.0016 LSB |
+| | C1 | 29.221 fF | 29.159 fF | +0.013% | +0.0021 LSB |
+| | C2 | 58.302 fF | 58.319 fF | -0.004% | -0.0006 LSB |
+| | C4 | 116.530 fF | 116.637 fF | -0.023% | -0.0037 LSB |
+| | C8 | 233.288 fF | 233.274 fF | +0.003% | +0.0005 LSB |
+| cap_array5 | C0 | 29.207 fF | 29.178 fF | +0.003% | +0.0010 LSB |
+| | C1 | 29.221 fF | 29.178 fF | +0.005% | +0.0015 LSB |
+| | C2 | 58.428 fF | 58.357 fF | +0.008% | +0.0024 LSB |
+| | C4 | 116.729 fF | 116.714 fF | +0.002% | +0.0005 LSB |
+| | C8 | 233.219 fF | 233.427 fF | -0.022% | -0.0071 LSB |
+| | C16 | 466.904 fF | 466.854 fF | +0.005% | +0.0017 LSB |
 
-The worst threshold of the 4-bit array is that of code 6 (C2 and C4 on VHI), 0.0053 LSB low, and that of the 5-bit array code 8, 0.0095 LSB low. These are systematic errors of the drawn wiring, well under the plan's 0.01 LSB for capacitor mismatch, so the arrays cost the converter nothing that shows in DNL. The kit's random mismatch of the unit (0.22% for the 2 x 2 um unit, less for 3 x 3 um) is not in these figures. The replica carries 0.3 fF less between its plates than the 4-bit array and 0.11 fF more on its top plate, a 0.1% difference in the charge that S1 sees on the two inputs.
+The worst threshold of the 4-bit array is that of code 6 (C2 and C4 on VHI), 0.0042 LSB low, and that of the 5-bit array code 8, 0.0071 LSB low. These are systematic errors of the drawn wiring, well under the plan's 0.01 LSB for capacitor mismatch, so the arrays cost the converter nothing that shows in DNL. The kit's random mismatch of the unit (0.22% for the 2 x 2 um unit, less for 3.5 x 3.5 um) is not in these figures. The replica carries 0.3 fF less between its plates than the 4-bit array and 0.11 fF more on its top plate, a 0.1% difference in the charge that S1 sees on the two inputs.
 
 ## Top- and bottom-plate load in the engine
 
-The engine scales the top plate's parasitic by the pitch. Its figure, 0.068 fF per um of pitch, is the extracted 4-bit array's 6.57 fF over 16 units of 6.0 um. A lone unit shows 0.62 fF, half as much again, because in the array the rails are joined and the ring surrounds every unit.
+The engine scales the top plate's parasitic by the pitch. Its figure, 0.068 fF per um of pitch, was taken from the extracted 4-bit array at commit 21b1e87, 6.57 fF over 16 units of 6.0 um; at the 3.5 um unit (6.5 um pitch, commit 28e0fd1) the array's 7.11 fF gives 0.0684 fF/um. A lone unit shows 0.68 fF, half as much again, because in the array the rails are joined and the ring surrounds every unit.
 
 For the second-step load the engine adds the array's bottom-plate wiring to the plates: the tiler's wire length of one array, times 0.048 fF/um, which is the area term of a 0.3 um m1 track (0.3 um x 25.8 aF/um2) and the fringe of one of its edges (40.6 aF/um), the other edge facing a neighbouring track. Half of each slice's wiring is counted on each reference bus. For the 4-bit array at tt the hand calculation from the placement file and the extracted netlist is:
 
 | | Engine | Extracted |
 |---|---|---|
-| plates | 16 x 0.32 fF/um x 3.4 um = 17.4 fF | |
-| wiring | (26.3 + 38.3 + 58.7 + 97.3 + 121.1) um x 0.048 fF/um = 16.4 fF | |
-| bottom plates to the rest, all driven together | 33.8 fF | 26.7 fF (to substrate 20.7 fF, to DUM 6.0 fF) |
+| plates | 16 x 0.32 fF/um x 3.9 um = 20.0 fF | |
+| wiring | (28.3 + 41.3 + 63.2 + 104.3 + 129.1) um x 0.048 fF/um = 17.6 fF | |
+| bottom plates to the rest, all driven together | 37.55 fF | 29.76 fF |
 
-The engine is 27% high, inside the 30% of the hand checks. The plate term is the lone unit's, and in the array the neighbouring plates and the tracks under them take part of each plate's fringe. The measurement moves all bottom plates together, so the 22 fF between bottom-plate nets of different capacitors does not show. In the second step the nets of a slice sit on VLO and VHI, and part of that 22 fF loads the buses, so the true load lies between the two columns. The prediction bench will measure it. `make characterise` repeats this comparison and fails beyond 30%.
+The engine is 26% high (commit 28e0fd1; 27% at the 3 um unit of commit 21b1e87), inside the 30% of the hand checks. The plate term is the lone unit's, and in the array the neighbouring plates and the tracks under them take part of each plate's fringe. The measurement moves all bottom plates together, so the capacitance between bottom-plate nets of different capacitors (22 fF at commit 21b1e87) does not show. In the second step the nets of a slice sit on VLO and VHI, and part of that 22 fF loads the buses, so the true load lies between the two columns. The prediction bench will measure it. `make characterise` repeats this comparison and fails beyond 30%.
 
-With the wire term the engine's second-step load at tt is 1241 fF a bus, 123 fF of it array wiring, and the tap error at strobe 2 at ss_cold is 0.0503 LSB, 0.0003 LSB past the engine's 0.05 LSB target. The specification's limit is 0.25 LSB.
+When the wire term came in (commit 21b1e87) the engine's second-step load at tt was 1241 fF a bus, 123 fF of it array wiring, and the tap error at strobe 2 at ss_cold 0.0503 LSB against the engine's target of then, 0.05 LSB. The present figures, 1859 fF and 0.0118 LSB against a 0.02 LSB target, are in doc/engine.md. The specification's limit is 0.25 LSB.
 
 ## Dummy-ring check
 

@@ -50,20 +50,28 @@ The chosen gate is four times inside the 100 kOhm bound over the whole tap range
 
 `make characterise` runs `signoff extract` and then `python3 -m ristep.cli characterise`, which simulates the extracted netlists at tt and ss_cold with the corner set-up of the locked specification. The capacitor is measured by AC drive of the top plate, the bottom plate and both together at 1 MHz, which separates the plate-to-plate capacitance from each plate's capacitance to ground. Resistance is taken at 0.1 V across, with the substrate at 0 V. Switch on-resistance comes from a 1 mV step across the gate, swept from 0.3 to 1.5 V in 25 mV steps with the gate fully on, and the worst point of the sweep is reported with its voltage.
 
-Figures from `make characterise` on the build of commit 21b1e87:
+Figures from `make characterise` on the build of commit 28e0fd1, with the engine's present sizes:
 
 | Figure | tt | ss_cold |
 |---|---|---|
-| cap_unit, plate to plate | 21.70 fF | 25.34 fF |
-| cap_unit, bottom plate to ground | 1.07 fF | 1.07 fF |
-| cap_unit, top plate to ground | 0.62 fF | 0.62 fF |
-| res_half | 20.73 kOhm | 23.83 kOhm |
+| cap_unit, plate to plate | 28.92 fF | 33.55 fF |
+| cap_unit, bottom plate to ground | 1.23 fF | 1.23 fF |
+| cap_unit, top plate to ground | 0.68 fF | 0.68 fF |
+| res_half (2.85 x 12.13 um) | 8.73 kOhm | 10.03 kOhm |
 | switch_tg at 0.3 / 0.9 / 1.5 V | 1.07 / 10.0 / 2.36 kOhm | 1.30 / 779 / 2.70 kOhm |
 | switch_tg, worst | 12.4 kOhm at 0.95 V | 1002 kOhm at 0.875 V |
 | switch_mux at 0.3 / 0.9 / 1.5 V | 0.22 / 0.78 / 3.50 kOhm | 0.23 / 24.7 / 3.32 kOhm |
 | switch_mux, worst | 5.4 kOhm at 1.175 V | 26.5 kOhm at 0.925 V |
+| switch_vin at 0.3 / 0.9 / 1.5 V | 0.055 / 0.18 / 0.85 kOhm | 0.055 / 5.09 / 0.79 kOhm |
+| switch_vin, worst | 1.29 kOhm at 1.2 V | 5.92 kOhm at 0.925 V |
+| switch_reset at 0.3 / 0.9 / 1.5 V | 2.58 / 10.4 / 63.9 kOhm | 3.23 / 661 / 63.9 kOhm |
+| switch_reset, worst | 102 kOhm at 1.175 V | 661 kOhm at 0.9 V |
+| switch_reset_mid at 0.3 / 0.9 / 1.5 V | 0.94 / 3.96 / 63.9 kOhm | 1.07 / 332 / 63.9 kOhm |
+| switch_reset_mid, worst | 93 kOhm at 1.225 V | 419 kOhm at 0.925 V |
 
-The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit includes 1.85 fF of extracted wiring between the plates on top of the kit's 19.85 fF, most of it the strap beside the bottom-plate strip, and the ss_cold value carries the kit's high capacitance corner. The bottom plate gives 0.32 fF per um of side, which the engine scales with the unit (doc/engine.md). A lone unit's top plate carries 0.62 fF, 0.10 fF more than before it had the strap, but inside an array, with its rails joined and the ring around it, it carries 0.41 fF, and the engine takes that figure (doc/arrays.md).
+The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit measures 6.5% over the hand value below, most of it wiring between the plates (1.85 fF of the 3 um unit at commit 21b1e87 was the strap beside the bottom-plate strip), and the ss_cold value carries the kit's high capacitance corner. The bottom plate gives 0.31 fF per um of side (1.23 fF over 3.9 um), where the engine takes 0.32 fF (doc/engine.md). A lone unit's top plate carries 0.68 fF, but inside an array, with its rails joined and the ring around it, it carries 0.44 fF, and the engine takes that figure (doc/arrays.md).
+
+Slices 7 and 8, whose mirror taps lie at 0.975 and 0.9 V, have switch_reset_mid, 332 to 419 kOhm there at ss_cold against switch_reset's 661 kOhm; with the narrow gate slice 8 kept 0.9 mV of the previous conversion (doc/comparator.md). Above 1.2 V the reset gates' resistance is the 0.42/2 um PMOS alone, 64 kOhm at both corners.
 
 ## Hand checks
 
@@ -71,9 +79,12 @@ The characterisation compares one point of each kind of figure with a hand calcu
 
 | Figure | Expected | Measured (tt) | Ratio |
 |---|---|---|---|
-| cap_unit | 2 fF/um2 x 9 um2 + 0.19 fF/um x 12 um = 20.28 fF | 21.70 fF | 1.07 |
-| res_half | 2000 Ohm/sq x 14 / 1.41 + 2 x 188.2 Ohm um / (2 x 1.41 um) = 19.99 kOhm | 20.73 kOhm | 1.04 |
+| cap_unit | 2 fF/um2 x 12.25 um2 + 0.19 fF/um x 14 um = 27.16 fF | 28.92 fF | 1.065 |
+| res_half | 2000 Ohm/sq x 12.13 / 2.85 + 2 x 188.2 Ohm um / (2 x 2.85 um) = 8.58 kOhm | 8.73 kOhm | 1.018 |
 | switch_tg at 0.3 V | the kit's devices alone at the same bias, 1.07 kOhm | 1.07 kOhm | 1.00 |
 | switch_mux at 0.3 V | the kit's devices alone at the same bias, 0.22 kOhm | 0.22 kOhm | 1.00 |
+| switch_vin at 0.3 V | the kit's devices alone at the same bias, 54.6 Ohm | 54.6 Ohm | 1.00 |
+| switch_reset at 0.3 V | the kit's devices alone at the same bias, 2.58 kOhm | 2.58 kOhm | 1.00 |
+| switch_reset_mid at 0.3 V | the kit's devices alone at the same bias, 0.94 kOhm | 0.94 kOhm | 1.00 |
 
-The head term uses the kit model's 188.2 Ohm um per head over the head width of W + 1.41 um. The measured resistor is 4% higher than the hand value mainly because the model's effective length and width trim the body (L - 0.06 um, W - 0.06 um). The switches agree exactly, because `signoff extract` gives the switches capacitance only, so the comparison checks the measurement (step, sign, terminals and gate drive) rather than the layout. The measurement itself is also tested on stand-in netlists with known values in tests/test_characterise.py.
+The head term uses the kit model's 188.2 Ohm um per head over the head width of W + 1.41 um. The measured resistor is 2% higher than the hand value (4% at the 1.41 um unit of commit 21b1e87) mainly because the model's effective length and width trim the body (L - 0.06 um, W - 0.06 um). The switches agree exactly, because `signoff extract` gives the switches capacitance only, so the comparison checks the measurement (step, sign, terminals and gate drive) rather than the layout. The measurement itself is also tested on stand-in netlists with known values in tests/test_characterise.py.
