@@ -150,3 +150,44 @@ def test_gate_gain_without_a_finished_run(tmp_path):
 ])
 def test_a_pseudo_transient_start_is_caught(lines, fell):
     assert offset.fell_back(lines) is fell
+
+
+class FlipColumn:
+    """A stand-in for the offset bench's column: slice k's latch says 1 below its threshold plus
+    a known offset, and the references put the ideal threshold at the slice's own threshold."""
+
+    def __init__(self, offsets):
+        self.slices = (1, 8, 15)
+        self.design = {"targets": {"settling_start": 0.35}}
+        self.offsets = offsets
+        self.seen = []
+
+    def set_segment(self, k, segment, start):
+        self.segment = segment
+
+    def threshold(self, k, segment):
+        return 0.3 + segment * 0.075 + k * 0.075 / 16
+
+    def run(self, vins):
+        self.seen.append(dict(vins))
+        result = {}
+        for k, x in vins.items():
+            flip = self.threshold(k, self.segment) + self.offsets[k]
+            result[k] = {"decision": x < flip, "vlo": 0.3 + self.segment * 0.075, "vhi": 0.3 + (self.segment + 1) * 0.075}
+        return result
+
+
+def test_crosscheck_bisection_finds_a_known_flip():
+    import offset_crosscheck
+    column = FlipColumn({1: 0.0, 8: 0.4e-3, 15: -1.1e-3})
+    found = offset_crosscheck.flip(column, 8, "middle")
+    assert found == pytest.approx(0.4e-3, abs=2e-6)
+    # every run gives the other slices their own thresholds
+    assert all(run[1] == column.threshold(1, 7) and run[15] == column.threshold(15, 7) for run in column.seen)
+
+
+def test_crosscheck_fails_without_a_flip_in_its_span():
+    import offset_crosscheck
+    column = FlipColumn({1: 0.0, 8: offset_crosscheck.SPAN_V + 0.1e-3, 15: 0.0})
+    with pytest.raises(offset.BenchError, match="does not flip"):
+        offset_crosscheck.flip(column, 8, "low")
