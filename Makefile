@@ -8,7 +8,7 @@ ARRAYS := cap_array2 cap_array3 cap_array4 cap_array5 cap_replica
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all sizes arrays check test ring signoff characterise pictures process clean
+.PHONY: all sizes arrays check test ring memory signoff characterise pictures process clean
 
 all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS)
 
@@ -40,10 +40,14 @@ test:
 ring: $(ARRAY_GDS)
 	$(PYTHON) -m ristep.dummy_ring --placements build/tiler $(ARRAY_GDS)
 
+# the project's own bench of what a slice keeps of the previous conversion, at ss_cold
+memory: $(SIZES) $(NETLISTS)
+	$(PYTHON) benches/acquisition.py
+
 signoff: all
 	signoff run signoff/adc8.toml
 
-check: all test ring signoff
+check: all test ring memory signoff
 
 characterise: all
 	signoff extract signoff/adc8.toml

@@ -117,5 +117,6 @@ def test_input_gate_junction_by_hand():
 
 def test_mid_band_slices_by_hand():
     design = design_file.load(ROOT / "design" / "adc8.toml")
-    # mirror taps of slices 7 and 8 are 0.975 and 0.9 V; slice 9's 0.825 V and slice 6's 1.05 V lie outside
-    assert engine.mid_reset_slices(design) == [7, 8]
+    # mirror taps of slices 7, 8 and 9 are 0.975, 0.9 and 0.825 V; slice 10's 0.75 V and slice 6's 1.05 V lie
+    # outside
+    assert engine.mid_reset_slices(design) == [7, 8, 9]

@@ -24,7 +24,14 @@ def test_staged_release_order(design):
 
 
 def test_stage_two_is_equalised_longer(design):
-    assert phases.windows(design, "eq2")[-1][1] > phases.windows(design, "eq1")[-1][1]
+    step2 = {name: [w for w in phases.windows(design, name) if w[0] == 19.0] for name in ("eq1", "eq2")}
+    assert len(step2["eq1"]) == len(step2["eq2"]) == 1
+    assert step2["eq2"][0][1] > step2["eq1"][0][1]
+
+
+def test_both_stages_are_equalised_as_the_acquisition_starts(design):
+    for name in ("eq1", "eq2"):
+        assert (28.0, 32.0) in phases.windows(design, name)
 
 
 def test_pwl_starts_high_inside_a_window_and_waits_the_nonoverlap(design):

@@ -53,7 +53,7 @@ SCHEMA = {
     "switching": {"gate_cap_per_switch": "F", "switches_per_slice": INTEGER, "latch_cap": "F"},
 }
 PHASE_KEYS = {"name", "from", "to", "fraction"}
-PHASES = ("acquire", "release1", "release2", "sample", "step1", "equalise1", "strobe1", "select",
+PHASES = ("acquire", "equalise0", "release1", "release2", "sample", "step1", "equalise1", "strobe1", "select",
           "step2", "equalise2", "equalise2_late", "strobe2", "output", "restore")
 KIT = "sky130"
 

@@ -1,0 +1,169 @@
+"""Memory of the previous conversion: slice k is started at the end of a conversion with its top
+plate and stage-1 gates away from their levels, once in each direction, and simulated through the
+acquisition until S1 opens. Half the difference of the two runs is what the slice keeps of the
+previous conversion, referred to VIN through the engine's dividers for the corner.
+
+    python3 benches/acquisition.py [--corner ss_cold] [--slices 1 7 8 9 15]
+
+It fails when a slice keeps more than LIMIT_V at VIN, when a run fails, or when an input is
+missing."""
+
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parents[1]))
+
+from ristep import kit, netlist, phases, spice  # noqa: E402
+from ristep.sizing import design as design_file  # noqa: E402
+
+ROOT = Path(__file__).parents[1]
+# a conversion ends at cycle 28; the top plate's reset starts at restore and S1 opens at cycle 14
+START_CYCLE = 27.5
+STOP_CYCLE = 46.0
+# previous conversion: top plate up to 0.9 V off its mirror tap, stage-1 gates 0.3 V apart
+TOP_START_V = 0.9
+GATE_START_V = 0.3
+# a twentieth of an LSB at VIN, as the review's case for S1's leakage
+LIMIT_V = 0.05 * 1.2 / 256
+SLICES = (1, 7, 8, 9, 15)
+CONTROL = ("acq", "acqb", "step1", "step1b", "step2", "step2b", "rst", "rstb", "fb1", "fb1b", "fb2", "fb2b",
+           "eq1", "eq1b", "eq2", "eq2b")
+
+
+class BenchError(Exception):
+    pass
+
+
+def tap_resistance(total_ohm: float, index: int, units: int = 16) -> float:
+    """Output resistance of an end-driven string at tap index."""
+    if not 0 < index < units:
+        raise BenchError(f"tap {index} is not an inner tap of a {units}-unit string")
+    return total_ohm * index * (units - index) / units ** 2
+
+
+def deck(design: dict, corner: kit.Corner, cells: Path, k: int, sign: int, tap_ohm: float) -> str:
+    conv = design["converter"]
+    span = conv["vrefp"] - conv["vrefn"]
+    tap_k = conv["vrefn"] + k * span / 16
+    tap_m = conv["vrefn"] + (16 - k) * span / 16
+    vin = conv["vrefn"] + span / 2
+    lines = {net: (net.rstrip("b"), net.endswith("b")) for net in CONTROL}
+    lines["strobe"] = ("strobe", False)
+    sources = phases.sources(design, corner.vdd, START_CYCLE, STOP_CYCLE, lines)
+    t_open = phases.event_time(design, "rst", START_CYCLE, "off", 0)
+    top = tap_m + sign * TOP_START_V
+    gate = sign * GATE_START_V / 2
+    return f"""* memory of the previous conversion, slice {k}, {'+' if sign > 0 else '-'} start
+{kit.corner_header(corner)}
+.include "{cells}"
+VDD vdd 0 {corner.vdd:g}
+IBIAS vdd ibias {conv['ibias']:g}
+XBIAS ibias vbp vdd 0 b_bias
+VIN vin 0 {vin:g}
+VTK tk 0 {tap_k:g}
+VTM tms 0 {tap_m:g}
+RTM tms tm {tap_ohm:.6g}
+VHI vhi 0 {vin + span / 16:g}
+VLO vlo 0 {vin:g}
+{sources}
+XK vin tk tm vhi vlo {' '.join(CONTROL)} strobe out outb ibias vbp vdd 0 b_slice_k{k:02d}
+.ic v(xk.top)={top:g} v(xk.xc.g1p)={0.9 + gate:g} v(xk.xc.g1m)={0.9 - gate:g}
+.option reltol=1e-4 chgtol=1e-18 method=gear
+.control
+set num_threads=1
+tran 10n {(STOP_CYCLE - START_CYCLE) / conv['clock']:.6g}
+meas tran top_v find v(xk.top) at={t_open - 1e-9:.6g}
+meas tran dummy_v find v(xk.dummy) at={t_open - 1e-9:.6g}
+meas tran gate_v find v(xk.xc.g1p) at={t_open - 1e-9:.6g}
+meas tran gatem_v find v(xk.xc.g1m) at={t_open - 1e-9:.6g}
+.endc
+.end
+"""
+
+
+def memory(plus: dict, minus: dict, divider_1: float, pair_gain: float) -> dict:
+    """Half the difference of the two runs, at the top plate against the replica and at the
+    stage-1 gates, each referred to VIN, and their sum."""
+    for name, run in (("+", plus), ("-", minus)):
+        missing = [key for key in ("top_v", "dummy_v", "gate_v", "gatem_v") if key not in run]
+        if missing:
+            raise BenchError(f"the {name} run printed no {', '.join(missing)}")
+    top = ((plus["top_v"] - plus["dummy_v"]) - (minus["top_v"] - minus["dummy_v"])) / 2
+    gate = ((plus["gate_v"] - plus["gatem_v"]) - (minus["gate_v"] - minus["gatem_v"])) / 2
+    top_vin = top / divider_1
+    gate_vin = gate / pair_gain
+    return {"top_v": top, "gate_v": gate, "top_vin_v": top_vin, "gate_vin_v": gate_vin,
+            "vin_v": abs(top_vin) + abs(gate_vin),
+            "gate_cm_v": [(run["gate_v"] + run["gatem_v"]) / 2 for run in (plus, minus)]}
+
+
+def worst(results: dict) -> int:
+    """The slice that keeps the most at VIN."""
+    if not results:
+        raise BenchError("no slice was measured")
+    return max(results, key=lambda k: results[k]["vin_v"])
+
+
+def holds(result: dict, limit: float = LIMIT_V) -> bool:
+    """Whether a slice keeps at most the limit at VIN."""
+    return result["vin_v"] <= limit
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="ss_cold")
+    parser.add_argument("--slices", type=int, nargs="+", default=list(SLICES))
+    parser.add_argument("--sizes", type=Path, default=ROOT / "build" / "design" / "adc8.json")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "acquisition")
+    args = parser.parse_args(argv)
+    try:
+        design = design_file.load(ROOT / "design" / "adc8.toml")
+        corners = kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")
+        if args.corner not in corners:
+            raise BenchError(f"corner {args.corner} is not in the specification")
+        corner = corners[args.corner]
+        try:
+            sizes = json.loads(args.sizes.read_text())
+        except (FileNotFoundError, json.JSONDecodeError) as error:
+            raise BenchError(f"{args.sizes}: no sizes ({error}); run make first") from None
+        budget = next((b for b in sizes.get("budgets", []) if b["corner"] == args.corner), None)
+        if budget is None:
+            raise BenchError(f"{args.sizes} has no budget for corner {args.corner}")
+        folder = args.out / args.corner
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = folder / "cells.spice"
+        mim = netlist.mim_numbers(ROOT / "design" / "process" / "sky130.json")
+        cells.write_text(netlist.bench_cells(sizes["sizes"], mim, sorted(set(args.slices)), [], ROOT / "cells"))
+        jobs = {(k, sign): deck(design, corner, cells, k, sign, tap_resistance(budget["string_total_ohm"], 16 - k))
+                for k in args.slices for sign in (1, -1)}
+        workers = max(1, min(len(jobs), os.cpu_count() or 1))
+        with ThreadPoolExecutor(workers) as pool:
+            runs = dict(zip(jobs, pool.map(
+                lambda key: spice.run(jobs[key], folder, f"k{key[0]:02d}_{'p' if key[1] > 0 else 'm'}"), jobs)))
+        comp = budget["comparator"]
+        results = {k: memory(runs[(k, 1)], runs[(k, -1)], comp["divider_1"], comp["pair_input_gain"])
+                   for k in args.slices}
+    except (BenchError, spice.SimulationError, netlist.NetlistError, design_file.DesignError, kit.KitError,
+            phases.PhaseError) as error:
+        print(f"acquisition: {error}", file=sys.stderr)
+        return 1
+    for k, r in results.items():
+        print(f"slice {k} at {args.corner}: top plate keeps {r['top_v'] * 1e3:.4f} mV ({r['top_vin_v'] * 1e3:.4f} mV "
+              f"at VIN), stage-1 gates {r['gate_v'] * 1e3:.4f} mV ({r['gate_vin_v'] * 1e3:.4f} mV at VIN); gates' "
+              f"common mode {r['gate_cm_v'][0]:.3f} and {r['gate_cm_v'][1]:.3f} V")
+    k = worst(results)
+    print(f"memory_mv = {results[k]['vin_v'] * 1e3:.6g}")
+    (folder / "memory.json").write_text(json.dumps({str(k): r for k, r in results.items()}, indent=1))
+    if not holds(results[k]):
+        print(f"acquisition: slice {k} keeps {results[k]['vin_v'] * 1e3:.4g} mV of the previous conversion at VIN, "
+              f"over {LIMIT_V * 1e3:.4g} mV", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
