@@ -300,7 +300,7 @@ The review of the as-built comparator (Design review of the adc8 plan,
 section Review of the as-built comparator) raised findings A1 to A5, and the
 issue that closes them on the schematic names seven cases. Each case's figure
 and run are in doc/comparator.md; the runs are ``signoff run
-signoff/adc8.toml`` at commit 2a4a944 unless another is named.
+signoff/adc8.toml`` at commit b8326eb unless another is named.
 
 .. list-table::
    :header-rows: 1
@@ -315,21 +315,21 @@ signoff/adc8.toml`` at commit 2a4a944 unless another is named.
        and against a grounded plate in the replica. The new goal
        offset_worst_slice_mv read 1.59 mV.
      - Fixed at the cause: 16/16 um low-threshold input gates and a narrow
-       low-threshold S1 (switch_reset, switch_reset_mid for slices 7 and 8).
+       low-threshold S1 (switch_reset, switch_reset_mid for slices 7 to 9).
        The nominal offsets of slices 1, 8 and 15 over all corners and
-       segments are at most 0.230 mV (slice 1 at ff_low), 0.481 mV with the
+       segments are at most 0.245 mV (slice 8 at ff_hot), 0.472 mV with the
        first-step cases at ss_cold. offset_corners plus three Monte Carlo
-       sigmas reads 0.481 + 3 x 0.124 = 0.853 mV against the 1.5 mV limit,
-       and 1.108 mV with the largest sigma of the three slices (0.209 mV,
-       slice 1)
+       sigmas reads 0.472 + 3 x 0.140 = 0.891 mV against the 1.5 mV limit,
+       and 1.135 mV with the largest sigma of the three slices (0.221 mV,
+       slice 8)
    * - 2 (A4)
      - The bench measured only with VIN in the bottom or top segment, where
        the input gates are at 1 to 3 kOhm.
      - Fixed. The bench measures slices 1, 8 and 15 in the bottom, the
        eighth and the top segment at every corner, with the latch's flip
        bisected in each. The largest spread between the segments of one
-       slice is 0.213 mV at ff_hot (slice 8) and 0.188 mV at ff_low
-       (slice 1); at ss_cold all three slices spread by about 0.37 mV alike,
+       slice is 0.234 mV at ff_hot (slice 8) and 0.188 mV at ff_low
+       (slice 1); at ss_cold all three slices spread by about 0.35 mV alike,
        which is the preamp's lag behind the settling references, not S1.
        These per-segment offsets are a linearity term, and the rule for it
        is in ``todo:bench:linearity``
@@ -350,7 +350,7 @@ signoff/adc8.toml`` at commit 2a4a944 unless another is named.
        switching together; at ss_cold slices 4 and 12 are whole slices whose
        first-step decisions half an LSB either side of the tap must be
        right, or the run fails. Both are right, with step-1 offsets of
-       -0.343 and 0.481 mV
+       -0.350 and 0.472 mV
    * - 5
      - At ss_cold the bench read up to 0.25 mV more than a plain bisection.
      - Closed. The former bench bisected the latch's flip only after the
@@ -362,7 +362,7 @@ signoff/adc8.toml`` at commit 2a4a944 unless another is named.
        ss_cold. Which of these did how much was not measured apart.
        ``python3 benches/offset_crosscheck.py`` on the ss_cold run (slices 8
        and 15) and the tt run (slice 15): the plain bisection and the bench
-       agree within 20.4 uV in all nine cases, against the 0.05 mV the case
+       agree within 19.6 uV in all nine cases, against the 0.05 mV the case
        asks for
    * - 6 (A1)
      - The Monte Carlo covered slice 8 only, whose nominal offset is near
@@ -370,7 +370,7 @@ signoff/adc8.toml`` at commit 2a4a944 unless another is named.
      - Fixed. Each of the 40 samples simulates the whole test column and
        reports slice 15, the slice with the worst nominal offset at tt
        (checked in the tt run, within 0.05 mV), with slices 1 and 8 printed
-       beside it. Sigma 0.124 mV (slice 15); slices 1 and 8 0.209 and 0.197 mV
+       beside it. Sigma 0.140 mV (slice 15); slices 1 and 8 0.168 and 0.221 mV
    * - 7 (A5)
      - The engine's VIN-to-gate gain was 10% below the simulation, and its
        step-2 window ended a cycle after the latch decides.
@@ -379,3 +379,20 @@ signoff/adc8.toml`` at commit 2a4a944 unless another is named.
        (doc/engine.md, tests/test_engine_hand.py). The engine chose again;
        its stage-1 gate bounds against the simulated ones are in
        doc/comparator.md
+   * - found here
+     - The offset bench starts each run from the acquisition's operating
+       point, so it cannot see what a slice keeps of the previous
+       conversion. After a full-scale step of the input at ss_cold, S1's
+       reset kicked the stage-1 gate up by about 0.8 V, neither device of
+       stage 1's feedback switch (then with a high-threshold PMOS) brought
+       it back, and slice 15 kept 16 mV at VIN (the design of commit
+       2a4a944).
+     - Fixed for the stored difference: both stages are equalised for the
+       first four cycles of the acquisition, stage 1's feedback PMOS is the
+       regular 0.42/0.5 um, and slices 7 to 9 have a 2 um reset NMOS.
+       ``python3 benches/acquisition.py`` (``make memory``, in ``make
+       check``) at ss_cold: at most 0.099 mV at VIN over slices 1, 7, 8, 9
+       and 15 (limit 0.234 mV), 0.131 mV over all fifteen. Open: the gates'
+       common mode at S1's opening still depends on the previous conversion
+       by up to 0.55 V, whose effect on step 1 no bench measures yet
+       (``todo:bench:history``)

@@ -11,7 +11,7 @@ Every block of adc8 is tiled from eight leaf cells, each drawn by a Magic Tcl sc
 | switch_mux | nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 4/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 7.14 |
 | switch_vin | nfet_01v8_lvt 16/0.15, pfet_01v8_lvt 16/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 19.14 |
 | switch_reset | nfet_01v8_lvt 0.42/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 3.56 |
-| switch_reset_mid | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 4.09 |
+| switch_reset_mid | nfet_01v8_lvt 2/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 5.09 |
 
 The sizes are the engine's present choice (doc/engine.md).
 
@@ -33,7 +33,7 @@ Every switch is a transmission gate, drawn by one Tcl procedure. Sources drop on
 
 switch_tg keeps the plan's sizes and serves the first- and second-step bottom-plate gates. At ss_cold it has a dead zone of about 1 MOhm at 0.875 V, which is harmless there, because those gates drive the bottom plates from taps and references that stay at their level through the step.
 
-The input gates and the top-plate reset S1 could not stay switch_tg. switch_vin holds the bottom plates firmly at every input level at ss_cold, so that S1's charge splits alike in the array and in the replica, whose plate is grounded (doc/comparator.md); its leakage only flows between driven nodes. switch_reset must conduct at every tap at ss_cold, so that the top plate settles in the acquisition, and must leak little from the floating top plate at ff, 85 C and 1.62 V, where the plate reaches 1.5 V. A regular 2/0.15 PMOS leaks 0.4 nA there with its source at 1.425 V; the low-threshold 0.42/2 PMOS leaks 3 pA, and 23 pA at 1.5 V. Near 0.9 V at ss_cold neither device of the narrow gate conducts well, so the two slices whose mirror tap lies between 0.85 and 1 V (slices 7 and 8) take switch_reset_mid, with a 1 um NMOS that keeps the gate at most about 400 kOhm there; the other slices keep the 0.42 um NMOS, which injects less charge (doc/comparator.md).
+The input gates and the top-plate reset S1 could not stay switch_tg. switch_vin holds the bottom plates firmly at every input level at ss_cold, so that S1's charge splits alike in the array and in the replica, whose plate is grounded (doc/comparator.md); its leakage only flows between driven nodes. switch_reset must conduct at every tap at ss_cold, so that the top plate settles in the acquisition, and must leak little from the floating top plate at ff, 85 C and 1.62 V, where the plate reaches 1.5 V. A regular 2/0.15 PMOS leaks 0.4 nA there with its source at 1.425 V; the low-threshold 0.42/2 PMOS leaks 3 pA, and 23 pA at 1.5 V. Near 0.9 V at ss_cold neither device of the narrow gate conducts well, so the three slices whose mirror tap lies between 0.8 and 1 V (slices 7, 8 and 9) take switch_reset_mid, with a 2 um NMOS; the other slices keep the 0.42 um NMOS, which injects less charge (doc/comparator.md).
 
 switch_mux had to be at most 100 kOhm at 0.9 V in ss_cold, with the PMOS at L >= 0.3 um to keep its leakage off the multiplexer buses. The study `python3 benches/mux_sizing.py` shows why regular-threshold devices cannot do this. At L = 0.3 um the regular PMOS is so much weaker than at 0.15 um that the dead zone grows to 2.5 MOhm and moves up to 0.95 V, and closing it would take PMOS widths of hundreds of um. Low-threshold devices close it, and the PMOS length then sets the leakage:
 
@@ -50,7 +50,7 @@ The chosen gate is four times inside the 100 kOhm bound over the whole tap range
 
 `make characterise` runs `signoff extract` and then `python3 -m ristep.cli characterise`, which simulates the extracted netlists at tt and ss_cold with the corner set-up of the locked specification. The capacitor is measured by AC drive of the top plate, the bottom plate and both together at 1 MHz, which separates the plate-to-plate capacitance from each plate's capacitance to ground. Resistance is taken at 0.1 V across, with the substrate at 0 V. Switch on-resistance comes from a 1 mV step across the gate, swept from 0.3 to 1.5 V in 25 mV steps with the gate fully on, and the worst point of the sweep is reported with its voltage.
 
-Figures from `make characterise` on the build of commit 28e0fd1, with the engine's present sizes:
+Figures from `make characterise` on the build of commit b8326eb, with the engine's present sizes:
 
 | Figure | tt | ss_cold |
 |---|---|---|
@@ -66,12 +66,12 @@ Figures from `make characterise` on the build of commit 28e0fd1, with the engine
 | switch_vin, worst | 1.29 kOhm at 1.2 V | 5.92 kOhm at 0.925 V |
 | switch_reset at 0.3 / 0.9 / 1.5 V | 2.58 / 10.4 / 63.9 kOhm | 3.23 / 661 / 63.9 kOhm |
 | switch_reset, worst | 102 kOhm at 1.175 V | 661 kOhm at 0.9 V |
-| switch_reset_mid at 0.3 / 0.9 / 1.5 V | 0.94 / 3.96 / 63.9 kOhm | 1.07 / 332 / 63.9 kOhm |
-| switch_reset_mid, worst | 93 kOhm at 1.225 V | 419 kOhm at 0.925 V |
+| switch_reset_mid at 0.3 / 0.9 / 1.5 V | 0.45 / 1.77 / 63.9 kOhm | 0.49 / 144 / 63.9 kOhm |
+| switch_reset_mid, worst | 87 kOhm at 1.275 V | 327 kOhm at 0.975 V |
 
 The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit measures 6.5% over the hand value below, most of it wiring between the plates (1.85 fF of the 3 um unit at commit 21b1e87 was the strap beside the bottom-plate strip), and the ss_cold value carries the kit's high capacitance corner. The bottom plate gives 0.31 fF per um of side (1.23 fF over 3.9 um), where the engine takes 0.32 fF (doc/engine.md). A lone unit's top plate carries 0.68 fF, but inside an array, with its rails joined and the ring around it, it carries 0.44 fF, and the engine takes that figure (doc/arrays.md).
 
-Slices 7 and 8, whose mirror taps lie at 0.975 and 0.9 V, have switch_reset_mid, 332 to 419 kOhm there at ss_cold against switch_reset's 661 kOhm; with the narrow gate slice 8 kept 0.9 mV of the previous conversion (doc/comparator.md). Above 1.2 V the reset gates' resistance is the 0.42/2 um PMOS alone, 64 kOhm at both corners.
+Slices 7, 8 and 9, whose mirror taps lie at 0.975, 0.9 and 0.825 V, have switch_reset_mid, at most 327 kOhm (at 0.975 V) at ss_cold against switch_reset's 661 kOhm at 0.9 V; with the narrow gate slice 8 kept 0.9 mV of the previous conversion, and with a 1 um NMOS 0.25 mV after a full-scale step of the input (doc/comparator.md). Above 1.2 V the reset gates' resistance is the 0.42/2 um PMOS alone, 64 kOhm at both corners.
 
 ## Hand checks
 
@@ -85,6 +85,6 @@ The characterisation compares one point of each kind of figure with a hand calcu
 | switch_mux at 0.3 V | the kit's devices alone at the same bias, 0.22 kOhm | 0.22 kOhm | 1.00 |
 | switch_vin at 0.3 V | the kit's devices alone at the same bias, 54.6 Ohm | 54.6 Ohm | 1.00 |
 | switch_reset at 0.3 V | the kit's devices alone at the same bias, 2.58 kOhm | 2.58 kOhm | 1.00 |
-| switch_reset_mid at 0.3 V | the kit's devices alone at the same bias, 0.94 kOhm | 0.94 kOhm | 1.00 |
+| switch_reset_mid at 0.3 V | the kit's devices alone at the same bias, 0.45 kOhm | 0.45 kOhm | 1.00 |
 
 The head term uses the kit model's 188.2 Ohm um per head over the head width of W + 1.41 um. The measured resistor is 2% higher than the hand value (4% at the 1.41 um unit of commit 21b1e87) mainly because the model's effective length and width trim the body (L - 0.06 um, W - 0.06 um). The switches agree exactly, because `signoff extract` gives the switches capacitance only, so the comparison checks the measurement (step, sign, terminals and gate drive) rather than the layout. The measurement itself is also tested on stand-in netlists with known values in tests/test_characterise.py.

@@ -14,9 +14,8 @@ A preamp stage is an NMOS pair with diode-connected NMOS loads to VDD and PMOS b
 | tail units | 4/16, 100 nA each | NMOS, the bias block's diode is one of them |
 | diode loads | 1/4 | |
 | bleed units | 2.5/10, 10 nA each | PMOS; nine per side in both stages (90%), ten in the bias block's reference |
-| feedback switches, stage 1 | low-threshold NMOS 0.42/0.15, high-threshold PMOS 0.42/0.65 | transmission gates |
-| feedback switches, stage 2 | low-threshold NMOS 0.42/0.15, regular PMOS 0.42/0.5 | transmission gates |
-| equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs |
+| feedback switches, both stages | low-threshold NMOS 0.42/0.15, regular PMOS 0.42/0.5 | transmission gates |
+| equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs; on for the first four cycles of the acquisition, the first cycle of step 1 and the first four (stage 1) or five (stage 2) of step 2 |
 | bleed diversion | transmission gate 1/0.15 and 2/0.15 to the output, NMOS 0.42/0.15 to VSS | per side and stage |
 | latch pairs | 4/2 | input, cross-coupled NMOS and PMOS |
 | latch tail, precharge, buffers and holding latch | L = 0.5 | at 0.15 um they leaked about 240 nA a comparator at ff_hot |
@@ -28,7 +27,7 @@ The slice around it (doc/cells.md has the cells):
 |---|---|---|
 | input gates, one on each bottom-plate net | switch_vin | low-threshold NMOS 16/0.15, PMOS 16/1 |
 | first- and second-step gates | switch_tg | NMOS 1/0.15, PMOS 2/0.15 |
-| S1 and its copy on the replica, slices 7 and 8 | switch_reset_mid | low-threshold NMOS 1/0.15, PMOS 0.42/2 |
+| S1 and its copy on the replica, slices 7, 8 and 9 | switch_reset_mid | low-threshold NMOS 2/0.15, PMOS 0.42/2 |
 | S1 and its copy, the other slices | switch_reset | low-threshold NMOS 0.42/0.15, PMOS 0.42/2 |
 | replica | 16 units of cap_unit, bottom plates on VSS | |
 
@@ -38,7 +37,7 @@ The capacitor sizes, the input pair, the bleeds and the latch are the sizing eng
 
 The first offset runs on the plan's comparator showed five things that had to change.
 
-The feedback switches are transmission gates, not NMOS alone. The auto-zero level sits between 0.88 V (ss_cold) and 1.33 V (ff_hot), and an NMOS with its gate at VDD stops conducting near the top of that range. The plan chose NMOS to keep a PMOS from leaking into the floating gate node at ff_hot when the output rails; the PMOS here is 0.5 um long or high-threshold, so that point still holds (below).
+The feedback switches are transmission gates, not NMOS alone. The auto-zero level sits between 0.88 V (ss_cold) and 1.33 V (ff_hot), and an NMOS with its gate at VDD stops conducting near the top of that range. The plan chose NMOS to keep a PMOS from leaking into the floating gate node at ff_hot when the output rails; the PMOS here is 0.5 um long, so that point still holds (below).
 
 Equalising alone does not bring a railed stage back. After a hard first step one output of each stage sits at VDD, and shorting the outputs only averages them. While a stage is equalised its bleed current is turned aside to VSS, so the full pair current pulls the common mode down. The bleed devices keep their bias during that time, so the shared bias line only sees their drain swing. The equalisers are low-threshold gates, because with the bleed turned aside the outputs sit at mid-rail, where a regular gate has its dead zone at ss_cold.
 
@@ -54,17 +53,23 @@ The review of the as-built comparator (Design review of the adc8 plan, section R
 
 S1 is a low-threshold transmission gate of its own (switch_reset) with a 0.42/2 um PMOS. The plan's switch_tg at ss_cold has a dead zone of about 1 MOhm near 0.9 V, so a top plate reset there did not settle in the acquisition and kept part of the previous conversion. A regular 2/0.15 PMOS leaks about 0.4 nA from the floating top plate at ff, 85 C, 1.62 V (case 3 of the review); with a 0.42/1 PMOS the leak still moved slice 1's threshold by about 0.4 mV there, and at 2 um it leaks 3 pA at 1.425 V and 23 pA at 1.5 V. The narrow devices inject little charge, and the replica's copy cancels most of it.
 
-Slices 7 and 8 take switch_reset_mid, whose NMOS is 1 um wide. Their mirror taps lie at 0.975 and 0.9 V, where neither narrow device conducts well at ss_cold, and slice 8 kept 0.9 mV of the previous conversion with the narrow one. Elsewhere the wider NMOS would only inject more charge, so the engine gives it to the slices whose mirror tap lies in the design's mid band (0.85 to 1 V).
+Slices 7, 8 and 9 take switch_reset_mid, whose NMOS is 2 um wide. Their mirror taps lie at 0.975, 0.9 and 0.825 V, where neither narrow device conducts well at ss_cold, and slice 8 kept 0.9 mV of the previous conversion with the narrow one. The top plate must have settled when stage 1 is released, two cycles before S1 opens; with a 1 um NMOS for slices 7 and 8 and the narrow gate for slice 9, the acquisition bench (below) found 0.18, 0.25 and 0.30 mV at VIN kept after a full-scale step of the input. Elsewhere the wider NMOS would only inject more charge, so the engine gives it to the slices whose mirror tap lies in the design's mid band (0.8 to 1 V).
 
-The input gates are low-threshold 16/16 um gates (switch_vin). S1's channel charge divides between the top plate and the tap, and the top plate reaches ground through the array and the input gates, while the replica's plate is grounded directly. At about 1 MOhm (the plan's gate at ss_cold, mid-rail) slices 1 and 15 moved by up to 1.5 mV with the input; with 8 um low-threshold devices slice 8 still moved by 0.37 mV at ff_hot, and at 16 um the run at commit 2a4a944 gives 0.21 mV. This is the review's cases 1 and 2, fixed at the cause: the path through the array is held low enough in resistance at every input that it splits the charge like the grounded replica.
+The input gates are low-threshold 16/16 um gates (switch_vin). S1's channel charge divides between the top plate and the tap, and the top plate reaches ground through the array and the input gates, while the replica's plate is grounded directly. At about 1 MOhm (the plan's gate at ss_cold, mid-rail) slices 1 and 15 moved by up to 1.5 mV with the input; with 8 um low-threshold devices slice 8 still moved by 0.37 mV at ff_hot, and at 16 um the run at commit b8326eb gives 0.23 mV (slice 8 at ff_hot, with its 2 um reset NMOS). This is the review's cases 1 and 2, fixed at the cause: the path through the array is held low enough in resistance at every input that it splits the charge like the grounded replica.
 
-The feedback NMOS is low-threshold. A regular NMOS passes the 0.88 V auto-zero level at ss_cold with only 0.74 V on its gate, and the stored offset kept 4.6 mV of the previous conversion (input-referred); with the low-threshold one it is under 0.1 mV. Stage 1's gate went up to 0.28 V above VDD at ff, 85 C, 1.62 V in the first runs there, so its PMOS is high-threshold; 0.42/0.5 um has no valid model bin at ss in the kit, hence 0.65 um.
+The feedback NMOS is low-threshold. A regular NMOS passes the 0.88 V auto-zero level at ss_cold with only 0.74 V on its gate, and the stored offset kept 4.6 mV of the previous conversion (input-referred). Stage 1's PMOS was for a while high-threshold (0.42/0.65 um), against leakage from a gate above VDD at ff, 85 C, 1.62 V; but when S1's reset kicks the gate up at ss_cold, neither device of that switch brings it back, and slice 15 kept 4.8 mV at VIN. Both stages now have the regular 0.42/0.5 um PMOS. With the gate 0.17 V above VDD (the largest excursion at ff_low, below) it has only 0.17 V of gate drive in the wrong sense, and in the leakage study of doc/cells.md a regular PMOS of 0.3 um leaks 0.00002 nA with 1.2 V across at ff, 85 C.
 
 Stage 2 carries 200 nA with 90% bleed, where it had 100 nA and 80%. Its gain rises from about 4.5 to about 9.5, and with it what the latch's own offset costs at VIN halves: in a 40-sample Monte Carlo at the former stage 2 (run at commit 79a9948) the latch contributed 0.24 mV of sigma at VIN, the largest share.
 
-The tail and bleed units are 4/16 and 2.5/10 um, where they were 1/4 um. At 90% bleed a load carries a tenth of its side's current, so the load current moves ten times as much as the tail and bleed currents do. With 1/4 um units the Monte Carlo's stage gains ran from 4 to 30, and the samples with the highest gain kept up to 2.7 mV of the first step's answer (sample 21, slice 15, run at commit 86bb30a). The larger units keep W/L = 1/4 with 16 and 6.25 times the area; the gains now run from 7.2 to 13.7 over the 40 samples of the run at commit 2a4a944 (below). Each stays within one model bin, as does the bias block's diode and reference, so the mirror ratios hold. The bias lines carry about 30 pF (tail) and 100 pF (bleed) of gate over the fifteen slices, estimated from the gate areas, which slows the bias's start-up; no bench simulates that yet.
+The tail and bleed units are 4/16 and 2.5/10 um, where they were 1/4 um. At 90% bleed a load carries a tenth of its side's current, so the load current moves ten times as much as the tail and bleed currents do. With 1/4 um units the Monte Carlo's stage gains ran from 4 to 30, and the samples with the highest gain kept up to 2.7 mV of the first step's answer (sample 21, slice 15, run at commit 86bb30a). The larger units keep W/L = 1/4 with 16 and 6.25 times the area; the gains now run from 7.6 to 13.6 over the 40 samples of the run at commit b8326eb (below). Each stays within one model bin, as does the bias block's diode and reference, so the mirror ratios hold. The bias lines carry about 30 pF (tail) and 100 pF (bleed) of gate over the fifteen slices, estimated from the gate areas, which slows the bias's start-up; no bench simulates that yet.
+
+Both stages are equalised for the first four cycles of the acquisition. S1's reset kicks the stage-1 gate on the array's side by up to 0.8 V when the bottom plates go from the previous conversion's references to the new input, and the replica's side sees no such kick. The equaliser, through the closed feedback switches, removes the difference of the kick at once; without it, and with the regular feedback PMOS, slice 15 kept 12 mV at VIN of the previous conversion at ss_cold (16 mV with the design of commit 2a4a944).
 
 The step-1 timing did not change. With the string loaded by all fifteen slices, slices 4 and 12 at ss_cold decide right half an LSB either side of their taps (case 4 of the review).
+
+## Acquisition bench
+
+The offset bench starts every run from the operating point of the acquisition, so it cannot see what a slice keeps of the previous conversion. `python3 benches/acquisition.py` (`make memory`, part of `make check`) starts slice k at the end of a conversion, cycle 27.5, with its top plate 0.9 V above or below its mirror tap and its stage-1 gates 0.3 V apart in the same sense, and simulates it through the acquisition until S1 opens. The top plate's distance from the replica and the stage-1 gates' difference at that instant, halved between the two runs, are what the slice keeps; they are referred to VIN through the engine's array divider and gain to the pair's input for the corner, and their magnitudes are added. It runs slices 1, 7, 8, 9 and 15 at ss_cold, each run alone on one core, and fails when any of them keeps more than a twentieth of an LSB (0.234 mV) at VIN, the bound that the review's case 3 set for S1's leakage. tests/test_acquisition.py checks its arithmetic by hand, the pick of the worst slice in both orders, the limit just either side, and missing or garbled sizes and an unknown corner, which fail.
 
 ## Offset bench
 
@@ -82,75 +87,88 @@ Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20
 
 ## Figures
 
-From `signoff run signoff/adc8.toml` at commit 2a4a944 (schematic; the offset rows stay under their locked pending rows until the layout exists). Engine figures are from `ristep size design/adc8.toml` at the same commit.
+From `signoff run signoff/adc8.toml` at commit b8326eb (schematic; the offset rows stay under their locked pending rows until the layout exists). Engine figures are from `ristep size design/adc8.toml` at the same commit.
 
 | Figure | tt | ss_cold | ff_hot | ff_low |
 |---|---|---|---|---|
 | stage outputs in auto-zero, slice 8 | 1.107, 1.107 V | 0.884, 0.884 V | 1.323, 1.323 V | 1.012, 1.013 V |
 | stage-1 output in auto-zero, engine | 1.112 V | 0.889 V | 1.352 V | |
-| stage gains A1, A2 at the null (slice 8, bottom segment) | 9.79, 9.26 | 10.03, 9.84 | 9.48, 8.77 | 8.96, 8.28 |
+| stage gains A1, A2 at the null (slice 8, bottom segment) | 9.79, 9.25 | 10.03, 9.84 | 9.49, 8.77 | 8.96, 8.28 |
 | stage gains, engine | 9.84, 9.84 | 9.74, 9.74 | 9.88, 9.88 | |
-| gain from VIN to the stage-2 output at strobe 2 (slice 8) | 40.4 | 46.6 | 35.3 | 30.5 |
+| gain from VIN to the stage-2 output at strobe 2 (slice 8) | 40.1 | 46.6 | 36.4 | 30.5 |
 | comparator supply current in step 2 | 399 nA | not printed (the run has the step-1 slices' currents in it) | 407 nA | 400 nA |
-| stage-1 gate in step 1, lowest and highest over slices 1, 8, 15 and the three segments | 0.267, 1.916 V | 0.030, 1.708 V | 0.504, 2.099 V | 0.209, 1.789 V |
+| stage-1 gate in step 1, lowest and highest over slices 1, 8, 15 and the three segments | 0.267, 1.916 V | 0.030, 1.708 V | 0.504, 2.098 V | 0.209, 1.790 V |
 | stage-1 gate in step 1, engine bounds | 0.297, 1.927 V | 0.063, 1.715 V | 0.554, 2.149 V | |
-| residual offset, slice 1, bottom, eighth and top segment | -0.010, 0.010, 0.008 mV | 0.172, 0.191, -0.145 mV | 0.016, 0.007, 0.024 mV | -0.230, -0.212, -0.042 mV |
-| residual offset, slice 8 | -0.016, -0.013, -0.018 mV | 0.153, 0.203, -0.145 mV | -0.008, -0.042, -0.221 mV | -0.018, -0.015, 0.017 mV |
-| residual offset, slice 15 | 0.003, 0.002, 0.021 mV | 0.177, 0.226, -0.144 mV | -0.021, 0.027, 0.056 mV | -0.020, 0.018, 0.030 mV |
-| largest spread between the segments of one slice | 0.021 mV (slice 15) | 0.370 mV (slice 15) | 0.213 mV (slice 8) | 0.188 mV (slice 1) |
-| latch's share at VIN, slices 1, 8, 15, bottom segment | -0.009, -0.009, 0.000 mV | -0.004, -0.018, -0.003 mV | 0.015, -0.004, -0.005 mV | -0.006, -0.006, -0.007 mV |
-| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -0.343 mV, 0.481 mV (both right) | | |
-| residual_mv, the worst of the run | 0.021 mV | 0.481 mV (slice 12, first step) | -0.221 mV | -0.230 mV |
-| transients, wall time on one core | 24, 159 s | 32, 336 s | 24, 154 s | 23, 159 s |
+| residual offset, slice 1, bottom, eighth and top segment | 0.000, 0.023, 0.006 mV | 0.171, 0.191, -0.146 mV | 0.017, 0.007, 0.024 mV | -0.230, -0.213, -0.041 mV |
+| residual offset, slice 8 | -0.007, -0.001, -0.014 mV | 0.166, 0.204, -0.147 mV | -0.011, -0.040, -0.245 mV | -0.018, -0.019, -0.003 mV |
+| residual offset, slice 15 | 0.022, 0.000, 0.039 mV | 0.177, 0.209, -0.146 mV | -0.027, 0.029, 0.055 mV | -0.043, 0.004, 0.030 mV |
+| largest spread between the segments of one slice | 0.039 mV (slice 15) | 0.354 mV (slice 15) | 0.234 mV (slice 8) | 0.188 mV (slice 1) |
+| latch's share at VIN, slices 1, 8, 15, bottom segment | 0.000, 0.002, 0.015 mV | -0.004, -0.005, -0.010 mV | 0.015, -0.014, -0.006 mV | -0.007, -0.005, -0.009 mV |
+| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -0.350 mV, 0.472 mV (both right) | | |
+| residual_mv, the worst of the run | 0.039 mV (slice 15) | 0.472 mV (slice 12, first step) | -0.245 mV (slice 8) | -0.230 mV (slice 1) |
+| transients, wall time on one core | 21, 119 s | 32, 255 s | 24, 123 s | 23, 122 s |
 
 The engine's gate bounds span within 2% of the simulated swing at each corner, and sit 10 to 50 mV above the simulated levels; above VDD the simulation reaches 0.12 V at tt and at ff_hot and 0.17 V at ff_low (1.62 V), inside the engine's 0.2 V target. The tt run's worst slice is slice 15, so the Monte Carlo's fixed choice holds.
 
-At ss_cold every slice reads about 0.15 to 0.2 mV in the bottom and eighth segments and -0.145 mV in the top one. The sign follows the direction from which the references settle, and the bench takes the threshold from the simulated references at the strobe, so this is the preamp's lag behind the settling references (the engine's tap error there is 0.0118 LSB, 0.055 mV), not S1. It varies with VIN and is a linearity term of 0.08 LSB.
+At ss_cold every slice reads about 0.17 to 0.21 mV in the bottom and eighth segments and -0.146 mV in the top one. The sign follows the direction from which the references settle, and the bench takes the threshold from the simulated references at the strobe, so this is the preamp's lag behind the settling references (the engine's tap error there is 0.0118 LSB, 0.055 mV), not S1. It varies with VIN and is a linearity term of 0.08 LSB.
 
 Monte Carlo, 40 samples of the test column at tt (seeds as signoff sets them):
 
 | Figure | Slice 1 | Slice 8 | Slice 15 (reported) | Engine |
 |---|---|---|---|---|
-| residual offset sigma | 0.209 mV | 0.197 mV | 0.124 mV (offset_sigma) | 0.253 mV |
-| residual offset mean | 0.033 mV | 0.094 mV | 0.019 mV (offset_mean) | 0 |
-| lowest and highest sample | -0.378, 0.401 mV | -0.463, 0.366 mV | -0.194, 0.362 mV | |
-| preamp null sigma, bottom segment | 0.146 mV | 0.124 mV | 0.080 mV | |
-| latch's share at VIN, sigma | 0.111 mV | 0.114 mV | 0.088 mV | 0.061 mV |
-| mean + 3 sigma, the offset row | | | 0.392 mV | |
+| residual offset sigma | 0.168 mV | 0.221 mV | 0.140 mV (offset_sigma) | 0.256 mV |
+| residual offset mean | 0.020 mV | -0.007 mV | -0.002 mV (offset_mean) | 0 |
+| lowest and highest sample | -0.235, 0.481 mV | -0.379, 0.472 mV | -0.430, 0.232 mV | |
+| preamp null sigma, bottom segment | 0.135 mV | 0.108 mV | 0.050 mV | |
+| latch's share at VIN, sigma | 0.084 mV | 0.128 mV | 0.110 mV | 0.061 mV |
+| mean + 3 sigma, the offset row | | | -0.421 mV | |
 
-Stage-1 offset sigma (pair_offset_sigma): 0.965 mV simulated, 1.005 mV from the engine (4% over). Stage gains over all samples and slices run from 7.2 to 13.7, and the largest recovery term (half the bottom-top difference) of any sample is 0.083 mV. A sample takes 13 to 23 s on one core, 680 s for the 40.
+Stage-1 offset sigma (pair_offset_sigma): 0.906 mV simulated, 1.005 mV from the engine (11% over). Stage gains over all samples and slices run from 7.6 to 13.6, and the largest recovery term (half the bottom-top difference) of any sample is 0.033 mV. A sample takes 11 to 18 s on one core, 519 s for the 40.
 
-The worst nominal offset plus three sigmas of the reported slice, the figure that the goal offset_worst_slice_mv reads from the laid-out blocks, is 0.481 + 3 x 0.124 = 0.853 mV on the schematic. Slice 15 has the smallest sigma of the three; with slice 1's 0.209 mV the sum would be 1.108 mV, still 0.39 mV under the 1.5 mV limit. The engine's prediction is 0.253 mV for every slice; the simulated slices come out 17 to 51% under it.
+The worst nominal offset plus three sigmas of the reported slice, the figure that the goal offset_worst_slice_mv reads from the laid-out blocks, is 0.472 + 3 x 0.140 = 0.891 mV on the schematic. With slice 8's sigma, the largest of the three (0.221 mV), the sum would be 1.135 mV, still 0.36 mV under the 1.5 mV limit. The engine's prediction is 0.256 mV for every slice; the simulated slices come out 14 to 45% under it.
 
-At the former 1/4 um mirror units (run at commit 86bb30a) the same Monte Carlo gave 0.247, 0.307 and 0.490 mV, with slice 15 at -2.68 mV in sample 21, whose stage 1 rested at 1.39 V with a gain of 30.
+At the former 1/4 um mirror units (run at commit 86bb30a) the same Monte Carlo gave 0.247, 0.307 and 0.490 mV, with slice 15 at -2.68 mV in sample 21, whose stage 1 rested at 1.39 V with a gain of 30. At commit 2a4a944, before the acquisition's equalising and the regular feedback PMOS of stage 1, it gave 0.209, 0.197 and 0.124 mV.
+
+`python3 benches/acquisition.py` at the same commit, ss_cold:
+
+| Slice | Top plate kept | Stage-1 gates kept | At VIN | Gates' common mode at S1 opening, the two runs |
+|---|---|---|---|---|
+| 1 | 0.0000 mV | -0.0038 mV | 0.006 mV | 0.876, 1.426 V |
+| 7 | 0.0038 mV | -0.0600 mV | 0.099 mV | 0.857, 1.247 V |
+| 8 | 0.0004 mV | -0.0160 mV | 0.026 mV | 0.857, 1.216 V |
+| 9 | 0.0000 mV | -0.0000 mV | 0.000 mV | 0.862, 1.186 V |
+| 15 | 0.0001 mV | -0.0380 mV | 0.060 mV | 0.868, 1.014 V |
+
+The worst, slice 7, keeps 0.099 mV at VIN against the bench's 0.234 mV. Run once over all fifteen slices, slice 14 kept the most, 0.131 mV; at tt and ff_hot no slice keeps as much as 0.1 uV. The gates' common mode at S1's opening, however, depends on the previous conversion by up to 0.55 V (slice 1): a gate kicked up is brought down only by the load's share of the current, about 10 nA, on nearly 1 pF. The difference, which is what the comparator stores, is unaffected, but a gate that starts 0.55 V higher swings that much higher in step 1; this is an open point below.
 
 ## Cross-check of the method
 
 `python3 benches/offset_crosscheck.py RUN --corner C --vdd V --slice K` repeats a finished offset run's deck with a plain bisection of the latch's flip, twelve steps over the threshold plus or minus 3 mV, in each segment, with the other slices at their thresholds as in the bench.
 
-It was run on the ss_cold and tt runs of commit 2a4a944, from copies of their run folders. At ss_cold the bench's slices 4 and 12 are whole slices for the step-1 cases, while the cross-check's deck has them as load slices.
+It was run on the ss_cold and tt runs of commit b8326eb, from copies of their run folders. At ss_cold the bench's slices 4 and 12 are whole slices for the step-1 cases, while the cross-check's deck has them as load slices.
 
 | Run | Segment | Bisection | Offset bench | Difference |
 |---|---|---|---|---|
-| ss_cold, slice 8 | bottom | 0.1688 mV | 0.1532 mV | 15.6 uV |
-| ss_cold, slice 8 | eighth | 0.2040 mV | 0.2030 mV | 1.1 uV |
-| ss_cold, slice 8 | top | -0.1483 mV | -0.1453 mV | -3.0 uV |
-| ss_cold, slice 15 | bottom | 0.1568 mV | 0.1772 mV | -20.4 uV |
-| ss_cold, slice 15 | eighth | 0.2125 mV | 0.2255 mV | -13.0 uV |
-| ss_cold, slice 15 | top | -0.1581 mV | -0.1442 mV | -13.9 uV |
-| tt, slice 15 | bottom | 0.0036 mV | 0.0029 mV | 0.7 uV |
-| tt, slice 15 | eighth | 0.0022 mV | 0.0022 mV | -0.1 uV |
-| tt, slice 15 | top | 0.0243 mV | 0.0208 mV | 3.5 uV |
+| ss_cold, slice 8 | bottom | 0.1688 mV | 0.1665 mV | 2.4 uV |
+| ss_cold, slice 8 | eighth | 0.1938 mV | 0.2040 mV | -10.2 uV |
+| ss_cold, slice 8 | top | -0.1453 mV | -0.1471 mV | 1.8 uV |
+| ss_cold, slice 15 | bottom | 0.1597 mV | 0.1771 mV | -17.4 uV |
+| ss_cold, slice 15 | eighth | 0.2257 mV | 0.2085 mV | 17.2 uV |
+| ss_cold, slice 15 | top | -0.1596 mV | -0.1459 mV | -13.6 uV |
+| tt, slice 15 | bottom | 0.0021 mV | 0.0217 mV | -19.6 uV |
+| tt, slice 15 | eighth | -0.0008 mV | 0.0000 mV | -0.7 uV |
+| tt, slice 15 | top | 0.0257 mV | 0.0390 mV | -13.2 uV |
 
-The two agree within 21 uV at ss_cold and 4 uV at tt, inside the 0.05 mV that the review's case 5 asks for. At commit 79a9948 the bench read up to 0.25 mV more than this bisection at ss_cold (slice 8, high first step). That bench bisected the flip only after the low first step and referred it to the high one through the ratio of the gains, and the comparator then kept several mV of the previous conversion at ss_cold; both have changed since, and their shares in the former disagreement were not measured apart. Each cross-check took 45 transients.
+The two agree within 20 uV at both corners, inside the 0.05 mV that the review's case 5 asks for; the same check on the runs of commit 2a4a944 agreed within 21 uV. At commit 79a9948 the bench read up to 0.25 mV more than this bisection at ss_cold (slice 8, high first step). That bench bisected the flip only after the low first step and referred it to the high one through the ratio of the gains, and the comparator then kept several mV of the previous conversion at ss_cold; both have changed since, and their shares in the former disagreement were not measured apart. Each cross-check took 45 transients.
 
 ## Open points
 
 - The engine's latch constant is 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py` (24.9 ns simulated at ss_cold against 1.41 ns, run at commit 79a9948; the latch has not changed since). It evaluates both pairs at half the supply, while in the simulated latch the cross-coupled NMOS is degenerated by the input pair and the PMOS pair only joins late. The prediction row for the latch comes with the prediction bench.
-- The engine predicts 0.253 mV of offset sigma for every slice; the Monte Carlo gives 0.124 to 0.209 mV. Its S1 term takes both of S1's devices as conducting, which holds only for a slice in the middle of the string, and its latch term is 0.061 mV where the simulated share is 0.09 to 0.11 mV. The goal offset_sigma_error_pct compares the two on the laid-out slice.
+- The engine predicts 0.256 mV of offset sigma for every slice; the Monte Carlo gives 0.140 to 0.221 mV. Its S1 term takes both of S1's devices as conducting, which holds only for a slice in the middle of the string, and its latch term is 0.061 mV where the simulated share is 0.08 to 0.13 mV. The goal offset_sigma_error_pct compares the two on the laid-out slice.
 - The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
-- At ss_cold the offset moves by about 0.37 mV between the bottom and top segments in every slice, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.08 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
-- Slice 12's first-step offset at ss_cold, 0.481 mV, is the worst figure of the corners. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`.
-- Memory of the previous conversion through S1 and the feedback switches (4.6 mV with the former regular feedback NMOS at ss_cold, under 0.1 mV now, and 0.9 mV with the narrow S1 at slice 8) was measured in two-conversion experiments that are not among the project's benches. The offset bench starts each run from the operating point of the acquisition, so a regression there would not show in sign-off.
+- At ss_cold the offset moves by about 0.35 mV between the bottom and top segments in every slice, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.08 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
+- Slice 12's first-step offset at ss_cold, 0.472 mV, is the worst figure of the corners. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`.
+- The stage-1 gates' common mode at S1's opening depends on the previous conversion by up to 0.55 V at ss_cold (acquisition bench, above), because a gate kicked up comes down only with the load's share of the current. The stored difference is unaffected, but no bench yet runs a conversion after such a start, so the step-1 excursion of a gate that starts high (where it could pass VDD + 0.2 V) and what that does to the offset are not measured. A common-mode reset of the gates in the acquisition, or a larger pull-down while equalised, would remove it; this stays open in `todo:bench:history`.
+- The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
 - Everything here is the schematic. The offset rows are signed off on the laid-out slice, and they stay under their locked pending rows until the slices are laid out and extracted.
