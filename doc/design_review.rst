@@ -394,5 +394,6 @@ signoff/adc8.toml`` at commit b8326eb unless another is named.
        check``) at ss_cold: at most 0.099 mV at VIN over slices 1, 7, 8, 9
        and 15 (limit 0.234 mV), 0.131 mV over all fifteen. Open: the gates'
        common mode at S1's opening still depends on the previous conversion
-       by up to 0.55 V, whose effect on step 1 no bench measures yet
-       (``todo:bench:history``)
+       by up to 0.55 V, whose effect on step 1 no bench measures yet; the
+       locked pending list has no row for it, so it stands here and in
+       doc/comparator.md

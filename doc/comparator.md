@@ -57,7 +57,7 @@ Slices 7, 8 and 9 take switch_reset_mid, whose NMOS is 2 um wide. Their mirror t
 
 The input gates are low-threshold 16/16 um gates (switch_vin). S1's channel charge divides between the top plate and the tap, and the top plate reaches ground through the array and the input gates, while the replica's plate is grounded directly. At about 1 MOhm (the plan's gate at ss_cold, mid-rail) slices 1 and 15 moved by up to 1.5 mV with the input; with 8 um low-threshold devices slice 8 still moved by 0.37 mV at ff_hot, and at 16 um the run at commit b8326eb gives 0.23 mV (slice 8 at ff_hot, with its 2 um reset NMOS). This is the review's cases 1 and 2, fixed at the cause: the path through the array is held low enough in resistance at every input that it splits the charge like the grounded replica.
 
-The feedback NMOS is low-threshold. A regular NMOS passes the 0.88 V auto-zero level at ss_cold with only 0.74 V on its gate, and the stored offset kept 4.6 mV of the previous conversion (input-referred). Stage 1's PMOS was for a while high-threshold (0.42/0.65 um), against leakage from a gate above VDD at ff, 85 C, 1.62 V; but when S1's reset kicks the gate up at ss_cold, neither device of that switch brings it back, and slice 15 kept 4.8 mV at VIN. Both stages now have the regular 0.42/0.5 um PMOS. With the gate 0.17 V above VDD (the largest excursion at ff_low, below) it has only 0.17 V of gate drive in the wrong sense, and in the leakage study of doc/cells.md a regular PMOS of 0.3 um leaks 0.00002 nA with 1.2 V across at ff, 85 C.
+The feedback NMOS is low-threshold. A regular NMOS passes the 0.88 V auto-zero level at ss_cold with only 0.74 V on its gate, and the stored offset kept 4.6 mV of the previous conversion (input-referred). Stage 1's PMOS was for a while high-threshold (0.42/0.65 um), against leakage from a gate above VDD at ff, 85 C, 1.62 V; but when S1's reset kicks the gate up at ss_cold, neither device of that switch brings it back, and slice 15 kept 4.8 mV at VIN even with the equalising at the start of the acquisition (below). Both stages now have the regular 0.42/0.5 um PMOS. With the gate 0.17 V above VDD (the largest excursion at ff_low, below) it has only 0.17 V of gate drive in the wrong sense, and in the leakage study of doc/cells.md a regular PMOS of 0.3 um leaks 0.00002 nA with 1.2 V across at ff, 85 C.
 
 Stage 2 carries 200 nA with 90% bleed, where it had 100 nA and 80%. Its gain rises from about 4.5 to about 9.5, and with it what the latch's own offset costs at VIN halves: in a 40-sample Monte Carlo at the former stage 2 (run at commit 79a9948) the latch contributed 0.24 mV of sigma at VIN, the largest share.
 
@@ -168,7 +168,8 @@ The two agree within 20 uV at both corners, inside the 0.05 mV that the review's
 - The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
 - At ss_cold the offset moves by about 0.35 mV between the bottom and top segments in every slice, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.08 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
 - Slice 12's first-step offset at ss_cold, 0.472 mV, is the worst figure of the corners. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`.
-- The stage-1 gates' common mode at S1's opening depends on the previous conversion by up to 0.55 V at ss_cold (acquisition bench, above), because a gate kicked up comes down only with the load's share of the current. The stored difference is unaffected, but no bench yet runs a conversion after such a start, so the step-1 excursion of a gate that starts high (where it could pass VDD + 0.2 V) and what that does to the offset are not measured. A common-mode reset of the gates in the acquisition, or a larger pull-down while equalised, would remove it; this stays open in `todo:bench:history`.
+- The stage-1 gates' common mode at S1's opening depends on the previous conversion by up to 0.55 V at ss_cold (acquisition bench, above), because a gate kicked up comes down only with the load's share of the current. The stored difference is unaffected, but no bench yet runs a conversion after such a start, so the step-1 excursion of a gate that starts high (where it could pass VDD + 0.2 V) and what that does to the offset are not measured. A common-mode reset of the gates in the acquisition, or a larger pull-down while equalised, would remove it. It stays open here: the locked pending list has no row for a bench of this kind, and the project cannot add one.
+- The acquisition bench's figure has no hand calculation or second simulation beside it yet; only its arithmetic is checked by hand (tests/test_acquisition.py).
 - The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
 - Everything here is the schematic. The offset rows are signed off on the laid-out slice, and they stay under their locked pending rows until the slices are laid out and extracted.
