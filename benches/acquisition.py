@@ -5,8 +5,8 @@ previous conversion, referred to VIN through the engine's dividers for the corne
 
     python3 benches/acquisition.py [--corner ss_cold] [--slices 1 7 8 9 15]
 
-It fails when a slice keeps more than LIMIT_V at VIN, when a run fails, or when an input is
-missing."""
+It fails when a slice keeps more than LIMIT_LSB of an LSB at VIN, when a run fails, or when an
+input is missing."""
 
 import argparse
 import json
@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).parents[1]))
 
 from ristep import kit, netlist, phases, spice  # noqa: E402
 from ristep.sizing import design as design_file  # noqa: E402
+from offset import CONTROL_LINES  # noqa: E402
 
 ROOT = Path(__file__).parents[1]
 # a conversion ends at cycle 28; the top plate's reset starts at restore and S1 opens at cycle 14
@@ -28,10 +29,10 @@ STOP_CYCLE = 46.0
 TOP_START_V = 0.9
 GATE_START_V = 0.3
 # a twentieth of an LSB at VIN, as the review's case for S1's leakage
-LIMIT_V = 0.05 * 1.2 / 256
+LIMIT_LSB = 0.05
 SLICES = (1, 7, 8, 9, 15)
-CONTROL = ("acq", "acqb", "step1", "step1b", "step2", "step2b", "rst", "rstb", "fb1", "fb1b", "fb2", "fb2b",
-           "eq1", "eq1b", "eq2", "eq2b")
+# the slice's control ports in their order, as the offset bench drives them
+CONTROL = {net.lower(): line for net, line in CONTROL_LINES.items()}
 
 
 class BenchError(Exception):
@@ -47,13 +48,12 @@ def tap_resistance(total_ohm: float, index: int, units: int = 16) -> float:
 
 def deck(design: dict, corner: kit.Corner, cells: Path, k: int, sign: int, tap_ohm: float) -> str:
     conv = design["converter"]
-    span = conv["vrefp"] - conv["vrefn"]
-    tap_k = conv["vrefn"] + k * span / 16
-    tap_m = conv["vrefn"] + (16 - k) * span / 16
-    vin = conv["vrefn"] + span / 2
-    lines = {net: (net.rstrip("b"), net.endswith("b")) for net in CONTROL}
-    lines["strobe"] = ("strobe", False)
-    sources = phases.sources(design, corner.vdd, START_CYCLE, STOP_CYCLE, lines)
+    segments = 2 ** conv["msb_bits"]
+    step = (conv["vrefp"] - conv["vrefn"]) / segments
+    tap_k = conv["vrefn"] + k * step
+    tap_m = conv["vrefn"] + (segments - k) * step
+    vin = conv["vrefn"] + segments // 2 * step
+    sources = phases.sources(design, corner.vdd, START_CYCLE, STOP_CYCLE, CONTROL)
     t_open = phases.event_time(design, "rst", START_CYCLE, "off", 0)
     top = tap_m + sign * TOP_START_V
     gate = sign * GATE_START_V / 2
@@ -67,10 +67,10 @@ VIN vin 0 {vin:g}
 VTK tk 0 {tap_k:g}
 VTM tms 0 {tap_m:g}
 RTM tms tm {tap_ohm:.6g}
-VHI vhi 0 {vin + span / 16:g}
+VHI vhi 0 {vin + step:g}
 VLO vlo 0 {vin:g}
 {sources}
-XK vin tk tm vhi vlo {' '.join(CONTROL)} strobe out outb ibias vbp vdd 0 b_slice_k{k:02d}
+XK vin tk tm vhi vlo {' '.join(CONTROL)} out outb ibias vbp vdd 0 b_slice_k{k:02d}
 .ic v(xk.top)={top:g} v(xk.xc.g1p)={0.9 + gate:g} v(xk.xc.g1m)={0.9 - gate:g}
 .option reltol=1e-4 chgtol=1e-18 method=gear
 .control
@@ -108,9 +108,9 @@ def worst(results: dict) -> int:
     return max(results, key=lambda k: results[k]["vin_v"])
 
 
-def holds(result: dict, limit: float = LIMIT_V) -> bool:
+def holds(result: dict, limit_v: float) -> bool:
     """Whether a slice keeps at most the limit at VIN."""
-    return result["vin_v"] <= limit
+    return result["vin_v"] <= limit_v
 
 
 def main(argv=None) -> int:
@@ -138,8 +138,12 @@ def main(argv=None) -> int:
         cells = folder / "cells.spice"
         mim = netlist.mim_numbers(ROOT / "design" / "process" / "sky130.json")
         cells.write_text(netlist.bench_cells(sizes["sizes"], mim, sorted(set(args.slices)), [], ROOT / "cells"))
-        jobs = {(k, sign): deck(design, corner, cells, k, sign, tap_resistance(budget["string_total_ohm"], 16 - k))
+        units = design["string"]["units"]
+        jobs = {(k, sign): deck(design, corner, cells, k, sign,
+                                tap_resistance(budget["string_total_ohm"], units - k, units))
                 for k in args.slices for sign in (1, -1)}
+        conv = design["converter"]
+        limit_v = LIMIT_LSB * (conv["vrefp"] - conv["vrefn"]) / 2 ** (conv["msb_bits"] + conv["lsb_bits"])
         workers = max(1, min(len(jobs), os.cpu_count() or 1))
         with ThreadPoolExecutor(workers) as pool:
             runs = dict(zip(jobs, pool.map(
@@ -158,9 +162,9 @@ def main(argv=None) -> int:
     k = worst(results)
     print(f"memory_mv = {results[k]['vin_v'] * 1e3:.6g}")
     (folder / "memory.json").write_text(json.dumps({str(k): r for k, r in results.items()}, indent=1))
-    if not holds(results[k]):
+    if not holds(results[k], limit_v):
         print(f"acquisition: slice {k} keeps {results[k]['vin_v'] * 1e3:.4g} mV of the previous conversion at VIN, "
-              f"over {LIMIT_V * 1e3:.4g} mV", file=sys.stderr)
+              f"over {limit_v * 1e3:.4g} mV", file=sys.stderr)
         return 1
     return 0
 

@@ -54,9 +54,10 @@ def test_worst_of_nothing_fails():
         acquisition.worst({})
 
 
-@pytest.mark.parametrize("value, held", [(acquisition.LIMIT_V * 0.999, True), (acquisition.LIMIT_V * 1.001, False)])
+@pytest.mark.parametrize("value, held", [(0.2344e-3 * 0.999, True), (0.2344e-3 * 1.001, False)])
 def test_limit_just_either_side(value, held):
-    assert acquisition.holds({"vin_v": value}) is held
+    # a twentieth of 1.2 V / 256
+    assert acquisition.holds({"vin_v": value}, 0.2344e-3) is held
 
 
 def test_missing_or_garbled_sizes_fail(tmp_path, capsys):

@@ -10,6 +10,8 @@ INTEGER = "integer"
 TEXT = "text"
 TEXTS = "texts"
 
+# a transmission gate: its two devices and their sizes
+SWITCH = {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"}
 SCHEMA = {
     "converter": {
         "msb_bits": INTEGER, "lsb_bits": INTEGER, "vrefp": "V", "vrefn": "V", "rate": "S/s",
@@ -31,11 +33,11 @@ SCHEMA = {
         "bus_cap_per_um": "F", "top_parasitic_per_um": "F", "bottom_parasitic_per_um": "F",
         "wire_cap_per_um": "F",
     },
-    "switch_tg": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
-    "switch_mux": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
-    "switch_vin": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
-    "switch_reset": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m"},
-    "switch_reset_mid": {"nfet": TEXT, "pfet": TEXT, "wn": "m", "ln": "m", "wp": "m", "lp": "m", "mid_band": ["V"]},
+    "switch_tg": SWITCH,
+    "switch_mux": SWITCH,
+    "switch_vin": SWITCH,
+    "switch_reset": SWITCH,
+    "switch_reset_mid": dict(SWITCH, mid_band=["V"]),
     "comparator": {
         "stage1_tail": "A", "stage2_tail": "A", "load_w": "m", "load_l": "m", "bias_unit": "A",
         "tail_w": "m", "tail_l": "m", "bleed_unit": "A", "bleed_w": "m", "bleed_l": "m",
