@@ -2,15 +2,19 @@ CELLS := cap_unit cap_dummy res_half switch_tg switch_mux switch_vin switch_rese
 GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN := design/adc8.toml
 SIZES := build/design/adc8.json
-BLOCKS := latch comparator bias slice_k01 slice_k08 slice_k15 slices_1_8_15
+SLICES := $(shell seq -f 'slice_k%02g' 1 15)
+BLOCKS := latch comparator bias $(SLICES) slices_1_8_15
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 ARRAYS := cap_array2 cap_array3 cap_array4 cap_array5 cap_replica
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
+# leaves drawn from the comparator's sizes, checked against the netlister's schematics
+BLOCK_GDS := build/gds/latch.gds build/gds/comparator.gds build/gds/bias.gds
+SLICE_GDS := $(SLICES:%=build/gds/%.gds) build/gds/slices_1_8_15.gds
 PYTHON ?= python3
 
 .PHONY: all sizes arrays check test ring memory signoff characterise pictures process clean
 
-all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS)
+all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS) $(BLOCK_GDS) $(SLICE_GDS)
 
 sizes: $(SIZES)
 
@@ -29,6 +33,19 @@ build/gds/cap_array%.gds: $(TILER)
 
 build/gds/cap_replica.gds: $(TILER)
 	$(PYTHON) -m ristep.cli tile cap_replica
+
+SLICE_LEAVES := $(SIZES) build/gds/cap_array4.gds build/gds/cap_replica.gds build/gds/comparator.gds \
+	build/gds/switch_vin.gds build/gds/switch_tg.gds build/gds/switch_reset.gds build/gds/switch_reset_mid.gds \
+	$(wildcard ristep/tiler/*.py)
+
+build/gds/slice_k%.gds: $(SLICE_LEAVES)
+	$(PYTHON) -m ristep.cli tile slice_k$*
+
+build/gds/slices_1_8_15.gds: $(SLICE_LEAVES) build/gds/bias.gds
+	$(PYTHON) -m ristep.cli tile slices_1_8_15
+
+build/gds/latch.gds build/gds/comparator.gds: cells/latch_cell.tcl
+build/gds/comparator.gds: $(wildcard cells/preamp.tcl)
 
 build/gds/%.gds: cells/%.tcl cells/common.tcl cells/magic.sh $(SIZES)
 	params=$$($(PYTHON) -m ristep.cli params $* --sizes $(SIZES)) && RISTEP_PARAMS="$$params" cells/magic.sh $*
@@ -54,8 +71,10 @@ characterise: all
 	$(PYTHON) -m ristep.cli characterise
 
 # the pictures in doc/ are committed; this redraws them from the built layouts
-pictures: build/gds/cap_array4.gds
+pictures: build/gds/cap_array4.gds build/gds/comparator.gds build/gds/slice_k05.gds
 	$(PYTHON) -m ristep.picture build/gds/cap_array4.gds doc/pictures/cap_array4.png --width 640 --height 600
+	$(PYTHON) -m ristep.picture build/gds/comparator.gds doc/pictures/comparator.png --width 1000 --height 220
+	$(PYTHON) -m ristep.picture build/gds/slice_k05.gds doc/pictures/slice_k05.png --width 1000 --height 420
 
 # the process table is committed; this regenerates it from ngspice
 process:

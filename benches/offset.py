@@ -425,6 +425,9 @@ def main() -> int:
         return 1
     worst = MISMATCH_SLICE if sampled else worst_slice(report)
     if not sampled and corner == "tt" and not mismatch_slice_holds(report):
+        for k in SLICES:
+            print(f"slice {k}: " + ", ".join(f"{d} segment {report[k]['residual'][d] * 1e3:.4f} mV" for d in DIRECTIONS),
+                  file=sys.stderr)
         print(f"offset: slice {worst} has the worst nominal offset at tt, more than {TIE_V * 1e3:g} mV over slice "
               f"{MISMATCH_SLICE}, which the Monte Carlo reports", file=sys.stderr)
         return 1
@@ -440,7 +443,8 @@ def main() -> int:
     pair = report[worst]["gate1_v"] * (1 + 1 / gain_1)
     print(f"residual_mv = {residual * 1e3:.6g}")
     print(f"pair_mv = {pair * 1e3:.6g}")
-    print(f"predicted_sigma_mv = {typical['offset_sigma_v'] * 1e3:.6g}")
+    # the engine's figure for the slice that the Monte Carlo samples, with that slice's reset gate
+    print(f"predicted_sigma_mv = {typical['offset_sigma_slice_v'][MISMATCH_SLICE - 1] * 1e3:.6g}")
     print(f"predicted_pair_sigma_mv = {typical['stage_sigma_v'][0] * 1e3:.6g}")
     for k in SLICES:
         r = report[k]

@@ -284,7 +284,7 @@ def write_all(sizes_path: Path, out: Path, process_table: Path) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
     blocks = {"latch": latch(sizes), "comparator": comparator(sizes, mim), "bias": bias(sizes, mim)}
-    for k in COLUMN_SLICES:
+    for k in range(1, 16):
         blocks[f"slice_k{k:02d}"] = slice_k(k, sizes)
     text, name, _ = column()
     blocks[name] = text

@@ -120,3 +120,14 @@ def test_mid_band_slices_by_hand():
     # mirror taps of slices 7, 8 and 9 are 0.975, 0.9 and 0.825 V; slice 10's 0.75 V and slice 6's 1.05 V lie
     # outside
     assert engine.mid_reset_slices(design) == [7, 8, 9]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_slice_sigma_drops_where_the_reset_pmos_is_off(corner):
+    """Slice 15 resets to 0.375 V, where S1's PMOS has no channel, so its sigma is below slice 1's
+    (1.425 V, both devices on); no slice exceeds the bound that counts both devices of the wide gate."""
+    comp = plan_budget(corner)["comparator"]
+    per_slice = comp["offset_sigma_slice_v"]
+    assert len(per_slice) == 15
+    assert per_slice[14] < per_slice[0]
+    assert max(per_slice) <= comp["offset_sigma_v"] * (1 + 1e-9)

@@ -115,3 +115,14 @@ def test_ekv_round_trip():
 
 def test_ktc():
     assert eq.ktc_noise(148e-15, 85.0) == pytest.approx(0.18e-3, rel=0.03)
+
+
+def test_inverted_share_limits():
+    ut = 0.0257
+    assert eq.inverted_share(0.0, 1.3, ut) == pytest.approx(0.5)
+    assert eq.inverted_share(0.5, 1.3, ut) > 0.999
+    assert eq.inverted_share(-0.5, 1.3, ut) < 1e-6
+    assert eq.inverted_share(-10.0, 1.3, ut) == 0.0
+    # one n UT either side of threshold
+    assert eq.inverted_share(1.3 * ut, 1.3, ut) == pytest.approx(1 / (1 + math.exp(-1)))
+    assert eq.inverted_share(-1.3 * ut, 1.3, ut) == pytest.approx(1 / (1 + math.exp(1)))

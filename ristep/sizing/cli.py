@@ -111,15 +111,49 @@ def params_main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ristep params")
     parser.add_argument("cell")
     parser.add_argument("--sizes", type=Path, default=Path("build/design/adc8.json"))
+    parser.add_argument("--process", type=Path, default=Path("design/process/sky130.json"))
     args = parser.parse_args(argv)
     try:
         sizes = json.loads(args.sizes.read_text())["sizes"]
     except (FileNotFoundError, json.JSONDecodeError, KeyError) as error:
         print(f"params: cannot read sizes from {args.sizes} ({error})", file=sys.stderr)
         return 1
-    if args.cell not in sizes:
-        print(f"params: no cell {args.cell} in {args.sizes}", file=sys.stderr)
+    try:
+        values = cell_params(args.cell, sizes, args.process)
+    except ParamsError as error:
+        print(f"params: {error} ({args.sizes})", file=sys.stderr)
         return 1
     print(" ".join(f"{key} {value:g}" if isinstance(value, float) else f"{key} {value}"
-                   for key, value in sizes[args.cell].items()))
+                   for key, value in values.items()))
     return 0
+
+
+class ParamsError(Exception):
+    pass
+
+
+def cell_params(cell: str, sizes: dict, process: Path) -> dict:
+    """A leaf's Tcl parameters. The comparator, its latch and the bias take theirs from the
+    comparator's sizes, with each MiM's side worked out as the netlister does."""
+    from .. import netlist
+
+    if cell in ("comparator", "latch", "bias"):
+        if "comparator" not in sizes:
+            raise ParamsError("no comparator sizes")
+        c = sizes["comparator"]
+        if cell == "latch":
+            return {"w": c["latch_w"], "l": c["latch_l"], "logic_l": netlist.LOGIC_L}
+        mim = netlist.mim_numbers(process)
+        if cell == "bias":
+            keys = ("tail_w", "tail_l", "bleed_w", "bleed_l", "bleed_ref_units")
+            values = {key: c[key] for key in keys}
+            values["bypass_side"] = round(netlist.mim_side_um(c["bypass_ff"], *mim), 3)
+            return values
+        values = dict(c)
+        for key in ("coupling1", "coupling2"):
+            values[f"{key}_side"] = round(netlist.mim_side_um(c[f"{key}_ff"], *mim), 3)
+        values["latch_w"], values["latch_l"], values["logic_l"] = c["latch_w"], c["latch_l"], netlist.LOGIC_L
+        return values
+    if cell not in sizes:
+        raise ParamsError(f"no cell {cell}")
+    return sizes[cell]

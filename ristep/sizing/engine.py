@@ -283,6 +283,23 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
     }
     residual = dict(terms, total=eq.root_sum_square(terms))
 
+    # Each slice's S1 passes its own mirror tap, and only a device with its channel inverted at
+    # that level injects a mismatched charge; the bound above counts both devices of the wide gate.
+    others = {name: value for name, value in terms.items() if name != "S1 and dummy injection"}
+    slice_sigma = []
+    for k in range(1, 2 ** conv["msb_bits"]):
+        cell = design["switch_reset_mid" if k in mid_reset_slices(design) else "switch_reset"]
+        level = conv["vrefn"] + (2 ** conv["msb_bits"] - k) * (conv["vrefp"] - conv["vrefn"]) / 2 ** conv["msb_bits"]
+        parts = []
+        for model, width, length, overdrive in (
+                (cell["nfet"], cell["wn"], cell["ln"], lambda d: corner.vdd - level - threshold_with_body(d, level)),
+                (cell["pfet"], cell["wp"], cell["lp"], lambda d: level - threshold_with_body(d, corner.vdd - level))):
+            device = _get(corner_table, model)
+            charge = eq.injection_mismatch_sigma(device["cox_f_per_m2"], device["avt_v_m"], width, length, top_f)
+            parts.append(charge * eq.inverted_share(overdrive(device), device["n"], ut))
+        injected = math.hypot(*parts) * math.sqrt(2) / divider_1
+        slice_sigma.append(eq.root_sum_square(dict(others, s1=injected)))
+
     # the replica's top node is reset by a copy of S1, so the mean offset is what the two nodes'
     # capacitances leave of the same injected charge
     dummy_f = dummy_units * (unit_f + plate_parasitics(design)[0]) \
@@ -310,7 +327,8 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
         "divider_1": divider_1, "divider_2": divider_2, "vin_gain": vin_gain, "pair_input_gain": pair_gain,
         "gate_follow": gains["follow"], "vin_gain_schematic": bare["vin_gain"],
         "pair_input_gain_schematic": bare["pair_input_gain"], "offset_terms_v": residual,
-        "offset_sigma_v": residual["total"], "offset_mean_v": mean, "pair_sigma_v": pair_sigma,
+        "offset_sigma_v": residual["total"], "offset_sigma_slice_v": slice_sigma, "offset_mean_v": mean,
+        "pair_sigma_v": pair_sigma,
         "stage_sigma_v": stage_sigma, "dummy_f": dummy_f,
         "rest_v": rest, "gate_low_v": rest - swing, "gate_high_v": rest + swing,
         "latch_tau_s": tau, "latch_node_f": node_f, "latch_gm_s": gm_n + gm_p,

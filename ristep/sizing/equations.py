@@ -114,6 +114,15 @@ def injection_mismatch_sigma(cox_f_m2: float, avt_v_m: float, width_m: float, le
     return 0.5 * cox_f_m2 * area * avt_v_m / math.sqrt(area) / node_f
 
 
+def inverted_share(overdrive_v: float, slope_n: float, ut_v: float) -> float:
+    """Share of a switch's strong-inversion channel charge that it holds at the given overdrive:
+    1 well above threshold, falling off as exp(overdrive / n UT) below it."""
+    x = overdrive_v / (slope_n * ut_v)
+    if x < -60:
+        return 0.0
+    return 1.0 / (1.0 + math.exp(-x))
+
+
 def refer_to_vin(sigma_v: float, gain_before: float, vin_gain: float) -> float:
     """A term at a stage input, divided by the gain ahead of it and by the VIN-to-gate gain."""
     return sigma_v / gain_before / vin_gain

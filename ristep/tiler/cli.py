@@ -1,7 +1,8 @@
 """ristep tile CELL ...: draws capacitor arrays from the leaf GDS and writes their netlists and placements.
 
 cap_arrayN is an N-bit binary-weighted array (N = 2 to 5), cap_replica the comparator's dummy
-input, with as many units as the slice's dummy_units."""
+input, with as many units as the slice's dummy_units. slice_k01 to slice_k15 are comparator slices
+and slices_1_8_15 the test column; these write only their GDS, as the netlister writes their schematics."""
 
 import argparse
 import json
@@ -12,6 +13,7 @@ from pathlib import Path
 
 from . import draw
 from . import placement as pl
+from . import slice as sl
 
 
 def placement_for(cell: str, sizes: dict) -> pl.Placement:
@@ -41,6 +43,8 @@ def tile(cell: str, sizes_path: Path, gds: Path, out: Path) -> list[Path]:
         raise pl.PlacementError(f"{sizes_path}: no sizes (run ristep size first)") from None
     except (json.JSONDecodeError, KeyError) as error:
         raise pl.PlacementError(f"{sizes_path}: unreadable sizes ({error})") from None
+    if re.fullmatch(r"slice_k\d\d|slices_1_8_15", cell):
+        return tile_slice(cell, sizes, gds)
     place = placement_for(cell, sizes)
     unit = draw.read_leaf(gds / f"{draw.UNIT_CELL}.gds", draw.UNIT_CELL)
     dummy = draw.read_leaf(gds / f"{draw.DUMMY_CELL}.gds", draw.DUMMY_CELL)
@@ -54,6 +58,19 @@ def tile(cell: str, sizes_path: Path, gds: Path, out: Path) -> list[Path]:
     return paths
 
 
+def tile_slice(cell: str, sizes: dict, gds: Path) -> list[Path]:
+    if cell == "slices_1_8_15":
+        library, _ = sl.build_column(sl.read_leaves(gds, bias=True), sizes)
+    else:
+        k = int(cell[len("slice_k"):])
+        if sl.cell_name(k) != cell:
+            raise sl.SliceError(f"unknown slice {cell!r} (slice_k01 to slice_k15)")
+        library, _ = sl.build_slice(k, sl.read_leaves(gds), sizes)
+    path = gds / f"{cell}.gds"
+    _write(path, lambda p: library.write_gds(str(p)))
+    return [path]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ristep tile", description=__doc__)
     parser.add_argument("cells", nargs="+")
@@ -64,7 +81,7 @@ def main(argv=None) -> int:
     for cell in args.cells:
         try:
             paths = tile(cell, args.sizes, args.gds, args.out)
-        except (pl.PlacementError, draw.DrawError) as error:
+        except (pl.PlacementError, draw.DrawError, sl.SliceError) as error:
             print(f"tile: {cell}: {error}", file=sys.stderr)
             return 1
         print(f"wrote {', '.join(str(p) for p in paths)}")

@@ -1,0 +1,243 @@
+# Comparator: two auto-zeroed preamplifier stages and the strobed latch
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] latch_cell.tcl]
+source [file join [file dirname [info script]] preamp.tcl]
+
+set p [ristep::params {pair1_w 8 pair1_l 4 pair2_w 4 pair2_l 2 load_w 1 load_l 4 tail_w 4 tail_l 16
+    tail1_units 2 tail2_units 2 bleed1_units 9 bleed2_units 9 bleed_ref_units 10 bleed_w 2.5 bleed_l 10
+    coupling1_ff 800 coupling2_ff 100 feedback_nfet nfet_01v8_lvt feedback_w 0.42 feedback_l 0.15
+    feedback1_pfet pfet_01v8 feedback1_pw 0.42 feedback1_pl 0.5 feedback2_pfet pfet_01v8
+    feedback2_pw 0.42 feedback2_pl 0.5 latch_w 4 latch_l 2 bypass_ff 4000 gate_load_ff 100.516
+    coupling1_side 19.87 coupling2_side 6.924 logic_l 0.5 out build/gds}]
+set pair1_length [dict get $p pair1_l]
+set height 38.0
+
+# latch first, in its own cell
+set latch [ristep::latch_cell latch [dict create w [dict get $p latch_w] l [dict get $p latch_l] \
+    logic_l [dict get $p logic_l]]]
+
+ristep::start comparator
+
+# control bundle along the bottom
+set vss_y 0.6
+set track_y [dict create VDD 1.5]
+set y 2.25
+foreach net {FB1 FB1B EQ1 EQ1B VBN VBP FB2 FB2B EQ2 EQ2B STROBE} {
+    dict set track_y $net $y
+    set y [expr {$y + 0.5}]
+}
+proc bundle_top {net} {
+    return [expr {[dict get $::track_y $net] + 0.13}]
+}
+
+# stage 1 at the left edge, next to INP and INM
+# the generator draws a MiM's side to 0.01 um
+set side1 [expr {round([dict get $p coupling1_side] * 100.0) / 100.0}]
+set side2 [expr {round([dict get $p coupling2_side] * 100.0) / 100.0}]
+set cap1_gap 0.4
+set cap2_gap 2.0
+set axis1 [expr {0.3 + $side1 + 1.86 + $cap1_gap / 2.0}]
+
+proc stage_spec {p k axis side cap_gap pad_y pair_l tracks bleed_x tail_x exit_y} {
+    set fb_pmodel [dict get $p feedback${k}_pfet]
+    return [dict create axis $axis pad_y $pad_y pair_w [dict get $p pair${k}_w] pair_l $pair_l \
+        load_w [dict get $p load_w] load_l [dict get $p load_l] \
+        fb_nmodel [dict get $p feedback_nfet] fb_nw [dict get $p feedback_w] fb_nl [dict get $p feedback_l] \
+        fb_pmodel $fb_pmodel fb_pw [dict get $p feedback${k}_pw] fb_pl [dict get $p feedback${k}_pl] \
+        side $side cap_gap $cap_gap tracks $tracks vss_y $::vss_y bleed_x $bleed_x tail_x $tail_x \
+        exit_y $exit_y]
+}
+
+proc stage_tracks {k} {
+    return [dict create fb [dict get $::track_y FB$k] fbb [dict get $::track_y FB${k}B] \
+        eq [dict get $::track_y EQ$k] eqb [dict get $::track_y EQ${k}B] vdd [dict get $::track_y VDD] \
+        vbn [dict get $::track_y VBN] vbp [dict get $::track_y VBP]]
+}
+
+proc bleed_inputs {x0} {
+    set inputs [ristep::preamp_bias_inputs $x0]
+    return [dict create l [dict get $inputs bleed_l] r [dict get $inputs bleed_r]]
+}
+
+# A stage's bleed and tail tracks end on verticals in the bias block to its right, so the
+# block's left edge, just clear of the capacitors, is fixed first.
+set cap1_right [expr {$axis1 + $side1 + 1.86 + $cap1_gap / 2.0}]
+set bias1_x0 [expr {$cap1_right + 0.9}]
+set pad1 [expr {[bundle_top EQ1B] + 0.6}]
+set stage1 [ristep::preamp_stage s1 [stage_spec $p 1 $axis1 $side1 $cap1_gap $pad1 $pair1_length \
+    [stage_tracks 1] [bleed_inputs $bias1_x0] [dict get [ristep::preamp_bias_inputs $bias1_x0] tail] \
+    [dict create l 5.5 r 6.5]]]
+
+set bias1 [ristep::preamp_bias s1 [dict create x0 $bias1_x0 pad_y [expr {[bundle_top VBP] + 0.6}] \
+    tail_w [dict get $p tail_w] tail_l [dict get $p tail_l] tail_units [dict get $p tail1_units] \
+    bleed_w [dict get $p bleed_w] bleed_l [dict get $p bleed_l] bleed_units [dict get $p bleed1_units] \
+    top [expr {$height - 1.0}] \
+    tracks [stage_tracks 1] vss_y $vss_y stage_rows [dict get $stage1 rows] \
+    tail_y [dict get [dict get $stage1 rows] pair_tail]]]
+
+# Stage 2 has its M half on the left, so stage 1's outputs run across without crossing.
+set pad2 [expr {[bundle_top EQ2B] + 0.6}]
+set plan2 [ristep::preamp_plan [stage_spec $p 2 0 $side2 $cap2_gap $pad2 [dict get $p pair2_l] {} {} 0 {}]]
+set outer2 [expr {[dict get $plan2 out_x] + 0.4}]
+set axis2 [ristep::preamp_grid [expr {[dict get $bias1 right] + $outer2}]]
+set cap2_right [expr {$axis2 + $side2 + 1.86 + $cap2_gap / 2.0}]
+set bias2_x0 [expr {max($cap2_right + 0.9, $axis2 + $outer2 - 0.1)}]
+set stage2 [ristep::preamp_stage s2 [stage_spec $p 2 $axis2 $side2 $cap2_gap $pad2 [dict get $p pair2_l] \
+    [stage_tracks 2] [bleed_inputs $bias2_x0] [dict get [ristep::preamp_bias_inputs $bias2_x0] tail] \
+    [dict create l 8.4 r 9.4]]]
+
+set bias2 [ristep::preamp_bias s2 [dict create x0 $bias2_x0 pad_y $pad2 \
+    tail_w [dict get $p tail_w] tail_l [dict get $p tail_l] tail_units [dict get $p tail2_units] \
+    bleed_w [dict get $p bleed_w] bleed_l [dict get $p bleed_l] bleed_units [dict get $p bleed2_units] \
+    top [expr {$height - 1.0}] \
+    tracks [stage_tracks 2] vss_y $vss_y stage_rows [dict get $stage2 rows] \
+    tail_y [dict get [dict get $stage2 rows] pair_tail]]]
+
+# latch above the bundle
+lassign [dict get $latch bbox] latch_x1 latch_y1 latch_w latch_h
+set latch_x0 [expr {[dict get $bias2 right] + 2.2}]
+set latch_y0 [expr {[bundle_top STROBE] + 0.5}]
+if {$latch_y0 + $latch_h > $height - 0.3} {
+    error "latch of [format %.2f $latch_h] um does not fit above the bundle"
+}
+box values [ristep::um $latch_x0] [ristep::um $latch_y0] [ristep::um $latch_x0] [ristep::um $latch_y0]
+getcell latch child 0 0 parent [ristep::um $latch_x0] [ristep::um $latch_y0]
+identify xl
+select clear
+
+# risers to the latch inputs
+set rise_o2m [expr {$latch_x0 - 2.4}]
+set rise_strobe [expr {$latch_x0 - 1.6}]
+set rise_o2p [expr {$latch_x0 - 0.8}]
+
+proc latch_pin_y {name} {
+    lassign [dict get $::latch $name] layer x1 y1 x2 y2
+    return [expr {$::latch_y0 + ($y1 + $y2) / 2.0}]
+}
+
+# channel at the right edge
+set channel_x0 [expr {$latch_x0 + $latch_w + 0.6}]
+set x $channel_x0
+set stripes {}
+foreach net {VSS VDD VBN VBP FB1 FB1B EQ1 EQ1B FB2 FB2B EQ2 EQ2B STROBE} {
+    set width [expr {$net in {VDD VSS} ? 1.2 : 0.5}]
+    dict set stripes $net [list $x [expr {$x + $width}]]
+    set x [expr {$x + $width + 0.4}]
+}
+set right [expr {$x - 0.4 + 0.3}]
+proc stripe_x {net} {
+    lassign [dict get $::stripes $net] x1 x2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# rail and tracks from the channel
+ristep::preamp_hbar m1 0.3 [expr {[stripe_x VSS] + 0.5}] $vss_y 0.6
+ristep::preamp_tap_h p 0.5 [expr {$channel_x0 - 0.5}] $vss_y
+ristep::preamp_hbar m2 0.3 [expr {[stripe_x VDD] + 0.5}] [dict get $track_y VDD] 0.6
+set starts [dict create FB1 1.0 FB1B 1.0 EQ1 1.0 EQ1B 1.0 VBN $bias1_x0 VBP $bias1_x0 \
+    FB2 [expr {$axis2 - $outer2}] FB2B [expr {$axis2 - $outer2}] \
+    EQ2 [expr {$axis2 - $outer2}] EQ2B [expr {$axis2 - $outer2}] \
+    STROBE [expr {$rise_strobe - 0.2}]]
+dict for {net x1} $starts {
+    set x2 [stripe_x $net]
+    ristep::preamp_hbar m2 $x1 [expr {$x2 + 0.2}] [dict get $track_y $net] 0.26
+    ristep::preamp_via via2 $x2 [dict get $track_y $net]
+}
+foreach x [list [expr {[stripe_x VSS] - 0.3}] [expr {[stripe_x VSS] + 0.3}]] {
+    ristep::preamp_via {via1 via2} $x $vss_y
+}
+foreach x [list [expr {[stripe_x VDD] - 0.3}] [expr {[stripe_x VDD] + 0.3}]] {
+    ristep::preamp_via via2 $x [dict get $track_y VDD]
+}
+
+# latch supplies and outputs
+foreach net {VSS VDD} {
+    lassign [dict get $latch $net] layer x1 y1 x2 y2
+    set y [expr {$latch_y0 + ($y1 + $y2) / 2.0}]
+    ristep::preamp_hbar m1 [expr {$latch_x0 + $x2 - 0.5}] [expr {[stripe_x $net] + 0.5}] $y 0.5
+    foreach dx {-0.3 0.3} {
+        ristep::preamp_via {via1 via2} [expr {[stripe_x $net] + $dx}] $y
+    }
+}
+foreach net {OUT OUTB} index {3 4} {
+    lassign [dict get $latch $net] layer x1 y1 x2 y2
+    ristep::preamp_hbar m2 [expr {$latch_x0 + $x2 - 0.5}] $right [expr {$latch_y0 + ($y1 + $y2) / 2.0}] 0.32
+    ristep::pin $net m2 [expr {$right - 0.6}] [expr {$latch_y0 + $y1}] $right [expr {$latch_y0 + $y2}] $index output
+}
+
+# Stage 1's outputs rise through its bias block on metal4 and cross above stage 2's
+# capacitors to their bottom-plate strips, which climb to meet them.
+set rise_o1p [expr {[dict get $bias1 right] - 3.0}]
+set rise_o1m [expr {[dict get $bias1 right] - 2.0}]
+set top_o1m 29.0
+set top_o1p 30.2
+ristep::preamp_hbar m4 [dict get $stage1 out_l] [expr {$rise_o1m + 0.25}] 5.5 0.5
+ristep::preamp_hbar m4 [dict get $stage1 out_r] [expr {$rise_o1p + 0.25}] 6.5 0.5
+ristep::preamp_vbar m4 $rise_o1m 5.25 [expr {$top_o1m + 0.25}] 0.5
+ristep::preamp_vbar m4 $rise_o1p 6.25 [expr {$top_o1p + 0.25}] 0.5
+foreach cap {cap_l cap_r} rise [list $rise_o1m $rise_o1p] y [list $top_o1m $top_o1p] {
+    lassign [dict get [dict get $stage2 $cap] strip] x1 y1 x2 y2
+    ristep::rect m4 $x1 $y2 $x2 [expr {$y + 0.25}]
+    ristep::preamp_hbar m4 [expr {$rise - 0.25}] $x2 $y 0.5
+}
+
+# stage 2 outputs to the latch
+ristep::preamp_hbar m4 [dict get $stage2 out_l] [expr {$rise_o2p + 0.25}] 8.4 0.5
+ristep::preamp_hbar m4 [dict get $stage2 out_r] [expr {$rise_o2m + 0.25}] 9.4 0.5
+foreach {x y0 net} [list $rise_o2p 8.4 INP $rise_o2m 9.4 INM $rise_strobe [dict get $track_y STROBE] STROBE] {
+    set y1 [latch_pin_y $net]
+    ristep::preamp_vbar m3 $x $y0 $y1 0.4
+    if {$net eq "STROBE"} {
+        ristep::preamp_via via2 $x $y0
+    } else {
+        ristep::preamp_via via3 $x $y0
+    }
+    ristep::preamp_via via2 $x $y1
+    ristep::preamp_hbar m2 [expr {$x - 0.16}] [expr {$latch_x0 + 0.3}] $y1 0.32
+}
+
+# INP onto the left plate, INM under it on metal2 to the right plate
+set cap_l [dict get $stage1 cap_l]
+set cap_r [dict get $stage1 cap_r]
+set inm_y [expr {[dict get $stage1 landing_y] - 0.3}]
+set inp_y [expr {$inm_y + 0.6 + 3.1}]
+set inm_run [dict get $cap_l cy]
+set inm_x [expr {[lindex [dict get $cap_r m3] 0] + 1.05}]
+ristep::pin INP m3 0 $inp_y 0.6 [expr {$inp_y + 0.6}] 1 input
+ristep::pin INM m3 0 [expr {$inm_y - 0.3}] 0.6 [expr {$inm_y + 0.3}] 2 input
+ristep::preamp_via via2 0.4 $inm_y
+ristep::preamp_vbar m2 0.4 $inm_y $inm_run 0.37
+ristep::preamp_hbar m2 0.4 $inm_x $inm_run 0.37
+ristep::preamp_via via2 $inm_x $inm_run
+
+# stripes
+set index 5
+foreach net {FB1 FB1B FB2 FB2B EQ1 EQ1B EQ2 EQ2B STROBE VBN VBP VDD VSS} {
+    lassign [dict get $stripes $net] x1 x2
+    set class [expr {$net in {VDD VSS} ? "inout" : "input"}]
+    ristep::pin $net m3 $x1 0 $x2 $height $index $class
+    incr index
+}
+
+# inner net names for the benches
+proc inner_label {name layer x y} {
+    box values [ristep::um [expr {$x - 0.1}]] [ristep::um [expr {$y - 0.1}]] \
+        [ristep::um [expr {$x + 0.1}]] [ristep::um [expr {$y + 0.1}]]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+}
+foreach {stage gate_l gate_r out_l out_r} [list $stage1 G1P G1M O1M O1P $stage2 G2M G2P O2P O2M] {
+    set rows [dict get $stage rows]
+    set y [expr {[dict get $rows gate] + 1.0}]
+    inner_label $gate_l m3 [dict get $stage gate_l] $y
+    inner_label $gate_r m3 [dict get $stage gate_r] $y
+    set y [expr {[dict get $rows out_r] + 0.25}]
+    inner_label $out_l m3 [dict get $stage out_l] $y
+    inner_label $out_r m3 [dict get $stage out_r] $y
+}
+
+ristep::finish comparator [dict get $p out]/comparator.gds [list 0 0 $right $height]
+puts "comparator: [format %.2f $right] x $height um"
+foreach stage {1 2} bias [list $bias1 $bias2] {
+    puts "stage $stage bleed: [dict get $bias rows] rows of up to [dict get $bias fingers] fingers"
+}
+quit -noprompt
