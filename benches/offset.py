@@ -19,8 +19,9 @@ ROOT = Path(__file__).parents[1]
 CELL = "slices_1_8_15"
 SLICES = (1, 8, 15)
 BENCH_CELLS = ROOT / "build" / "netlist" / "offset_bench_cells.spice"
-# the slice with the worst nominal offset at tt, which every Monte Carlo sample reports
-MISMATCH_SLICE = 15
+# The slice with the worst nominal offset at tt, which every Monte Carlo sample reports. On the
+# schematic that was slice 15; on the extracted column slice 8 reads about 0.16 mV more.
+MISMATCH_SLICE = 8
 # slices whose nominal offsets differ by less than this count as equally bad
 TIE_V = 0.05e-3
 START_CYCLE = 11.9

@@ -81,7 +81,8 @@ set plan2 [ristep::preamp_plan [stage_spec $p 2 0 $side2 $cap2_gap $pad2 [dict g
 set outer2 [expr {[dict get $plan2 out_x] + 0.4}]
 set axis2 [ristep::preamp_grid [expr {[dict get $bias1 right] + $outer2}]]
 set cap2_right [expr {$axis2 + $side2 + 1.86 + $cap2_gap / 2.0}]
-set bias2_x0 [expr {max($cap2_right + 0.9, $axis2 + $outer2 - 0.1)}]
+# The tail vertical keeps 2 um from O2M's, which it would otherwise load alone.
+set bias2_x0 [expr {max($cap2_right + 0.9, $axis2 + $outer2 + 1.4)}]
 set stage2 [ristep::preamp_stage s2 [stage_spec $p 2 $axis2 $side2 $cap2_gap $pad2 [dict get $p pair2_l] \
     [stage_tracks 2] [bleed_inputs $bias2_x0] [dict get [ristep::preamp_bias_inputs $bias2_x0] tail] \
     [dict create l 8.4 r 9.4]]]
@@ -165,14 +166,43 @@ foreach net {OUT OUTB} index {3 4} {
     ristep::pin $net m2 [expr {$right - 0.6}] [expr {$latch_y0 + $y1}] $right [expr {$latch_y0 + $y2}] $index output
 }
 
+# Two metal4 runs from left to right that swap tracks at every x in twists, so each
+# spends the same length on the track nearer the bundle. At a swap the net on the low
+# track climbs on metal3 under the other, which jogs down on metal4.
+proc twisted_pair {a_x1 a_x2 b_x1 b_x2 low high twists} {
+    set from [dict create a $a_x1 b $b_x1]
+    set level [dict create a $low b $high]
+    foreach x $twists {
+        set up [expr {[dict get $level a] == $low ? "a" : "b"}]
+        set down [expr {$up eq "a" ? "b" : "a"}]
+        ristep::preamp_hbar m4 [dict get $from $up] [expr {$x - 0.75}] $low 0.5
+        ristep::preamp_via via3 [expr {$x - 1.0}] $low
+        ristep::rect m3 [expr {$x - 1.2}] [expr {$low - 0.2}] [expr {$x + 1.2}] [expr {$low + 0.2}]
+        ristep::rect m3 [expr {$x + 0.8}] [expr {$low - 0.2}] [expr {$x + 1.2}] [expr {$high + 0.2}]
+        ristep::preamp_via via3 [expr {$x + 1.0}] $high
+        ristep::preamp_hbar m4 [dict get $from $down] [expr {$x + 0.25}] $high 0.5
+        ristep::preamp_vbar m4 $x $low $high 0.5
+        dict set from $up [expr {$x + 0.75}]
+        dict set level $up $high
+        dict set from $down [expr {$x - 0.25}]
+        dict set level $down $low
+    }
+    ristep::preamp_hbar m4 [dict get $from a] $a_x2 [dict get $level a] 0.5
+    ristep::preamp_hbar m4 [dict get $from b] $b_x2 [dict get $level b] 0.5
+}
+
 # Stage 1's outputs rise through its bias block on metal4 and cross above stage 2's
 # capacitors to their bottom-plate strips, which climb to meet them.
 set rise_o1p [expr {[dict get $bias1 right] - 3.0}]
 set rise_o1m [expr {[dict get $bias1 right] - 2.0}]
 set top_o1m 29.0
 set top_o1p 30.2
-ristep::preamp_hbar m4 [dict get $stage1 out_l] [expr {$rise_o1m + 0.25}] 5.5 0.5
-ristep::preamp_hbar m4 [dict get $stage1 out_r] [expr {$rise_o1p + 0.25}] 6.5 0.5
+# The right-hand output's lower run starts left of its own vertical, past the other
+# output's, so both outputs carry the same wiring load (lengths set from the extracted
+# netlist). The same holds for stage 2 further on.
+twisted_pair [dict get $stage1 out_l] [expr {$rise_o1m + 0.25}] \
+    [expr {[dict get $stage1 out_l] - 1.0}] [expr {$rise_o1p + 0.25}] 5.5 6.5 \
+    [list [expr {[dict get $stage1 out_r] + 2.3}] [expr {$rise_o1p - 6.0}]]
 ristep::preamp_vbar m4 $rise_o1m 5.25 [expr {$top_o1m + 0.25}] 0.5
 ristep::preamp_vbar m4 $rise_o1p 6.25 [expr {$top_o1p + 0.25}] 0.5
 foreach cap {cap_l cap_r} rise [list $rise_o1m $rise_o1p] y [list $top_o1m $top_o1p] {
@@ -182,8 +212,11 @@ foreach cap {cap_l cap_r} rise [list $rise_o1m $rise_o1p] y [list $top_o1m $top_
 }
 
 # stage 2 outputs to the latch
-ristep::preamp_hbar m4 [dict get $stage2 out_l] [expr {$rise_o2p + 0.25}] 8.4 0.5
-ristep::preamp_hbar m4 [dict get $stage2 out_r] [expr {$rise_o2m + 0.25}] 9.4 0.5
+# stage 2's swaps sit in the bias block, clear of its tail, VBP and VDD verticals
+set tail2_x [dict get [ristep::preamp_bias_inputs $bias2_x0] tail]
+twisted_pair [dict get $stage2 out_l] [expr {$rise_o2p + 0.25}] \
+    [expr {[dict get $stage2 out_r] - 14.0}] [expr {$rise_o2m + 0.25}] 8.4 9.4 \
+    [list [expr {$tail2_x + 1.7}] [expr {$latch_x0 - 4.5}]]
 foreach {x y0 net} [list $rise_o2p 8.4 INP $rise_o2m 9.4 INM $rise_strobe [dict get $track_y STROBE] STROBE] {
     set y1 [latch_pin_y $net]
     ristep::preamp_vbar m3 $x $y0 $y1 0.4
@@ -209,6 +242,13 @@ ristep::preamp_via via2 0.4 $inm_y
 ristep::preamp_vbar m2 0.4 $inm_y $inm_run 0.37
 ristep::preamp_hbar m2 0.4 $inm_x $inm_run 0.37
 ristep::preamp_via via2 $inm_x $inm_run
+
+# INP gets the mirror image of that metal2 on its own plate, to load both inputs alike
+set mirror1 [expr {2.0 * [ristep::preamp_grid $axis1]}]
+set inp_run [expr {$inm_run - 1.0}]
+ristep::preamp_vbar m2 [expr {$mirror1 - 0.4}] $inm_y $inp_run 0.37
+ristep::preamp_hbar m2 [expr {$mirror1 - $inm_x}] [expr {$mirror1 - 0.4}] $inp_run 0.37
+ristep::preamp_via via2 [expr {$mirror1 - $inm_x}] $inp_run
 
 # stripes
 set index 5

@@ -125,8 +125,8 @@ proc ristep::preamp_gate_to {device k side y} {
     ristep::preamp_via via1 $x $y
 }
 
-# Substrate or well tie along a vertical centre line: tap, local interconnect and metal1
-proc ristep::preamp_tap {kind x y1 y2} {
+# Substrate or well tie: tap and local interconnect over the body, contacts over the inner box
+proc ristep::preamp_tie {kind body inner} {
     if {$kind eq "p"} {
         set diff psd
         set contact psc
@@ -134,26 +134,25 @@ proc ristep::preamp_tap {kind x y1 y2} {
         set diff nsd
         set contact nsc
     }
-    ristep::rect $diff [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    ristep::rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    ristep::rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
-    ristep::rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    ristep::rect $diff {*}$body
+    ristep::rect li {*}$body
+    ristep::rect $contact {*}$inner
+    ristep::rect mcon {*}$inner
+}
+
+# Tie along a vertical centre line, with its metal1
+proc ristep::preamp_tap {kind x y1 y2} {
+    set x1 [expr {$x - 0.085}]
+    set x2 [expr {$x + 0.085}]
+    ristep::preamp_tie $kind [list $x1 $y1 $x2 $y2] [list $x1 [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]]
     ristep::rect m1 [expr {$x - 0.115}] [expr {$y1 + 0.24}] [expr {$x + 0.115}] [expr {$y2 - 0.24}]
 }
 
 # Horizontal tie, for the rail along the bottom edge
 proc ristep::preamp_tap_h {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set diff psd
-        set contact psc
-    } else {
-        set diff nsd
-        set contact nsc
-    }
-    ristep::rect $diff $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    ristep::rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    ristep::rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    ristep::rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    set y1 [expr {$y - 0.085}]
+    set y2 [expr {$y + 0.085}]
+    ristep::preamp_tie $kind [list $x1 $y1 $x2 $y2] [list [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y2]
 }
 
 # MiM capacitor centred on (cx, cy); flipped puts its bottom-plate contact strip on the left.
@@ -444,6 +443,10 @@ proc ristep::preamp_stage {prefix s} {
     ristep::preamp_reach_track reach bleed_l [dict get $bleed_x l]
     ristep::preamp_reach_track reach bleed_r [dict get $bleed_x r]
     ristep::preamp_reach_track reach pair_tail $tail_x
+    # The pair's right output track and the tail track leave to the right, so each gets a
+    # stub on the left that mirrors what it passes there.
+    ristep::preamp_reach_track reach pair_out_r [expr {2.0 * $axis - [lindex $columns 4]}]
+    ristep::preamp_reach_track reach pair_tail [expr {$axis - $gate_x - 0.3}]
     foreach {x pad_y_gate} [list $gate_l [dict get $pair pad_bottom] $gate_r [dict get $pair pad_top]] {
         ristep::preamp_vbar m3 $x [dict get $row_y gate] $landing_y 0.4
         ristep::preamp_via via2 $x [dict get $row_y gate]
@@ -452,7 +455,8 @@ proc ristep::preamp_stage {prefix s} {
     }
     ristep::preamp_hbar m2 [expr {min([lindex $gates 3], $gate_l) - 0.16}] [expr {max([lindex $gates 3], $gate_l) + 0.16}] \
         [dict get $pair pad_bottom] 0.26
-    ristep::preamp_hbar m2 [expr {min([lindex $gates 1], $gate_r) - 0.16}] [expr {max([lindex $gates 1], $gate_r) + 0.16}] \
+    # the upper bar reaches over gate 0 as well, to mirror the lower one
+    ristep::preamp_hbar m2 [expr {min(2.0 * $axis - [lindex $gates 3], $gate_r) - 0.16}] [expr {max([lindex $gates 1], $gate_r) + 0.16}] \
         [dict get $pair pad_top] 0.26
     foreach {x half} [list $out_l l $out_r r] {
         set top [dict get $row_y pair_out_$half]
@@ -769,5 +773,5 @@ proc ristep::preamp_bias {prefix b} {
         ristep::preamp_via via2 $vdd_x $y
     }
 
-    return [dict create right $right top $well_y2 fingers $fingers rows [llength $plan]]
+    return [dict create right $right top $well_y2 fingers $fingers rows [llength $plan] cx $cx]
 }

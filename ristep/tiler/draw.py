@@ -63,10 +63,11 @@ def _at_bottom(boxes: list, where: Path, what: str) -> tuple:
     return found[0][0], found[0][2]
 
 
-def read_leaf(path: Path, name: str) -> Leaf:
+def read_cell(path: Path, name: str, what: str = "leaf GDS") -> tuple:
+    """The library of a GDS and its cell of the given name."""
     path = Path(path)
     if not path.is_file():
-        raise DrawError(f"{path}: no leaf GDS (run make first)")
+        raise DrawError(f"{path}: no {what} (run make first)")
     try:
         library = gdstk.read_gds(str(path))
     except Exception as error:
@@ -74,6 +75,11 @@ def read_leaf(path: Path, name: str) -> Leaf:
     cell = next((c for c in library.cells if c.name == name), None)
     if cell is None:
         raise DrawError(f"{path}: no cell {name}")
+    return library, cell
+
+
+def read_leaf(path: Path, name: str) -> Leaf:
+    library, cell = read_cell(path, name)
     boundary = _flat(cell, BOUNDARY, depth=0)
     if len(boundary) != 1 or boundary[0][:2] != (0, 0):
         raise DrawError(f"{path}: {name} needs one boundary rectangle from the origin")

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from ..netlist import COLUMN_SLICES
-from .draw import BOUNDARY, LABEL, M1, M2, M3, M4, PIN, VIA1, VIA2, DrawError, _flat, _merge_leaves
+from .draw import BOUNDARY, LABEL, M1, M2, M3, M4, PIN, VIA1, VIA2, DrawError, _flat, _merge_leaves, read_cell
 
 VIA3 = (70, 44)
 CAPM = (89, 44)
@@ -138,16 +138,7 @@ def _find_pin(cell: gdstk.Cell, name: str, layer: tuple, path: Path) -> tuple:
 
 
 def read_block(path: Path, name: str, pins: dict) -> Block:
-    path = Path(path)
-    if not path.is_file():
-        raise DrawError(f"{path}: no leaf GDS for {name} (run make first)")
-    try:
-        library = gdstk.read_gds(str(path))
-    except Exception as error:
-        raise DrawError(f"{path}: unreadable GDS ({error})") from None
-    cell = next((c for c in library.cells if c.name == name), None)
-    if cell is None:
-        raise DrawError(f"{path}: no cell {name}")
+    library, cell = read_cell(path, name, f"leaf GDS for {name}")
     boundary = _flat(cell, BOUNDARY, depth=0)
     if len(boundary) != 1:
         raise DrawError(f"{path}: {name} needs exactly one boundary rectangle on {BOUNDARY[0]}/{BOUNDARY[1]}")

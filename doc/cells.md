@@ -1,6 +1,6 @@
 # Leaf cells
 
-Every block of adc8 is tiled from eight leaf cells, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3.5 l 3.5 pitch_x 6.5 pitch_y 5.7" cells/magic.sh cap_unit`). `make` takes them from the sizing engine's build/design/adc8.json through `ristep params CELL` (doc/engine.md), and tests/test_cell_sizes.py fails when a hand-written schematic no longer has the engine's sizes. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
+Every block of adc8 is tiled from eight leaf cells and three larger blocks, each drawn by a Magic Tcl script in cells/ that calls Magic's sky130 device generators. The schematics beside them are written by hand. Sizes are Tcl parameters, passed as a Tcl dict in the environment variable RISTEP_PARAMS (for example `RISTEP_PARAMS="w 3.5 l 3.5 pitch_x 6.5 pitch_y 5.7" cells/magic.sh cap_unit`). `make` takes them from the sizing engine's build/design/adc8.json through `ristep params CELL` (doc/engine.md), and tests/test_cell_sizes.py fails when a hand-written schematic no longer has the engine's sizes. An unknown parameter or a pitch that cannot hold the device stops the script with an error and no GDS is written.
 
 | Cell | Devices | Ports | Size (um) |
 |---|---|---|---|
@@ -14,6 +14,14 @@ Every block of adc8 is tiled from eight leaf cells, each drawn by a Magic Tcl sc
 | switch_reset_mid | nfet_01v8_lvt 2/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 5.09 |
 
 The sizes are the engine's present choice (doc/engine.md).
+
+Three larger blocks are drawn the same way, with their schematics written by the netlister rather than by hand (doc/comparator.md). Their sizes also come from `ristep params`, which works out each MiM's side as the netlister does.
+
+| Cell | Script | Ports | Size (um) |
+|---|---|---|---|
+| latch | cells/latch.tcl, drawing in cells/latch_cell.tcl | INP, INM, STROBE, OUT, OUTB (m2), VDD, VSS (m1 rails) | 33.85 x 15.03 |
+| comparator | cells/comparator.tcl, stages in cells/preamp.tcl, the latch as a subcell | INP, INM (m3), OUT, OUTB (m2), thirteen full-height m3 stripes for the phase, bias and supply lines | 199.27 x 38.0 |
+| bias | cells/bias.tcl | IBIAS, VBP, VDD, VSS (m3, top edge) | 104.57 x 60.66 |
 
 ## Capacitor unit
 

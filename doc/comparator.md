@@ -1,6 +1,6 @@
 # Comparator
 
-Each of the fifteen slices has one comparator: two auto-zeroed preamp stages coupled by MiM capacitors, and a strobed latch behind them. The netlister (`ristep netlist`, ristep/netlist.py) writes it from the sizes in build/design/adc8.json, together with the bias block, any slice k, the test column of slices 1, 8 and 15 that the offset bench simulates, and the bench's own copies of the other slices (build/netlist/offset_bench_cells.spice). Nothing of the comparator is laid out yet, so every figure below is from the schematic.
+Each of the fifteen slices has one comparator: two auto-zeroed preamp stages coupled by MiM capacitors, and a strobed latch behind them. The netlister (`ristep netlist`, ristep/netlist.py) writes it from the sizes in build/design/adc8.json, together with the bias block, any slice k, the test column of slices 1, 8 and 15 that the offset bench simulates, and the bench's own copies of the other slices (build/netlist/offset_bench_cells.spice). The comparator, its latch and the bias block are Magic Tcl leaves, and the tiler assembles the slices and the test column from them (Layout, below). The offset rows are signed off on the extracted test column; the figures of the schematic are kept beside those of the layout.
 
 ## Circuit
 
@@ -66,6 +66,20 @@ The tail and bleed units are 4/16 and 2.5/10 um, where they were 1/4 um. At 90% 
 Both stages are equalised for the first four cycles of the acquisition. S1's reset kicks the stage-1 gate on the array's side by up to 0.8 V when the bottom plates go from the previous conversion's references to the new input, and the replica's side sees no such kick. The equaliser, through the closed feedback switches, removes the difference of the kick at once; without it, and with the regular feedback PMOS, slice 15 kept 12 mV at VIN of the previous conversion at ss_cold (16 mV with the design of commit 2a4a944).
 
 The step-1 timing did not change. With the string loaded by all fifteen slices, slices 4 and 12 at ss_cold decide right half an LSB either side of their taps (case 4 of the review).
+
+## Layout
+
+![comparator](pictures/comparator.png)
+
+The comparator is one row, 38 um tall (cells/comparator.tcl, with the stages drawn by cells/preamp.tcl). From left to right it holds stage 1, its bias block, stage 2, its bias block, the latch and a channel of thirteen metal3 stripes that carry FB1, FB1B, FB2, FB2B, EQ1, EQ1B, EQ2, EQ2B, STROBE, VBN, VBP, VDD and VSS over the full height, so that slices stacked in a column share them by abutment. The control and bias lines reach the devices along a bundle of metal2 tracks at the bottom, under a VSS rail with a substrate tie, and no switching line passes the coupling capacitors.
+
+Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, five tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
+
+![slice 5](pictures/slice_k05.png)
+
+A slice is one row of 288.95 x 79.42 um, the same for every k (ristep/tiler/slice.py). The per-slice inputs VIN, TK, TM, VHI and VLO enter at the left edge on metal2. The bottom-plate gates sit in rows by source (VIN, TK, VHI, VLO) and columns by net (N8, NH, NL) beside a channel of metal3 stripes for ACQ, ACQB, STEP1, STEP1B, STEP2, STEP2B, RST, RSTB, VDD and VSS. The 4-bit array sits over the replica, S1 and its copy sit just past the two top-plate exits, and TOP and DUMMY reach the comparator by identical paths (10.9 um of metal4, 17.8 um of metal3, 3.8 um across), with RST and RSTB brought to the two reset gates from above and below so that neither crosses a top plate. The comparator's stripes are carried to the row's top and bottom edges. The test column stacks slices 1, 8 and 15 over the bias block (288.95 x 303.9 um), with IBIAS joined to the VBN stripe. The fifteen slices together would take about 0.34 mm2, over the plan's 0.13 mm2 and the stretch row's 0.15 mm2; about half of each row is empty beside the comparator, because the array is stacked over the replica.
+
+All three leaves, the fifteen slices and the column pass drc, lvs and pex. LVS merges parallel devices, so it cannot tell one wide finger from several unit fingers, and the first drawing passed with each side's bleed as two fingers of 11.25 um. The kit's pfet_01v8 does not scale a finger's current with its width across that range: with a 10 nA reference unit of 2.5/10 um, a 2.5/10 um copy carries 9.98 nA and an 11.25/10 um finger 25.1 nA, where 4.5 units would carry 45 nA. On the extracted column the bleed came to about half the pair current, the stage gains fell from about 9 to 1.9, and the nominal offset at ff_hot was 5.09 mV. Every mirror device is now drawn as unit fingers, and tests/test_cells.py builds a comparator with unequal unit counts and fails on any bleed or tail finger that is not exactly one unit wide.
 
 ## Acquisition bench
 
