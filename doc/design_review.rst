@@ -59,8 +59,8 @@ Findings
        starting point it gives 0.77 mV, checked by hand in
        tests/test_engine_hand.py, and at its own choice 0.25 mV or less at
        every corner, with the gate swing inside its bounds. The offset rows
-       and offset-sigma goals are not built yet: they come with the
-       comparator's offset bench
+       and offset-sigma goals run on the extracted test column (section On
+       the laid-out column)
    * - 4
      - The linearity bench drew its offsets and tap error from the engine's
        predictions, so a measured tap error of 0.20 LSB passed its own row
@@ -97,9 +97,8 @@ Findings
        miss if it escapes.
      - The phase table lives in design/adc8.toml and ristep/phases.py writes
        the offset bench's sources from it (tests/test_phases.py). The
-       generated sequencer decode comes with the logic macro and sequencer,
-       and the ``[[fault]]`` entries with the laid-out slice, once the offset
-       rows are met there
+       generated sequencer decode comes with the logic macro and sequencer.
+       Both ``[[fault]]`` entries exist (section On the laid-out column)
    * - 7
      - Equation 4.19 alone predicts 404 fF of array load where the string
        sees about 0.7 pF, a 42% miss against the 30% row.
@@ -397,3 +396,79 @@ signoff/adc8.toml`` at commit b8326eb unless another is named.
        by up to 0.55 V, whose effect on step 1 no bench measures yet; the
        locked pending list has no row for it, so it stands here and in
        doc/comparator.md
+
+On the laid-out column
+----------------------
+
+The comparator, the fifteen slices and the test column are laid out and pass
+drc, lvs and pex, and the offset bench runs on the extracted test column
+(doc/comparator.md, Layout and Extracted column). The figures below are from
+``signoff run signoff/adc8.toml`` in ``.ci/run`` on a clean clone of commit
+0efa8df.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Finding or case
+     - What covers it on the extracted column, and its status
+   * - Finding 2
+     - Every nominal run drives the first step hard in both directions before
+       each second-step search, with the references settling from 0.35 V.
+       The recovery term (half the bottom-top difference) is at most 0.07 mV
+       at tt, ff_hot and ff_low and 0.33 mV at ss_cold, where the preamp lags
+       the settling references as on the schematic
+   * - Finding 3
+     - The engine refers every term through both dividers; the offset rows
+       and goals compare it with the extracted column. offset_corners passes
+       at every corner (worst 1.121 mV, ff_hot). The offset row fails at
+       2.017 mV (mean 0.780 mV, sigma 0.412 mV) and stays in
+       ``adc8:spec:offset``; offset_sigma_error_pct reads 60.9% and
+       offset_worst_slice_mv 2.357 mV, both open
+   * - Finding 6
+     - Both faults are ``[[fault]]`` entries. feedback_released_together
+       patches the phase table and names offset_corners;
+       input_pair_l_halved patches the netlister's comparator and the Magic
+       leaf and names the offset row, because signoff's faults check cannot
+       name a goal. On the schematic neither was caught (doc/comparator.md,
+       Planted faults); their results on the extracted column are listed in
+       ``adc8:faults:*``
+   * - Finding 10
+     - The secant and the bisection of the latch's flip run in every segment
+       of every nominal run; the latch's share at VIN is printed per slice.
+       The one-time cross-check (``benches/offset_crosscheck.py``) has not
+       been repeated on the extracted column
+   * - Second review, case 1
+     - Both stages equalised in both steps; covered as finding 2 above
+   * - Second review, case 2
+     - Unchanged: the rule is in ``todo:bench:linearity``. The extracted
+       column's offsets differ by up to 0.27 mV between slices in one segment
+       (ff_hot)
+   * - Second review, case 3
+     - The latch's flip is in ``residual_mv``; on the extracted column its
+       share at VIN is 0.003 to 0.162 mV nominally and 0.163 mV sigma in the
+       Monte Carlo (slice 8), larger than on the schematic because the stage
+       gains at strobe 2 are lower
+   * - As-built review, cases 1 and 6 (A1)
+     - The tt run checks that the Monte Carlo's slice is the worst nominal
+       one within 0.05 mV. On the extracted column that is slice 8, which
+       the Monte Carlo now reports; the goal offset_worst_slice_mv is open
+       (above)
+   * - As-built review, case 2 (A4)
+     - Slices 1, 8 and 15 in three segments at every corner; the largest
+       spread within one slice is 0.88 mV at ss_cold (slice 15), 0.13 mV at
+       ff_hot and 0.10 mV at ff_low
+   * - As-built review, case 3 (A3)
+     - ff_low runs on the extracted column: 0.913 mV, with 0.10 mV between
+       slice 1's bottom and top segments
+   * - As-built review, case 4 (A2)
+     - At ss_cold slices 4 and 12 decide right half an LSB either side of
+       their taps, with first-step offsets of -0.841 and 1.084 mV; those two
+       slices are the schematic's whole slices in the bench, not extracted
+   * - As-built review, case 5
+     - The cross-check was not repeated on the extracted column
+   * - As-built review, case 7 (A5)
+     - Engine only; unchanged by the layout
+   * - As-built review, found here
+     - The acquisition bench runs on the schematic only; the extracted
+       slices are not in it

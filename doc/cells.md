@@ -20,7 +20,7 @@ Three larger blocks are drawn the same way, with their schematics written by the
 | Cell | Script | Ports | Size (um) |
 |---|---|---|---|
 | latch | cells/latch.tcl, drawing in cells/latch_cell.tcl | INP, INM, STROBE, OUT, OUTB (m2), VDD, VSS (m1 rails) | 33.85 x 15.03 |
-| comparator | cells/comparator.tcl, stages in cells/preamp.tcl, the latch as a subcell | INP, INM (m3), OUT, OUTB (m2), thirteen full-height m3 stripes for the phase, bias and supply lines | 199.27 x 38.0 |
+| comparator | cells/comparator.tcl, stages in cells/preamp.tcl, the latch as a subcell | INP, INM (m3), OUT, OUTB (m2), thirteen full-height m3 stripes for the phase, bias and supply lines | 200.77 x 38.0 |
 | bias | cells/bias.tcl | IBIAS, VBP, VDD, VSS (m3, top edge) | 104.57 x 60.66 |
 
 ## Capacitor unit

@@ -73,11 +73,11 @@ The step-1 timing did not change. With the string loaded by all fifteen slices, 
 
 The comparator is one row, 38 um tall (cells/comparator.tcl, with the stages drawn by cells/preamp.tcl). From left to right it holds stage 1, its bias block, stage 2, its bias block, the latch and a channel of thirteen metal3 stripes that carry FB1, FB1B, FB2, FB2B, EQ1, EQ1B, EQ2, EQ2B, STROBE, VBN, VBP, VDD and VSS over the full height, so that slices stacked in a column share them by abutment. The control and bias lines reach the devices along a bundle of metal2 tracks at the bottom, under a VSS rail with a substrate tie, and no switching line passes the coupling capacitors.
 
-Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, five tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
+Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, five tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. Both stages' outputs run on as twisted pairs that swap tracks twice, so that each net spends the same length beside the control lines, and the input and control wiring couples equally onto both halves (Extracted column, below). The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
 
 ![slice 5](pictures/slice_k05.png)
 
-A slice is one row of 288.95 x 79.42 um, the same for every k (ristep/tiler/slice.py). The per-slice inputs VIN, TK, TM, VHI and VLO enter at the left edge on metal2. The bottom-plate gates sit in rows by source (VIN, TK, VHI, VLO) and columns by net (N8, NH, NL) beside a channel of metal3 stripes for ACQ, ACQB, STEP1, STEP1B, STEP2, STEP2B, RST, RSTB, VDD and VSS. The 4-bit array sits over the replica, S1 and its copy sit just past the two top-plate exits, and TOP and DUMMY reach the comparator by identical paths (10.9 um of metal4, 17.8 um of metal3, 3.8 um across), with RST and RSTB brought to the two reset gates from above and below so that neither crosses a top plate. The comparator's stripes are carried to the row's top and bottom edges. The test column stacks slices 1, 8 and 15 over the bias block (288.95 x 303.9 um), with IBIAS joined to the VBN stripe. The fifteen slices together would take about 0.34 mm2, over the plan's 0.13 mm2 and the stretch row's 0.15 mm2; about half of each row is empty beside the comparator, because the array is stacked over the replica.
+A slice is one row of 290.45 x 79.42 um, the same for every k (ristep/tiler/slice.py). The per-slice inputs VIN, TK, TM, VHI and VLO enter at the left edge on metal2. The bottom-plate gates sit in rows by source (VIN, TK, VHI, VLO) and columns by net (N8, NH, NL) beside a channel of metal3 stripes for ACQ, ACQB, STEP1, STEP1B, STEP2, STEP2B, RST, RSTB, VDD and VSS. The 4-bit array sits over the replica, S1 and its copy sit just past the two top-plate exits, and TOP and DUMMY reach the comparator by identical paths (10.9 um of metal4, 17.8 um of metal3, 3.8 um across), with RST and RSTB brought to the two reset gates from above and below so that neither crosses a top plate. The comparator's stripes are carried to the row's top and bottom edges. The test column stacks slices 1, 8 and 15 over the bias block (290.45 x 303.92 um), with IBIAS joined to the VBN stripe. The fifteen slices together would take about 0.34 mm2, over the plan's 0.13 mm2 and the stretch row's 0.15 mm2; about half of each row is empty beside the comparator, because the array is stacked over the replica.
 
 All three leaves, the fifteen slices and the column pass drc, lvs and pex. LVS merges parallel devices, so it cannot tell one wide finger from several unit fingers, and the first drawing passed with each side's bleed as two fingers of 11.25 um. The kit's pfet_01v8 does not scale a finger's current with its width across that range: with a 10 nA reference unit of 2.5/10 um, a 2.5/10 um copy carries 9.98 nA and an 11.25/10 um finger 25.1 nA, where 4.5 units would carry 45 nA. On the extracted column the bleed came to about half the pair current, the stage gains fell from about 9 to 1.9, and the nominal offset at ff_hot was 5.09 mV. Every mirror device is now drawn as unit fingers, and tests/test_cells.py builds a comparator with unequal unit counts and fails on any bleed or tail finger that is not exactly one unit wide.
 
@@ -95,11 +95,42 @@ For each slice and each input segment (the bottom, the eighth and the top one, s
 
 The project adds a corner for this bench, ff_low (ff, 85 C, 1.62 V, low resistance and capacitance), the crossing at which S1 leaks most. The bench takes the engine's figures for the string and its load from the engine corner of the same process and temperature, ff_hot.
 
-A Monte Carlo sample simulates the test column on the bare string, with the latch's flip found in the bottom segment and referred to the others through the ratio of the measured gains, and reports slice 15, the slice with the worst nominal offset at tt (within 0.05 mV; the tt run fails when another slice is worse by more). The other slices are printed beside it.
+A Monte Carlo sample simulates the test column on the bare string, with the latch's flip found in the bottom segment and referred to the others through the ratio of the measured gains, and reports slice 8, the slice with the worst nominal offset at tt on the extracted column (within 0.05 mV; the tt run fails when another slice is worse by more). On the schematic that was slice 15. The other slices are printed beside it, and the engine's predicted sigma is its figure for slice 8, with that slice's reset gate.
 
 Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20 ns step limit. At ngspice's default charge tolerance of 10 fC the truncation-error control ignores the reset switch's charge (about 0.1 fC), and on a bare tap the offset's sensitivity to the switch's threshold came out 2.6 times too large. These settings agree with reltol 2e-5 within 10 uV at tt and ss_cold. Monte Carlo samples use trapezoidal integration at reltol 2e-3 and a 40 ns limit; on the loaded string their sigma agreed with the tight settings within 5% over 16 samples. A transient that fails with the fast settings is run again with gear. A run whose operating point did not converge, so that ngspice fell back to a pseudo-transient start, fails. In each of the four nominal runs at commit c7e7e39 the first transient started that way, with the bias line VBP at VDD, because the load slices' stage-1 gates had no DC path; they now have 1 TOhm to VSS, and the secant's first point and its decision are sound.
 
-## Figures
+## Extracted column
+
+From `signoff run signoff/adc8.toml` in `.ci/run` on a clean clone of commit 0efa8df (6 cores), on the test column extracted by signoff's pex with wiring capacitance. offset_corners passes at every corner; the Monte Carlo row fails.
+
+| Figure | tt | ss_cold | ff_hot | ff_low |
+|---|---|---|---|---|
+| residual offset, slice 1, bottom, eighth and top segment | 0.644, 0.650, 0.644 mV | 0.654, 0.777, 0.010 mV | 0.949, 0.954, 0.954 mV | 0.659, 0.689, 0.756 mV |
+| residual offset, slice 8 | 0.804, 0.780, 0.779 mV | 0.762, 0.922, 0.143 mV | 1.121, 1.099, 1.102 mV | 0.912, 0.909, 0.913 mV |
+| residual offset, slice 15 | 0.585, 0.622, 0.649 mV | 0.605, 0.859, -0.026 mV | 0.854, 0.894, 0.988 mV | 0.678, 0.712, 0.730 mV |
+| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -0.841, 1.084 mV (both right) | | |
+| residual_mv, the worst of the run (offset_corners) | 0.803 mV (slice 8) | 1.084 mV (slice 12, first step) | 1.121 mV (slice 8) | 0.913 mV (slice 8) |
+| stage gains A1, A2 at the null, slice 8, bottom segment (schematic in brackets) | 7.90, 5.38 (9.79, 9.25) | 8.50, 6.77 (10.03, 9.84) | 7.74, 4.98 (9.49, 8.77) | 7.20, 4.77 (8.96, 8.28) |
+| gain from VIN to the stage-2 output at strobe 2, slice 8 | 16.5 (40.1) | 23.0 (46.6) | 12.8 (36.4) | 11.8 (30.5) |
+| latch's share at VIN, slice 8, bottom segment | 0.108 mV | 0.003 mV | 0.162 mV | 0.124 mV |
+| comparator supply current in step 2 | 419 nA | | 426 nA | 417 nA |
+| transients, wall time on one core | 24, 174 s | 33, 425 s | 24, 181 s | 24, 178 s |
+
+The offsets are now nearly the same in every slice and segment and carry a common part of 0.6 to 1.1 mV that the schematic does not have. That part comes from the comparator's parasitics. In diagnostic runs on edited copies of the extracted netlist at tt (slice 8, latch bisected in the bottom segment, bare string), made before the outputs were drawn symmetric, the offset was 1.20 mV with every parasitic, 0.12 mV with none, 0.90 mV with the outputs' total capacitances evened out by added capacitors, and 0.29 mV with every comparator parasitic replaced by the mean of itself and its mirror image. The layout was then redrawn with both stages' outputs as twisted pairs of equal length and the inputs and control lines coupling equally onto both halves, which brought slice 8's bottom segment at tt from 1.19 to 0.80 mV (`signoff sim signoff/adc8.toml offset --corner tt` on the working tree before and after); the bleed tracks are what is left (Open points). The diagnostic scripts were one-off and are not kept.
+
+Monte Carlo, 40 samples of the test column at tt, reporting slice 8, the worst nominal slice at tt:
+
+| Figure | Slice 1 | Slice 8 (reported) | Slice 15 | Engine (slice 8) |
+|---|---|---|---|---|
+| residual offset sigma | 0.309 mV | 0.412 mV (offset_sigma) | 0.623 mV | 0.256 mV |
+| residual offset mean | 0.625 mV | 0.780 mV (offset_mean) | 0.637 mV | 0 |
+| lowest and highest sample | 0.083, 1.462 mV | -0.093, 1.464 mV | -0.899, 1.924 mV | |
+| latch's share at VIN, sigma | 0.142 mV | 0.163 mV | 0.184 mV | 0.061 mV |
+| mean + 3 sigma, the offset row | | 2.017 mV (limit 1.5 mV) | | |
+
+Stage-1 offset sigma (pair_offset_sigma) is 0.909 mV against the engine's 1.005 mV, so the goal pair_offset_sigma_error_pct passes at 9.5%. The goal offset_worst_slice_mv reads 1.121 + 3 x 0.412 = 2.357 mV against 1.5 mV, and offset_sigma_error_pct 60.9% against 30%. The stage gains over all samples and slices run from 6.6 to 9.5 (stage 1) and 5.0 to 5.8 (stage 2). A sample takes 16 to 25 s on one core, 735 s for the 40.
+
+## Figures on the schematic
 
 From `signoff run signoff/adc8.toml` at commit b8326eb (schematic; the offset rows stay under their locked pending rows until the layout exists). Engine figures are from `ristep size design/adc8.toml` at the same commit.
 
@@ -175,10 +206,34 @@ It was run on the ss_cold and tt runs of commit b8326eb, from copies of their ru
 
 The two agree within 20 uV at both corners, inside the 0.05 mV that the review's case 5 asks for; the same check on the runs of commit 2a4a944 agreed within 21 uV. At commit 79a9948 the bench read up to 0.25 mV more than this bisection at ss_cold (slice 8, high first step). That bench bisected the flip only after the low first step and referred it to the high one through the ratio of the gains, and the comparator then kept several mV of the previous conversion at ss_cold; both have changed since, and their shares in the former disagreement were not measured apart. Each cross-check took 45 transients.
 
+## Planted faults
+
+Two faults test the comparator, each a patch in tests/faults/ that signoff's faults check applies to a copy of the project.
+
+| Fault | Patch | Row it names |
+|---|---|---|
+| feedback_released_together | stage 2's feedback switches open with stage 1's, at the end of the acquisition, in the phase table of design/adc8.toml | offset_corners |
+| input_pair_l_halved | the stage-1 pair at half its length in the netlister's comparator and in cells/comparator.tcl; the engine's sizes stay | offset |
+
+The plan names the pair-offset goal as the catch of the second fault. Signoff's faults check cannot name a goal, so the entry names the offset row whose samples that goal reads.
+
+Neither was caught on the schematic. With `signoff sim signoff/adc8.toml offset --corner tt --schematic` on copies of the working tree at commit e41ce0c, each with its patch:
+
+| Figure at tt | Without fault (run at b8326eb) | feedback_released_together | input_pair_l_halved |
+|---|---|---|---|
+| nominal offset | 0.039 mV | 0.035 mV | 0.043 mV |
+| Monte Carlo sigma, slice 15 | 0.1396 mV | 0.1399 mV | 0.1432 mV |
+| offset row, mean + 3 sigma | -0.421 mV | -0.422 mV | -0.453 mV |
+| pair_offset_sigma (engine 1.005 mV) | 0.906 mV | 0.906 mV | 1.238 mV, 23% over the engine |
+
+Releasing both stages together changes nothing that the bench can see, because stage 1's feedback gates (0.42/0.15 and 0.42/0.5 um) inject too little charge for its release to matter; staging the release buys nothing at these sizes. Halving the pair length raises the pair's sigma by 1.37, close to the square root of two, but the 40 samples of the unfaulted design sit 10% under the engine's figure, so the faulted one lands 23% over it, inside the goal's 30%; the auto-zero removes the pair's offset from the residual.
+
+On the extracted column (the faults check of the same `.ci/run` at commit 0efa8df), feedback_released_together gave 0.768, 1.057, 1.097 and 0.884 mV at tt, ss_cold, ff_hot and ff_low against 0.803, 1.084, 1.121 and 0.913 mV without it, so offset_corners still passes and the fault is not caught. input_pair_l_halved cannot be judged there, because the offset row fails without it: with the fault it read 1.747 mV (mean 0.735 mV, sigma 0.337 mV) against 2.017 mV without, and the pair's sigma rose from 0.909 to 1.097 mV, 9% over the engine's 1.005 mV, so the pair-offset goal would not have caught it either. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
+
 ## Open points
 
 - The engine's latch constant is 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py` (24.9 ns simulated at ss_cold against 1.41 ns, run at commit 79a9948; the latch has not changed since). It evaluates both pairs at half the supply, while in the simulated latch the cross-coupled NMOS is degenerated by the input pair and the PMOS pair only joins late. The prediction row for the latch comes with the prediction bench.
-- The engine predicts 0.256 mV of offset sigma for every slice; the Monte Carlo gives 0.140 to 0.221 mV. Its S1 term takes both of S1's devices as conducting, which holds only for a slice in the middle of the string, and its latch term is 0.061 mV where the simulated share is 0.08 to 0.13 mV. The goal offset_sigma_error_pct compares the two on the laid-out slice.
+- The engine now gives each slice its own S1 term: only a device whose channel is inverted at the slice's mirror tap injects a mismatched charge (ristep/sizing/engine.py, with a logistic share of the channel charge around threshold). At tt that is 0.170 mV for slice 15, whose reset PMOS is off at 0.375 V, and 0.256 mV for slice 8, against 0.140 and 0.221 mV on the schematic's Monte Carlo. For slice 1 the engine's 0.249 mV is still 48% over the schematic's 0.168 mV: its S1 term puts half of each channel's charge on the top plate, while with 2 ns edges most of it returns to the tap. The bound that counts both devices of the wide gate stays the figure that the engine sizes for.
 - The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
 - At ss_cold the offset moves by about 0.35 mV between the bottom and top segments in every slice, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.08 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
 - Slice 12's first-step offset at ss_cold, 0.472 mV, is the worst figure of the corners. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`.
@@ -186,4 +241,8 @@ The two agree within 20 uV at both corners, inside the 0.05 mV that the review's
 - The acquisition bench's figure has no hand calculation or second simulation beside it yet; only its arithmetic is checked by hand (tests/test_acquisition.py).
 - The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
-- Everything here is the schematic. The offset rows are signed off on the laid-out slice, and they stay under their locked pending rows until the slices are laid out and extracted.
+- On the extracted column the Monte Carlo row fails (Extracted column, above). Its mean comes from the comparator's parasitic asymmetry that is left, mostly the bleed tracks, which each stage's bias block takes from one side: in each stage the far side's bleed track runs under the near half to reach it, so that, for example, G1M couples 1.40 fF to its bleed node where G1P couples 0.11 fF. Splitting each bias block per side, or putting it on the stage's axis, needs track rows that the 38 um row height does not hold today.
+- The Monte Carlo sigma on the extracted column is two to four times the schematic's, and most of all in slice 15. In the diagnostic runs, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
+- The stage gains at strobe 2 on the extracted column are about 7.5 and 5.2 at tt, against 9.8 and 9.3 on the schematic, because the wiring doubles the load on the stage outputs and the stages have not settled when the latch decides. The latch's share at VIN grows with it.
+- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.256 mV at tt) is about 60% under the extracted Monte Carlo.
+- A slice row is 79.42 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.34 mm2 against the stretch row's 0.15 mm2.
