@@ -243,6 +243,6 @@ On the extracted column (the faults check of the same `.ci/run` at commit 0efa8d
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
 - On the extracted column the Monte Carlo row fails (Extracted column, above). Its mean comes from the comparator's parasitic asymmetry that is left, mostly the bleed tracks, which each stage's bias block takes from one side: in each stage the far side's bleed track runs under the near half to reach it, so that, for example, G1M couples 1.40 fF to its bleed node where G1P couples 0.11 fF. Splitting each bias block per side, or putting it on the stage's axis, needs track rows that the 38 um row height does not hold today.
 - The Monte Carlo sigma on the extracted column is two to four times the schematic's, and most of all in slice 15. In the diagnostic runs, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
-- The stage gains at strobe 2 on the extracted column are about 7.9 and 5.4 at tt, against 9.8 and 9.3 on the schematic, because the wiring doubles the load on the stage outputs and the stages have not settled when the latch decides. The latch's share at VIN grows with it. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. In diagnostic runs on the extracted netlist of commit 0efa8df at tt (bare string, latch bisected in the bottom segment), moving strobe 2 one cycle later, to cycle 27, raised slice 8's gain from VIN from 15.8 to 26.0 and lowered its nominal offset from 0.79 to 0.58 mV, and in samples 4 and 6 from 0.53 to 0.27 mV and from 0.87 to 0.78 mV. That is a change of the phase table, the sequencer's output cycle and both benches' cycle constants, and it was not made here; with it alone the offset row would still be near its limit.
+- The stage gains at strobe 2 on the extracted column are about 7.9 and 5.4 at tt, against 9.8 and 9.3 on the schematic, because the wiring doubles the load on the stage outputs and the stages have not settled when the latch decides. The latch's share at VIN grows with it. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. In diagnostic runs on the extracted netlist of commit 0efa8df at tt (bare string, latch bisected in the bottom segment), moving strobe 2 one cycle later, to cycle 27, raised slice 8's gain from VIN from 15.8 to 26.0 and lowered its nominal offset from 0.79 to 0.58 mV, and in samples 4 and 6 from 0.53 to 0.27 mV and from 0.87 to 0.78 mV. That is a change of the phase table, the sequencer's output cycle and both benches' cycle constants, and with the longer step-2 window the engine chooses again (a 4 um unit and Cv = 600 fF, from `ristep size` on such a phase table), so it was not made here; with it alone the offset row would still be near its limit.
 - The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.256 mV at tt) is about 60% under the extracted Monte Carlo.
 - A slice row is 79.42 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.34 mm2 against the stretch row's 0.15 mm2.
