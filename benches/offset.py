@@ -240,6 +240,10 @@ class Column:
         return result
 
 
+def segments_text(report: dict) -> str:
+    return ", ".join(f"{d} segment {report['residual'][d] * 1e3:.4f} mV" for d in DIRECTIONS)
+
+
 def fell_back(lines: list) -> bool:
     """Whether ngspice's log lines of one transient show that its operating point failed and a
     pseudo-transient start stood in for it."""
@@ -427,8 +431,7 @@ def main() -> int:
     worst = MISMATCH_SLICE if sampled else worst_slice(report)
     if not sampled and corner == "tt" and not mismatch_slice_holds(report):
         for k in SLICES:
-            print(f"slice {k}: " + ", ".join(f"{d} segment {report[k]['residual'][d] * 1e3:.4f} mV" for d in DIRECTIONS),
-                  file=sys.stderr)
+            print(f"slice {k}: {segments_text(report[k])}", file=sys.stderr)
         print(f"offset: slice {worst} has the worst nominal offset at tt, more than {TIE_V * 1e3:g} mV over slice "
               f"{MISMATCH_SLICE}, which the Monte Carlo reports", file=sys.stderr)
         return 1
@@ -454,7 +457,7 @@ def main() -> int:
               f"{low['stage_gains'][0]:.2f} and {low['stage_gains'][1]:.2f}, stage-1 gate in step 1 "
               f"{min(r['nulls'][d]['gate1_range_v'][0] for d in r['nulls']):.3f} to "
               f"{max(r['nulls'][d]['gate1_range_v'][1] for d in r['nulls']):.3f} V")
-        print(f"slice {k}: " + ", ".join(f"{d} segment {r['residual'][d] * 1e3:.4f} mV" for d in DIRECTIONS)
+        print(f"slice {k}: {segments_text(r)}"
               + f", latch {r['latch_v'] * 1e3:.4f} mV at VIN, recovery {r['recovery_v'] * 1e3:.4f} mV, "
               f"gain {r['gain']:.4g} V/V, resolution {r['resolution_v'] * 1e6:.1f} uV")
     for k, r in first.items():

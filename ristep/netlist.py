@@ -153,38 +153,56 @@ def bias(sizes: dict, mim: tuple) -> str:
          for unit in range(c["bleed_ref_units"])] + [".ends bias"])
 
 
+# the phase lines that enable each source's bottom-plate gate
+SWITCH_CONTROLS = {"VIN": ("ACQ", "ACQB"), "TK": ("STEP1", "STEP1B"), "VHI": ("STEP2", "STEP2B"),
+                   "VLO": ("STEP2", "STEP2B")}
+
+
+def bus_nets(k: int, bits: int = 4) -> dict:
+    """The net that each capacitor of slice k's array (by weight) is switched on."""
+    if not 1 <= k < 2 ** bits:
+        raise NetlistError(f"slice {k} is outside 1..{2 ** bits - 1}")
+    top_bit = 2 ** (bits - 1)
+    return {weight: "N8" if weight == top_bit else ("NH" if weight and k & weight else "NL")
+            for weight in (0,) + tuple(2 ** b for b in range(bits))}
+
+
+def gate_sources(k: int, bits: int = 4) -> list:
+    """(net, source) of slice k's bottom-plate gates; a net with no capacitor (NH when k has no
+    bit below 8) gets none."""
+    used = set(bus_nets(k, bits).values())
+    reference = "VHI" if k & 2 ** (bits - 1) else "VLO"
+    sources = (("N8", ("VIN", "TK", reference)), ("NH", ("VIN", "TK", "VHI")), ("NL", ("VIN", "TK", "VLO")))
+    return [(net, source) for net, names in sources if net in used for source in names]
+
+
+def gate_cell(source: str) -> str:
+    return "switch_vin" if source == "VIN" else "switch_tg"
+
+
+def reset_cell(k: int, sizes: dict) -> str:
+    return "switch_reset_mid" if k in sizes["slice"].get("reset_mid_slices", []) else "switch_reset"
+
+
 def slice_devices(k: int, sizes: dict, bits: int = 4) -> list:
     """Slice k without its comparator: 4-bit array on nets N8, NH and NL, nine bottom-plate gates,
     S1 and the replica."""
-    if not 1 <= k < 2 ** bits:
-        raise NetlistError(f"slice {k} is outside 1..{2 ** bits - 1}")
-    s = sizes["slice"]
+    nets = bus_nets(k, bits)
     top_bit = 2 ** (bits - 1)
-    n8_ref = "VHI" if k & top_bit else "VLO"
-    lines = [f"* slice {k}: C8 to {n8_ref} in step 2"]
+    lines = [f"* slice {k}: C8 to {'VHI' if k & top_bit else 'VLO'} in step 2"]
     unit = 0
-    used = set()
-    for weight in (0, 1, 2, 4, top_bit):
-        net = "N8" if weight == top_bit else ("NH" if weight and k & weight else "NL")
-        used.add(net)
+    for weight, net in nets.items():
         for _ in range(max(weight, 1)):
             lines.append(f"XU{unit} TOP {net} cap_unit")
             unit += 1
-    # a net with no capacitor (NH when k has no bit below 8) gets no gates
-    gates = {net: sources for net, sources in
-             (("N8", ("VIN", "TK", n8_ref)), ("NH", ("VIN", "TK", "VHI")), ("NL", ("VIN", "TK", "VLO")))
-             if net in used}
-    controls = {"VIN": ("ACQ", "ACQB"), "TK": ("STEP1", "STEP1B"), "VHI": ("STEP2", "STEP2B"), "VLO": ("STEP2", "STEP2B")}
     lines.append("* bottom-plate gates")
-    for net, sources in gates.items():
-        for source in sources:
-            enable, enable_b = controls[source]
-            cell = "switch_vin" if source == "VIN" else "switch_tg"
-            lines.append(f"XS_{net}_{source} {source} {net} {enable} {enable_b} VDD VSS {cell}")
-    reset = "switch_reset_mid" if k in s.get("reset_mid_slices", []) else "switch_reset"
+    for net, source in gate_sources(k, bits):
+        enable, enable_b = SWITCH_CONTROLS[source]
+        lines.append(f"XS_{net}_{source} {source} {net} {enable} {enable_b} VDD VSS {gate_cell(source)}")
+    reset = reset_cell(k, sizes)
     lines += ["* top-plate reset to the mirror tap, and the replica reset by a copy of it",
               f"XS1 TM TOP RST RSTB VDD VSS {reset}"]
-    for index in range(s["dummy_units"]):
+    for index in range(sizes["slice"]["dummy_units"]):
         lines.append(f"XD{index} DUMMY VSS cap_unit")
     lines.append(f"XS1D TM DUMMY RST RSTB VDD VSS {reset}")
     return lines

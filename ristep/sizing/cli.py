@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import kit, netlist
 from . import design as design_file
 from . import engine
 
@@ -135,8 +135,6 @@ class ParamsError(Exception):
 def cell_params(cell: str, sizes: dict, process: Path) -> dict:
     """A leaf's Tcl parameters. The comparator, its latch and the bias take theirs from the
     comparator's sizes, with each MiM's side worked out as the netlister does."""
-    from .. import netlist
-
     if cell in ("comparator", "latch", "bias"):
         if "comparator" not in sizes:
             raise ParamsError("no comparator sizes")
@@ -152,7 +150,7 @@ def cell_params(cell: str, sizes: dict, process: Path) -> dict:
         values = dict(c)
         for key in ("coupling1", "coupling2"):
             values[f"{key}_side"] = round(netlist.mim_side_um(c[f"{key}_ff"], *mim), 3)
-        values["latch_w"], values["latch_l"], values["logic_l"] = c["latch_w"], c["latch_l"], netlist.LOGIC_L
+        values["logic_l"] = netlist.LOGIC_L
         return values
     if cell not in sizes:
         raise ParamsError(f"no cell {cell}")

@@ -286,18 +286,18 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
     # Each slice's S1 passes its own mirror tap, and only a device with its channel inverted at
     # that level injects a mismatched charge; the bound above counts both devices of the wide gate.
     others = {name: value for name, value in terms.items() if name != "S1 and dummy injection"}
+    mid = mid_reset_slices(design)
     slice_sigma = []
     for k in range(1, 2 ** conv["msb_bits"]):
-        cell = design["switch_reset_mid" if k in mid_reset_slices(design) else "switch_reset"]
-        level = conv["vrefn"] + (2 ** conv["msb_bits"] - k) * (conv["vrefp"] - conv["vrefn"]) / 2 ** conv["msb_bits"]
-        parts = []
-        for model, width, length, overdrive in (
-                (cell["nfet"], cell["wn"], cell["ln"], lambda d: corner.vdd - level - threshold_with_body(d, level)),
-                (cell["pfet"], cell["wp"], cell["lp"], lambda d: level - threshold_with_body(d, corner.vdd - level))):
-            device = _get(corner_table, model)
-            charge = eq.injection_mismatch_sigma(device["cox_f_per_m2"], device["avt_v_m"], width, length, top_f)
-            parts.append(charge * eq.inverted_share(overdrive(device), device["n"], ut))
-        injected = math.hypot(*parts) * math.sqrt(2) / divider_1
+        cell = design["switch_reset_mid" if k in mid else "switch_reset"]
+        level = mirror_tap_v(conv, k)
+        n_dev, p_dev = _get(corner_table, cell["nfet"]), _get(corner_table, cell["pfet"])
+        # the NMOS's source sits at the tap over a grounded bulk, the PMOS's under a bulk at VDD
+        n_share = eq.inverted_share(corner.vdd - level - threshold_with_body(n_dev, level), n_dev["n"], ut)
+        p_share = eq.inverted_share(level - threshold_with_body(p_dev, corner.vdd - level), p_dev["n"], ut)
+        n_charge = eq.injection_mismatch_sigma(n_dev["cox_f_per_m2"], n_dev["avt_v_m"], cell["wn"], cell["ln"], top_f)
+        p_charge = eq.injection_mismatch_sigma(p_dev["cox_f_per_m2"], p_dev["avt_v_m"], cell["wp"], cell["lp"], top_f)
+        injected = math.hypot(n_charge * n_share, p_charge * p_share) * math.sqrt(2) / divider_1
         slice_sigma.append(eq.root_sum_square(dict(others, s1=injected)))
 
     # the replica's top node is reset by a copy of S1, so the mean offset is what the two nodes'
@@ -582,13 +582,17 @@ def size(design_path: Path) -> dict:
 SWITCHES = ("switch_tg", "switch_mux", "switch_vin", "switch_reset", "switch_reset_mid")
 
 
+def mirror_tap_v(conv: dict, k: int) -> float:
+    """The tap T(16 - k) that slice k's top plate is reset to."""
+    segments = 2 ** conv["msb_bits"]
+    return conv["vrefn"] + (segments - k) * (conv["vrefp"] - conv["vrefn"]) / segments
+
+
 def mid_reset_slices(design: dict) -> list:
     """Slices whose mirror tap lies in the reset switch's mid band."""
     conv = design["converter"]
     low, high = design["switch_reset_mid"]["mid_band"]
-    segments = 2 ** conv["msb_bits"]
-    step = (conv["vrefp"] - conv["vrefn"]) / segments
-    return [k for k in range(1, segments) if low <= conv["vrefn"] + (segments - k) * step <= high]
+    return [k for k in range(1, 2 ** conv["msb_bits"]) if low <= mirror_tap_v(conv, k) <= high]
 
 
 def switch(cell: dict) -> dict:

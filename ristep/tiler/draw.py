@@ -14,6 +14,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_CELL, DUMMY_CELL = "cap_unit", "cap_dummy"
 # overlap of a bridge into the shapes it joins
 JOIN = 0.1
+# a label on the edge of its pin shape still names it
+TOL = 1e-6
 
 
 class DrawError(Exception):
@@ -45,13 +47,16 @@ def _flat(cell: gdstk.Cell, layer: tuple, depth: int | None = None) -> list:
 
 
 def _pin(cell: gdstk.Cell, name: str, layer: tuple, where: Path) -> tuple:
-    label = next((lb for lb in cell.labels if lb.text == name), None)
-    if label is None:
+    """The pin shape on the layer's pin datatype that holds a label of the given name."""
+    labels = [label for label in cell.labels if label.text == name]
+    if not labels:
         raise DrawError(f"{where}: {cell.name} has no label {name}")
-    x, y = label.origin
-    for box in _flat(cell, (layer[0], PIN)):
-        if box[0] <= x <= box[2] and box[1] <= y <= box[3]:
-            return box
+    shapes = _flat(cell, (layer[0], PIN))
+    for label in labels:
+        x, y = label.origin
+        for box in shapes:
+            if box[0] - TOL <= x <= box[2] + TOL and box[1] - TOL <= y <= box[3] + TOL:
+                return box
     raise DrawError(f"{where}: {cell.name} has no {name} pin shape on layer {layer[0]}/{PIN}")
 
 

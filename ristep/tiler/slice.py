@@ -5,8 +5,9 @@ from pathlib import Path
 
 import gdstk
 
-from ..netlist import COLUMN_SLICES
-from .draw import BOUNDARY, LABEL, M1, M2, M3, M4, PIN, VIA1, VIA2, DrawError, _flat, _merge_leaves, read_cell
+from .. import netlist
+from ..netlist import COLUMN_SLICES, SWITCH_CONTROLS as CONTROLS
+from .draw import BOUNDARY, LABEL, M1, M2, M3, M4, PIN, VIA1, VIA2, TOL, DrawError, _flat, _merge_leaves, _pin, read_cell
 
 VIA3 = (70, 44)
 CAPM = (89, 44)
@@ -15,8 +16,6 @@ BITS = 4
 WEIGHTS = (0, 1, 2, 4, 8)
 NETS = ("N8", "NH", "NL")
 SOURCES = ("VIN", "TK", "VHI", "VLO")
-CONTROLS = {"VIN": ("ACQ", "ACQB"), "TK": ("STEP1", "STEP1B"), "VHI": ("STEP2", "STEP2B"),
-            "VLO": ("STEP2", "STEP2B")}
 CHANNEL = ("VDD", "VSS", "ACQ", "ACQB", "STEP1", "STEP1B", "STEP2", "STEP2B", "RST", "RSTB")
 STRIPES = ("FB1", "FB1B", "FB2", "FB2B", "EQ1", "EQ1B", "EQ2", "EQ2B", "STROBE", "VBN", "VBP", "VDD", "VSS")
 
@@ -48,7 +47,6 @@ EDGE_PIN = 0.5
 BIAS_GAP = 5.0
 JOG = 0.4
 JOG_PITCH = 0.8
-TOL = 1e-6
 GRID = 0.005
 
 
@@ -75,29 +73,24 @@ def check_k(k) -> int:
     return k
 
 
+# the netlister decides which net each bus and gate is on, so layout and schematic share one plan
+
 def bus_nets(k: int) -> dict:
     """The net each bottom-plate bus of the array goes to in slice k."""
-    check_k(k)
-    top = 2 ** (BITS - 1)
-    return {f"BOT{w}": "N8" if w == top else ("NH" if w and k & w else "NL") for w in WEIGHTS}
+    return {f"BOT{w}": net for w, net in netlist.bus_nets(check_k(k), BITS).items()}
 
 
 def gates(k: int) -> list:
     """The bottom-plate gates of slice k; a net with no capacitor gets none."""
-    used = set(bus_nets(k).values())
-    reference = "VHI" if k & 2 ** (BITS - 1) else "VLO"
-    sources = {"N8": ("VIN", "TK", reference), "NH": ("VIN", "TK", "VHI"), "NL": ("VIN", "TK", "VLO")}
-    return [Gate(net, source, "switch_vin" if source == "VIN" else "switch_tg")
-            for net in NETS if net in used for source in sources[net]]
+    return [Gate(net, source, netlist.gate_cell(source)) for net, source in netlist.gate_sources(check_k(k), BITS)]
 
 
 def reset_cell(k: int, sizes: dict) -> str:
     check_k(k)
     try:
-        mid = sizes["slice"].get("reset_mid_slices", [])
-    except (KeyError, AttributeError):
+        return netlist.reset_cell(k, sizes)
+    except (KeyError, AttributeError, TypeError):
         raise SliceError("the sizes have no slice section") from None
-    return "switch_reset_mid" if k in mid else "switch_reset"
 
 
 def cell_name(k: int) -> str:
@@ -124,19 +117,6 @@ class Block:
         return self.box[3] - self.box[1]
 
 
-def _find_pin(cell: gdstk.Cell, name: str, layer: tuple, path: Path) -> tuple:
-    labels = [label for label in cell.labels if label.text == name]
-    if not labels:
-        raise DrawError(f"{path}: {cell.name} has no label {name}")
-    shapes = _flat(cell, (layer[0], PIN))
-    for label in labels:
-        x, y = label.origin
-        for box in shapes:
-            if box[0] - TOL <= x <= box[2] + TOL and box[1] - TOL <= y <= box[3] + TOL:
-                return box
-    raise DrawError(f"{path}: {cell.name} has no {name} pin shape on layer {layer[0]}/{PIN}")
-
-
 def read_block(path: Path, name: str, pins: dict) -> Block:
     library, cell = read_cell(path, name, f"leaf GDS for {name}")
     boundary = _flat(cell, BOUNDARY, depth=0)
@@ -146,7 +126,7 @@ def read_block(path: Path, name: str, pins: dict) -> Block:
     extent = None
     if capm:
         extent = (min(b[0] for b in capm), min(b[1] for b in capm), max(b[2] for b in capm), max(b[3] for b in capm))
-    return Block(name, library, cell, boundary[0], {pin: _find_pin(cell, pin, layer, path)
+    return Block(name, library, cell, boundary[0], {pin: _pin(cell, pin, layer, path)
                                                     for pin, layer in pins.items()}, extent)
 
 
@@ -718,7 +698,3 @@ def jog_levels(pins: dict, targets: dict) -> dict:
         for name in sorted(ready, key=lambda n: pins[n][0]):
             levels[name] = len(levels)
     return levels
-
-
-def write(library: gdstk.Library, path: Path) -> None:
-    library.write_gds(str(path))
