@@ -59,6 +59,13 @@ proc bleed_inputs {x0} {
     return [dict create l [dict get $inputs bleed_l] r [dict get $inputs bleed_r]]
 }
 
+# Heights of the output twisted pairs. The two runs of a pair keep 2 um apart, which
+# halves their mutual capacitance against runs 1 um apart.
+set o1_low 5.5
+set o1_high 7.5
+set o2_low 8.4
+set o2_high 10.4
+
 # A stage's bleed and tail tracks end on verticals in the bias block to its right, so the
 # block's left edge, just clear of the capacitors, is fixed first.
 set cap1_right [expr {$axis1 + $side1 + 1.86 + $cap1_gap / 2.0}]
@@ -66,14 +73,14 @@ set bias1_x0 [expr {$cap1_right + 0.9}]
 set pad1 [expr {[bundle_top EQ1B] + 0.6}]
 set stage1 [ristep::preamp_stage s1 [stage_spec $p 1 $axis1 $side1 $cap1_gap $pad1 $pair1_length \
     [stage_tracks 1] [bleed_inputs $bias1_x0] [dict get [ristep::preamp_bias_inputs $bias1_x0] tail] \
-    [dict create l 5.5 r 6.5]]]
+    [dict create l $o1_low r $o1_high]]]
 
 set bias1 [ristep::preamp_bias s1 [dict create x0 $bias1_x0 pad_y [expr {[bundle_top VBP] + 0.6}] \
     tail_w [dict get $p tail_w] tail_l [dict get $p tail_l] tail_units [dict get $p tail1_units] \
     bleed_w [dict get $p bleed_w] bleed_l [dict get $p bleed_l] bleed_units [dict get $p bleed1_units] \
     top [expr {$height - 1.0}] \
     tracks [stage_tracks 1] vss_y $vss_y stage_rows [dict get $stage1 rows] \
-    tail_y [dict get [dict get $stage1 rows] pair_tail]]]
+    tail_y [dict get [dict get $stage1 rows] pair_tail] shield 1]]
 
 # Stage 2 has its M half on the left, so stage 1's outputs run across without crossing.
 set pad2 [expr {[bundle_top EQ2B] + 0.6}]
@@ -85,14 +92,24 @@ set cap2_right [expr {$axis2 + $side2 + 1.86 + $cap2_gap / 2.0}]
 set bias2_x0 [expr {max($cap2_right + 0.9, $axis2 + $outer2 + 1.4)}]
 set stage2 [ristep::preamp_stage s2 [stage_spec $p 2 $axis2 $side2 $cap2_gap $pad2 [dict get $p pair2_l] \
     [stage_tracks 2] [bleed_inputs $bias2_x0] [dict get [ristep::preamp_bias_inputs $bias2_x0] tail] \
-    [dict create l 8.4 r 9.4]]]
+    [dict create l $o2_low r $o2_high]]]
 
 set bias2 [ristep::preamp_bias s2 [dict create x0 $bias2_x0 pad_y $pad2 \
     tail_w [dict get $p tail_w] tail_l [dict get $p tail_l] tail_units [dict get $p tail2_units] \
     bleed_w [dict get $p bleed_w] bleed_l [dict get $p bleed_l] bleed_units [dict get $p bleed2_units] \
     top [expr {$height - 1.0}] \
     tracks [stage_tracks 2] vss_y $vss_y stage_rows [dict get $stage2 rows] \
-    tail_y [dict get [dict get $stage2 rows] pair_tail]]]
+    tail_y [dict get [dict get $stage2 rows] pair_tail] shield 0]]
+
+# each stage's capacitors stay below the top edge
+foreach k {1 2} stage [list $stage1 $stage2] {
+    foreach cap {cap_l cap_r} {
+        set y2 [lindex [dict get [dict get $stage $cap] m3] 3]
+        if {$y2 > $height - 0.3} {
+            error "stage $k capacitors reach [format %.2f $y2] um, past the [format %.2f [expr {$height - 0.3}]] um allowed"
+        }
+    }
+}
 
 # latch above the bundle
 lassign [dict get $latch bbox] latch_x1 latch_y1 latch_w latch_h
@@ -193,18 +210,18 @@ proc twisted_pair {a_x1 a_x2 b_x1 b_x2 low high twists} {
 
 # Stage 1's outputs rise through its bias block on metal4 and cross above stage 2's
 # capacitors to their bottom-plate strips, which climb to meet them.
-set rise_o1p [expr {[dict get $bias1 right] - 3.0}]
+set rise_o1p [expr {[dict get $bias1 right] - 4.5}]
 set rise_o1m [expr {[dict get $bias1 right] - 2.0}]
 set top_o1m 29.0
-set top_o1p 30.2
+set top_o1p 31.2
 # The right-hand output's lower run starts left of its own vertical, past the other
 # output's, so both outputs carry the same wiring load (lengths set from the extracted
 # netlist). The same holds for stage 2 further on.
 twisted_pair [dict get $stage1 out_l] [expr {$rise_o1m + 0.25}] \
-    [expr {[dict get $stage1 out_l] - 1.0}] [expr {$rise_o1p + 0.25}] 5.5 6.5 \
+    [expr {[dict get $stage1 out_l] - 1.0}] [expr {$rise_o1p + 0.25}] $o1_low $o1_high \
     [list [expr {[dict get $stage1 out_r] + 2.3}] [expr {$rise_o1p - 6.0}]]
-ristep::preamp_vbar m4 $rise_o1m 5.25 [expr {$top_o1m + 0.25}] 0.5
-ristep::preamp_vbar m4 $rise_o1p 6.25 [expr {$top_o1p + 0.25}] 0.5
+ristep::preamp_vbar m4 $rise_o1m [expr {$o1_low - 0.25}] [expr {$top_o1m + 0.25}] 0.5
+ristep::preamp_vbar m4 $rise_o1p [expr {$o1_high - 0.25}] [expr {$top_o1p + 0.25}] 0.5
 foreach cap {cap_l cap_r} rise [list $rise_o1m $rise_o1p] y [list $top_o1m $top_o1p] {
     lassign [dict get [dict get $stage2 $cap] strip] x1 y1 x2 y2
     ristep::rect m4 $x1 $y2 $x2 [expr {$y + 0.25}]
@@ -215,9 +232,9 @@ foreach cap {cap_l cap_r} rise [list $rise_o1m $rise_o1p] y [list $top_o1m $top_
 # stage 2's swaps sit in the bias block, clear of its tail, VBP and VDD verticals
 set tail2_x [dict get [ristep::preamp_bias_inputs $bias2_x0] tail]
 twisted_pair [dict get $stage2 out_l] [expr {$rise_o2p + 0.25}] \
-    [expr {[dict get $stage2 out_r] - 14.0}] [expr {$rise_o2m + 0.25}] 8.4 9.4 \
+    [expr {[dict get $stage2 out_r] - 14.0}] [expr {$rise_o2m + 0.25}] $o2_low $o2_high \
     [list [expr {$tail2_x + 1.7}] [expr {$latch_x0 - 4.5}]]
-foreach {x y0 net} [list $rise_o2p 8.4 INP $rise_o2m 9.4 INM $rise_strobe [dict get $track_y STROBE] STROBE] {
+foreach {x y0 net} [list $rise_o2p $o2_low INP $rise_o2m $o2_high INM $rise_strobe [dict get $track_y STROBE] STROBE] {
     set y1 [latch_pin_y $net]
     ristep::preamp_vbar m3 $x $y0 $y1 0.4
     if {$net eq "STROBE"} {

@@ -307,7 +307,9 @@ proc ristep::preamp_stage {prefix s} {
     }
     set row_y {}
     set y [expr {$body_top + 0.58}]
-    foreach net {bleed_l out_l out_r bleed_r gate} {
+    # A VSS shield runs between the right bleed track and the gate track, so each gate sees
+    # the same neighbour over both halves and neither couples to one bleed node alone.
+    foreach net {bleed_l out_l out_r bleed_r shield gate} {
         dict set row_y $net $y
         set y [expr {$y + 0.5}]
     }
@@ -427,7 +429,11 @@ proc ristep::preamp_stage {prefix s} {
             [expr {max($inner, $tap)}] [expr {[dict get $dummy pad_top] + 0.115}]
         ristep::preamp_tap p $tap $row_y1 [expr {$pair_top + 0.2}]
         ristep::rect m1 [expr {$tap - 0.115}] $vss_y [expr {$tap + 0.115}] [expr {$row_y1 + 0.24}]
+        ristep::preamp_via via1 $tap [dict get $row_y shield]
     }
+    # the shield spans both gate drops and both dummy ties, on which it lands
+    set shield_x [expr {max($gate_x, $tap_x) + 0.3}]
+    ristep::preamp_hbar m2 [expr {$axis - $shield_x}] [expr {$axis + $shield_x}] [dict get $row_y shield] 0.26
 
     # gate and output verticals on metal3, one pair per side
     set gate_l [expr {$axis - $gate_x}]
@@ -598,7 +604,7 @@ proc ristep::preamp_bleed_levels {count w y1} {
 # current with its width (an 11.25 um finger carries 2.5 units, not 4.5).
 proc ristep::preamp_bias {prefix b} {
     foreach key {x0 pad_y tail_w tail_l tail_units bleed_w bleed_l bleed_units top tracks vss_y
-            stage_rows tail_y} {
+            stage_rows tail_y shield} {
         set $key [dict get $b $key]
     }
     foreach key {tail_units bleed_units} {
@@ -771,6 +777,26 @@ proc ristep::preamp_bias {prefix b} {
     ristep::preamp_vbar m3 $vdd_x [dict get $tracks vdd] [tcl::mathfunc::max {*}$ys] 0.4
     foreach y [list [dict get $tracks vdd] {*}$ys] {
         ristep::preamp_via via2 $vdd_x $y
+    }
+
+    # With shield set, a VDD stripe on metal3 continues the tail vertical's line above the
+    # tail row, between the stage's right capacitor and the bleed verticals, fed by the
+    # first bleed row's VDD track above its foot.
+    if {$shield} {
+        set foot [expr {$tail_y + 0.8}]
+        set feed {}
+        foreach y [lsort -real $ys] {
+            if {$y >= $foot + 0.2} {
+                set feed $y
+                break
+            }
+        }
+        if {$feed eq ""} {
+            error "$prefix has no bleed VDD track above $foot um to feed the shield stripe"
+        }
+        ristep::preamp_hbar m2 [expr {$tail_x - 0.16}] [expr {$cx - $ntap_x}] $feed 0.26
+        ristep::preamp_via via2 $tail_x $feed
+        ristep::preamp_vbar m3 $tail_x $foot $top 0.4
     }
 
     return [dict create right $right top $well_y2 fingers $fingers rows [llength $plan] cx $cx]
