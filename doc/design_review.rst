@@ -266,8 +266,8 @@ the description of the pending row that will bring its test.
        without any equalising, and that error cancels at T8, the only carry
        that sign-off converts.
      - Fixed at schematic level. Both stages are equalised in step 1 and in
-       step 2, stage 1 for four cycles and stage 2 for five cycles of
-       step 2, with the bleed turned aside, and the offset bench drives its
+       step 2, stage 1 for three and a half cycles and stage 2 for five
+       cycles of step 2, with the bleed turned aside, and the offset bench drives its
        taps through the string's output resistance and its references from a
        0.35 V start with the engine's ss_cold time constant. The carry away
        from mid-scale stays in ``todo:bench:major_carry``
@@ -402,9 +402,9 @@ On the laid-out column
 
 The comparator, the fifteen slices and the test column are laid out and pass
 drc, lvs and pex, and the offset bench runs on the extracted test column
-(doc/comparator.md, Layout and Extracted column). The figures below are from
-``signoff run signoff/adc8.toml`` in ``.ci/run`` on a clean clone of commit
-0efa8df.
+(doc/comparator.md, Layout, Extracted column and Attempts on the offset
+row). The figures below are from ``signoff run signoff/adc8.toml`` on 8 cores
+at commit 196a014.
 
 .. list-table::
    :header-rows: 1
@@ -416,23 +416,26 @@ drc, lvs and pex, and the offset bench runs on the extracted test column
      - Every nominal run drives the first step hard in both directions before
        each second-step search, with the references settling from 0.35 V.
        The recovery term (half the bottom-top difference) is at most 0.07 mV
-       at tt, ff_hot and ff_low and 0.33 mV at ss_cold, where the preamp lags
+       at tt, ff_hot and ff_low and 0.45 mV at ss_cold, where the preamp lags
        the settling references as on the schematic
    * - Finding 3
      - The engine refers every term through both dividers; the offset rows
        and goals compare it with the extracted column. offset_corners passes
-       at every corner (worst 1.121 mV, ff_hot). The offset row fails at
-       2.017 mV (mean 0.780 mV, sigma 0.412 mV) and stays in
-       ``adc8:spec:offset``; offset_sigma_error_pct reads 60.9% and
-       offset_worst_slice_mv 2.357 mV, both open
+       at every corner (worst 1.055 mV, the first step of slice 12 at
+       ss_cold). The offset row passes at 1.398 mV (mean 0.465 mV, sigma
+       0.311 mV), offset_sigma_error_pct at 21.4% and
+       pair_offset_sigma_error_pct at 2.5%. offset_worst_slice_mv reads
+       1.988 mV against 1.5 mV and stays open in
+       ``adc8:goals:offset_worst_slice_mv`` with the attempts recorded
    * - Finding 6
      - Both faults are ``[[fault]]`` entries. feedback_released_together
        patches the phase table and names offset_corners;
        input_pair_l_halved patches the netlister's comparator and the Magic
        leaf and names the offset row, because signoff's faults check cannot
        name a goal. On the schematic neither was caught (doc/comparator.md,
-       Planted faults); their results on the extracted column are listed in
-       ``adc8:faults:*``
+       Planted faults), nor on the extracted column, where offset_corners
+       and the offset row pass with either fault; both are listed in
+       ``adc8:faults:*`` with their figures
    * - Finding 10
      - The secant and the bisection of the latch's flip run in every segment
        of every nominal run; the latch's share at VIN is printed per slice.
@@ -442,11 +445,11 @@ drc, lvs and pex, and the offset bench runs on the extracted test column
      - Both stages equalised in both steps; covered as finding 2 above
    * - Second review, case 2
      - Unchanged: the rule is in ``todo:bench:linearity``. The extracted
-       column's offsets differ by up to 0.27 mV between slices in one segment
+       column's offsets differ by up to 0.28 mV between slices in one segment
        (ff_hot)
    * - Second review, case 3
      - The latch's flip is in ``residual_mv``; on the extracted column its
-       share at VIN is 0.003 to 0.162 mV nominally and 0.163 mV sigma in the
+       share at VIN is 0.061 to 0.182 mV nominally and 0.116 mV sigma in the
        Monte Carlo (slice 8), larger than on the schematic because the stage
        gains at strobe 2 are lower
    * - As-built review, cases 1 and 6 (A1)
@@ -456,15 +459,16 @@ drc, lvs and pex, and the offset bench runs on the extracted test column
        (above)
    * - As-built review, case 2 (A4)
      - Slices 1, 8 and 15 in three segments at every corner; the largest
-       spread within one slice is 0.88 mV at ss_cold (slice 15), 0.13 mV at
-       ff_hot and 0.10 mV at ff_low
+       spread within one slice is 1.15 mV at ss_cold (slice 15), 0.14 mV at
+       ff_hot and 0.11 mV at ff_low
    * - As-built review, case 3 (A3)
-     - ff_low runs on the extracted column: 0.913 mV, with 0.10 mV between
+     - ff_low runs on the extracted column: 0.472 mV, with 0.11 mV between
        slice 1's bottom and top segments
    * - As-built review, case 4 (A2)
      - At ss_cold slices 4 and 12 decide right half an LSB either side of
-       their taps, with first-step offsets of -0.841 and 1.084 mV; those two
-       slices are the schematic's whole slices in the bench, not extracted
+       their taps, with first-step offsets of -0.874 and 1.055 mV; those two
+       slices are the schematic's whole slices in the bench, not extracted,
+       which is a listed miss
    * - As-built review, case 5
      - The cross-check was not repeated on the extracted column
    * - As-built review, case 7 (A5)

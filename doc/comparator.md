@@ -15,7 +15,7 @@ A preamp stage is an NMOS pair with diode-connected NMOS loads to VDD and PMOS b
 | diode loads | 1/4 | |
 | bleed units | 2.5/10, 10 nA each | PMOS; nine per side in both stages (90%), ten in the bias block's reference |
 | feedback switches, both stages | low-threshold NMOS 0.42/0.15, regular PMOS 0.42/0.5 | transmission gates |
-| equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs; on for the first four cycles of the acquisition, the first cycle of step 1 and the first four (stage 1) or five (stage 2) of step 2 |
+| equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs; on for the first four cycles of the acquisition, the first cycle of step 1 and the first three and a half (stage 1) or five (stage 2) of step 2 |
 | bleed diversion | transmission gate 1/0.15 and 2/0.15 to the output, NMOS 0.42/0.15 to VSS | per side and stage |
 | latch pairs | 4/2 | input, cross-coupled NMOS and PMOS |
 | latch tail, precharge, buffers and holding latch | L = 0.5 | at 0.15 um they leaked about 240 nA a comparator at ff_hot |
@@ -41,7 +41,7 @@ The feedback switches are transmission gates, not NMOS alone. The auto-zero leve
 
 Equalising alone does not bring a railed stage back. After a hard first step one output of each stage sits at VDD, and shorting the outputs only averages them. While a stage is equalised its bleed current is turned aside to VSS, so the full pair current pulls the common mode down. The bleed devices keep their bias during that time, so the shared bias line only sees their drain swing. The equalisers are low-threshold gates, because with the bleed turned aside the outputs sit at mid-rail, where a regular gate has its dead zone at ss_cold.
 
-Both stages are equalised in both steps, until the taps have settled (second review, case 1). Stage 1 is released four cycles into step 2 and stage 2 five cycles in. In step 1 both stages are equalised for the first cycle.
+Both stages are equalised in both steps, until the taps have settled (second review, case 1). Stage 1 is released three and a half cycles into step 2 and stage 2 five cycles in (Attempts on the offset row, below). In step 1 both stages are equalised for the first cycle.
 
 The mirrors are built from repeated unit devices, because the kit's pfet_01v8 changes its fitted parameters from one width bin to the next: a bleed source of 1.8 um mirrored from a reference of 4 um carried so much more than its share that stage 2 sat at VDD.
 
@@ -73,7 +73,7 @@ The step-1 timing did not change. With the string loaded by all fifteen slices, 
 
 The comparator is one row, 38 um tall (cells/comparator.tcl, with the stages drawn by cells/preamp.tcl). From left to right it holds stage 1, its bias block, stage 2, its bias block, the latch and a channel of thirteen metal3 stripes that carry FB1, FB1B, FB2, FB2B, EQ1, EQ1B, EQ2, EQ2B, STROBE, VBN, VBP, VDD and VSS over the full height, so that slices stacked in a column share them by abutment. The control and bias lines reach the devices along a bundle of metal2 tracks at the bottom, under a VSS rail with a substrate tie, and no switching line passes the coupling capacitors.
 
-Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, five tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. Both stages' outputs run on as twisted pairs that swap tracks twice, so that each net spends the same length beside the control lines, and the input and control wiring couples equally onto both halves (Extracted column, below). The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
+Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, six tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The tracks carry, in order, the left bleed node, both outputs, the right bleed node, a VSS shield and the gates. The shield spans both gate drops and lands on the dummies' substrate ties, so each gate has the same neighbour over both halves. Without it the right bleed track ran beside the right gate alone, and G1M coupled 1.40 fF to its bleed node where G1P coupled 0.11 fF (0.69 and 0.10 fF in stage 2). With it G1M couples 0.26 fF to both bleed nodes together and G1P 0.14 fF, and in stage 2 the two gates couple 0.11 and 0.19 fF (`signoff extract signoff/adc8.toml comparator` at commit 196a014). The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. Both stages' outputs run on as twisted pairs that swap tracks twice, so that each net spends the same length beside the control lines, and the input and control wiring couples equally onto both halves (Extracted column, below). The two runs of a pair are 2 um apart, which brought their mutual capacitance from 12.9 to 8.2 fF (O1) and from 7.2 to 5.1 fF (O2). Stage 1's bias block has a VDD stripe on metal3 above its tail row, on the line of the tail vertical, between the right coupling capacitor and the bleed verticals, which had coupled 0.34 fF to INM's plate and 0.02 fF to INP's. With the stripe INM's plate couples 0.004 fF to the bleed nodes and INP's 0.06 fF. The generator stops with an error when a stage's capacitors would reach past the row's top edge. The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
 
 ![slice 5](pictures/slice_k05.png)
 
@@ -101,34 +101,54 @@ Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20
 
 ## Extracted column
 
-From `signoff run signoff/adc8.toml` in `.ci/run` on a clean clone of commit 0efa8df (6 cores), on the test column extracted by signoff's pex with wiring capacitance. offset_corners passes at every corner; the Monte Carlo row fails.
+From `signoff run signoff/adc8.toml` on 8 cores at commit 196a014, on the test column extracted by signoff's pex with wiring capacitance. offset_corners and the offset row pass.
 
 | Figure | tt | ss_cold | ff_hot | ff_low |
 |---|---|---|---|---|
-| residual offset, slice 1, bottom, eighth and top segment | 0.644, 0.650, 0.644 mV | 0.654, 0.777, 0.010 mV | 0.949, 0.954, 0.954 mV | 0.659, 0.689, 0.756 mV |
-| residual offset, slice 8 | 0.804, 0.780, 0.779 mV | 0.762, 0.922, 0.143 mV | 1.121, 1.099, 1.102 mV | 0.912, 0.909, 0.913 mV |
-| residual offset, slice 15 | 0.585, 0.622, 0.649 mV | 0.605, 0.859, -0.026 mV | 0.854, 0.894, 0.988 mV | 0.678, 0.712, 0.730 mV |
-| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -0.841, 1.084 mV (both right) | | |
-| residual_mv, the worst of the run (offset_corners) | 0.803 mV (slice 8) | 1.084 mV (slice 12, first step) | 1.121 mV (slice 8) | 0.913 mV (slice 8) |
-| stage gains A1, A2 at the null, slice 8, bottom segment (schematic in brackets) | 7.90, 5.38 (9.79, 9.25) | 8.50, 6.77 (10.03, 9.84) | 7.74, 4.98 (9.49, 8.77) | 7.20, 4.77 (8.96, 8.28) |
-| gain from VIN to the stage-2 output at strobe 2, slice 8 | 16.5 (40.1) | 23.0 (46.6) | 12.8 (36.4) | 11.8 (30.5) |
-| latch's share at VIN, slice 8, bottom segment | 0.108 mV | 0.003 mV | 0.162 mV | 0.124 mV |
-| comparator supply current in step 2 | 419 nA | | 426 nA | 417 nA |
-| transients, wall time on one core | 24, 174 s | 33, 425 s | 24, 181 s | 24, 178 s |
+| residual offset, slice 1, bottom, eighth and top segment | 0.259, 0.263, 0.254 mV | 0.596, 0.741, -0.298 mV | 0.352, 0.353, 0.352 mV | 0.209, 0.255, 0.317 mV |
+| residual offset, slice 8 | 0.395, 0.393, 0.390 mV | 0.707, 0.883, -0.164 mV | 0.546, 0.514, 0.523 mV | 0.471, 0.471, 0.472 mV |
+| residual offset, slice 15 | 0.201, 0.213, 0.254 mV | 0.556, 0.831, -0.320 mV | 0.267, 0.311, 0.410 mV | 0.258, 0.282, 0.290 mV |
+| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -0.874, 1.055 mV (both right) | | |
+| residual_mv, the worst of the run (offset_corners) | 0.395 mV (slice 8) | 1.055 mV (slice 12, first step) | 0.546 mV (slice 8) | 0.472 mV (slice 8) |
+| stage gains A1, A2 at the null, slice 8, bottom segment (schematic in brackets) | 9.41, 5.77 (9.79, 9.25) | 10.07, 7.40 (10.03, 9.84) | 9.29, 5.32 (9.49, 8.77) | 8.47, 5.09 (8.96, 8.28) |
+| gain from VIN to the stage-2 output at strobe 2, slice 8 | 21.4 (40.1) | 29.1 (46.6) | 16.8 (36.4) | 14.9 (30.5) |
+| latch's share at VIN, slice 8, bottom segment | 0.106 mV | 0.061 mV | 0.182 mV | 0.153 mV |
+| comparator supply current in step 2 | 416 nA | | 424 nA | 415 nA |
+| transients, wall time on one core | 21, 160 s | 33, 427 s | 24, 195 s | 21, 155 s |
 
-The offsets are now nearly the same in every slice and segment and carry a common part of 0.6 to 1.1 mV that the schematic does not have. That part comes from the comparator's parasitics. In diagnostic runs on edited copies of the extracted netlist at tt (slice 8, latch bisected in the bottom segment, bare string), made before the outputs were drawn symmetric, the offset was 1.20 mV with every parasitic, 0.12 mV with none, 0.90 mV with the outputs' total capacitances evened out by added capacitors, and 0.29 mV with every comparator parasitic replaced by the mean of itself and its mirror image. The layout was then redrawn with both stages' outputs as twisted pairs of equal length and the inputs and control lines coupling equally onto both halves, which brought slice 8's bottom segment at tt from 1.19 to 0.80 mV (`signoff sim signoff/adc8.toml offset --corner tt` on the working tree before and after); the bleed tracks are what is left (Open points). The diagnostic scripts were one-off and are not kept.
+The offsets carry a common part of 0.2 to 0.55 mV that the schematic does not have, which comes from the comparator's parasitics. In diagnostic runs on edited copies of the extracted netlist at tt (slice 8, latch bisected in the bottom segment, bare string), made before the outputs were drawn symmetric, the offset was 1.20 mV with every parasitic, 0.12 mV with none, 0.90 mV with the outputs' total capacitances evened out by added capacitors, and 0.29 mV with every comparator parasitic replaced by the mean of itself and its mirror image. The outputs were then drawn as twisted pairs of equal length, with the inputs and control lines coupling equally onto both halves, which brought slice 8's bottom segment at tt from 1.19 to 0.80 mV; the shields, the stripe and the later release of stage 1 (Attempts on the offset row, below) took it to 0.40 mV. The diagnostic scripts were one-off and are not kept.
+
+At ss_cold every slice reads 0.6 to 0.9 mV in the bottom and eighth segments and -0.16 to -0.32 mV in the top one. Half the difference, about 0.45 mV, is the preamp's lag behind the settling references, as on the schematic (0.18 mV there). The first-step offsets of slices 4 and 12 are the largest figures of the corners. Those two slices are the schematic's whole slices in the bench (build/netlist/offset_bench_cells.spice), not extracted ones, although they sit on the extracted string and bias with the extracted column; this is a listed miss against running every case on the extracted netlist.
 
 Monte Carlo, 40 samples of the test column at tt, reporting slice 8, the worst nominal slice at tt:
 
 | Figure | Slice 1 | Slice 8 (reported) | Slice 15 | Engine (slice 8) |
 |---|---|---|---|---|
-| residual offset sigma | 0.309 mV | 0.412 mV (offset_sigma) | 0.623 mV | 0.256 mV |
-| residual offset mean | 0.625 mV | 0.780 mV (offset_mean) | 0.637 mV | 0 |
-| lowest and highest sample | 0.083, 1.462 mV | -0.093, 1.464 mV | -0.899, 1.924 mV | |
-| latch's share at VIN, sigma | 0.142 mV | 0.163 mV | 0.184 mV | 0.061 mV |
-| mean + 3 sigma, the offset row | | 2.017 mV (limit 1.5 mV) | | |
+| residual offset sigma | 0.182 mV | 0.311 mV (offset_sigma) | 0.439 mV | 0.256 mV |
+| residual offset mean | 0.256 mV | 0.465 mV (offset_mean) | 0.228 mV | 0 |
+| lowest and highest sample | -0.276, 0.697 mV | -0.004, 1.081 mV | -0.716, 1.354 mV | |
+| latch's share at VIN, sigma | 0.146 mV | 0.116 mV | 0.131 mV | 0.061 mV |
+| mean + 3 sigma, the offset row | | 1.398 mV (limit 1.5 mV) | | |
 
-Stage-1 offset sigma (pair_offset_sigma) is 0.909 mV against the engine's 1.005 mV, so the goal pair_offset_sigma_error_pct passes at 9.5%. The goal offset_worst_slice_mv reads 1.121 + 3 x 0.412 = 2.357 mV against 1.5 mV, and offset_sigma_error_pct 60.9% against 30%. The stage gains over all samples and slices run from 6.6 to 9.5 (stage 1) and 5.0 to 5.8 (stage 2). A sample takes 16 to 25 s on one core, 735 s for the 40.
+Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so the goal pair_offset_sigma_error_pct passes at 2.5%, and offset_sigma_error_pct passes at 21.4%. The goal offset_worst_slice_mv reads 1.055 + 3 x 0.311 = 1.988 mV against 1.5 mV and fails; without the first-step cases the worst would be slice 8's eighth segment at ss_cold, 0.883 mV, and the goal 1.816 mV. The stage gains over all samples and slices run from 7.9 to 11.7 (stage 1) and 5.4 to 6.5 (stage 2). A sample takes 15 to 23 s on one core, 730 s for the 40. The per-slice figures are the sample standard deviations of the bottom segment over the 40 run logs of the same run.
+
+## Attempts on the offset row
+
+The offset row read 2.017 mV on the extracted column once the outputs were symmetric (commit 0efa8df). Every attempt below was run with `signoff sim signoff/adc8.toml offset --corner tt` (the 40-sample Monte Carlo and the tt nominal run) on a working tree with the change, and the ss_cold ones with `--corner ss_cold`. Runs on the same layout draw the same mismatch, but a change of layout can reorder the draws, which moved sigma by about 10% in repeated runs.
+
+| Attempt | Change | Mean + 3 sigma | Mean, sigma | ss_cold, slice 8, three segments |
+|---|---|---|---|---|
+| 1 | outputs as twisted pairs (commit 0efa8df) | 2.017 mV | 0.780, 0.412 mV | 0.762, 0.922, 0.143 mV |
+| 2 | VSS shields under the gate tracks and a metal3 stripe beside stage 1's right capacitor | 1.612 mV | 0.422, 0.397 mV | |
+| 3a | as 2, both stages released a cycle earlier (three and four cycles into step 2) | 1.317 mV | 0.368, 0.316 mV | 0.930, 1.233, -0.540 mV |
+| 3b | as 2, stage 1 released two cycles in | 1.401 mV | | |
+| 3c | as 2, both released four cycles in | 1.882 mV | sigma 0.492 mV | |
+| 3d | as 2, stage 1 at three and a half cycles, stage 2 at four and a half | 1.404 mV | 0.383, 0.340 mV | 0.688, 0.871, -0.274 mV |
+| 3e | as 3d, the output pairs 2 um apart | 1.448 mV | 0.442, 0.335 mV | 0.701, 0.880, -0.169 mV |
+| 3f | as 3e, step 1 equalised for two cycles | 1.552 mV | 0.445, 0.369 mV | first step of slices 4 and 12: -0.279, 0.409 mV |
+| 3g (chosen) | as 3e, stage 2 released five cycles in | 1.397 mV | 0.443, 0.318 mV | 0.695, 0.873, -0.171 mV |
+
+The stripe was first drawn on VSS nearer the capacitor, where it broke capm.11 and capm.2b in drc; the full run above has it on VDD above the tail row. The shields remove the mean that the bleed tracks gave. The release time trades the Monte Carlo at tt against the recovery at ss_cold. Released earlier, stage 1 has longer to settle to its input before strobe 2, so its random residue falls, but at ss_cold the references are then still moving, and attempt 3a left a recovery term of 0.75 mV (0.38 LSB between the segments of a slice) where 3g leaves 0.45 mV. Releasing both stages together (3c) gave stage 2 no settled input to store and raised sigma. Equalising step 1 for two cycles (3f) brought the first-step offsets of slices 4 and 12 at ss_cold from -0.874 and 1.054 to -0.279 and 0.409 mV, but shortened step 1's settling and raised the tt sigma to 0.369 mV, so the offset row failed; it was not kept. The engine's power at ff_hot is already 29.6 uW against its 20 uW target, so more preamp current was not tried.
 
 ## Figures on the schematic
 
@@ -228,21 +248,22 @@ Neither was caught on the schematic. With `signoff sim signoff/adc8.toml offset 
 
 Releasing both stages together changes nothing that the bench can see, because stage 1's feedback gates (0.42/0.15 and 0.42/0.5 um) inject too little charge for its release to matter; staging the release buys nothing at these sizes. Halving the pair length raises the pair's sigma by 1.37, close to the square root of two, but the 40 samples of the unfaulted design sit 10% under the engine's figure, so the faulted one lands 23% over it, inside the goal's 30%; the auto-zero removes the pair's offset from the residual.
 
-On the extracted column (the faults check of the same `.ci/run` at commit 0efa8df), feedback_released_together gave 0.768, 1.057, 1.097 and 0.884 mV at tt, ss_cold, ff_hot and ff_low against 0.803, 1.084, 1.121 and 0.913 mV without it, so offset_corners still passes and the fault is not caught. input_pair_l_halved cannot be judged there, because the offset row fails without it: with the fault it read 1.747 mV (mean 0.735 mV, sigma 0.337 mV) against 2.017 mV without, and the pair's sigma rose from 0.909 to 1.097 mV, 9% over the engine's 1.005 mV, so the pair-offset goal would not have caught it either. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
+On the extracted column (the faults check of the full run at commit 196a014), feedback_released_together gave 0.371, 1.026, 0.494 and 0.454 mV at tt, ss_cold, ff_hot and ff_low against 0.395, 1.055, 0.546 and 0.472 mV without it, so offset_corners still passes and the fault is not caught. With input_pair_l_halved the offset row read 1.109 mV (mean 0.398 mV, sigma 0.233 mV) against 1.398 mV without it, so it passes and the fault is not caught. The pair's sigma rose from 1.030 to 1.170 mV, 16% over the engine's 1.005 mV, so the pair-offset goal would not have caught it either. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
 
 ## Open points
 
 - The engine's latch constant is 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py` (24.9 ns simulated at ss_cold against 1.41 ns, run at commit 79a9948; the latch has not changed since). It evaluates both pairs at half the supply, while in the simulated latch the cross-coupled NMOS is degenerated by the input pair and the PMOS pair only joins late. The prediction row for the latch comes with the prediction bench.
 - The engine now gives each slice its own S1 term: only a device whose channel is inverted at the slice's mirror tap injects a mismatched charge (ristep/sizing/engine.py, with a logistic share of the channel charge around threshold). At tt that is 0.170 mV for slice 15, whose reset PMOS is off at 0.375 V, and 0.256 mV for slice 8, against 0.140 and 0.221 mV on the schematic's Monte Carlo. For slice 1 the engine's 0.249 mV is still 48% over the schematic's 0.168 mV: its S1 term puts half of each channel's charge on the top plate, while with 2 ns edges most of it returns to the tap. The bound that counts both devices of the wide gate stays the figure that the engine sizes for.
 - The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
-- At ss_cold the offset moves by about 0.35 mV between the bottom and top segments in every slice, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.08 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
-- Slice 12's first-step offset at ss_cold, 0.472 mV, is the worst figure of the corners. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`.
+- At ss_cold the offset moves by about 0.35 mV between the bottom and top segments in every slice on the schematic, and by about 0.9 mV on the extracted column, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.2 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
+- Slice 12's first-step offset at ss_cold is the worst figure of the corners, 0.472 mV on the schematic and 1.055 mV with the extracted column, string and bias around it. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`. The bench runs slices 4 and 12 from the netlister's schematic, not extracted, which is a listed miss. A two-cycle equaliser in step 1 brought them to -0.279 and 0.409 mV but failed the offset row at tt (attempt 3f).
+- The goal offset_worst_slice_mv reads 1.988 mV against 1.5 mV. Its worst nominal figure is the first-step offset above, and even without it slice 8's eighth segment at ss_cold (0.883 mV) with three Monte Carlo sigmas gives 1.816 mV. The attempts on the offset row traded the tt Monte Carlo against the ss_cold recovery, and none brought both under the goal; the figure stays in signoff/pending as unmet with its best figure.
 - The stage-1 gates' common mode at S1's opening depends on the previous conversion by up to 0.55 V at ss_cold (acquisition bench, above), because a gate kicked up comes down only with the load's share of the current. The stored difference is unaffected, but no bench yet runs a conversion after such a start, so the step-1 excursion of a gate that starts high (where it could pass VDD + 0.2 V) and what that does to the offset are not measured. A common-mode reset of the gates in the acquisition, or a larger pull-down while equalised, would remove it. It stays open here: the locked pending list has no row for a bench of this kind, and the project cannot add one.
 - The acquisition bench's figure has no hand calculation or second simulation beside it yet; only its arithmetic is checked by hand (tests/test_acquisition.py).
 - The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
-- On the extracted column the Monte Carlo row fails (Extracted column, above). Its mean comes from the comparator's parasitic asymmetry that is left, mostly the bleed tracks, which each stage's bias block takes from one side: in each stage the far side's bleed track runs under the near half to reach it, so that, for example, G1M couples 1.40 fF to its bleed node where G1P couples 0.11 fF. Splitting each bias block per side, or putting it on the stage's axis, needs track rows that the 38 um row height does not hold today.
-- The Monte Carlo sigma on the extracted column is two to four times the schematic's, and most of all in slice 15. In the diagnostic runs, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
-- The stage gains at strobe 2 on the extracted column are about 7.9 and 5.4 at tt, against 9.8 and 9.3 on the schematic, because the wiring doubles the load on the stage outputs and the stages have not settled when the latch decides. The latch's share at VIN grows with it. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. In diagnostic runs on the extracted netlist of commit 0efa8df at tt (bare string, latch bisected in the bottom segment), moving strobe 2 one cycle later, to cycle 27, raised slice 8's gain from VIN from 15.8 to 26.0 and lowered its nominal offset from 0.79 to 0.58 mV, and in samples 4 and 6 from 0.53 to 0.27 mV and from 0.87 to 0.78 mV. That is a change of the phase table, the sequencer's output cycle and both benches' cycle constants, and with the longer step-2 window the engine chooses again (a 4 um unit and Cv = 600 fF, from `ristep size` on such a phase table), so it was not made here; with it alone the offset row would still be near its limit.
-- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.256 mV at tt) is about 60% under the extracted Monte Carlo.
+- The Monte Carlo mean on the extracted column is 0.465 mV for slice 8, and the nominal offsets at tt are 0.2 to 0.4 mV, where the schematic has none. The bleed tracks no longer couple unequally to the gates (Layout, above); what is left of the comparator's parasitic asymmetry has not been traced to a net.
+- The Monte Carlo sigma on the extracted column is 1.1 to 3 times the schematic's, and most of all in slice 15 (0.439 against 0.140 mV). In the diagnostic runs of commit 0efa8df, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
+- The stage gains at strobe 2 on the extracted column are about 9.4 and 5.8 at tt, against 9.8 and 9.3 on the schematic, because the wiring doubles the load on the stage outputs and the stages have not settled when the latch decides. The latch's share at VIN grows with it. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. In diagnostic runs on the extracted netlist of commit 0efa8df at tt (bare string, latch bisected in the bottom segment), moving strobe 2 one cycle later, to cycle 27, raised slice 8's gain from VIN from 15.8 to 26.0 and lowered its nominal offset from 0.79 to 0.58 mV, and in samples 4 and 6 from 0.53 to 0.27 mV and from 0.87 to 0.78 mV. That is a change of the phase table, the sequencer's output cycle and both benches' cycle constants, and with the longer step-2 window the engine chooses again (a 4 um unit and Cv = 600 fF, from `ristep size` on such a phase table), so it was not made here; with it alone the offset row would still be near its limit.
+- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.256 mV at tt) is 18% under the extracted Monte Carlo (0.311 mV).
 - A slice row is 79.42 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.34 mm2 against the stretch row's 0.15 mm2.
