@@ -10,11 +10,13 @@ ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 # leaves drawn from the comparator's sizes, checked against the netlister's schematics
 BLOCK_GDS := build/gds/latch.gds build/gds/comparator.gds build/gds/bias.gds
 SLICE_GDS := $(SLICES:%=build/gds/%.gds) build/gds/slices_1_8_15.gds
+STRING_CELLS := string tap_mux string_mux
+STRING_GDS := $(STRING_CELLS:%=build/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all sizes arrays check test ring memory signoff characterise pictures process clean
+.PHONY: all sizes arrays strings check test ring memory signoff characterise pictures process clean
 
-all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS) $(BLOCK_GDS) $(SLICE_GDS)
+all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS) $(BLOCK_GDS) $(SLICE_GDS) $(STRING_GDS)
 
 sizes: $(SIZES)
 
@@ -33,6 +35,13 @@ build/gds/cap_array%.gds: $(TILER)
 
 build/gds/cap_replica.gds: $(TILER)
 	$(PYTHON) -m ristep.cli tile cap_replica
+
+strings: $(STRING_GDS)
+
+STRING_LEAVES := $(SIZES) build/gds/res_half.gds build/gds/switch_mux.gds $(wildcard ristep/tiler/*.py)
+
+build/gds/string.gds build/gds/tap_mux.gds build/gds/string_mux.gds: build/gds/%.gds: $(STRING_LEAVES)
+	$(PYTHON) -m ristep.cli tile $*
 
 SLICE_LEAVES := $(SIZES) build/gds/cap_array4.gds build/gds/cap_replica.gds build/gds/comparator.gds \
 	build/gds/switch_vin.gds build/gds/switch_tg.gds build/gds/switch_reset.gds build/gds/switch_reset_mid.gds \
@@ -71,10 +80,11 @@ characterise: all
 	$(PYTHON) -m ristep.cli characterise
 
 # the pictures in doc/ are committed; this redraws them from the built layouts
-pictures: build/gds/cap_array4.gds build/gds/comparator.gds build/gds/slice_k05.gds
+pictures: build/gds/cap_array4.gds build/gds/comparator.gds build/gds/slice_k05.gds build/gds/string_mux.gds
 	$(PYTHON) -m ristep.picture build/gds/cap_array4.gds doc/pictures/cap_array4.png --width 640 --height 600
 	$(PYTHON) -m ristep.picture build/gds/comparator.gds doc/pictures/comparator.png --width 1000 --height 220
 	$(PYTHON) -m ristep.picture build/gds/slice_k05.gds doc/pictures/slice_k05.png --width 1000 --height 420
+	$(PYTHON) -m ristep.picture build/gds/string_mux.gds doc/pictures/string_mux.png --width 1000 --height 500
 
 # the process table is committed; this regenerates it from ngspice
 process:
