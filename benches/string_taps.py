@@ -7,6 +7,7 @@ string), and a gate's share is what VLO or VHI sees beyond the tap's own resista
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -101,6 +102,24 @@ def reduce(figures: dict, corner: str, units: int = UNITS) -> dict:
             "middle_through_gate": worst_middle}
 
 
+def wiring_capacitance(text: str, nets: list) -> dict:
+    """Sum of the extracted wiring capacitors on each net, in F, whatever the other side is."""
+    scale = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}
+    totals = {net: 0.0 for net in nets}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        match = re.fullmatch(r"([-+0-9.eE]+)([fap]?)", fields[3] if len(fields) > 3 else "", re.IGNORECASE)
+        if len(fields) < 4 or match is None:
+            raise BenchError(f"cannot read capacitor line: {line.strip()}")
+        value = float(match.group(1)) * scale[match.group(2).lower()]
+        for net in fields[1:3]:
+            if net in totals:
+                totals[net] += value
+    return totals
+
+
 def engine_figures(design: dict, corner: str) -> dict:
     budget = next((b for b in design.get("budgets", []) if b.get("corner") == corner), None)
     if budget is None:
@@ -124,6 +143,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         read_extracted(args.netlist, "string_mux", ports())
+        wiring = wiring_capacitance(args.netlist.read_text(), ["VLO", "VHI", f"T{MIDDLE}"])
         try:
             design = json.loads(args.design.read_text())
         except FileNotFoundError:
@@ -170,6 +190,9 @@ def main(argv=None) -> int:
     line("engine mux_worst_ohm (kOhm)", [e["mux_worst_ohm"] / 1e3 for e in engine], "{:.2f}")
     line("engine string_output_ohm + mux_worst_ohm (kOhm)",
          [(e["output_ohm"] + e["mux_worst_ohm"]) / 1e3 for e in engine], "{:.2f}")
+    print()
+    print("Extracted wiring capacitance, one netlist for every corner: " +
+          ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in wiring.items()))
     return 0
 
 

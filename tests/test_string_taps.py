@@ -107,3 +107,16 @@ def test_netlist_with_other_ports_fails(tmp_path, capsys):
     netlist.write_text(".subckt string_mux T0 VSS\nX1 T0 VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=12.13\n.ends\n")
     assert string_taps.main(["--netlist", str(netlist), "--design", str(tmp_path / "none.json")]) == 1
     assert "ports are" in capsys.readouterr().err
+
+
+def test_wiring_capacitance_sums_both_sides():
+    text = "Cw0 VLO VSS 1.5e-15\nCw1 T8 VLO 2f\nCw2 T8 VSS 500a\nX1 VLO T8 S0 SB0 VDD VSS switch_mux\n"
+    totals = string_taps.wiring_capacitance(text, ["VLO", "T8"])
+    assert totals["VLO"] == pytest.approx(3.5e-15)
+    assert totals["T8"] == pytest.approx(2.5e-15)
+
+
+@pytest.mark.parametrize("line", ["Cw0 VLO VSS", "Cw0 VLO VSS 1.5nF", "Cw0 VLO VSS many"])
+def test_garbled_capacitor_line_fails(line):
+    with pytest.raises(string_taps.BenchError, match="cannot read"):
+        string_taps.wiring_capacitance(line + "\n", ["VLO"])
