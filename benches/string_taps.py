@@ -1,6 +1,7 @@
 """Tap resistances of the extracted string_mux at tt, ss_cold and ff_hot, against the engine's figures.
 
-With VREFP on T16 and VREFN on T0, an operating point gives every unit's resistance. For each word, .tf gives
+With VREFP on T16 and VREFN on T0, an operating point gives every unit's resistance and each tap's error from
+the straight line between the end taps, in LSB of the 8-bit converter. For each word, .tf gives
 the resistance seen at VLO and at VHI through the selected gates, and once more straight at T8, the middle tap.
 The string's middle-tap resistance is also worked out by hand from the unit resistances (Rt/4 for an even
 string), and a gate's share is what VLO or VHI sees beyond the tap's own resistance."""
@@ -20,6 +21,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 UNITS = 16
 VREFP, VREFN = 1.5, 0.3
 MIDDLE = UNITS // 2
+LSB_BITS = 8
 # the string's own resistance at T8 must agree with the hand figure from the unit resistances this closely
 HAND_TOLERANCE = 0.02
 
@@ -93,17 +95,21 @@ def reduce(figures: dict, corner: str, units: int = UNITS) -> dict:
             seen = need(figures, f"r_{bus}_{word}", corner)
             gates.append({"bus": bus.upper(), "tap": tap, "volts": taps[tap], "seen_ohm": seen,
                           "gate_ohm": seen - own[tap]})
+    lsb = (taps[-1] - taps[0]) / 2 ** LSB_BITS
+    errors = [(v - taps[0] - tap * (taps[-1] - taps[0]) / units) / lsb for tap, v in enumerate(taps)]
+    worst_tap = max(range(units + 1), key=lambda tap: abs(errors[tap]))
     worst_gate = max(gates, key=lambda g: g["gate_ohm"])
     at_middle = [g for g in gates if g["tap"] == units // 2]
     worst_middle = max(at_middle, key=lambda g: g["seen_ohm"])
     return {"current_a": current, "total_ohm": total, "unit_ohm": unit_ohm,
             "unit_spread_pct": (max(unit_ohm) - min(unit_ohm)) / (total / units) * 100,
             "middle_ohm": middle, "middle_hand_ohm": hand, "worst_gate": worst_gate,
-            "middle_through_gate": worst_middle}
+            "middle_through_gate": worst_middle, "tap_error_lsb": errors[worst_tap], "worst_tap": worst_tap}
 
 
 def wiring_capacitance(text: str, nets: list) -> dict:
-    """Sum of the extracted wiring capacitors on each net, in F, whatever the other side is."""
+    """Sum of the extracted wiring capacitors on each net, in F, whatever the other side is. With wire
+    resistance extracted, a net's nodes are named after it (VLO__label1xn0)."""
     scale = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}
     totals = {net: 0.0 for net in nets}
     for line in text.splitlines():
@@ -114,7 +120,8 @@ def wiring_capacitance(text: str, nets: list) -> dict:
         if len(fields) < 4 or match is None:
             raise BenchError(f"cannot read capacitor line: {line.strip()}")
         value = float(match.group(1)) * scale[match.group(2).lower()]
-        for net in fields[1:3]:
+        for node in fields[1:3]:
+            net = node.split("__")[0]
             if net in totals:
                 totals[net] += value
     return totals
@@ -177,6 +184,8 @@ def main(argv=None) -> int:
     line("unit, engine without tc (kOhm)", [e["unit_ohm"] / 1e3 for e in engine], "{:.3f}")
     line("unit, engine with tc (kOhm)", [e["unit_with_tc_ohm"] / 1e3 for e in engine], "{:.3f}")
     line("unit spread, max - min (% of mean)", [m["unit_spread_pct"] for m in measured], "{:.3f}")
+    print("| largest tap error from the end-point line (LSB) | " +
+          " | ".join(f"{m['tap_error_lsb']:+.4f} at T{m['worst_tap']}" for m in measured) + " |")
     line("T8 own resistance, .tf (kOhm)", [m["middle_ohm"] / 1e3 for m in measured], "{:.2f}")
     line("T8 own resistance, Rt/4 by hand (kOhm)", [m["middle_hand_ohm"] / 1e3 for m in measured], "{:.2f}")
     line("engine string_output_ohm (kOhm)", [e["output_ohm"] / 1e3 for e in engine], "{:.2f}")

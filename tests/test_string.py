@@ -47,13 +47,13 @@ def test_the_plan_string_has_dummies_at_both_ends():
     assert place.centre() == pytest.approx(17 * PITCH)
 
 
-@pytest.mark.parametrize("part, slot, dx", [("b", 31, -PITCH / 2), ("a", 2, PITCH / 2)])
+@pytest.mark.parametrize("part, slot, dx", [("b", 2, PITCH / 2), ("a", 31, -PITCH / 2)])
 def test_a_half_one_slot_off_fails(part, slot, dx):
-    # unit 0 sits in slots 1 (part a) and 32 (part b); either half one slot inwards moves it half a pitch
-    place = moved(placement(), 0, part, slot)
+    # unit 15 sits in slots 1 (part b) and 32 (part a); either half one slot inwards moves it half a pitch
+    place = moved(placement(), 15, part, slot)
     errors = sp.centroid_errors(place)
-    assert not errors[0]["ok"]
-    assert errors[0]["dx_um"] == pytest.approx(dx)
+    assert not errors[15]["ok"]
+    assert errors[15]["dx_um"] == pytest.approx(dx)
 
 
 @pytest.mark.parametrize("shift, ok", [(0.0009, True), (0.0011, False)])
@@ -107,7 +107,7 @@ def test_taps_join_neighbouring_heads_and_walk_the_string_in_order():
     for tap in range(1, 16):
         a, b = place.tap_slots(tap)
         assert b - a == 1
-    assert place.tap_slots(0) == [1] and place.tap_slots(16) == [16]
+    assert place.tap_slots(0) == [16] and place.tap_slots(16) == [1]
     # the walk from T0 enters each unit at part a and leaves at part b, and no slot is used twice
     used = [place.half(unit, part).slot for unit in range(16) for part in ("a", "b")]
     assert sorted(used) == list(range(1, 33))
@@ -123,13 +123,15 @@ def test_every_switch_pair_shares_its_word():
 def test_wire_lengths_by_hand():
     place = placement()
     lengths = place.wire_lengths(1.86)
-    # unit 0 spans slots 1 and 32, unit 15 slots 16 and 17
-    assert lengths["unit_links"]["unit0"]["across_um"] == pytest.approx(31 * PITCH)
-    assert lengths["unit_links"]["unit15"]["across_um"] == pytest.approx(PITCH)
+    # unit 0 spans slots 16 and 17, unit 15 slots 1 and 32; each link rises to its own track
+    assert lengths["unit_links"]["unit0"]["across_um"] == pytest.approx(PITCH)
+    assert lengths["unit_links"]["unit15"]["across_um"] == pytest.approx(31 * PITCH)
+    assert lengths["unit_links"]["unit15"]["up_um"] - lengths["unit_links"]["unit0"]["up_um"] == \
+        pytest.approx(2 * 15 * sp.LINK_PITCH)
     assert lengths["taps"]["T0"]["link_um"] == 0 and lengths["taps"]["T5"]["link_um"] == pytest.approx(PITCH)
-    # VLO starts under T0 (slot 1) and VHI under T2 (between slots 2 and 3); both run to the right edge
-    assert lengths["buses"]["VLO"]["bus_um"] == pytest.approx(34 * PITCH - 1.5 * PITCH)
-    assert lengths["buses"]["VHI"]["bus_um"] == pytest.approx(34 * PITCH - 3 * PITCH)
+    # VLO starts under T14 (between slots 2 and 3) and VHI under T16 (slot 1); both run to the right edge
+    assert lengths["buses"]["VLO"]["bus_um"] == pytest.approx(34 * PITCH - 3 * PITCH)
+    assert lengths["buses"]["VHI"]["bus_um"] == pytest.approx(34 * PITCH - 1.5 * PITCH)
 
 
 def test_placement_file_round_trip(tmp_path):
@@ -137,7 +139,7 @@ def test_placement_file_round_trip(tmp_path):
     path.write_text(json.dumps(placement().to_json(1.86)))
     data = sp.load(path)
     assert data["counts"] == {"active": 32, "dummy": 2}
-    assert data["taps"]["T16"]["slots"] == [16]
+    assert data["taps"]["T16"]["slots"] == [1]
 
 
 @pytest.mark.parametrize("text", ["", "{", "[]", '{"wire_lengths": {}}'])

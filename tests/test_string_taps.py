@@ -70,6 +70,17 @@ def test_unequal_units_spread():
     row = string_taps.reduce(figures(units=units), "tt")
     assert row["unit_ohm"][5] == pytest.approx(1.01 * UNIT)
     assert row["unit_spread_pct"] == pytest.approx(1.0, rel=1e-3)
+    # T6 sits 10 Ohm high in 16010 Ohm, less the end-point line's 6/16 of it, in 1/256 of the span
+    assert row["worst_tap"] == 6
+    assert row["tap_error_lsb"] == pytest.approx((10 - 6 / 16 * 10) / 16010 * 256)
+
+
+@pytest.mark.parametrize("unit, sign", [(2, 1), (13, -1)])
+def test_tap_error_keeps_its_sign(unit, sign):
+    units = [UNIT] * 16
+    units[unit] = 1.02 * UNIT
+    row = string_taps.reduce(figures(units=units), "tt")
+    assert row["tap_error_lsb"] * sign > 0
 
 
 @pytest.mark.parametrize("name", ["i_string", "v_t16", "r_tap_middle", "r_vhi_15"])
@@ -110,7 +121,7 @@ def test_netlist_with_other_ports_fails(tmp_path, capsys):
 
 
 def test_wiring_capacitance_sums_both_sides():
-    text = "Cw0 VLO VSS 1.5e-15\nCw1 T8 VLO 2f\nCw2 T8 VSS 500a\nX1 VLO T8 S0 SB0 VDD VSS switch_mux\n"
+    text = "Cw0 VLO VSS 1.5e-15\nCw1 T8__label3xn0 VLO__label1xn2 2f\nCw2 T8 VSS 500a\nCw3 T80 VLOX 1f\n"
     totals = string_taps.wiring_capacitance(text, ["VLO", "T8"])
     assert totals["VLO"] == pytest.approx(3.5e-15)
     assert totals["T8"] == pytest.approx(2.5e-15)

@@ -1,9 +1,9 @@
 """Placement of the reference string and its tap multiplexer, from which the drawing, the netlists and the
 placement file are all written, so none of them can disagree on which half belongs to which unit.
 
-The halves stand in one row between two shorted dummies. Unit m has one half in slot 1 + m and the other in
-the mirrored slot 2U - m, so every unit's centroid is the row's centre. Even units enter on the left and odd
-units on the right, so each tap joins two neighbouring heads along the bottom of the row, while the link
+The halves stand in one row between two shorted dummies. Unit m has one half in slot U - m and the other in
+the mirrored slot U + 1 + m, so every unit's centroid is the row's centre. Even units enter on the left and
+odd units on the right, so each tap joins two neighbouring heads along the bottom of the row, while the link
 between the two halves of a unit runs across the top. The multiplexer lies under the row, one column under
 each tap: the VLO gate in the upper switch row and the VHI gate in the lower one."""
 
@@ -121,8 +121,9 @@ class StringPlacement:
         return list(range(self.units + 1))
 
     def link_track(self, unit: int) -> int:
-        """Track of the link between a unit's halves, 0 next to the row; the shortest link is innermost."""
-        return self.units - 1 - unit
+        """Track of the link between a unit's halves, 0 next to the row; the shorter a link, the lower its track,
+        so the links nest without crossing."""
+        return (abs(self.half(unit, "a").slot - self.half(unit, "b").slot) - 1) // 2
 
     def link_span(self, unit: int) -> tuple:
         return tuple(sorted(self.slot_centre(self.half(unit, part).slot) for part in ("a", "b")))
@@ -232,9 +233,11 @@ def build(units: int, pitch: float, half_width: float, half_height: float, switc
     if pitch < half_width:
         raise StringError(f"the slot pitch {pitch} um is narrower than the half ({half_width} um)")
     halves = [Half(0, DUMMY)]
+    # Unit 0 takes the innermost pair, so the links' resistance grows towards VREFP and offsets the
+    # resistor's own fall with the voltage on it.
     for slot in range(1, 2 * units + 1):
         left = slot <= units
-        unit = slot - 1 if left else 2 * units - slot
+        unit = units - slot if left else slot - units - 1
         # even units enter on the left, odd units on the right
         part = "a" if left == (unit % 2 == 0) else "b"
         halves.append(Half(slot, ACTIVE, unit, part))
