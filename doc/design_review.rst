@@ -113,8 +113,10 @@ Findings
        tests/test_engine_hand.py. The engine's bottom-plate and wiring figure
        for one 4-bit array, 33.8 fF at tt, is compared with the extracted
        cap_array4's 26.7 fF by ``make characterise`` (doc/arrays.md). The
-       comparison with ngspice on the whole load is not built yet: it comes
-       with the string and multiplexer with the prediction bench
+       built string_mux adds 85 fF of wiring on VLO and 80 fF on VHI that
+       the engine does not count yet, 4.6% of its load at tt
+       (doc/string.md). The comparison with ngspice on the whole load is not
+       built yet: it comes with the prediction bench
        (``predict_array_load`` and its doubled-term fault)
    * - 8
      - Scaled from a 560-transistor probe, the extracted adc8 takes about
@@ -214,8 +216,12 @@ Findings
      - minor
      - Each unit is drawn as two halves placed symmetrically about the
        string's centre.
-     - not built yet: the placement comes with the string and multiplexer,
-       and its effect on INL with the linearity bench
+     - The tiler places unit m in slots 16 - m and 17 + m of one row
+       (doc/string.md); tests/test_string.py checks every unit's centroid
+       on the centre within 1 nm and fails a half moved by one slot. On the
+       extracted string_mux the taps lie within 0.011 LSB of the end-point
+       line at every corner (``python3 benches/string_taps.py``). Its effect
+       with mismatch on INL comes with the linearity bench
    * - minor: string matching
      - The string was meant to hold three sigma, yet at 0.74% only 91 to 96%
        of seeds pass all 40 samples.

@@ -21,7 +21,7 @@ The project needs these tools on PATH: Magic, Netgen, ngspice, KLayout and `sign
 | benches/ | ngspice studies and bench scripts |
 | signoff/ | adc8.toml, the locked specification adc8.limits.toml and the pending list |
 | tests/ | pytest; cases/ holds inputs written here, fixtures/ files from elsewhere, faults/ the planted faults |
-| doc/ | design notes: leaf cells, capacitor arrays, sizing engine, comparator, design review table, CI time |
+| doc/ | design notes: leaf cells, capacitor arrays, reference string and multiplexer, sizing engine, comparator, design review table, CI time |
 
 `make` first runs the sizing engine, `ristep size design/adc8.toml`, which prints the budget per corner and writes build/design/adc8.json. It then draws each leaf cell with the engine's sizes (doc/engine.md), among them the comparator, its latch and the bias block (cells/comparator.tcl, cells/latch.tcl, cells/bias.tcl), tiles the capacitor arrays of 2 to 5 bits and the comparator's replica with `ristep tile` (doc/arrays.md), writes the schematics of the comparator, the bias block and the slices with `ristep netlist`, assembles slices 1 to 15 and the test column of slices 1, 8 and 15 with `ristep tile slice_k05` and so on (doc/comparator.md), and tiles the reference string and its tap multiplexer with `ristep tile string_mux` (doc/string.md). `make ring` runs the project's own dummy-ring check on every array, and `make memory` the project's own acquisition bench, benches/acquisition.py, which fails when a slice keeps more than a twentieth of an LSB of the previous conversion at ss_cold (doc/comparator.md); `make check` runs both before signoff. `make process` regenerates the committed process table from ngspice.
 
