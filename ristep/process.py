@@ -60,6 +60,11 @@ BLEED_UNIT = (1.0, 4.0)
 BLEED_UNITS, BLEED_REFERENCE_UNITS = 9, 10
 PAIR_FREQUENCY = 10e3
 
+# the latch's pair device, swept saturated for the engine's regeneration point
+LATCH = (4.0, 2.0)
+LATCH_MODELS = ("nfet_01v8", "pfet_01v8")
+LATCH_STEP = 0.01
+
 # plan figures for the notes
 PLAN_MIM_FF, PLAN_MIM_PCT = 9.25, 0.22
 PLAN_UNIT_OHM, PLAN_UNIT_PCT = 41e3, 0.74
@@ -467,6 +472,59 @@ print c_in c_cross
     return row, {"load_a": load}
 
 
+# latch
+
+def latch_row(model: str, corner: kit.Corner, header: str, folder: Path) -> dict:
+    """Drain current, gate capacitance and drain-to-gate transcapacitance of the latch's pair device
+    against |Vgs| at |Vds| = VDS, source on the bulk, and its overlap capacitances per width."""
+    device = f"@m.x1.m{PREFIX}{model}"
+    if is_pmos(model):
+        lines = ["vgs vdd g 0", f"vds vdd d {VDS:g}", "vsrc vdd s 0",
+                 instance("x1", model, "d", "g", "s", "vdd", *LATCH)]
+    else:
+        lines = ["vgs g 0 0", f"vds d 0 {VDS:g}", "vsrc s 0 0",
+                 instance("x1", model, "d", "g", "s", "0", *LATCH)]
+    text = f"""
+.option gmin=1e-16
+vsup vdd 0 {corner.vdd:g}
+{chr(10).join(lines)}
+.control
+set num_threads=1
+set wr_singlescale
+save i(vsrc) {device}[cgg] {device}[cdg]
+op
+showmod m.x1.m{PREFIX}{model} : cgso cgdo
+dc vgs 0 {corner.vdd:g} {LATCH_STEP:g}
+let id = abs(i(vsrc))
+let cgg = abs({device}[cgg])
+let cdg = abs({device}[cdg])
+wrdata sweep.txt id cgg cdg
+.endc"""
+    name = f"{model}_latch"
+    simulate(deck(f"{model} {LATCH[0]:g}/{LATCH[1]:g} um sweep", header, text), folder, name)
+    path = folder / "sweep.txt"
+    if not path.is_file():
+        raise ProcessError(f"{folder}: ngspice wrote no latch sweep")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ProcessError(f"{path}: unreadable sweep ({error})") from None
+    if data.shape[1] != 4 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ProcessError(f"{path}: expected columns of Vgs, Id, cgg and cdg")
+    log = folder / f"{name}.out"
+    return {
+        "w_m": LATCH[0] * 1e-6,
+        "l_m": LATCH[1] * 1e-6,
+        "vds_v": VDS,
+        "cgso_f_per_m": read_showmod(log, "cgso"),
+        "cgdo_f_per_m": read_showmod(log, "cgdo"),
+        "vgs_v": [round(float(v), 6) for v in data[:, 0]],
+        "id_a": [float(f"{v:.6g}") for v in data[:, 1]],
+        "cgg_f": [float(f"{v:.6g}") for v in data[:, 2]],
+        "cdg_f": [float(f"{v:.6g}") for v in data[:, 3]],
+    }
+
+
 # switches
 
 def switch_devices(cell: str) -> list[tuple[str, float, float]]:
@@ -665,6 +723,8 @@ def corner_table(corner: kit.Corner, work: Path) -> tuple[dict, dict]:
     for model in MOS:
         table[model], extra[model] = device_row(model, corner, header, folder)
     table["nfet_01v8_pair"], extra["nfet_01v8_pair"] = pair_row(corner, header, folder)
+    for model in LATCH_MODELS:
+        table[f"{model}_latch"] = latch_row(model, corner, header, folder / f"{model}_latch")
     for cell in SWITCHES:
         table[cell] = switch_row(cell, corner, header, folder)
     passives = kit_passives(corner)
@@ -714,7 +774,7 @@ def build(limits: Path, work: Path) -> tuple[dict, int]:
         "corners": {name: tables[name] for name in corners},
         "notes": notes(tables, extras, mismatch, corners),
     }
-    runs = len(corners) * (3 * len(MOS) + 2 * len(SWITCHES) + 2 + 2) + len(MOS) * MC_RUNS
+    runs = len(corners) * (3 * len(MOS) + 2 * len(SWITCHES) + 2 + 2 + len(LATCH_MODELS)) + len(MOS) * MC_RUNS
     return table, runs
 
 
@@ -838,6 +898,12 @@ def notes(tables: dict, extras: dict, mismatch: dict, corners: dict) -> list[str
         f"An {PLAN_PAIR[0]:g}/{PLAN_PAIR[1]:g} um nfet_01v8 gate at tt holds about {gate_ff:.0f} fF of cgg by itself "
         f"(the 4/1 um value per area at 100 nA), against the plan's {PLAN_GATE_FF[0]:g} to {PLAN_GATE_FF[1]:g} fF "
         "for gate, Miller and tail together.")
+    lines.append(
+        f"nfet_01v8_latch and pfet_01v8_latch are the latch's {LATCH[0]:g}/{LATCH[1]:g} um pair device swept in "
+        f"{LATCH_STEP * 1e3:g} mV steps of |Vgs| at |Vds| = {VDS:g} V, source on the bulk: the drain current, the op "
+        "cgg (without overlap) and |cdg|, the drain charge that the channel takes from the gate's partner node "
+        "(about a third of cgg in saturation), with the bin's cgso and cgdo. They fit devices of the same length "
+        "best.")
     return lines
 
 

@@ -169,6 +169,32 @@ def test_pair_partner_follows_less_with_a_larger_dummy(typical):
     assert small["vin_gain_schematic"] > small["vin_gain"]
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.pop("nfet_01v8_latch"), "has no nfet_01v8_latch"),
+    (lambda table: table["pfet_01v8_latch"].pop("cdg_f"), "pfet_01v8_latch is incomplete or garbled"),
+    (lambda table: table["nfet_01v8_latch"]["id_a"].__setitem__(5, "1 nA"), "nfet_01v8_latch is incomplete or garbled"),
+    (lambda table: table["nfet_01v8_latch"]["id_a"].__setitem__(5, float("nan")), "not a rising run"),
+    (lambda table: table["nfet_01v8_latch"]["cgg_f"].pop(), "not a rising run"),
+    (lambda table: table["pfet_01v8_latch"].__setitem__("id_a", [1e-30] * 181), "no trip point"),
+])
+def test_latch_table_missing_or_garbled(typical, change, message):
+    trial, corner_table, corner = typical
+    broken = copy.deepcopy(corner_table)
+    change(broken)
+    with pytest.raises(engine.EngineError, match=message):
+        engine.comparator(trial, broken, corner, 20e-15)
+
+
+def test_latch_trips_higher_with_a_stronger_pmos(typical):
+    trial, corner_table, corner = typical
+    stronger = copy.deepcopy(corner_table)
+    stronger["pfet_01v8_latch"]["id_a"] = [4 * value for value in stronger["pfet_01v8_latch"]["id_a"]]
+    plain = engine.comparator(trial, corner_table, corner, 20e-15)["latch"]
+    raised = engine.comparator(trial, stronger, corner, 20e-15)["latch"]
+    assert corner.vdd / 2 > raised["trip_v"] > plain["trip_v"] > 0.5
+    assert raised["tau_s"] < plain["tau_s"]
+
+
 def test_process_table_missing_corner(tmp_path):
     table = tmp_path / "table.json"
     table.write_text(json.dumps({"corners": {"tt": {}}}))

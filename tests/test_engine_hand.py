@@ -81,9 +81,29 @@ def test_residual_offset_by_hand(budget):
     assert terms["total"] == pytest.approx(1.065e-3, rel=0.05)
 
 
-def test_latch_tau_by_hand(budget):
-    # 9.8 fF / (109 uS + 1.1 uS)
-    assert budget["comparator"]["latch_tau_s"] == pytest.approx(89e-12, rel=0.1, abs=0)
+def test_latch_tau_by_hand():
+    design = design_file.load(ROOT / "design" / "adc8.toml")
+    corners = kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")
+    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])["tt"]
+    trial = engine.apply_choice(design, dict(PLAN, latch=[4e-6, 2e-6]))
+    latch = engine.comparator(trial, table, corners["tt"], 9.245e-15)["latch"]
+    # 4/2 um sweep at tt: NMOS 1.858 uA at 0.63 V, 2.211 uA at 0.64 V; PMOS 1.919 uA at 1.17 V,
+    # 1.722 uA at 1.16 V, so the inverters trip near 0.631 V at 1.895 uA
+    assert latch["trip_v"] == pytest.approx(0.631, abs=0.002)
+    assert latch["current_a"] == pytest.approx(1.895e-6, rel=0.02)
+    # gm = I dln(I)/dV: 17.41/V and 10.85/V times 1.895 uA
+    gm_n, gm_p = 33.0e-6, 20.6e-6
+    assert latch["gm_p_s"] == pytest.approx(gm_p, rel=0.03)
+    # input device at 1.112 V: 3.264/V x 70.0 uA, times n = 1.403 at Vds near 0, 320.6 uS; the
+    # NMOS source takes n gm_n = 46.3 uS of it
+    degenerated = gm_n * 320.6 / (320.6 + 46.3)
+    assert latch["gm_n_degenerated_s"] == pytest.approx(degenerated, rel=0.03)
+    # cgg 40.9 + 39.9, cdg 13.3 + 13.3, junctions (0.473 + 0.436) x 4, overlaps
+    # (4 x (0.245 + 0.052) + 0.245 + 0.052) x 4, buffers 5 and wiring 18 fF
+    node_ff = 40.9 + 39.9 + 13.3 + 13.3 + 3.63 + 5.94 + 5 + 18
+    assert latch["node_f"] == pytest.approx(node_ff * 1e-15, rel=0.02)
+    assert latch["tau_s"] == pytest.approx(node_ff * 1e-15 / (degenerated + gm_p), rel=0.03)
+    assert latch["tau_s"] == pytest.approx(2.83e-9, rel=0.03)
 
 
 def test_string_temperature_coefficient_by_hand():

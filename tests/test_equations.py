@@ -126,3 +126,9 @@ def test_inverted_share_limits():
     # one n UT either side of threshold
     assert eq.inverted_share(1.3 * ut, 1.3, ut) == pytest.approx(1 / (1 + math.exp(-1)))
     assert eq.inverted_share(-1.3 * ut, 1.3, ut) == pytest.approx(1 / (1 + math.exp(1)))
+
+
+def test_degenerated_gm():
+    # the source takes a quarter of the gate's drive when its conductance is three times gms
+    assert eq.degenerated_gm(10e-6, 5e-6, 15e-6) == pytest.approx(7.5e-6, rel=1e-12)
+    assert eq.degenerated_gm(10e-6, 0.0, 15e-6) == pytest.approx(10e-6, rel=1e-12)

@@ -44,7 +44,7 @@ SCHEMA = {
         "pair2_w": "m", "pair2_l": "m", "coupling2": "F", "gate_wiring": "F",
         "feedback_nfet": TEXT, "feedback_w": "m", "feedback_l": "m",
         "feedback1_pfet": TEXT, "feedback1_pw": "m", "feedback1_pl": "m",
-        "feedback2_pfet": TEXT, "feedback2_pw": "m", "feedback2_pl": "m", "latch_load": "F",
+        "feedback2_pfet": TEXT, "feedback2_pw": "m", "feedback2_pl": "m", "latch_load": "F", "latch_wiring": "F",
     },
     "search": {"unit_sizes": ["m"], "coupling1": ["F"], "bleed": [["%", "%"]], "pair1": [["m", "m"]],
                "latch": [["m", "m"]]},

@@ -6,6 +6,7 @@ from statistics import NormalDist
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from .. import kit
 from ..tiler import placement
@@ -312,15 +313,9 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
     span = conv["vrefp"] - conv["vrefn"]
     swing = vin_gain * span * (2 ** conv["msb_bits"] - 1) / 2 ** conv["msb_bits"]
 
-    # latch regeneration at the metastable point, both pairs at half the supply
-    ratio = comp["latch_w"] / comp["latch_l"]
-    current_n = eq.ekv_current(corner.vdd / 2, nfet["vth_v"], nfet["n"], nfet["ispec_a"], ratio, ut)
-    current_p = eq.ekv_current(corner.vdd / 2, pfet["vth_v"], pfet["n"], pfet["ispec_a"], ratio, ut)
-    gm_n = eq.ekv_gm(current_n, nfet["n"], nfet["ispec_a"], ratio, ut)
-    gm_p = eq.ekv_gm(current_p, pfet["n"], pfet["ispec_a"], ratio, ut)
-    node_f = (nfet["cgg_f_per_m2"] + pfet["cgg_f_per_m2"]) * comp["latch_w"] * comp["latch_l"] + \
-        (nfet["cj_f_per_m"] + pfet["cj_f_per_m"]) * comp["latch_w"] + comp["latch_load"]
-    tau = eq.latch_tau(node_f, gm_n, gm_p)
+    # stage 2 rests at the same level as stage 1 when their loads carry the same current
+    rest_2 = self_bias(nfet, comp["stage2_tail"] / 2 * (1 - bleeds[1]), load_ratio, corner.vdd, ut)
+    latch = latch_regeneration(design, corner_table, corner, rest_2)
 
     return {
         "gain_1": gain_1, "gain_2": gain_2, "coupling_2": coupling_2, "gate_f": gate_f, "top_f": top_f,
@@ -331,9 +326,85 @@ def comparator(design: dict, corner_table: dict, corner: kit.Corner, unit_f: flo
         "pair_sigma_v": pair_sigma,
         "stage_sigma_v": stage_sigma, "dummy_f": dummy_f,
         "rest_v": rest, "gate_low_v": rest - swing, "gate_high_v": rest + swing,
-        "latch_tau_s": tau, "latch_node_f": node_f, "latch_gm_s": gm_n + gm_p,
+        "latch_tau_s": latch["tau_s"], "latch_node_f": latch["node_f"], "latch_gm_s": latch["gm_s"],
+        "latch": latch,
         "stages_optimum": eq.optimum_stage_count(gain_1 * gain_2)[0],
     }
+
+
+_CURVES = {}
+
+
+def _curve(row: dict, name: str) -> tuple:
+    """The sweep of a latch-device row as arrays, checked and converted once per row."""
+    held = _CURVES.get(id(row))
+    if held is None or held[0] is not row:
+        try:
+            arrays = [np.asarray(row[key], dtype=float) for key in ("vgs_v", "id_a", "cgg_f", "cdg_f")]
+            scale = [float(row[key]) for key in ("w_m", "l_m", "cgso_f_per_m", "cgdo_f_per_m")]
+        except (KeyError, TypeError, ValueError) as error:
+            raise EngineError(f"process table's {name} is incomplete or garbled ({error!r}); "
+                              "regenerate it with python3 -m ristep.process") from None
+        volts = arrays[0]
+        if (any(a.ndim != 1 or a.size != volts.size for a in arrays) or volts.size < 10
+                or not all(np.all(np.isfinite(a)) for a in arrays) or np.any(np.diff(volts) <= 0)
+                or not all(math.isfinite(x) and x >= 0 for x in scale) or min(scale[:2]) <= 0):
+            raise EngineError(f"process table's {name} sweep is not a rising run of finite points")
+        log_current = np.log(np.maximum(arrays[1], 1e-30))
+        held = (row, volts, log_current, np.gradient(log_current, volts), arrays[2], arrays[3])
+        _CURVES[id(row)] = held
+    return held[1:]
+
+
+def latch_device(row: dict, name: str, vgs: float, width: float, length: float) -> dict:
+    """A latch device at |Vgs| from the process table's saturated sweep: current scaled by W/L,
+    gate charges by W L."""
+    volts, log_current, slope, cgg, cdg = _curve(row, name)
+    if not volts[0] <= vgs <= volts[-1]:
+        raise EngineError(f"{name} at {vgs:.3f} V is outside the process table's sweep")
+    current = math.exp(np.interp(vgs, volts, log_current)) * (width / length) / (row["w_m"] / row["l_m"])
+    area = width * length / (row["w_m"] * row["l_m"])
+    return {"current_a": current, "gm_s": current * float(np.interp(vgs, volts, slope)),
+            "cgg_f": float(np.interp(vgs, volts, cgg)) * area, "cdg_f": float(np.interp(vgs, volts, cdg)) * area}
+
+
+def latch_regeneration(design: dict, corner_table: dict, corner: kit.Corner, input_v: float) -> dict:
+    """Regeneration constant C / (gmN + gmP) at the latch's metastable point.
+
+    Once STROBE has discharged the precharged nodes, each side is an inverter of a cross-coupled
+    NMOS and PMOS, and the balanced latch rests at their trip point, well below half the supply.
+    The input pair sits in deep triode under the NMOS sources and degenerates them a little."""
+    comp = design["comparator"]
+    width, length = comp["latch_w"], comp["latch_l"]
+    nfet, pfet = _get(corner_table, "nfet_01v8"), _get(corner_table, "pfet_01v8")
+    n_row, p_row = _get(corner_table, "nfet_01v8_latch"), _get(corner_table, "pfet_01v8_latch")
+    vdd = corner.vdd
+
+    def imbalance(trip):
+        return math.log(latch_device(n_row, "nfet_01v8_latch", trip, width, length)["current_a"]
+                        / latch_device(p_row, "pfet_01v8_latch", vdd - trip, width, length)["current_a"])
+
+    low, high = 0.05, vdd - 0.05
+    if imbalance(low) >= 0 or imbalance(high) <= 0:
+        raise EngineError(f"the latch's inverters have no trip point between {low:g} and {high:g} V at {corner.name}")
+    trip = brentq(imbalance, low, high, xtol=1e-6)
+    n_dev = latch_device(n_row, "nfet_01v8_latch", trip, width, length)
+    p_dev = latch_device(p_row, "pfet_01v8_latch", vdd - trip, width, length)
+
+    # an input device with its drain near its source conducts n times its saturated gm
+    input_conductance = nfet["n"] * latch_device(n_row, "nfet_01v8_latch", input_v, width, length)["gm_s"]
+    gm_n = eq.degenerated_gm(n_dev["gm_s"], nfet["n"] * n_dev["gm_s"], input_conductance)
+
+    # Each node carries the gates of one NMOS and one PMOS and the drains of the other two, whose
+    # channels take drain charge (cdg) as the partner node moves the other way. The gate-drain
+    # overlaps couple the two nodes and count twice.
+    overlap = 4 * (n_row["cgdo_f_per_m"] + p_row["cgdo_f_per_m"]) + n_row["cgso_f_per_m"] + p_row["cgso_f_per_m"]
+    node_f = (n_dev["cgg_f"] + p_dev["cgg_f"] + n_dev["cdg_f"] + p_dev["cdg_f"]
+              + (nfet["cj_f_per_m"] + pfet["cj_f_per_m"] + overlap) * width
+              + comp["latch_load"] + comp["latch_wiring"])
+    return {"tau_s": eq.latch_tau(node_f, gm_n, p_dev["gm_s"]), "node_f": node_f, "gm_s": gm_n + p_dev["gm_s"],
+            "trip_v": trip, "current_a": n_dev["current_a"], "gm_n_s": n_dev["gm_s"], "gm_n_degenerated_s": gm_n,
+            "gm_p_s": p_dev["gm_s"], "input_v": input_v, "input_conductance_s": input_conductance}
 
 
 def input_gains(array_f: float, top_parasitic_f: float, coupling_f: float, input_f: float, cross_f: float,

@@ -137,6 +137,12 @@ def latch_tau(capacitance_f: float, gm_n: float, gm_p: float) -> float:
     return capacitance_f / (gm_n + gm_p)
 
 
+def degenerated_gm(gm: float, source_gm: float, source_conductance: float) -> float:
+    """Transconductance of a device whose source sees a conductance to ground: the source rises by
+    the share source_gm / (source_gm + conductance) of what the gate asks for."""
+    return gm * source_conductance / (source_conductance + source_gm)
+
+
 def optimum_stage_count(total_gain: float) -> tuple[float, float]:
     """Stage count ln(G) and gain e per stage for the fastest cascade (Equations 4.36, 4.37)."""
     if total_gain <= 1:
