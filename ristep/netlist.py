@@ -329,3 +329,18 @@ def main(argv=None) -> int:
     for path in written:
         print(f"wrote {path}")
     return 0
+
+
+def string_mux_stand_in(units: int = 16) -> str:
+    """Stand-in for the drawn string and tap multiplexer, with its pins: each unit is two res_half
+    cells in series between adjacent taps, and word line S_m closes Tm onto VLO and T(m+1) onto VHI."""
+    taps = " ".join(f"T{index}" for index in range(units + 1))
+    words = " ".join(f"S{m}" for m in range(units)) + " " + " ".join(f"SB{m}" for m in range(units))
+    lines = [f".subckt string_mux {taps} VLO VHI {words} VDD VSS"]
+    for unit in range(units):
+        lines += [f"XR{unit}A T{unit} R{unit}M VSS res_half", f"XR{unit}B R{unit}M T{unit + 1} VSS res_half"]
+    for m in range(units):
+        lines += [f"XLO{m} T{m} VLO S{m} SB{m} VDD VSS switch_mux",
+                  f"XHI{m} T{m + 1} VHI S{m} SB{m} VDD VSS switch_mux"]
+    lines.append(".ends string_mux")
+    return "\n".join(lines)

@@ -121,7 +121,15 @@ def test_committed_table_is_complete_and_sane():
     assert set(table["corners"]) == set(kit.load_corners(LIMITS))
     taps = {pr.tap_key(0.3 + k * 0.075) for k in range(17)}
     for name, corner in table["corners"].items():
-        assert set(corner) == set(pr.MOS) | set(pr.SWITCHES) | {"nfet_01v8_pair", "cap_mim_m3_1", "res_xhigh_po"}, name
+        latch_rows = {f"{model}_latch" for model in pr.LATCH_MODELS}
+        assert set(corner) == set(pr.MOS) | set(pr.SWITCHES) | latch_rows | {"nfet_01v8_pair", "cap_mim_m3_1",
+                                                                             "res_xhigh_po"}, name
+        for row in latch_rows:
+            sweep = corner[row]
+            assert len(sweep["vgs_v"]) == len(sweep["id_a"]) == len(sweep["cgg_f"]) == len(sweep["cdg_f"]) > 100
+            # the drain takes part of the channel's charge, never more than the gate holds
+            assert all(0 < cdg < cgg for cdg, cgg in zip(sweep["cdg_f"][100:], sweep["cgg_f"][100:])), (name, row)
+            assert sweep["id_a"][-1] > 1e-6 and sweep["vgs_v"][-1] == pytest.approx(kit.load_corners(LIMITS)[name].vdd)
         for model in pr.MOS:
             device = corner[model]
             assert set(device) == DEVICE_KEYS, (name, model)
