@@ -12,7 +12,7 @@ The prediction bench (benches/predict.py, `signoff sim signoff/adc8.toml predict
 
 The string cell string_mux is not in the project yet. Until it is, the bench builds a stand-in with its pins from 32 extracted res_half cells and 32 extracted switch_mux cells (`string_mux_stand_in` in ristep/netlist.py), without the dummy halves and without wiring between the cells. The cell name is one constant in the bench (STRING_CELL), and the bench extracts the real cell as soon as signoff/adc8.toml lists it. The column's bus is not drawn either, so the engine's 60 fF of bus wiring is added on each bus in the simulation as well, and that part of the comparison is the engine against itself. The tap lines' own loads (the first-step gates and resets of the slices) are left out of the string run.
 
-Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low` on the working tree of branch predict (engine at commit bce0a36):
+Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low` at commit dc00f33 (tt and ss_cold were run on the working tree just before it with the same engine and a shorter string run, with the same figures):
 
 | Corner | Latch tau, ngspice / engine | Array load on VLO, VHI / engine | String tau, ngspice / engine | Errors: latch, load, string |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ At ss_cold the latch needs about 850 ns to decide from its most balanced input i
 
 ### Bench time and open points
 
-A corner takes 33 to 45 s on one core: 26 latch transients of under a second each, one admittance run, the extraction of six cells, one AC run and two string runs.
+A corner takes 33 to 45 s of wall time (one ngspice process at a time, three corners side by side on this machine): 26 latch transients of under a second each, one admittance run, the extraction of six cells, one AC run and two string runs.
 
 - The engine's second-step load misses the comparator's load on the top plate, the bottom-plate gates' overlaps and channels and the array's inter-net wiring, so predict_array_load and predict_string_tau fail at every corner. At ss_cold the simulated string constant, 424 ns with the string as ngspice simulates it, would leave 0.43 LSB of tap error at strobe 2 from a 0.35 V start, against the engine's 0.0118 LSB and the tap_error row's 0.25 LSB. The engine's load needs these terms, and with them it will choose again, which is the reason it was not changed here.
 - The planted fault array_load_doubled (tests/faults/array_load_doubled.patch) doubles the engine's load. Because the engine's figure is low, the doubled figure lands within 20% of the simulation at tt, so the fault is not caught by predict_array_load until the engine's load is right.
