@@ -14,7 +14,7 @@ STRING_CELLS := string tap_mux string_mux
 STRING_GDS := $(STRING_CELLS:%=build/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all sizes arrays strings check test ring memory signoff characterise pictures process clean
+.PHONY: all sizes arrays strings check test ring memory settling signoff characterise pictures process clean
 
 all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS) $(BLOCK_GDS) $(SLICE_GDS) $(STRING_GDS)
 
@@ -69,6 +69,11 @@ ring: $(ARRAY_GDS)
 # the project's own bench of what a slice keeps of the previous conversion, at ss_cold
 memory: $(SIZES) $(NETLISTS)
 	$(PYTHON) benches/acquisition.py
+
+# the project's study of tap settling after a jump from segment 15 to segment 7, at ss_cold; it takes
+# a few minutes on one core, so it stays outside make check
+settling: all
+	$(PYTHON) benches/tap_settling.py
 
 signoff: all
 	signoff run signoff/adc8.toml

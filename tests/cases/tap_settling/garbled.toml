@@ -1,0 +1,2 @@
+[[spec]
+name = "tap_error"

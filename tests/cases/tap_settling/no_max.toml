@@ -1,0 +1,3 @@
+[[spec]]
+name = "tap_error"
+figure = "adc.tap_error_lsb"
