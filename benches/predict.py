@@ -302,9 +302,10 @@ def step2_network(design: dict, sizes: dict, vdd: float) -> list:
     return lines
 
 
-def string_lines(design: dict, vdd: float, word_on: str, bus_f: float) -> list:
+def string_lines(design: dict, vdd: float, word_on: str, word_on_bar: str, bus_f: float) -> list:
     """The string and multiplexer between VREFN and VREFP with every word line open but WORD, whose
-    level is word_on, and the column's bus wiring, which is not drawn yet, as the engine's figure."""
+    lines are at word_on and word_on_bar, and the column's bus wiring, which is not drawn yet, as
+    the engine's figure."""
     units = 2 ** design["converter"]["msb_bits"]
     taps = " ".join(f"t{index}" for index in range(units + 1))
     words = " ".join(f"s{m}" for m in range(units)) + " " + " ".join(f"sb{m}" for m in range(units))
@@ -313,7 +314,7 @@ def string_lines(design: dict, vdd: float, word_on: str, bus_f: float) -> list:
              f"cbuslo vlo 0 {bus_f:.6g}", f"cbushi vhi 0 {bus_f:.6g}"]
     for m in range(units):
         if m == WORD:
-            lines += [f"vs{m} s{m} 0 {word_on}", f"vsb{m} sb{m} on 0"]
+            lines += [f"vs{m} s{m} 0 {word_on}", f"vsb{m} sb{m} 0 {word_on_bar}"]
         else:
             lines += [f"vs{m} s{m} 0 0", f"vsb{m} sb{m} 0 {vdd:g}"]
     return lines
@@ -327,7 +328,7 @@ def array_load(header: Path, cells: list, folder: Path, design: dict, sizes: dic
     """Capacitance on each bus from an AC source on it, the other bus held by its own source."""
     run = folder / "array_load"
     low, high = tap_v(design, WORD), tap_v(design, WORD + 1)
-    lines = step2_network(design, sizes, vdd) + string_lines(design, vdd, f"{vdd:g}", bus_f)
+    lines = step2_network(design, sizes, vdd) + string_lines(design, vdd, f"{vdd:g}", "0", bus_f)
     text = f"""* second-step load on VLO and VHI
 .include "{header}"
 {cell_includes(cells)}
@@ -361,7 +362,7 @@ def string_settling(header: Path, cells: list, folder: Path, design: dict, sizes
     text = f"""* string and multiplexer settled on the second-step load
 .include "{header}"
 {cell_includes(cells)}
-{chr(10).join(network + string_lines(design, vdd, f"{vdd:g}", bus_f))}
+{chr(10).join(network + string_lines(design, vdd, f"{vdd:g}", "0", bus_f))}
 .control
 set num_threads=1
 op
@@ -379,7 +380,7 @@ print vhi_v vlo_v
     text = f"""* string and multiplexer from a {START_V:g} V start at the middle tap
 .include "{header}"
 {cell_includes(cells)}
-{chr(10).join(network + string_lines(design, vdd, f"PWL(0 0 1n 0 1.1n {vdd:g})", bus_f))}
+{chr(10).join(network + string_lines(design, vdd, f"PWL(0 0 1n 0 1.1n {vdd:g})", f"PWL(0 {vdd:g} 1n {vdd:g} 1.1n 0)", bus_f))}
 .model hold sw vt=0.5 vh=0 ron=1 roff=1e15
 vhold hold 0 PWL(0 1 1n 1 1.1n 0)
 vlopre lopre 0 {low - START_V:g}

@@ -123,3 +123,11 @@ def test_stand_in_has_the_string_cells_pins():
     assert text.count(" res_half") == 32 and text.count(" switch_mux") == 32
     # word 7 closes T7 onto VLO and T8 onto VHI
     assert "XLO7 T7 VLO S7 SB7 VDD VSS switch_mux" in text and "XHI7 T8 VHI S7 SB7 VDD VSS switch_mux" in text
+
+
+def test_closed_word_drives_both_devices():
+    design = {"converter": {"msb_bits": 4, "vrefn": 0.3, "vrefp": 1.5}}
+    lines = predict.string_lines(design, 1.8, "1.8", "0", 60e-15)
+    assert f"vs{predict.WORD} s{predict.WORD} 0 1.8" in lines
+    assert f"vsb{predict.WORD} sb{predict.WORD} 0 0" in lines
+    assert "vsb0 sb0 0 1.8" in lines and "vs0 s0 0 0" in lines

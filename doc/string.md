@@ -12,16 +12,20 @@ The prediction bench (benches/predict.py, `signoff sim signoff/adc8.toml predict
 
 The string cell string_mux is not in the project yet. Until it is, the bench builds a stand-in with its pins from 32 extracted res_half cells and 32 extracted switch_mux cells (`string_mux_stand_in` in ristep/netlist.py), without the dummy halves and without wiring between the cells. The cell name is one constant in the bench (STRING_CELL), and the bench extracts the real cell as soon as signoff/adc8.toml lists it. The column's bus is not drawn either, so the engine's 60 fF of bus wiring is added on each bus in the simulation as well, and that part of the comparison is the engine against itself. The tap lines' own loads (the first-step gates and resets of the slices) are left out of the string run.
 
-Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low` at commit dc00f33 (tt and ss_cold were run on the working tree just before it with the same engine and a shorter string run, with the same figures):
+Until this run the bench held the closed word's SB line at VDD, so the closed multiplexer gates conducted through their NMOS alone. SB now falls with S, and both devices of the closed gates conduct, as in the converter. Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low -j 3` on the working tree after commit 621e1af, with the engine's new second-step load (the engine notes, Second-step load) and build/design/adc8.json of the drawn design (the design file's new [array] entries added to it by hand, because `ristep size` would now choose another comparator, the engine notes, Budget):
 
 | Corner | Latch tau, ngspice / engine | Array load on VLO, VHI / engine | String tau, ngspice / engine | Errors: latch, load, string |
 |---|---|---|---|---|
-| tt | 2.866 / 2.830 ns | 3103, 3108 / 1859 fF | 247.5 / 137.6 ns | 1.2%, 40.2%, 44.4% |
-| ss_cold | 48.03 / 49.64 ns | 3319, 3232 / 2089 fF | 423.8 / 220.0 ns | 3.3%, 37.1%, 48.1% |
-| ff_hot | 1.462 / 1.460 ns | 2877, 2881 / 1642 fF | 202.9 / 101.7 ns | 0.1%, 43.0%, 49.9% |
-| ff_low | 3.673 / 3.598 ns | 2889, 2883 / 1642 fF | 207.1 / 101.7 ns | 2.0%, 43.2%, 50.9% |
+| tt | 2.866 / 2.830 ns | 3122, 3135 / 3118 fF | 250.4 / 230.8 ns | 1.2%, 0.5%, 7.8% |
+| ss_cold | 48.03 / 49.64 ns | 3307, 3250 / 3333 fF | 384.3 / 351.1 ns | 3.3%, 2.6%, 8.6% |
+| ff_hot | 1.462 / 1.460 ns | 2906, 2913 / 2890 fF | 206.3 / 179.0 ns | 0.1%, 0.8%, 13.2% |
+| ff_low | 3.673 / 3.598 ns | 2920, 2917 / 2890 fF | 210.4 / 179.0 ns | 2.0%, 1.0%, 14.9% |
 
-The latch row holds with a wide margin at every corner. The array load and the string constant miss by 37 to 51%, and both for the same reason: the engine's second-step load is 0.6 times what the bus carries in ngspice.
+Every row now holds. The array load agrees within 2.6% at every corner. The string constant is 8 to 15% above the engine's, which takes the multiplexer's worst on-resistance over the taps and leaves out the capacitance along the string itself (the resistor bodies and the open multiplexer gates on every tap), so it settles a little slower in ngspice than Rt/4 and one gate would.
+
+With the planted fault array_load_doubled applied to a copy of the same working tree, `signoff sim signoff/adc8.toml predict --corner tt` reads an engine load of 6237 fF against 3122 and 3135 fF, so predict_array_load fails at 99.8% (predict_string_tau at 84.3%).
+
+Before the new load (commit dc00f33, NMOS-only closed multiplexer gates) the engine gave 1859, 2089 and 1642 fF at tt, ss_cold and ff_hot against 3103 to 3319 fF in ngspice, and the load and string rows missed by 37 to 51%.
 
 ### Second methods
 
@@ -34,9 +38,9 @@ The latch constant was measured a second way, from the admittance of the regener
 | ff_hot | 1.462 ns | 138.7 fF, 93.76 uS, 1.479 ns | 0.729 / 0.696 V |
 | ff_low | 3.673 ns | 129.1 fF, 34.82 uS, 3.708 ns | 0.576 / 0.567 V |
 
-The array load was split by hand-edited copies of the tt deck. With the comparator's coupling capacitor and gate load taken off the top plates it falls from 3103 to 2755 fF, which is what kC in series with (16 - k)C plus about 100 fF on each top plate gives: the sum over the slices of (kC)^2 Ct / (16C (16C + Ct)) with C = 26.6 fF and Ct = 97 fF is 350 fF. With the gates also taken off and the bottom plates tied straight to the buses, the fifteen arrays alone carry 1743 fF, against the engine's 1414 fF for the same parts (1133 fF of Equation 4.19, 150 fF of bottom plates and 132 fF of array wiring). The extracted array adds wiring between the bottom-plate nets and from them to the top plate. The bottom-plate gates and the multiplexer add about 1010 fF against the engine's 385 fF of junctions, because the engine leaves out their gate overlaps and the closed gates' channels.
+The array load was split by copies of the tt deck with parts taken out (NMOS-only closed multiplexer gates, as the bench had them). The fifteen arrays alone, their bottom-plate nets tied to the buses, carry 1683 to 1689 fF, and 2036 to 2042 fF with the comparator's coupling capacitor and gate load on each top plate. The slices' bottom-plate gates alone carry 818 to 825 fF, and the string and multiplexer 188 fF, or 214 fF with both devices of the closed gate on. These parts add up within 1 fF to the whole. The engine's terms follow the same split (the engine notes, Second-step load).
 
-The string constant at tt, 247.5 ns, is within 7% of the hand figure (Rt/4 + multiplexer) x measured load, (68.7 + 5.4 kOhm) x 3.1 pF = 230 ns, so the string and multiplexer behave as the engine's formula says and the miss is the load.
+The string constant at tt, 250.4 ns, is 8% above the hand figure (Rt/4 + multiplexer) x measured load, (68.7 + 5.4 kOhm) x 3.13 pF = 232 ns, so the string and multiplexer behave nearly as the engine's formula says.
 
 ### Latch constant in the engine
 
@@ -58,6 +62,6 @@ At ss_cold the latch needs about 850 ns to decide from its most balanced input i
 
 A corner takes 33 to 45 s of wall time (one ngspice process at a time, three corners side by side on this machine): 26 latch transients of under a second each, one admittance run, the extraction of six cells, one AC run and two string runs.
 
-- The engine's second-step load misses the comparator's load on the top plate, the bottom-plate gates' overlaps and channels and the array's inter-net wiring, so predict_array_load and predict_string_tau fail at every corner. At ss_cold the simulated string constant, 424 ns with the string as ngspice simulates it, would leave 0.43 LSB of tap error at strobe 2 from a 0.35 V start, against the engine's 0.0118 LSB and the tap_error row's 0.25 LSB. The engine's load needs these terms, and with them it will choose again, which is the reason it was not changed here.
-- The planted fault array_load_doubled (tests/faults/array_load_doubled.patch) doubles the engine's load. Because the engine's figure is low, the doubled figure lands within 20% of the simulation at tt, so the fault is not caught by predict_array_load until the engine's load is right.
+- The engine's new load makes its tap error at strobe 2 for the drawn design 0.31 LSB at ss_cold, and `ristep size` now chooses a 2.5 um unit, Cv = 150 fF and a 4/2 um input pair. The design file and the drawn cells were left as they are, and tests/test_cell_sizes.py lists the cells whose drawn size no longer matches the engine's choice as expected failures until that is decided.
+- The string constant is 8 to 15% above the engine's. The string's own distributed capacitance is not in the engine.
 - The string is a stand-in of extracted parts, and the column's bus wiring is the engine's own estimate.
