@@ -109,6 +109,14 @@ def read_columns(path: Path, columns: int) -> np.ndarray:
     return data
 
 
+def settled_on_tap(level: float, tap: float, step: float, where: str) -> float:
+    """A bus at rest must sit on its tap within a quarter of a tap step; anything else is an operating
+    point that went wrong, and the error would be measured from it."""
+    if not abs(level - tap) <= step / 4:
+        raise BenchError(f"{where}: the bus rests at {level:.4g} V, not on its tap at {tap:.4g} V")
+    return level
+
+
 def need(figures: dict, name: str, where: str) -> float:
     value = figures.get(name)
     if value is None or not math.isfinite(value):
@@ -373,7 +381,7 @@ print vhi_v vlo_v
 .end
 """
     figures = spice.run(text, settled, "settled")
-    final = need(figures, "vhi_v", str(settled))
+    final = settled_on_tap(need(figures, "vhi_v", str(settled)), high, high - low, str(settled))
     stop = SETTLE_TAUS * predicted
     step = stop / 3000
     run = folder / "string_step"

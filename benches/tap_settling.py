@@ -1,7 +1,7 @@
 """Tap settling in the second step: the extracted string and multiplexer, loaded by fifteen extracted
 4-bit arrays with their bottom-plate gates, jump from segment 15 to segment 7 at the start of step 2.
 
-    python3 benches/tap_settling.py [--corner ss_cold]
+    python3 benches/tap_settling.py [--corner ss_cold] [--words 15 7]
 
 VLO and VHI start on T15 and T16, the previous conversion's taps, and every bottom plate of slice k
 on Tk, where step 1 left it. The tap error is the larger distance of VLO from T7 and VHI from T8 at
@@ -60,22 +60,25 @@ def limit_lsb(limits: Path) -> float:
     raise BenchError(f"{limits} has no tap_error row with a max")
 
 
-def word_lines(units: int, vdd: float) -> list:
-    """Word FROM_WORD until the switch, then TO_WORD; every other word open."""
+def word_lines(units: int, vdd: float, words: tuple = (FROM_WORD, TO_WORD)) -> list:
+    """Word `before` until the switch, then word `after`; every other word open."""
+    before, after = words
+    if before == after or not (0 <= before < units and 0 <= after < units):
+        raise BenchError(f"words {before} and {after} must differ and lie in 0..{units - 1}")
     rise = f"PWL(0 0 {SWITCH_AT_S:g} 0 {SWITCH_AT_S + EDGE_S:g} {vdd:g})"
     fall = f"PWL(0 {vdd:g} {SWITCH_AT_S:g} {vdd:g} {SWITCH_AT_S + EDGE_S:g} 0)"
     lines = []
     for m in range(units):
-        if m == FROM_WORD:
+        if m == before:
             lines += [f"vs{m} s{m} 0 {fall}", f"vsb{m} sb{m} 0 {rise}"]
-        elif m == TO_WORD:
+        elif m == after:
             lines += [f"vs{m} s{m} 0 {rise}", f"vsb{m} sb{m} 0 {fall}"]
         else:
             lines += [f"vs{m} s{m} 0 0", f"vsb{m} sb{m} 0 {vdd:g}"]
     return lines
 
 
-def network(design: dict, sizes: dict, vdd: float, bus_f: float) -> list:
+def network(design: dict, sizes: dict, vdd: float, bus_f: float, words: tuple) -> list:
     """String, multiplexer and slices 1 to 15, with step 1's gates opening and step 2's closing at
     the switch. Slice k's first-step gates reach the string's tap Tk."""
     conv = design["converter"]
@@ -86,13 +89,13 @@ def network(design: dict, sizes: dict, vdd: float, bus_f: float) -> list:
     rise = f"PWL(0 0 {SWITCH_AT_S:g} 0 {SWITCH_AT_S + EDGE_S:g} {vdd:g})"
     fall = f"PWL(0 {vdd:g} {SWITCH_AT_S:g} {vdd:g} {SWITCH_AT_S + EDGE_S:g} 0)"
     taps = " ".join(f"t{index}" for index in range(units + 1))
-    words = " ".join(f"s{m}" for m in range(units)) + " " + " ".join(f"sb{m}" for m in range(units))
+    word_pins = " ".join(f"s{m}" for m in range(units)) + " " + " ".join(f"sb{m}" for m in range(units))
     lines = [f"vdd on 0 {vdd:g}", "voff off 0 0", f"vin vin 0 {predict.tap_v(design, units // 2):g}",
              f"vstep2 step2 0 {rise}", f"vstep2b step2b 0 {fall}", f"vstep1 step1 0 {fall}", f"vstep1b step1b 0 {rise}",
              f"vrefn t0 0 {predict.tap_v(design, 0):g}", f"vrefp t{units} 0 {predict.tap_v(design, units):g}",
-             f"xstring {taps} vlo vhi {words} on 0 {predict.STRING_CELL}",
+             f"xstring {taps} vlo vhi {word_pins} on 0 {predict.STRING_CELL}",
              f"cbuslo vlo 0 {bus_f:.6g}", f"cbushi vhi 0 {bus_f:.6g}"]
-    lines += word_lines(units, vdd)
+    lines += word_lines(units, vdd, words)
     for k in range(1, units):
         nets = netlist.bus_nets(k, bits)
         pins = " ".join(f"n{k}_{nets[weight].lower()}" for weight in (0, 1, 2, 4, 8))
@@ -108,9 +111,9 @@ def network(design: dict, sizes: dict, vdd: float, bus_f: float) -> list:
     return lines
 
 
-def deck(header: str, cells: list, lines: list, stop_s: float) -> str:
+def deck(header: str, cells: list, lines: list, stop_s: float, words: tuple) -> str:
     step = stop_s / POINTS
-    return f"""* second-step tap settling, segment {FROM_WORD} to segment {TO_WORD}
+    return f"""* second-step tap settling, segment {words[0]} to segment {words[1]}
 {header}
 {predict.cell_includes(cells)}
 {chr(10).join(lines)}
@@ -125,11 +128,11 @@ wrdata settling.txt v(vlo) v(vhi)
 """
 
 
-def settled_deck(header: str, cells: list, lines: list) -> str:
+def settled_deck(header: str, cells: list, lines: list, words: tuple) -> str:
     """The same network with the switches already made, at rest."""
     text = "\n".join(lines)
-    for name in ("vstep2", "vstep2b", "vstep1", "vstep1b", f"vs{FROM_WORD}", f"vsb{FROM_WORD}", f"vs{TO_WORD}",
-                 f"vsb{TO_WORD}"):
+    before, after = words
+    for name in ("vstep2", "vstep2b", "vstep1", "vstep1b", f"vs{before}", f"vsb{before}", f"vs{after}", f"vsb{after}"):
         text = "\n".join(line if not line.startswith(name + " ") else _final(line) for line in text.splitlines())
     return f"""* second-step taps at rest
 {header}
@@ -166,6 +169,7 @@ def read_run(path: Path) -> np.ndarray:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="ss_cold")
+    parser.add_argument("--words", type=int, nargs=2, default=[FROM_WORD, TO_WORD], metavar=("BEFORE", "AFTER"))
     parser.add_argument("--sizes", type=Path, default=ROOT / "build" / "design" / "adc8.json")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "tap_settling")
     args = parser.parse_args(argv)
@@ -186,16 +190,19 @@ def main(argv=None) -> int:
         design = sizes["design"]
         conv = design["converter"]
         lsb = (conv["vrefp"] - conv["vrefn"]) / 2 ** (conv["msb_bits"] + conv["lsb_bits"])
-        folder = args.out / args.corner
+        words = tuple(args.words)
+        folder = args.out / f"{args.corner}_{words[0]:02d}_{words[1]:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         cells = sorted(predict.extract([predict.STRING_CELL, predict.ARRAY_CELL, *predict.SWITCH_CELLS],
                                        folder).values(), key=str)
         header = kit.corner_header(corner)
-        lines = network(design, sizes, corner.vdd, budget["load"]["bus_f"])
+        lines = network(design, sizes, corner.vdd, budget["load"]["bus_f"], words)
         window = budget["step2_window_s"]
-        rest = spice.run(settled_deck(header, cells, lines), folder / "settled", "settled")
-        final = {bus: predict.need(rest, f"{bus}_v", str(folder / "settled")) for bus in ("vlo", "vhi")}
-        spice.run(deck(header, cells, lines, SWITCH_AT_S + window), folder / "step", "step")
+        rest = spice.run(settled_deck(header, cells, lines, words), folder / "settled", "settled")
+        taps = {"vlo": predict.tap_v(design, words[1]), "vhi": predict.tap_v(design, words[1] + 1)}
+        final = {bus: predict.settled_on_tap(predict.need(rest, f"{bus}_v", str(folder / "settled")), taps[bus],
+                                             taps["vhi"] - taps["vlo"], str(folder / "settled")) for bus in taps}
+        spice.run(deck(header, cells, lines, SWITCH_AT_S + window, words), folder / "step", "step")
         data = read_run(folder / "step" / "settling.txt")
         after = np.argmax(data[:, 0] >= SWITCH_AT_S + 5 * EDGE_S)
         starts = {"vlo": data[after, 1] - final["vlo"], "vhi": data[after, 2] - final["vhi"]}
@@ -207,7 +214,7 @@ def main(argv=None) -> int:
         print(f"tap_settling: {error!r}" if isinstance(error, KeyError) else f"tap_settling: {error}",
               file=sys.stderr)
         return 1
-    print(f"{args.corner}: segment {FROM_WORD} to {TO_WORD}, strobe 2 {window * 1e6:.4g} us into step 2")
+    print(f"{args.corner}: segment {words[0]} to {words[1]}, strobe 2 {window * 1e6:.4g} us into step 2")
     for name in ("vlo", "vhi"):
         print(f"{name.upper()}: settles to {final[name]:.5f} V, {starts[name] * 1e3:.1f} mV off just after the switch, "
               f"{errors[name] * 1e3:.4f} mV ({errors[name] / lsb:.4f} LSB) at strobe 2")

@@ -25,13 +25,7 @@ def schematic_devices(cell):
     return devices
 
 
-# With the second-step load of the prediction bench the engine keeps a 2.5 um unit, where the
-# drawn cells have 3.5 um; the cells stay as drawn until the new choice is taken up (doc/engine.md).
-REDRAW = "the engine now chooses a 2.5 um unit against the drawn 3.5 um"
-
-
-@pytest.mark.parametrize("cell", [pytest.param("cap_unit", marks=pytest.mark.xfail(reason=REDRAW, strict=True)),
-                                  pytest.param("cap_dummy", marks=pytest.mark.xfail(reason=REDRAW, strict=True))])
+@pytest.mark.parametrize("cell", ["cap_unit", "cap_dummy"])
 def test_capacitor_schematic_matches_engine(sizes, cell):
     (model, params), = schematic_devices(cell)
     assert (params["w"], params["l"]) == pytest.approx((sizes[cell]["w"], sizes[cell]["l"]))

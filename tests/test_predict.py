@@ -131,3 +131,13 @@ def test_closed_word_drives_both_devices():
     assert f"vs{predict.WORD} s{predict.WORD} 0 1.8" in lines
     assert f"vsb{predict.WORD} sb{predict.WORD} 0 0" in lines
     assert "vsb0 sb0 0 1.8" in lines and "vs0 s0 0 0" in lines
+
+
+@pytest.mark.parametrize("level, holds", [(0.9, True), (0.9 + 0.0187, True), (0.9 + 0.0188, False),
+                                          (0.9 - 0.0188, False), (-0.746, False), (float("nan"), False)])
+def test_bus_at_rest_must_sit_on_its_tap(level, holds):
+    if holds:
+        assert predict.settled_on_tap(level, 0.9, 0.075, "case") == level
+    else:
+        with pytest.raises(predict.BenchError):
+            predict.settled_on_tap(level, 0.9, 0.075, "case")

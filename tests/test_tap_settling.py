@@ -54,3 +54,9 @@ def test_words_switch_from_fifteen_to_seven():
     assert lines[2 * 15].startswith("vs15 s15 0 PWL(0 1.62")
     assert lines[2 * 7].startswith("vs7 s7 0 PWL(0 0")
     assert "vs3 s3 0 0" in lines
+
+
+@pytest.mark.parametrize("words", [(7, 7), (16, 3), (-1, 3)])
+def test_words_must_differ_and_exist(words):
+    with pytest.raises(tap_settling.BenchError):
+        tap_settling.word_lines(16, 1.62, words)
