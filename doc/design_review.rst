@@ -82,10 +82,17 @@ Findings
      - switch_mux leaf cell: at most 26.5 kOhm over 0.3 to 1.5 V at ss_cold
        (``make characterise``, table in doc/cells.md). The sizing engine
        budgets the settling from a 0.35 V start with that gate in series and
-       the 2.5 us window of the phase table: 0.025 LSB at ss_cold
-       (doc/engine.md). The settling itself is not built yet: it comes with
-       adc8 assembled with the full-converter bench, whose CI inputs make
-       that jump before codes 127 and 128, and the ``tap_error`` row
+       the 2.19 us window of the phase table: 0.0118 LSB at ss_cold
+       (doc/engine.md). The study of tap settling (``make settling``,
+       doc/string.md) runs the extracted string_mux, fifteen extracted
+       arrays with their gates and the comparators' input load at ss_cold.
+       The jump from segment 15 to segment 7 starts 0.33 V off, as the
+       review says, and leaves 0.064 LSB at strobe 2; it is the worst of
+       twelve jumps run, against the 0.25 LSB limit. The engine's single
+       time constant from 0.35 V gives 0.0118 LSB with its present load and
+       0.31 LSB with the full load of the prediction bench, because the
+       arrays share their charge with the buses within about 20 ns. The
+       ``tap_error`` row of the full-converter bench is still to come
    * - 6
      - The release-together fault patched sequencer RTL that the lone-slice
        offset bench never reads, and a halved pair length left the residual
@@ -113,11 +120,16 @@ Findings
        tests/test_engine_hand.py. The engine's bottom-plate and wiring figure
        for one 4-bit array, 33.8 fF at tt, is compared with the extracted
        cap_array4's 26.7 fF by ``make characterise`` (doc/arrays.md). The
-       built string_mux adds 85 fF of wiring on VLO and 80 fF on VHI that
-       the engine does not count yet, 4.6% of its load at tt
-       (doc/string.md). The comparison with ngspice on the whole load is not
-       built yet: it comes with the prediction bench
-       (``predict_array_load`` and its doubled-term fault)
+       prediction bench (``predict``, doc/string.md) measures the load that
+       fifteen extracted arrays, their gates, the comparators' input and the
+       extracted string_mux put on VLO and VHI: 3181 and 3192 fF at tt
+       against the engine's 1859 fF, so ``predict_array_load`` fails by 38
+       to 45% and ``array_load_doubled`` is not caught. The engine's full
+       load (commit 33b8e86) comes within 3% at every corner and catches
+       the fault, but it is not taken up yet, because the offset bench's
+       references and the engine's tap error take one time constant from a
+       0.35 V start, which with that load overstates the settling error
+       five times against the extracted study
    * - 8
      - Scaled from a 560-transistor probe, the extracted adc8 takes about
        12 minutes a corner, and with the faults and 43 full-netlist linearity

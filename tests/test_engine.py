@@ -60,7 +60,7 @@ def test_design_reads_units():
     design = design_file.load(DESIGN)
     assert design["converter"]["vrefp"] == pytest.approx(1.5)
     assert design["comparator"]["coupling2"] == pytest.approx(100e-15, abs=0)
-    assert design["search"]["pair1"][0] == pytest.approx([8e-6, 4e-6])
+    assert design["search"]["pair1"][0] == pytest.approx([4e-6, 2e-6])
     assert design["converter"]["rate"] == pytest.approx(1e5)
     # select at cycle 19, strobe 2 rising at cycle 26, where the latch decides
     assert engine.step2_window_s(design) == pytest.approx(7 / 3.2e6, rel=1e-12, abs=0)

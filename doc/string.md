@@ -110,22 +110,31 @@ The prediction bench (benches/predict.py, `signoff sim signoff/adc8.toml predict
 | array_load_error_pct | AC current at 100 kHz into VHI, then VLO, with the other bus held: fifteen extracted cap_array4 wired as slices 1 to 15 in step 2, the extracted bottom-plate gates (VHI or VLO gate closed, VIN and Tk gates open), each top plate on the comparator's coupling capacitor and gate load, sixteen multiplexer gates a bus; the worse bus | load total_f |
 | string_tau_error_pct | the same network on the string and multiplexer with word 7 closed (T7 on VLO, T8 on VHI), both buses released 0.35 V below their taps, slope of ln\|error\| at VHI between 35 mV and 1.05 mV | (Rt/4 + multiplexer) x load, with Rt as ngspice simulates it |
 
-The string cell string_mux is not in the project yet. Until it is, the bench builds a stand-in with its pins from 32 extracted res_half cells and 32 extracted switch_mux cells (`string_mux_stand_in` in ristep/netlist.py), without the dummy halves and without wiring between the cells. The cell name is one constant in the bench (STRING_CELL), and the bench extracts the real cell as soon as signoff/adc8.toml lists it. The column's bus is not drawn either, so the engine's 60 fF of bus wiring is added on each bus in the simulation as well, and that part of the comparison is the engine against itself. The tap lines' own loads (the first-step gates and resets of the slices) are left out of the string run.
+The string and multiplexer are the extracted string_mux (rc, doc above). The column's bus is not drawn yet, so the engine's 60 fF of bus wiring is added on each bus in the simulation as well, and that part of the comparison is the engine against itself. The tap lines' own loads (the first-step gates and resets of the slices) are left out of the string run. The closed word's SB line falls with S, so both devices of the closed multiplexer gates conduct, as in the converter; an earlier form of the bench held SB at VDD, and at ss_cold its operating point then rested far off the tap, which the bench now refuses.
 
-Until this run the bench held the closed word's SB line at VDD, so the closed multiplexer gates conducted through their NMOS alone. SB now falls with S, and both devices of the closed gates conduct, as in the converter. Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low -j 3` on the working tree after commit 621e1af, with the engine's new second-step load (the engine notes, Second-step load) and build/design/adc8.json of the drawn design (the design file's new [array] entries added to it by hand, because `ristep size` would now choose another comparator, the engine notes, Budget):
+Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low -j 4` on the working tree of commit XXXX:
 
 | Corner | Latch tau, ngspice / engine | Array load on VLO, VHI / engine | String tau, ngspice / engine | Errors: latch, load, string |
 |---|---|---|---|---|
-| tt | 2.866 / 2.830 ns | 3122, 3135 / 3118 fF | 250.4 / 230.8 ns | 1.2%, 0.5%, 7.8% |
-| ss_cold | 48.03 / 49.64 ns | 3307, 3250 / 3333 fF | 384.3 / 351.1 ns | 3.3%, 2.6%, 8.6% |
-| ff_hot | 1.462 / 1.460 ns | 2906, 2913 / 2890 fF | 206.3 / 179.0 ns | 0.1%, 0.8%, 13.2% |
-| ff_low | 3.673 / 3.598 ns | 2920, 2917 / 2890 fF | 210.4 / 179.0 ns | 2.0%, 1.0%, 14.9% |
+| tt | 2.866 / 2.830 ns | 3181, 3192 / 1859 fF | 258.4 / 137.6 ns | 1.2%, 41.8%, 46.8% |
+| ss_cold | 48.03 / 49.64 ns | 3365, 3283 / 2089 fF | 391.6 / 220.0 ns | 3.3%, 37.9%, 43.8% |
+| ff_hot | 1.462 / 1.460 ns | 2965, 2972 / 1642 fF | 213.2 / 101.7 ns | 0.1%, 44.7%, 52.3% |
+| ff_low | 3.673 / 3.598 ns | 2976, 2971 / 1642 fF | 217.3 / 101.7 ns | 2.0%, 44.8%, 53.2% |
 
-Every row now holds. The array load agrees within 2.6% at every corner. The string constant is 8 to 15% above the engine's, which takes the multiplexer's worst on-resistance over the taps and leaves out the capacitance along the string itself (the resistor bodies and the open multiplexer gates on every tap), so it settles a little slower in ngspice than Rt/4 and one gate would.
+The latch row holds at every corner. The array load and the string constant miss by 38 to 53%, both for one reason: the engine's second-step load is about 0.6 of what the buses carry in ngspice. It leaves out the comparator's load on each top plate, the bottom-plate gates' overlaps and the closed gates' channels, and the arrays' wiring between their nets.
 
-With the planted fault array_load_doubled applied to a copy of the same working tree, `signoff sim signoff/adc8.toml predict --corner tt` reads an engine load of 6237 fF against 3122 and 3135 fF, so predict_array_load fails at 99.8% (predict_string_tau at 84.3%).
+### The full second-step load, not yet taken up
 
-Before the new load (commit dc00f33, NMOS-only closed multiplexer gates) the engine gave 1859, 2089 and 1642 fF at tt, ss_cold and ff_hot against 3103 to 3319 fF in ngspice, and the load and string rows missed by 37 to 51%.
+Commit 33b8e86 (branch predict) puts those terms into the engine. The arrays are summed in series with their top plates as kC((16 - k)C + Ct) / (16C + Ct), which is Equation 4.19 of the reference thesis (Chapter 4 Section 4.2.1.3) when Ct = 0, with C the kit unit plus the extracted array's wiring between the plates, and Ct the top plate's rail, Cv1 in series with the gate load and S1's open side. Each switch cell gets its open and closed capacitance in the process table, and the coupling between nets on different buses comes from the tiler's placement. With it, the full `signoff run signoff/adc8.toml` at commit 32d4de7 (8 cores) passed all three rows at every corner:
+
+| Corner | Array load on VLO, VHI / engine | String tau, ngspice / engine | Errors: latch, load, string |
+|---|---|---|---|
+| tt | 3181, 3192 / 3118 fF | 258.4 / 230.8 ns | 1.2%, 2.3%, 10.7% |
+| ss_cold | 3365, 3283 / 3333 fF | 391.6 / 351.1 ns | 3.3%, 1.5%, 10.3% |
+| ff_hot | 2965, 2972 / 2890 fF | 213.2 / 179.0 ns | 0.1%, 2.7%, 16.0% |
+| ff_low | 2976, 2971 / 2890 fF | 217.3 / 179.0 ns | 2.0%, 2.9%, 17.6% |
+
+With the planted fault array_load_doubled applied to a copy of the working tree of that load (before the string cell was merged, so with a stand-in string of extracted res_half and switch_mux cells), `signoff sim signoff/adc8.toml predict --corner tt` read an engine load of 6237 fF, an error of 99.8%, so the fault is caught with the full load. The same run failed the offset rows, which had passed on the former load: the offset row read 1.711 mV (mean 0.829 mV, sigma 0.294 mV) and offset_corners 5.227 mV at ss_cold, with 0.759, 0.569 and 0.495 mV at tt, ff_hot and ff_low. The offset bench drives each slice's VLO and VHI from a 0.35 V start with one time constant, the engine's string constant, and with the full load that constant grew from 250 to 399 ns at ss_cold. At strobe 2 such a reference is still 1.46 mV (0.31 LSB) off, and the preamp's lag behind it added a recovery term of 3.8 mV. The extracted network does not settle like that (Tap settling, below): at the switch the bus is 0.34 V off, as the plan's settling start says, but the arrays, which arrive from their own taps near the middle of the string, pull it most of the way within about 20 ns, and the worst jump leaves 0.064 LSB at strobe 2. The same single time constant from 0.35 V also gives the engine a tap error of 0.31 LSB for the drawn design, and `ristep size` then moves to a 2.5 um unit, Cv1 = 150 fF and a 4/2 um input pair, with 0.53 mV of offset sigma at ff_hot, a comparator that is not laid out. So the full load waits for a settling start that follows the charge shared with the arrays, in the engine and in the offset bench's references, and main keeps the former load.
 
 ### Second methods
 
@@ -140,7 +149,7 @@ The latch constant was measured a second way, from the admittance of the regener
 
 The array load was split by copies of the tt deck with parts taken out (NMOS-only closed multiplexer gates, as the bench had them). The fifteen arrays alone, their bottom-plate nets tied to the buses, carry 1683 to 1689 fF, and 2036 to 2042 fF with the comparator's coupling capacitor and gate load on each top plate. The slices' bottom-plate gates alone carry 818 to 825 fF, and the string and multiplexer 188 fF, or 214 fF with both devices of the closed gate on. These parts add up within 1 fF to the whole. The engine's terms follow the same split (the engine notes, Second-step load).
 
-The string constant at tt, 250.4 ns, is 8% above the hand figure (Rt/4 + multiplexer) x measured load, (68.7 + 5.4 kOhm) x 3.13 pF = 232 ns, so the string and multiplexer behave nearly as the engine's formula says.
+The string constant at tt, 258.4 ns, is 14% above the hand figure of T8 through its gate (70.83 kOhm from the tap resistance bench above) times the measured load of 3.19 pF, 226 ns. The rest is the string's own capacitance along its length, which a lumped figure leaves out, so the string and multiplexer behave nearly as the engine's formula says.
 
 ### Latch constant in the engine
 
@@ -158,14 +167,41 @@ The sweep fits the latch's 4/2 um devices. The engine scales it by W/L and W L f
 
 At ss_cold the latch needs about 850 ns to decide from its most balanced input in the bench, and its constant is 48 ns against a strobe of one cycle, 312.5 ns, which holds about 6.5 constants.
 
-### Bench time and open points
+### Bench time
 
-A corner takes 33 to 45 s of wall time (one ngspice process at a time, three corners side by side on this machine): 26 latch transients of under a second each, one admittance run, the extraction of six cells, one AC run and two string runs.
+A corner takes 112 to 124 s of wall time, four corners side by side on this machine (`signoff sim` above): 26 latch transients of under a second each, one admittance run, the extraction of six cells, one AC run, and the operating point and transient of the string, which is the longest part with the string extracted with wire resistance.
 
-- The engine's new load makes its tap error at strobe 2 for the drawn design 0.31 LSB at ss_cold, and `ristep size` now chooses a 2.5 um unit, Cv = 150 fF and a 4/2 um input pair. The design file and the drawn cells were left as they are, and tests/test_cell_sizes.py lists the cells whose drawn size no longer matches the engine's choice as expected failures until that is decided.
-- The string constant is 8 to 15% above the engine's. The string's own distributed capacitance is not in the engine.
-- The string is a stand-in of extracted parts, and the column's bus wiring is the engine's own estimate.
+## Tap settling
+
+`make settling` (benches/tap_settling.py) simulates the second step's start on the extracted cells at ss_cold: string_mux, fifteen cap_array4 wired as slices 1 to 15 with their extracted bottom-plate gates, and each top plate on the comparator's coupling capacitor and gate load, as in the prediction bench, with the engine's 60 fF of column bus on each bus. Before the switch, word 15 holds VLO and VHI on T15 and T16, the previous conversion's taps, and every slice's first-step gates hold its bottom plates on its own tap Tk of the extracted string. At the switch the first-step gates open, the step-2 gates close and the word moves to 7. The tap error is the larger distance of VLO from T7 and VHI from T8 at strobe 2, 2.19 us into step 2, against their levels at rest. `--words A B` runs the jump from segment A to segment B. The run fails past the tap_error limit of 0.25 LSB.
+
+Each run took 120 to 200 s on one core (three at a time, beside a sign-off run). The jump from 15 to 7 gave 0.0641 LSB at commit b892015 and the same at commit 32d4de7, where the others were run; the study's network takes nothing from the engine but the bus wiring and the step-2 window, which the two commits share.
+
+| Jump | VLO, VHI off just after the switch | VLO, VHI at strobe 2 | Tap error |
+|---|---|---|---|
+| 15 to 7 | 157.5, 163.6 mV | 0.238, 0.300 mV | 0.064 LSB |
+| 0 to 8 | -170.6, -110.1 mV | -0.300, -0.247 mV | 0.064 LSB |
+| 0 to 9 | -240.0, -168.8 mV | -0.291, -0.255 mV | 0.062 LSB |
+| 15 to 6 | 225.5, 234.9 mV | 0.221, 0.246 mV | 0.053 LSB |
+| 0 to 10 | -309.3, -228.7 mV | -0.192, -0.172 mV | 0.041 LSB |
+| 15 to 5 | 293.2, 306.5 mV | 0.108, 0.116 mV | 0.025 LSB |
+| 15 to 8 | 88.9, 91.9 mV | 0.109, 0.088 mV | 0.023 LSB |
+| 0 to 11 | -379.4, -290.1 mV | -0.093, -0.082 mV | 0.020 LSB |
+| 0 to 7 | -101.3, -51.0 mV | -0.068, -0.092 mV | 0.020 LSB |
+| 15 to 4 | 364.2, 383.1 mV | 0.044, 0.049 mV | 0.010 LSB |
+| 7 to 15 | -402.6, -342.2 mV | 0.000, 0.000 mV | 0.0001 LSB |
+| 8 to 0 | 10.9, 279.1 mV | 0.000, 0.000 mV | 0.00002 LSB |
+
+The worst jump ends in the middle of the string, 0.064 LSB (0.30 mV) at strobe 2, a quarter of the 0.25 LSB limit and five times the engine's 0.0118 LSB. The jumps to the ends settle fastest, although they start furthest off, because the string's resistance at T0, T1, T15 and T16 is small.
+
+In the jump from 15 to 7, VHI is 0.33 V off 2 ns after the switch, as the plan's 0.35 V start says, but 126 mV off after 20 ns and 35 mV after 0.4 us: the arrays, which come from their own taps around the middle of the string, share their charge with the buses faster than the string can move them. From there it falls with a constant of about 380 ns. As a hand check, 35.05 mV at 0.4 us decaying with the prediction bench's string constant at ss_cold (391.6 ns) leaves 35.05 mV x exp(-1.788 us / 391.6 ns) = 0.36 mV at strobe 2, against 0.30 mV simulated. The engine instead starts one time constant at 0.35 V, so it overstates this error as soon as its load is right (0.31 LSB with the full load above) and understates it with its present load (0.0118 LSB), where the short constant and the large start offset each other in part.
+
+The adc bench's tap_error row will make the same check on the whole converter (`todo:bench:string_settling`).
 
 ## Open points
 
 The string_mux cell is not yet placed beside the slices, so the tap lines to slice k and slice 16 - k, and VLO and VHI through the column, are still the engine's assumptions. The block is one wide row (163.54 x 76.49 um), with the taps on its bottom edge and the word lines on its right edge, while the plan runs the string down the left of the slice column. The pins will move with the floorplan of adc8, and the row may have to fold. The engine does not read the multiplexer's wiring yet, and the fault's inl part waits for the linearity bench.
+
+The engine's second-step load is about 0.6 of ngspice's, so predict_array_load and predict_string_tau fail at every corner, and the planted fault array_load_doubled, which doubles that load, lands about 17% over the simulation at tt (2 x 1859 fF against 3181 fF) and is not caught. The full load of commit 33b8e86 meets both rows and catches the fault, but it waits for a settling start that follows the charge shared with the arrays (Predictions against ngspice, above).
+
+The study of tap settling runs at ss_cold only, on a column bus that is the engine's estimate, and without the first-step gates' and resets' loads on the tap lines of the other slices.
