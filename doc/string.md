@@ -112,7 +112,7 @@ The prediction bench (benches/predict.py, `signoff sim signoff/adc8.toml predict
 
 The string and multiplexer are the extracted string_mux (rc, doc above). The column's bus is not drawn yet, so the engine's 60 fF of bus wiring is added on each bus in the simulation as well, and that part of the comparison is the engine against itself. The tap lines' own loads (the first-step gates and resets of the slices) are left out of the string run. The closed word's SB line falls with S, so both devices of the closed multiplexer gates conduct, as in the converter; an earlier form of the bench held SB at VDD, and at ss_cold its operating point then rested far off the tap, which the bench now refuses.
 
-Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low -j 4` on the working tree of commit XXXX:
+Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low -j 4` on the working tree of commit 2d64627:
 
 | Corner | Latch tau, ngspice / engine | Array load on VLO, VHI / engine | String tau, ngspice / engine | Errors: latch, load, string |
 |---|---|---|---|---|
