@@ -125,13 +125,19 @@ class Column:
         return f"x1.xk{k:02d}{'_' if self.flat else '.'}{inner}"
 
     def references(self, name: str) -> list:
-        """A reference bus behind the multiplexer gate, settling from the previous conversion's tap
-        with the string's time constant."""
+        """A reference bus behind the multiplexer gate, settling from the level that it shares with
+        the arrays at the switch, with its tap's time constant (held in V{name}u, in seconds)."""
         tau = self.budget["string_tau_s"]
-        return [f"V{name}t {name}t 0 0.9", f"V{name}d {name}d 0 0",
+        return [f"V{name}t {name}t 0 0.9", f"V{name}d {name}d 0 0", f"V{name}u {name}u 0 {tau:.6g}",
                 f"B{name} {name}s 0 V = v({name}t) + v({name}d) * "
-                f"(time < {self.t_select:.6g} ? 1 : exp(-(time - {self.t_select:.6g}) / {tau:.6g}))",
+                f"(time < {self.t_select:.6g} ? 1 : exp(-(time - {self.t_select:.6g}) / v({name}u)))",
                 f"R{name} {name}s {name} {self.budget['mux_worst_ohm']:.6g}"]
+
+    def settling(self, segment: int) -> tuple:
+        """The engine's shared start for a target segment and the time constants of its two taps."""
+        settling = self.budget["settling"]
+        taus = settling["tau_s"]
+        return settling["start_v"][segment], taus[segment], taus[segment + 1]
 
     def deck(self, header: Path, netlist: Path) -> str:
         units = self.design["string"]["units"]
@@ -172,13 +178,15 @@ class Column:
         lines += [self.options, ".end"]
         return "\n".join(lines) + "\n"
 
-    def set_segment(self, k: int, segment: int, start_offset: float):
+    def set_segment(self, k: int, segment: int, start_offset: float, taus: tuple | None = None):
         names = [f"{k:02d}"] + (["l"] if self.loads else [])
+        taus = taus or (self.budget["string_tau_s"],) * 2
         for suffix in names:
             self.spice.command(f"alter vvlo{suffix}t dc={self.tap(segment):.9g}")
             self.spice.command(f"alter vvhi{suffix}t dc={self.tap(segment + 1):.9g}")
-            for net in ("vlo", "vhi"):
+            for net, tau in zip(("vlo", "vhi"), taus):
                 self.spice.command(f"alter v{net}{suffix}d dc={start_offset:.6g}")
+                self.spice.command(f"alter v{net}{suffix}u dc={tau:.6g}")
 
     def threshold(self, k: int, segment: int) -> float:
         return self.tap(segment) + k * self.lsb
@@ -255,10 +263,9 @@ def secant(column: Column, slices, direction: str, strobe: int = 1) -> dict:
     threshold is VLO + k/16 (VHI - VLO) from the simulated references; at strobe 1 it is the
     slice's ideal tap."""
     segment = DIRECTIONS[direction]
-    sign = 1.0 if segment < 8 else -1.0
-    start = column.design["targets"]["settling_start"] * sign
+    start, tau_low, tau_high = column.settling(segment)
     for k in slices:
-        column.set_segment(k, segment, start)
+        column.set_segment(k, segment, start, (tau_low, tau_high))
     points = {k: [] for k in slices}
     x = {k: (column.threshold(k, segment) if strobe == 1 else column.tap(k)) for k in slices}
     done = set()

@@ -88,11 +88,13 @@ Findings
        arrays with their gates and the comparators' input load at ss_cold.
        The jump from segment 15 to segment 7 starts 0.33 V off, as the
        review says, and leaves 0.064 LSB at strobe 2; it is the worst of
-       twelve jumps run, against the 0.25 LSB limit. The engine's single
-       time constant from 0.35 V gives 0.0118 LSB with its present load and
-       0.31 LSB with the full load of the prediction bench, because the
-       arrays share their charge with the buses within about 20 ns. The
-       ``tap_error`` row of the full-converter bench is still to come
+       twelve jumps run, against the 0.25 LSB limit. One time constant
+       from 0.35 V gave 0.0118 LSB with the engine's former load and 0.31
+       LSB with the full load, because the arrays share their charge with
+       the buses within about 20 ns. The engine and the offset bench now
+       start from that shared level: 0.067 LSB for this jump and 0.151 LSB
+       at the worst segment at ss_cold (doc/engine.md). The ``tap_error``
+       row of the full-converter bench is still to come
    * - 6
      - The release-together fault patched sequencer RTL that the lone-slice
        offset bench never reads, and a halved pair length left the residual
@@ -122,14 +124,12 @@ Findings
        cap_array4's 26.7 fF by ``make characterise`` (doc/arrays.md). The
        prediction bench (``predict``, doc/string.md) measures the load that
        fifteen extracted arrays, their gates, the comparators' input and the
-       extracted string_mux put on VLO and VHI: 3181 and 3192 fF at tt
-       against the engine's 1859 fF, so ``predict_array_load`` fails by 38
-       to 45% and ``array_load_doubled`` is not caught. The engine's full
-       load (commit 33b8e86) comes within 3% at every corner and catches
-       the fault, but it is not taken up yet, because the offset bench's
-       references and the engine's tap error take one time constant from a
-       0.35 V start, which with that load overstates the settling error
-       five times against the extracted study
+       extracted string_mux put on VLO and VHI. The engine's load now adds
+       the top plates' load in series, the switches' open and closed
+       capacitance, their wiring and the coupling between nets, and agrees
+       within 3% at every corner; ``predict_array_load`` and
+       ``predict_string_tau`` pass and ``array_load_doubled`` is caught
+       (figures in doc/string.md)
    * - 8
      - Scaled from a 560-transistor probe, the extracted adc8 takes about
        12 minutes a corner, and with the faults and 43 full-netlist linearity

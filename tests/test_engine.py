@@ -60,7 +60,7 @@ def test_design_reads_units():
     design = design_file.load(DESIGN)
     assert design["converter"]["vrefp"] == pytest.approx(1.5)
     assert design["comparator"]["coupling2"] == pytest.approx(100e-15, abs=0)
-    assert design["search"]["pair1"][0] == pytest.approx([4e-6, 2e-6])
+    assert design["search"]["pair1"][0] == pytest.approx([8e-6, 4e-6])
     assert design["converter"]["rate"] == pytest.approx(1e5)
     # select at cycle 19, strobe 2 rising at cycle 26, where the latch decides
     assert engine.step2_window_s(design) == pytest.approx(7 / 3.2e6, rel=1e-12, abs=0)
@@ -236,3 +236,47 @@ def test_least_total_miss_either_order(reports, chosen):
 def test_least_total_miss_of_nothing_fails():
     with pytest.raises(engine.EngineError, match="no candidate"):
         engine.least_total_miss([])
+
+
+def _settling_design(forcing="end"):
+    return {"converter": {"msb_bits": 4, "vrefn": 0.3, "vrefp": 1.5}, "string": {"forcing": forcing}}
+
+
+def _settling_load(bus_f):
+    return {"mux_f": bus_f, "tap_line_f": 0.0, "bus_f": 0.0, "total_f": 2e-12}
+
+
+def test_settling_start_is_shared_with_the_arrays():
+    result = engine.second_step_settling(_settling_design(), _settling_load(0.0), 320e3, 26e3, 2.1875e-6)
+    # with no bus of its own the level is the arrays' mean tap, T8
+    assert result["arrays_v"] == pytest.approx(0.9)
+    assert result["start_v"][7] == pytest.approx(0.9 - 0.8625)
+    assert result["start_v"][8] == pytest.approx(0.9 - 0.9375)
+    # the ends of the string settle through the gate alone
+    assert result["tau_s"][0] == pytest.approx(26e3 * 2e-12)
+    assert result["tau_s"][8] == pytest.approx((80e3 + 26e3) * 2e-12)
+
+
+@pytest.mark.parametrize("bus_f", [0.4e-12, 0.0])
+def test_settling_takes_the_worse_previous_segment(bus_f):
+    result = engine.second_step_settling(_settling_design(), _settling_load(bus_f), 320e3, 26e3, 2.1875e-6)
+    share = bus_f / 2e-12
+    # segment 3 lies below the arrays' level, so the previous conversion at the top end is worse
+    expected = share * (1.4625 - 0.9) + 0.9 - 0.5625
+    assert result["start_v"][3] == pytest.approx(expected)
+    # and segment 12 mirrors it
+    assert result["start_v"][12] == pytest.approx(-expected)
+
+
+def test_settling_worst_segment_in_either_order():
+    result = engine.second_step_settling(_settling_design(), _settling_load(0.2e-12), 320e3, 26e3, 2.1875e-6)
+    errors = result["error_v"]
+    assert result["worst_v"] == max(errors)
+    assert errors[result["worst_segment"]] == max(errors)
+    # the string is symmetric, so the mirrored segment is as bad
+    assert errors[15 - result["worst_segment"]] == pytest.approx(max(errors))
+
+
+def test_settling_of_a_centre_forced_string_takes_its_worst_tap():
+    result = engine.second_step_settling(_settling_design("centre"), _settling_load(0.0), 320e3, 26e3, 2.1875e-6)
+    assert set(round(t, 15) for t in result["tau_s"]) == {round((40e3 + 26e3) * 2e-12, 15)}

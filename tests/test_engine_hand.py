@@ -29,26 +29,74 @@ def budget():
 
 
 def test_array_load_by_hand(budget):
-    # 42.5 x 9.24 fF + 16 x 3.35 fF + 22.5 x (1.34 + 16 x 0.399 + 16 x 0.437) fF for the slice gates,
-    # the input gates being 16 um low-threshold devices, + 120 x 0.77 fF + 60 fF, plus half of
-    # 15 arrays' wiring at 0.048 fF/um: tracks 172.8, jogs 21.6 and buses 98.3 um at a
-    # 5 x 4.2 um pitch, 105 fF
-    assert budget["load"]["total_f"] == pytest.approx(1035e-15, rel=0.05, abs=0)
+    load = budget["load"]
+    # one side of a gate: 0.49 fF + 0.148 fF/um to the rails and 0.51 fF + 0.115 fF/um across, over
+    # 3 um (switch_tg), 8 um (switch_mux) and 32 um (switch_vin) of width
+    tg_rails, tg_across = 0.934, 0.855
+    mux_rails, mux_across = 1.674, 1.430
+    vin_rails, vin_across = 5.226, 4.190
+    # 22 nets a bus, each on a closed switch_tg (6.037 fF at the middle tap) with the open input
+    # and tap gates (17.679 and 1.727 fF a side)
+    assert load["nets"] == 22
+    closed = 22 * (6.037 + 2 * tg_rails)
+    opened = 22 * (17.679 + vin_rails + vin_across + 1.727 + tg_rails + tg_across)
+    assert load["closed_gates_f"] == pytest.approx(closed * 1e-15, rel=1e-3, abs=0)
+    assert load["open_gates_f"] == pytest.approx(opened * 1e-15, rel=1e-3, abs=0)
+    # fifteen open multiplexer gates (4.407 fF) and the closed one (39.444 fF); tap 8's line is
+    # 50 um at 0.1 fF/um with the tap's other multiplexer gate, slice 8's two tap gates and its
+    # switch_reset_mid (1.473 fF, 2.42 um of width)
+    mux_open = 4.407 + mux_rails + mux_across
+    mux = 15 * mux_open + 39.444 + 2 * mux_rails
+    tap_line = 5.0 + mux_open + 2 * (1.727 + tg_rails + tg_across) + 1.473 + 0.848 + 0.788
+    assert load["mux_f"] == pytest.approx(mux * 1e-15, rel=1e-3, abs=0)
+    assert load["tap_line_f"] == pytest.approx(tap_line * 1e-15, rel=1e-3, abs=0)
+    # plus the arrays in series with their top plates (below), 120 x 0.77 fF of bottom plates,
+    # 7.5 x 292.7 um x 0.048 fF/um of array wiring, 60 fF of bus and the coupling between nets
+    # on the two buses, 93.9 fF from the placement's neighbouring tracks and buses
+    total = 695.8 + closed + opened + mux + tap_line + 92.2 + 105.4 + 60 + 93.9
+    assert load["total_f"] == pytest.approx(total * 1e-15, rel=0.01, abs=0)
+
+
+def test_top_plate_series_term_by_hand(budget):
+    load = budget["load"]
+    # unit 9.245 fF with 2 um x 0.72 fF/um between the plates; each top plate carries 16 x 0.068
+    # fF/um x 5.0 um of rail, Cv = 200 fF in series with the 92.28 fF gate (63.15 fF) and the open
+    # side of S1, switch_reset (0.448 fF, 0.84 um of width) or switch_reset_mid (1.473 fF, 2.42 um)
+    unit = 9.245 + 1.44
+    comparator = 200 * 92.28 / (200 + 92.28)
+    reset = 0.448 + 0.49 + 0.148 * 0.84 + 0.51 + 0.115 * 0.84
+    reset_mid = 1.473 + 0.49 + 0.148 * 2.42 + 0.51 + 0.115 * 2.42
+    tops = [5.44 + comparator + (reset_mid if k in (7, 8, 9) else reset) for k in range(1, 16)]
+    assert load["top_f"][0] == pytest.approx(tops[0] * 1e-15, rel=1e-3, abs=0)
+    assert load["top_f"][7] == pytest.approx(tops[7] * 1e-15, rel=1e-3, abs=0)
+    # kC((16 - k)C + Ct) / (16C + Ct), about 42.5 C^2 x 16 / (16C + Ct) plus 120 C Ct / (16C + Ct)
+    series = sum(k * unit * ((16 - k) * unit + top) / (16 * unit + top) for k, top in zip(range(1, 16), tops))
+    assert series == pytest.approx(695.8, rel=1e-3)
+    assert load["series_f"] == pytest.approx(series * 1e-15, rel=1e-3, abs=0)
+    # Equation 4.19 alone, with no load on the top plates, would give 42.5 x 10.685 = 454.1 fF
+    assert load["series_f"] > 42.5 * unit * 1e-15
 
 
 def test_string_tau_by_hand(budget):
-    # (637 kOhm / 4 + 5.4 kOhm) x 1035 fF
-    assert budget["string_tau_s"] == pytest.approx(170.4e-9, rel=0.05, abs=0)
+    # (637 kOhm / 4 + 5.4 kOhm) x 2072.8 fF
+    assert budget["string_tau_s"] == pytest.approx(341.0e-9, rel=0.05, abs=0)
 
 
 def test_tap_error_at_the_strobe_edge_by_hand():
     cold = plan_budget("ss_cold")
+    settling = cold["settling"]
     # select at cycle 19 to strobe 2 rising at cycle 26, 7 x 312.5 ns
     assert cold["step2_window_s"] == pytest.approx(2.1875e-6, rel=1e-12, abs=0)
-    # 0.35 V / (1.2 V / 256) x exp(-2.1875 us / tau)
-    assert cold["tap_error_lsb"] == pytest.approx(74.667 * math.exp(-2.1875e-6 / cold["string_tau_s"]), rel=1e-4)
-    # (868.6 kOhm / 4 + 26.5 kOhm) x 1152.9 fF = 280.9 ns, 0.031 LSB; the strobe's end, 2.5 us, would give 0.0102 LSB
-    assert cold["tap_error_lsb"] == pytest.approx(0.0310, rel=0.05)
+    # the buses' share of the load: (142.0 + 23.3 + 60.0) fF of 2168.4 fF
+    assert settling["bus_share"] == pytest.approx(225.3 / 2168.4, rel=0.005)
+    # segment 10 (T10 1.05 V, T11 1.125 V) after segment 0 (0.3375 V): 0.1039 x (0.3375 - 0.9) +
+    # 0.9 - 1.0875 = -0.2460 V
+    assert settling["start_v"][10] == pytest.approx(-0.2460, rel=0.005)
+    # T10 of an 868.6 kOhm string, 868.6 x 10 x 6 / 256 = 203.6 kOhm, with the 26.5 kOhm gate,
+    # on 2168.4 fF: 498.9 ns; 0.2460 V x exp(-2.1875 us / 498.9 ns) = 3.07 mV, 0.654 LSB
+    assert settling["tau_s"][10] == pytest.approx(498.9e-9, rel=0.005)
+    assert settling["worst_segment"] in (5, 10)
+    assert cold["tap_error_lsb"] == pytest.approx(0.654, rel=0.01)
 
 
 def test_vin_gain_by_hand(budget):
@@ -121,18 +169,12 @@ def test_string_temperature_coefficient_by_hand():
 def test_tap_line_capacitance_by_hand(budget):
     taps = budget["tap_cap_f"]
     assert len(taps) == 15
-    # tap 8 serves slice 8 twice, in one row: 50 um x 0.1 fF/um and two 3.346 fF multiplexer junctions
-    assert taps[7] == pytest.approx((5.0 + 2 * 3.346) * 1e-15, rel=1e-3, abs=0)
+    # tap 8 serves slice 8 twice, in one row: 50 um x 0.1 fF/um and two open multiplexer gates of
+    # 4.407 fF with 1.674 fF of wiring to the rails and 1.430 fF across
+    assert taps[7] == pytest.approx((5.0 + 2 * 7.511) * 1e-15, rel=1e-3, abs=0)
     # tap 1 runs from slice 1 to slice 15, 14 rows of 40 um more
-    assert taps[0] == pytest.approx((61.0 + 2 * 3.346) * 1e-15, rel=1e-3, abs=0)
+    assert taps[0] == pytest.approx((61.0 + 2 * 7.511) * 1e-15, rel=1e-3, abs=0)
     assert taps[0] == pytest.approx(taps[14], rel=1e-12, abs=0)
-
-
-def test_input_gate_junction_by_hand():
-    design = design_file.load(ROOT / "design" / "adc8.toml")
-    table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt"])["tt"]
-    # 16 um of each low-threshold device, 0.399 and 0.437 fF/um of drain junction
-    assert engine.switch_junction(design["switch_vin"], table) == pytest.approx(13.38e-15, rel=2e-3, abs=0)
 
 
 def test_mid_band_slices_by_hand():

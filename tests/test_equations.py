@@ -132,3 +132,17 @@ def test_degenerated_gm():
     # the source takes a quarter of the gate's drive when its conductance is three times gms
     assert eq.degenerated_gm(10e-6, 5e-6, 15e-6) == pytest.approx(7.5e-6, rel=1e-12)
     assert eq.degenerated_gm(10e-6, 0.0, 15e-6) == pytest.approx(10e-6, rel=1e-12)
+
+
+def test_series_load_with_the_top_plate():
+    # no load on the top plate: Equation 4.19; a held top plate: every kC straight to the reference
+    assert eq.array_series_load(4, 1.0, 0.0) == pytest.approx(42.5)
+    assert eq.array_series_load(4, 1.0, 1e12) == pytest.approx(120.0)
+    # one code by hand: k = 1 with C = 1 and Ct = 4 is 1 x (15 + 4) / (16 + 4)
+    tops = [4.0] + [0.0] * 14
+    assert eq.array_series_load(4, 1.0, tops) == pytest.approx(42.5 - 15 / 16 + 19 / 20)
+
+
+def test_series_load_needs_one_top_plate_per_code():
+    with pytest.raises(ValueError, match="14 top-plate loads for 15 codes"):
+        eq.array_series_load(4, 1.0, [1.0] * 14)

@@ -103,7 +103,7 @@ def test_tap_keys():
 
 DEVICE_KEYS = {"l_ref_m", "w_ref_m", "n", "vth_v", "ispec_a", "vth_sb_v", "n_sb", "gamma_sqrt_v", "avt_v_m", "avt_note",
                "cox_f_per_m2", "cgg_f_per_m2", "cj_f_per_m", "leak_a_per_m"}
-SWITCH_KEYS = {"r_on_ohm", "r_on_worst_ohm", "r_on_worst_at_v", "leak_a", "cj_f"}
+SWITCH_KEYS = {"r_on_ohm", "r_on_worst_ohm", "r_on_worst_at_v", "leak_a", "cj_f", "c_open_f", "c_closed_f"}
 CAP_KEYS = {"c_area_f_per_m2", "c_perim_f_per_m", "sigma_pct_m", "c_unit_2x2_f"}
 RES_KEYS = {"r_sheet_ohm", "r_head_ohm_m", "r_half_ohm", "sigma_pct_m", "tc1_per_k", "tc2_per_k2", "tnom_c"}
 PAIR_KEYS = {"w_m", "l_m", "tail_a", "rest_v", "c_in_f_per_m2", "c_cross_f_per_m2"}
@@ -155,6 +155,9 @@ def test_committed_table_is_complete_and_sane():
             assert switch["r_on_worst_ohm"] >= max(switch["r_on_ohm"].values())
             assert 0.3 <= switch["r_on_worst_at_v"] <= 1.5
             assert positive(switch["leak_a"]) and positive(switch["cj_f"])
+            # the open side adds its overlaps to the junctions; closing the gate adds the channels
+            # and the other side
+            assert switch["cj_f"] < switch["c_open_f"] < switch["c_closed_f"] / 2, (name, cell)
         cap = corner["cap_mim_m3_1"]
         assert set(cap) == CAP_KEYS
         assert 1.5e-3 < cap["c_area_f_per_m2"] < 2.5e-3

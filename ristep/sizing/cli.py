@@ -40,7 +40,7 @@ def budget_table(result: dict) -> str:
     add("mux worst on-resistance", [b["mux_worst_ohm"] / 1e3 for b in budgets], "kOhm", "{:.1f}")
     add("second-step load", [b["load"]["total_f"] * 1e15 for b in budgets], "fF", "{:.0f}")
     add("string tau", [b["string_tau_s"] * 1e9 for b in budgets], "ns", "{:.0f}")
-    add("tap error at strobe 2 (0.35 V start)", [b["tap_error_lsb"] for b in budgets], "LSB")
+    add("tap error at strobe 2 (worst segment)", [b["tap_error_lsb"] for b in budgets], "LSB")
     add("stage-1 gate in step 1, low", [b["comparator"]["gate_low_v"] for b in budgets], "V", "{:.2f}")
     add("stage-1 gate in step 1, high", [b["comparator"]["gate_high_v"] for b in budgets], "V", "{:.2f}")
     add("latch tau", [b["comparator"]["latch_tau_s"] * 1e9 for b in budgets], "ns", "{:.2f}")

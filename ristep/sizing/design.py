@@ -31,7 +31,9 @@ SCHEMA = {
     "array": {
         "pitch_extra_x": "m", "pitch_extra_y": "m", "bus_length": "m",
         "bus_cap_per_um": "F", "top_parasitic_per_um": "F", "bottom_parasitic_per_um": "F",
-        "wire_cap_per_um": "F",
+        "wire_cap_per_um": "F", "plate_wiring_per_um": "F", "track_coupling_per_um": "F",
+        "bus_coupling_per_um": "F", "switch_rail_wiring": "F", "switch_rail_wiring_per_um": "F",
+        "switch_across_wiring": "F", "switch_across_wiring_per_um": "F",
     },
     "switch_tg": SWITCH,
     "switch_mux": SWITCH,

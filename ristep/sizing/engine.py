@@ -149,15 +149,31 @@ def array_wire_um(design: dict) -> float:
     return sum(sum(parts.values()) for parts in place.wire_lengths().values())
 
 
-def switch_junction(cell: dict, corner_table: dict) -> float:
-    """Drain junction capacitance on one side of a transmission gate."""
-    return sum(_get(corner_table, cell[device], "cj_f_per_m") * cell[width]
-               for device, width in (("nfet", "wn"), ("pfet", "wp")))
-
-
 def switch_gate(cell: dict, corner_table: dict) -> float:
     return sum(_get(corner_table, cell[device], "cgg_f_per_m2") * cell[width] * cell[length]
                for device, width, length in (("nfet", "wn", "ln"), ("pfet", "wp", "lp")))
+
+
+def switch_wiring(cell: dict, design: dict) -> tuple[float, float]:
+    """Extracted wiring of one side of a transmission gate: to its gates and rails, and across
+    to its other side, growing with the two devices' width together."""
+    array = design["array"]
+    width_um = (cell["wn"] + cell["wp"]) * 1e6
+    return (array["switch_rail_wiring"] + array["switch_rail_wiring_per_um"] * width_um,
+            array["switch_across_wiring"] + array["switch_across_wiring_per_um"] * width_um)
+
+
+def open_side(name: str, design: dict, corner_table: dict) -> float:
+    """One side of an open gate whose other side is held: junctions, overlaps and wiring."""
+    rails, across = switch_wiring(design[name], design)
+    return _positive(corner_table, name, "c_open_f") + rails + across
+
+
+def closed_gate(name: str, design: dict, corner_table: dict) -> float:
+    """A closed gate with both sides at one level: its channels, both sides' junctions and
+    overlaps, and both sides' wiring to the rails."""
+    rails, _ = switch_wiring(design[name], design)
+    return _positive(corner_table, name, "c_closed_f") + 2 * rails
 
 
 def tap_capacitance(design: dict, corner_table: dict) -> list:
@@ -166,7 +182,7 @@ def tap_capacitance(design: dict, corner_table: dict) -> list:
     rows between them; both multiplexer gates of the tap hang on it too."""
     string = design["string"]
     taps = string["units"]
-    mux = 2 * _get(corner_table, "switch_mux", "cj_f")
+    mux = 2 * open_side("switch_mux", design, corner_table)
     result = []
     for tap in range(1, taps):
         length = string["tap_wire_fixed"] + string["tap_wire_per_row"] * abs(2 * tap - taps)
@@ -174,23 +190,84 @@ def tap_capacitance(design: dict, corner_table: dict) -> list:
     return result
 
 
-def array_load(design: dict, corner_table: dict, unit_f: float, bottom_parasitic_f: float) -> dict:
-    """What one reference bus (VLO or VHI) carries in the second step."""
+def step2_nets(design: dict, k: int) -> dict:
+    """Whether each bottom-plate net of slice k's array sits on VHI in the second step: the
+    capacitors of the bits set in k do, C0 never does."""
     bits = design["converter"]["lsb_bits"]
-    slices = 2 ** design["converter"]["msb_bits"] - 1
-    series = eq.array_load_units(bits) * unit_f
-    mux = 2 ** design["converter"]["msb_bits"] * _get(corner_table, "switch_mux", "cj_f")
-    # about half the bottom-plate switches, units and array wiring of every slice hang on each bus;
-    # the input gates are larger than the others
-    slice_switches = slices * 1.5 * (_get(corner_table, "switch_tg", "cj_f") + switch_junction(design["switch_vin"], corner_table))
+    return {f"BOT{2 ** bit}": bool(k & 2 ** bit) for bit in range(bits)} | {"BOT0": False}
+
+
+def slice_nets(design: dict, k: int) -> dict:
+    """The nets of slice k that its bottom-plate gates serve (N8, NH, NL) and the bus of each."""
+    top_bit = 2 ** (design["converter"]["lsb_bits"] - 1)
+    nets = {"N8": k >= top_bit, "NL": False}
+    if k % top_bit:
+        nets["NH"] = True
+    return nets
+
+
+def array_coupling(design: dict, k: int) -> float:
+    """Coupling between slice k's bottom-plate nets that sit on different buses in the second
+    step, from the parallel runs of neighbouring tracks and buses in the tiler's placement."""
+    array = design["array"]
+    bits = design["converter"]["lsb_bits"]
+    place = placement.build(f"cap_array{bits}", 0, array["pitch_x"] * 1e6, array["pitch_y"] * 1e6, bits=bits)
+    high = step2_nets(design, k)
+    total = 0.0
+    for (first, second), runs in place.neighbour_lengths().items():
+        if high[first] != high[second]:
+            total += runs["track_um"] * array["track_coupling_per_um"] + runs["bus_um"] * array["bus_coupling_per_um"]
+    return total
+
+
+def array_load(design: dict, corner_table: dict, unit_f: float, bottom_parasitic_f: float,
+               gate_f: float) -> dict:
+    """What one reference bus (VLO or VHI) carries in the second step, with the other bus held."""
+    conv = design["converter"]
+    array = design["array"]
+    bits = conv["lsb_bits"]
+    slices = 2 ** conv["msb_bits"] - 1
+    mid = mid_reset_slices(design)
+
+    # each array in series with what its top plate carries: its own rail, the coupling capacitor
+    # in series with the stage-1 gate, and S1's open side; the wiring between the plates adds to
+    # every unit
+    plate_f = unit_f + array["plate_wiring_per_um"] * array["unit_w"] * 1e6
+    coupling = design["comparator"]["coupling1"]
+    comparator_f = coupling * gate_f / (coupling + gate_f)
+    top_parasitic = 2 ** bits * plate_parasitics(design)[0]
+    top = [top_parasitic + comparator_f
+           + open_side("switch_reset_mid" if k in mid else "switch_reset", design, corner_table)
+           for k in range(1, slices + 1)]
+    series = eq.array_series_load(bits, plate_f, top)
+
+    # every bottom-plate net on the bus: its closed gate, and the open input and tap gates
+    nets = sum(on_high for k in range(1, slices + 1) for on_high in slice_nets(design, k).values())
+    closed = nets * closed_gate("switch_tg", design, corner_table)
+    opened = nets * (open_side("switch_vin", design, corner_table) + open_side("switch_tg", design, corner_table))
+    crossing = sum(array_coupling(design, k) for k in range(1, slices + 1))
+
+    # sixteen multiplexer gates, one of them closed, and the middle tap's line behind it with the
+    # tap's other multiplexer gate, slice 8's tap gates and the reset of the slice that mirrors it
+    words = 2 ** conv["msb_bits"]
+    middle = words // 2
+    mux_open = open_side("switch_mux", design, corner_table)
+    mux = (words - 1) * mux_open + closed_gate("switch_mux", design, corner_table)
+    tap_line = (tap_capacitance(design, corner_table)[middle - 1] - mux_open
+                + len(slice_nets(design, middle)) * open_side("switch_tg", design, corner_table)
+                + open_side("switch_reset_mid" if words - middle in mid else "switch_reset", design, corner_table))
+
+    # about half the units and array wiring of every slice hang on each bus
     one_array_plates = 2 ** bits * bottom_parasitic_f
-    one_array_wiring = array_wire_um(design) * design["array"]["wire_cap_per_um"]
+    one_array_wiring = array_wire_um(design) * array["wire_cap_per_um"]
     bottom = slices * one_array_plates / 2
     wiring = slices * one_array_wiring / 2
-    bus = design["array"]["bus_length"] * 1e6 * design["array"]["bus_cap_per_um"]
-    total = eq.array_load(bits, unit_f, mux + slice_switches + bottom, bus + wiring)
-    return {"series_f": series, "mux_junction_f": mux, "switch_junction_f": slice_switches,
-            "bottom_plate_f": bottom, "array_wiring_f": wiring, "bus_f": bus, "total_f": total,
+    bus = array["bus_length"] * 1e6 * array["bus_cap_per_um"]
+    total = series + closed + opened + crossing + mux + tap_line + bottom + wiring + bus
+    return {"series_f": series, "unit_with_wiring_f": plate_f, "top_f": top, "nets": nets,
+            "closed_gates_f": closed, "open_gates_f": opened, "net_coupling_f": crossing,
+            "mux_f": mux, "tap_line_f": tap_line, "bottom_plate_f": bottom, "array_wiring_f": wiring,
+            "bus_f": bus, "total_f": total,
             "one_array": {"plates_f": one_array_plates, "wiring_f": one_array_wiring,
                           "bottom_f": one_array_plates + one_array_wiring}}
 
@@ -490,6 +567,40 @@ def step2_window_s(design: dict) -> float:
     return design_file.phase_start_s(design, "strobe2") - design_file.phase_start_s(design, "select")
 
 
+def second_step_settling(design: dict, load: dict, total_ohm: float, mux_ohm: float, window_s: float) -> dict:
+    """How far VLO and VHI are from their taps at strobe 2, for every target segment.
+
+    At the switch the arrays come from their own taps, around the middle of the string, and the
+    buses from the previous conversion's taps. The arrays hold most of the load, so within a few
+    tens of ns they and the buses share one level, and the string then moves that level to the
+    taps with the time constant of each tap. The worse of the two previous segments at the ends
+    of the string is taken."""
+    conv = design["converter"]
+    units = 2 ** conv["msb_bits"]
+    taps = [conv["vrefn"] + index * (conv["vrefp"] - conv["vrefn"]) / units for index in range(units + 1)]
+    share = (load["mux_f"] + load["tap_line_f"] + load["bus_f"]) / load["total_f"]
+    arrays_v = sum(taps[1:units]) / (units - 1)
+    forcing = design["string"]["forcing"]
+
+    def tap_ohm(index):
+        if forcing == "end":
+            return eq.tap_output_resistance(total_ohm, units, index)
+        return eq.string_output_resistance(total_ohm, forcing)
+
+    tau = [(tap_ohm(index) + mux_ohm) * load["total_f"] for index in range(units + 1)]
+    starts, errors = [], []
+    for segment in range(units):
+        target = (taps[segment] + taps[segment + 1]) / 2
+        candidates = [share * ((taps[p] + taps[p + 1]) / 2 - arrays_v) + arrays_v - target for p in (0, units - 1)]
+        start = max(candidates, key=abs)
+        starts.append(start)
+        errors.append(max(eq.settled_error(start, window_s, tau[segment]),
+                          eq.settled_error(start, window_s, tau[segment + 1])))
+    worst = max(range(units), key=lambda segment: errors[segment])
+    return {"bus_share": share, "arrays_v": arrays_v, "start_v": starts, "tau_s": tau, "error_v": errors,
+            "worst_segment": worst, "worst_v": errors[worst]}
+
+
 def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -> dict:
     conv = design["converter"]
     targets = design["targets"]
@@ -502,13 +613,13 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
     ngspice_ohm = string_resistance(design, corner_table, string["width_m"], string["length_m"])
     output_ohm = eq.string_output_resistance(total_ohm, design["string"]["forcing"])
     array = array_parts(design, corner_table)
-    load = array_load(design, corner_table, array["unit_f"], plate_parasitics(design)[1])
+    comp = comparator(design, corner_table, corner, array["unit_f"])
+    load = array_load(design, corner_table, array["unit_f"], plate_parasitics(design)[1], comp["gate_f"])
     mux_ohm = _get(corner_table, "switch_mux", "r_on_worst_ohm")
     tau = (output_ohm + mux_ohm) * load["total_f"]
     window = step2_window_s(design)
-    tap_error = eq.settled_error(targets["settling_start"], window, tau) / lsb
-
-    comp = comparator(design, corner_table, corner, array["unit_f"])
+    settling = second_step_settling(design, load, total_ohm, mux_ohm, window)
+    tap_error = settling["worst_v"] / lsb
 
     power = {
         "preamps": slices * (design["comparator"]["stage1_tail"] + design["comparator"]["stage2_tail"]) * corner.vdd,
@@ -547,7 +658,7 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
         "string_output_ohm": output_ohm, "mux_worst_ohm": mux_ohm,
         "unit_cap_f": array["unit_f"], "load": load, "string_tau_s": tau, "step2_window_s": window,
         "tap_cap_f": tap_capacitance(design, corner_table),
-        "tap_error_lsb": tap_error,
+        "tap_error_lsb": tap_error, "settling": settling,
         "comparator": comp,
         "power_w": power,
         "dnl_lsb": dnl, "inl_lsb": inl,

@@ -65,6 +65,18 @@ def array_load_units(bits: int) -> float:
     return sum(k * (full - k) / full for k in range(1, full))
 
 
+def array_series_load(bits: int, unit_f: float, top_f) -> float:
+    """Sum over codes k of kC in series with (2^n - k)C and the top plate's own load Ct, seen from
+    one reference with the other held: kC((2^n - k)C + Ct) / (2^n C + Ct). With Ct = 0 this is
+    Equation 4.19 times C. top_f is one figure for every code, or a list of one per code."""
+    full = 2 ** bits
+    tops = list(top_f) if isinstance(top_f, (list, tuple)) else [top_f] * (full - 1)
+    if len(tops) != full - 1:
+        raise ValueError(f"{len(tops)} top-plate loads for {full - 1} codes")
+    return sum(k * unit_f * ((full - k) * unit_f + top) / (full * unit_f + top)
+               for k, top in zip(range(1, full), tops))
+
+
 def array_load(bits: int, unit_f: float, junction_f: float = 0.0, bus_f: float = 0.0) -> float:
     """Capacitance that the second-step references see: arrays plus switch junctions and bus."""
     return array_load_units(bits) * unit_f + junction_f + bus_f

@@ -112,29 +112,15 @@ The prediction bench (benches/predict.py, `signoff sim signoff/adc8.toml predict
 
 The string and multiplexer are the extracted string_mux (rc, doc above). The column's bus is not drawn yet, so the engine's 60 fF of bus wiring is added on each bus in the simulation as well, and that part of the comparison is the engine against itself. The tap lines' own loads (the first-step gates and resets of the slices) are left out of the string run. The closed word's SB line falls with S, so both devices of the closed multiplexer gates conduct, as in the converter; an earlier form of the bench held SB at VDD, and at ss_cold its operating point then rested far off the tap, which the bench now refuses.
 
-Figures from `signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low -j 4` on the working tree of commit 2d64627:
+The engine's second-step load counts the arrays in series with their top plates, kC((16 - k)C + Ct) / (16C + Ct) summed over the slices, which is Equation 4.19 of the reference thesis (Chapter 4 Section 4.2.1.3) when Ct = 0, with C the kit unit plus the extracted array's wiring between the plates and Ct the top plate's rail, Cv1 in series with the gate load and S1's open side. Each switch cell has its open and closed capacitance in the process table, and the coupling between nets on different buses comes from the tiler's placement (the engine notes, Second-step load). Figures from the full `signoff run signoff/adc8.toml` at commit ZZZZ:
 
-| Corner | Latch tau, ngspice / engine | Array load on VLO, VHI / engine | String tau, ngspice / engine | Errors: latch, load, string |
-|---|---|---|---|---|
-| tt | 2.866 / 2.830 ns | 3181, 3192 / 1859 fF | 258.4 / 137.6 ns | 1.2%, 41.8%, 46.8% |
-| ss_cold | 48.03 / 49.64 ns | 3365, 3283 / 2089 fF | 391.6 / 220.0 ns | 3.3%, 37.9%, 43.8% |
-| ff_hot | 1.462 / 1.460 ns | 2965, 2972 / 1642 fF | 213.2 / 101.7 ns | 0.1%, 44.7%, 52.3% |
-| ff_low | 3.673 / 3.598 ns | 2976, 2971 / 1642 fF | 217.3 / 101.7 ns | 2.0%, 44.8%, 53.2% |
+PREDICT_TABLE
 
-The latch row holds at every corner. The array load and the string constant miss by 38 to 53%, both for one reason: the engine's second-step load is about 0.6 of what the buses carry in ngspice. It leaves out the comparator's load on each top plate, the bottom-plate gates' overlaps and the closed gates' channels, and the arrays' wiring between their nets.
+Every row holds. The array load agrees within 3% at every corner. The string constant is 10 to 18% above the engine's, which takes the multiplexer's worst on-resistance over the taps and leaves out the capacitance along the string itself (the resistor bodies and the open multiplexer gates on every tap), so it settles a little slower in ngspice than Rt/4 and one gate would.
 
-### The full second-step load, not yet taken up
+Before this load (commit 2d64627) the engine gave 1859, 2089 and 1642 fF at tt, ss_cold and ff_hot against 2965 to 3365 fF in ngspice, and the load and string rows missed by 38 to 53% (`signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low -j 4` there). The planted fault array_load_doubled, which doubles the engine's load, then landed 17% over the simulation and escaped; the faults check of the run above shows it caught with the full load.
 
-Commit 33b8e86 (branch predict) puts those terms into the engine. The arrays are summed in series with their top plates as kC((16 - k)C + Ct) / (16C + Ct), which is Equation 4.19 of the reference thesis (Chapter 4 Section 4.2.1.3) when Ct = 0, with C the kit unit plus the extracted array's wiring between the plates, and Ct the top plate's rail, Cv1 in series with the gate load and S1's open side. Each switch cell gets its open and closed capacitance in the process table, and the coupling between nets on different buses comes from the tiler's placement. With it, the full `signoff run signoff/adc8.toml` at commit 32d4de7 (8 cores) passed all three rows at every corner:
-
-| Corner | Array load on VLO, VHI / engine | String tau, ngspice / engine | Errors: latch, load, string |
-|---|---|---|---|
-| tt | 3181, 3192 / 3118 fF | 258.4 / 230.8 ns | 1.2%, 2.3%, 10.7% |
-| ss_cold | 3365, 3283 / 3333 fF | 391.6 / 351.1 ns | 3.3%, 1.5%, 10.3% |
-| ff_hot | 2965, 2972 / 2890 fF | 213.2 / 179.0 ns | 0.1%, 2.7%, 16.0% |
-| ff_low | 2976, 2971 / 2890 fF | 217.3 / 179.0 ns | 2.0%, 2.9%, 17.6% |
-
-With the planted fault array_load_doubled applied to a copy of the working tree of that load (before the string cell was merged, so with a stand-in string of extracted res_half and switch_mux cells), `signoff sim signoff/adc8.toml predict --corner tt` read an engine load of 6237 fF, an error of 99.8%, so the fault is caught with the full load. The same run failed the offset rows, which had passed on the former load: the offset row read 1.711 mV (mean 0.829 mV, sigma 0.294 mV) and offset_corners 5.227 mV at ss_cold, with 0.759, 0.569 and 0.495 mV at tt, ff_hot and ff_low. The offset bench drives each slice's VLO and VHI from a 0.35 V start with one time constant, the engine's string constant, and with the full load that constant grew from 250 to 399 ns at ss_cold. At strobe 2 such a reference is still 1.46 mV (0.31 LSB) off, and the preamp's lag behind it added a recovery term of 3.8 mV. The extracted network does not settle like that (Tap settling, below): at the switch the bus is 0.34 V off, as the plan's settling start says, but the arrays, which arrive from their own taps near the middle of the string, pull it most of the way within about 20 ns, and the worst jump leaves 0.064 LSB at strobe 2. The same single time constant from 0.35 V also gives the engine a tap error of 0.31 LSB for the drawn design, and `ristep size` then moves to a 2.5 um unit, Cv1 = 150 fF and a 4/2 um input pair, with 0.53 mV of offset sigma at ff_hot, a comparator that is not laid out. So the full load waits for a settling start that follows the charge shared with the arrays, in the engine and in the offset bench's references, and main keeps the former load.
+The full load first went in with the offset bench's references and the engine's tap error still taken as one time constant from a 0.35 V start. With the string constant at ss_cold grown from 250 to 399 ns, that reference was 1.46 mV (0.31 LSB) off at strobe 2, the preamp's lag behind it added 3.8 mV of recovery, and the full run at commit 32d4de7 failed both offset rows (1.711 mV for the Monte Carlo at tt, 5.227 mV at ss_cold). The extracted network does not settle like that (Tap settling, below), so the engine and the offset bench now start from the level that the buses share with the arrays (the engine notes, Second-step settling).
 
 ### Second methods
 
@@ -194,7 +180,7 @@ Each run took 120 to 200 s on one core (three at a time, beside a sign-off run).
 
 The worst jump ends in the middle of the string, 0.064 LSB (0.30 mV) at strobe 2, a quarter of the 0.25 LSB limit and five times the engine's 0.0118 LSB. The jumps to the ends settle fastest, although they start furthest off, because the string's resistance at T0, T1, T15 and T16 is small.
 
-In the jump from 15 to 7, VHI is 0.33 V off 2 ns after the switch, as the plan's 0.35 V start says, but 126 mV off after 20 ns and 35 mV after 0.4 us: the arrays, which come from their own taps around the middle of the string, share their charge with the buses faster than the string can move them. From there it falls with a constant of about 380 ns. As a hand check, 35.05 mV at 0.4 us decaying with the prediction bench's string constant at ss_cold (391.6 ns) leaves 35.05 mV x exp(-1.788 us / 391.6 ns) = 0.36 mV at strobe 2, against 0.30 mV simulated. The engine instead starts one time constant at 0.35 V, so it overstates this error as soon as its load is right (0.31 LSB with the full load above) and understates it with its present load (0.0118 LSB), where the short constant and the large start offset each other in part.
+In the jump from 15 to 7, VHI is 0.33 V off 2 ns after the switch, as the plan's 0.35 V start says, but 126 mV off after 20 ns and 35 mV after 0.4 us: the arrays, which come from their own taps around the middle of the string, share their charge with the buses faster than the string can move them. From there it falls with a constant of about 380 ns. As a hand check, 35.05 mV at 0.4 us decaying with the prediction bench's string constant at ss_cold (391.6 ns) leaves 35.05 mV x exp(-1.788 us / 391.6 ns) = 0.36 mV at strobe 2, against 0.30 mV simulated. One time constant from 0.35 V, as the engine took it before, overstates this error with the full load (0.31 LSB) and understated it with the former load (0.0118 LSB), where the short constant and the large start offset each other in part. The engine now starts from the level shared with the arrays and gives 0.067 LSB for this jump and 0.151 LSB for its worst segment, 5 (the engine notes, Second-step settling), against 0.025 LSB simulated there.
 
 The adc bench's tap_error row will make the same check on the whole converter (`todo:bench:string_settling`).
 
@@ -202,6 +188,6 @@ The adc bench's tap_error row will make the same check on the whole converter (`
 
 The string_mux cell is not yet placed beside the slices, so the tap lines to slice k and slice 16 - k, and VLO and VHI through the column, are still the engine's assumptions. The block is one wide row (163.54 x 76.49 um), with the taps on its bottom edge and the word lines on its right edge, while the plan runs the string down the left of the slice column. The pins will move with the floorplan of adc8, and the row may have to fold. The engine does not read the multiplexer's wiring yet, and the fault's inl part waits for the linearity bench.
 
-The engine's second-step load is about 0.6 of ngspice's, so predict_array_load and predict_string_tau fail at every corner, and the planted fault array_load_doubled, which doubles that load, lands about 17% over the simulation at tt (2 x 1859 fF against 3181 fF) and is not caught. The full load of commit 33b8e86 meets both rows and catches the fault, but it waits for a settling start that follows the charge shared with the arrays (Predictions against ngspice, above).
+The engine's settling start is a lumped estimate that is pessimistic away from the middle of the string (Tap settling, above), and the engine's own tap-error target of 0.02 LSB is missed at ss_cold, so the design file's comparator search holds only the drawn design (the engine notes, Second-step settling).
 
 The study of tap settling runs at ss_cold only, on a column bus that is the engine's estimate, and without the first-step gates' and resets' loads on the tap lines of the other slices.
