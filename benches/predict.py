@@ -42,7 +42,8 @@ MIN_POINTS = 8
 START_V = 0.35
 WORD = 7
 SETTLE_FROM, SETTLE_TO = 0.1, 0.003
-SETTLE_TAUS = 25
+# the fit ends 5.8 constants in; twelve of the engine's leave room for a string 30% slower
+SETTLE_TAUS = 12
 AC_FREQUENCY = 100e3
 
 
@@ -383,7 +384,7 @@ print vhi_v vlo_v
     figures = spice.run(text, settled, "settled")
     final = settled_on_tap(need(figures, "vhi_v", str(settled)), high, high - low, str(settled))
     stop = SETTLE_TAUS * predicted
-    step = stop / 3000
+    step = stop / 1440
     run = folder / "string_step"
     text = f"""* string and multiplexer from a {START_V:g} V start at the middle tap
 .include "{header}"

@@ -421,8 +421,9 @@ On the laid-out column
 The comparator, the fifteen slices and the test column are laid out and pass
 drc, lvs and pex, and the offset bench runs on the extracted test column
 (doc/comparator.md, Layout, Extracted column and Attempts on the offset
-row). The figures below are from ``signoff run signoff/adc8.toml`` on 8 cores
-at commit 196a014.
+row). The figures below are from ``signoff run signoff/adc8.toml`` on 6 cores
+at commit a22fa03, with the references starting from the level that the buses
+share with the arrays.
 
 .. list-table::
    :header-rows: 1
@@ -434,17 +435,20 @@ at commit 196a014.
      - Every nominal run drives the first step hard in both directions before
        each second-step search, with the references settling from 0.35 V.
        The recovery term (half the bottom-top difference) is at most 0.07 mV
-       at tt, ff_hot and ff_low and 0.45 mV at ss_cold, where the preamp lags
-       the settling references as on the schematic
+       at every corner. At ss_cold the eighth segment reads about 1 mV more
+       than the others, because its references settle with the string's
+       slowest constant and the preamp lags them
    * - Finding 3
      - The engine refers every term through both dividers; the offset rows
        and goals compare it with the extracted column. offset_corners passes
-       at every corner (worst 1.055 mV, the first step of slice 12 at
-       ss_cold). The offset row passes at 1.398 mV (mean 0.465 mV, sigma
-       0.311 mV), offset_sigma_error_pct at 21.4% and
+       at every corner (worst 1.261 mV, slice 8's eighth segment at
+       ss_cold). The offset row passes at 1.428 mV (mean 0.526 mV, sigma
+       0.301 mV), offset_sigma_error_pct at 17.4% and
        pair_offset_sigma_error_pct at 2.5%. offset_worst_slice_mv reads
-       1.988 mV against 1.5 mV and stays open in
-       ``adc8:goals:offset_worst_slice_mv`` with the attempts recorded
+       2.163 mV against 1.5 mV and stays open in
+       ``adc8:goals:offset_worst_slice_mv`` with the attempts recorded.
+       Slice 15's own mean + 3 sigma is 1.93 mV, which neither the row nor
+       the goal reads (a listed miss, doc/comparator.md)
    * - Finding 6
      - Both faults are ``[[fault]]`` entries. feedback_released_together
        patches the phase table and names offset_corners;
@@ -463,11 +467,11 @@ at commit 196a014.
      - Both stages equalised in both steps; covered as finding 2 above
    * - Second review, case 2
      - Unchanged: the rule is in ``todo:bench:linearity``. The extracted
-       column's offsets differ by up to 0.28 mV between slices in one segment
+       column's offsets differ by up to 0.27 mV between slices in one segment
        (ff_hot)
    * - Second review, case 3
      - The latch's flip is in ``residual_mv``; on the extracted column its
-       share at VIN is 0.061 to 0.182 mV nominally and 0.116 mV sigma in the
+       share at VIN is 0.064 to 0.186 mV nominally and 0.121 mV sigma in the
        Monte Carlo (slice 8), larger than on the schematic because the stage
        gains at strobe 2 are lower
    * - As-built review, cases 1 and 6 (A1)
@@ -477,14 +481,14 @@ at commit 196a014.
        (above)
    * - As-built review, case 2 (A4)
      - Slices 1, 8 and 15 in three segments at every corner; the largest
-       spread within one slice is 1.15 mV at ss_cold (slice 15), 0.14 mV at
-       ff_hot and 0.11 mV at ff_low
+       spread within one slice is 1.09 mV at ss_cold (slice 15), 0.12 mV at
+       ff_hot and 0.05 mV at ff_low
    * - As-built review, case 3 (A3)
-     - ff_low runs on the extracted column: 0.472 mV, with 0.11 mV between
+     - ff_low runs on the extracted column: 0.472 mV, with 0.03 mV between
        slice 1's bottom and top segments
    * - As-built review, case 4 (A2)
      - At ss_cold slices 4 and 12 decide right half an LSB either side of
-       their taps, with first-step offsets of -0.874 and 1.055 mV; those two
+       their taps, with first-step offsets of -1.044 and 1.196 mV; those two
        slices are the schematic's whole slices in the bench, not extracted,
        which is a listed miss
    * - As-built review, case 5

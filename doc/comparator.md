@@ -101,40 +101,43 @@ Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20
 
 ## Extracted column
 
-From `signoff run signoff/adc8.toml` on 8 cores at commit 196a014, on the test column extracted by signoff's pex with wiring capacitance. offset_corners and the offset row pass.
+From `signoff run signoff/adc8.toml` on 6 cores at commit a22fa03, on the test column extracted by signoff's pex with wiring capacitance, with the references starting from the level that the buses share with the arrays (Offset bench, above). offset_corners and the offset row pass.
 
 | Figure | tt | ss_cold | ff_hot | ff_low |
 |---|---|---|---|---|
-| residual offset, slice 1, bottom, eighth and top segment | 0.259, 0.263, 0.254 mV | 0.596, 0.741, -0.298 mV | 0.352, 0.353, 0.352 mV | 0.209, 0.255, 0.317 mV |
-| residual offset, slice 8 | 0.395, 0.393, 0.390 mV | 0.707, 0.883, -0.164 mV | 0.546, 0.514, 0.523 mV | 0.471, 0.471, 0.472 mV |
-| residual offset, slice 15 | 0.201, 0.213, 0.254 mV | 0.556, 0.831, -0.320 mV | 0.267, 0.311, 0.410 mV | 0.258, 0.282, 0.290 mV |
-| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -0.874, 1.055 mV (both right) | | |
-| residual_mv, the worst of the run (offset_corners) | 0.395 mV (slice 8) | 1.055 mV (slice 12, first step) | 0.546 mV (slice 8) | 0.472 mV (slice 8) |
-| stage gains A1, A2 at the null, slice 8, bottom segment (schematic in brackets) | 9.41, 5.77 (9.79, 9.25) | 10.07, 7.40 (10.03, 9.84) | 9.29, 5.32 (9.49, 8.77) | 8.47, 5.09 (8.96, 8.28) |
-| gain from VIN to the stage-2 output at strobe 2, slice 8 | 21.4 (40.1) | 29.1 (46.6) | 16.8 (36.4) | 14.9 (30.5) |
-| latch's share at VIN, slice 8, bottom segment | 0.106 mV | 0.061 mV | 0.182 mV | 0.153 mV |
+| residual offset, slice 1, bottom, eighth and top segment | 0.231, 0.326, 0.260 mV | 0.133, 1.085, 0.118 mV | 0.352, 0.375, 0.353 mV | 0.289, 0.335, 0.318 mV |
+| residual offset, slice 8 | 0.395, 0.463, 0.392 mV | 0.264, 1.261, 0.248 mV | 0.560, 0.524, 0.523 mV | 0.471, 0.472, 0.472 mV |
+| residual offset, slice 15 | 0.194, 0.297, 0.257 mV | 0.129, 1.206, 0.119 mV | 0.293, 0.335, 0.409 mV | 0.257, 0.284, 0.289 mV |
+| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -1.044, 1.196 mV (both right) | | |
+| residual_mv, the worst of the run (offset_corners) | 0.463 mV (slice 8) | 1.261 mV (slice 8, eighth segment) | 0.560 mV (slice 8) | 0.472 mV (slice 8) |
+| stage gains A1, A2 at the null, slice 8, bottom segment (schematic in brackets) | 9.40, 5.76 (9.79, 9.25) | 10.04, 7.35 (10.03, 9.84) | 9.28, 5.32 (9.49, 8.77) | 8.46, 5.09 (8.96, 8.28) |
+| gain from VIN to the stage-2 output at strobe 2, slice 8 | 19.9 (40.1) | 29.0 (46.6) | 16.7 (36.4) | 14.4 (30.5) |
+| latch's share at VIN, slice 8, bottom segment | 0.118 mV | 0.064 mV | 0.186 mV | 0.160 mV |
 | comparator supply current in step 2 | 416 nA | | 424 nA | 415 nA |
-| transients, wall time on one core | 21, 160 s | 33, 427 s | 24, 195 s | 21, 155 s |
+| transients, wall time on one core | 21, 156 s | 32, 378 s | 24, 186 s | 21, 161 s |
 
 The offsets carry a common part of 0.2 to 0.55 mV that the schematic does not have, which comes from the comparator's parasitics. In diagnostic runs on edited copies of the extracted netlist at tt (slice 8, latch bisected in the bottom segment, bare string), made before the outputs were drawn symmetric, the offset was 1.20 mV with every parasitic, 0.12 mV with none, 0.90 mV with the outputs' total capacitances evened out by added capacitors, and 0.29 mV with every comparator parasitic replaced by the mean of itself and its mirror image. The outputs were then drawn as twisted pairs of equal length, with the inputs and control lines coupling equally onto both halves, which brought slice 8's bottom segment at tt from 1.19 to 0.80 mV; the shields, the stripe and the later release of stage 1 (Attempts on the offset row, below) took it to 0.40 mV. The diagnostic scripts were one-off and are not kept.
 
-At ss_cold every slice reads 0.6 to 0.9 mV in the bottom and eighth segments and -0.16 to -0.32 mV in the top one. Half the difference, about 0.45 mV, is the preamp's lag behind the settling references, as on the schematic (0.18 mV there). The first-step offsets of slices 4 and 12 are the largest figures of the corners. Those two slices are the schematic's whole slices in the bench (build/netlist/offset_bench_cells.spice), not extracted ones, although they sit on the extracted string and bias with the extracted column; this is a listed miss against running every case on the extracted netlist.
+At ss_cold the bottom and top segments read 0.12 to 0.26 mV, and the eighth segment 1.09 to 1.26 mV in every slice. In the bottom and top segments the references start about 0.6 V off but settle with the short constants of the taps near the string's ends. In the eighth segment they start only 0.08 V off but settle with the string's slowest constant, 394 and 399 ns at T7 and T8, and at strobe 2 they still move, so the preamp's lag behind them stays in the offset. The difference between the segments of one slice, about 1 mV, is a linearity term of about 0.2 LSB. With one time constant from 0.35 V for every segment (commit 196a014, the former load) the figures were 0.6 to 0.9 mV in the bottom and eighth segments and -0.16 to -0.32 mV in the top one. The first-step offsets of slices 4 and 12 come from slices that are the schematic's whole slices in the bench (build/netlist/offset_bench_cells.spice), not extracted ones, although they sit on the extracted string and bias with the extracted column; this is a listed miss against running every case on the extracted netlist.
 
-Monte Carlo, 40 samples of the test column at tt, reporting slice 8, the worst nominal slice at tt:
+Monte Carlo, 40 samples of the test column at tt, reporting slice 8, the worst nominal slice at tt. The sample's residual is the worst of its three segments, the eighth in most samples:
 
 | Figure | Slice 1 | Slice 8 (reported) | Slice 15 | Engine (slice 8) |
 |---|---|---|---|---|
-| residual offset sigma | 0.182 mV | 0.311 mV (offset_sigma) | 0.439 mV | 0.256 mV |
-| residual offset mean | 0.256 mV | 0.465 mV (offset_mean) | 0.228 mV | 0 |
-| lowest and highest sample | -0.276, 0.697 mV | -0.004, 1.081 mV | -0.716, 1.354 mV | |
-| latch's share at VIN, sigma | 0.146 mV | 0.116 mV | 0.131 mV | 0.061 mV |
-| mean + 3 sigma, the offset row | | 1.398 mV (limit 1.5 mV) | | |
+| residual offset sigma, eighth segment | 0.184 mV | 0.301 mV (offset_sigma) | 0.515 mV | 0.256 mV |
+| residual offset mean, eighth segment | 0.338 mV | 0.526 mV (offset_mean) | 0.390 mV | 0 |
+| lowest and highest sample, eighth segment | -0.189, 0.782 mV | 0.069, 1.097 mV | -0.536, 1.831 mV | |
+| mean + 3 sigma, eighth segment | 0.89 mV | 1.428 mV (the offset row, limit 1.5 mV) | 1.93 mV | |
+| mean + 3 sigma, bottom segment | 0.80 mV | 1.34 mV | 1.50 mV | |
+| latch's share at VIN, sigma | 0.147 mV | 0.121 mV | 0.132 mV | 0.061 mV |
 
-Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so the goal pair_offset_sigma_error_pct passes at 2.5%, and offset_sigma_error_pct passes at 21.4%. The goal offset_worst_slice_mv reads 1.055 + 3 x 0.311 = 1.988 mV against 1.5 mV and fails; without the first-step cases the worst would be slice 8's eighth segment at ss_cold, 0.883 mV, and the goal 1.816 mV. The stage gains over all samples and slices run from 7.9 to 11.7 (stage 1) and 5.4 to 6.5 (stage 2). A sample takes 15 to 23 s on one core, 730 s for the 40. The per-slice figures are the sample standard deviations of the bottom segment over the 40 run logs of the same run.
+Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so the goal pair_offset_sigma_error_pct passes at 2.5%, and offset_sigma_error_pct passes at 17.4%. The goal offset_worst_slice_mv reads 1.261 + 3 x 0.301 = 2.163 mV against 1.5 mV and fails. The stage gains over all samples and slices run from 7.9 to 11.7 (stage 1) and 5.4 to 6.5 (stage 2). A sample takes 15 to 20 s on one core, 688 s for the 40. The per-slice figures are the sample standard deviations over the 40 run logs of the same run.
+
+Slice 15 has the largest sigma, and its own mean + 3 sigma passes 1.5 mV: 1.93 mV in the eighth segment and 1.50 mV in the bottom one (1.55 mV in the bottom segment at commit 196a014). The offset row reads only the reported slice, which the specification ties to the worst nominal offset at tt, and the goal offset_worst_slice_mv takes that slice's sigma too, so neither sees it. It is listed as a miss (Open points).
 
 ## Attempts on the offset row
 
-The offset row read 2.017 mV on the extracted column once the outputs were symmetric (commit 0efa8df). Every attempt below was run with `signoff sim signoff/adc8.toml offset --corner tt` (the 40-sample Monte Carlo and the tt nominal run) on a working tree with the change, and the ss_cold ones with `--corner ss_cold`. Runs on the same layout draw the same mismatch, but a change of layout can reorder the draws, which moved sigma by about 10% in repeated runs.
+The offset row read 2.017 mV on the extracted column once the outputs were symmetric (commit 0efa8df). These attempts were made with the former reference model of the offset bench, one time constant from 0.35 V. Every attempt below was run with `signoff sim signoff/adc8.toml offset --corner tt` (the 40-sample Monte Carlo and the tt nominal run) on a working tree with the change, and the ss_cold ones with `--corner ss_cold`. Runs on the same layout draw the same mismatch, but a change of layout can reorder the draws, which moved sigma by about 10% in repeated runs.
 
 | Attempt | Change | Mean + 3 sigma | Mean, sigma | ss_cold, slice 8, three segments |
 |---|---|---|---|---|
@@ -248,22 +251,23 @@ Neither was caught on the schematic. With `signoff sim signoff/adc8.toml offset 
 
 Releasing both stages together changes nothing that the bench can see, because stage 1's feedback gates (0.42/0.15 and 0.42/0.5 um) inject too little charge for its release to matter; staging the release buys nothing at these sizes. Halving the pair length raises the pair's sigma by 1.37, close to the square root of two, but the 40 samples of the unfaulted design sit 10% under the engine's figure, so the faulted one lands 23% over it, inside the goal's 30%; the auto-zero removes the pair's offset from the residual.
 
-On the extracted column (the faults check of the full run at commit 196a014), feedback_released_together gave 0.371, 1.026, 0.494 and 0.454 mV at tt, ss_cold, ff_hot and ff_low against 0.395, 1.055, 0.546 and 0.472 mV without it, so offset_corners still passes and the fault is not caught. With input_pair_l_halved the offset row read 1.109 mV (mean 0.398 mV, sigma 0.233 mV) against 1.398 mV without it, so it passes and the fault is not caught. The pair's sigma rose from 1.030 to 1.170 mV, 16% over the engine's 1.005 mV, so the pair-offset goal would not have caught it either. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
+On the extracted column (the faults check of the full run at commit a22fa03), feedback_released_together gave 0.435, 1.230, 0.504 and 0.440 mV at tt, ss_cold, ff_hot and ff_low against 0.463, 1.261, 0.560 and 0.472 mV without it, so offset_corners still passes and the fault is not caught. With input_pair_l_halved the offset row read 1.119 mV (mean 0.442 mV, sigma 0.226 mV) against 1.428 mV without it, so it passes and the fault is not caught. The pair's sigma rose from 1.030 to 1.170 mV, 16% over the engine's 1.005 mV, so the pair-offset goal would not have caught it either. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
 
 ## Open points
 
 - The engine's latch constant was 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py`, because it evaluated both pairs at half the supply. It now works at the inverters' trip point and agrees with the extracted latch within 4% at every corner (the string notes, Predictions against ngspice). At ss_cold the constant is 48 ns, about a sixth of the strobe.
 - The engine now gives each slice its own S1 term: only a device whose channel is inverted at the slice's mirror tap injects a mismatched charge (ristep/sizing/engine.py, with a logistic share of the channel charge around threshold). At tt that is 0.170 mV for slice 15, whose reset PMOS is off at 0.375 V, and 0.256 mV for slice 8, against 0.140 and 0.221 mV on the schematic's Monte Carlo. For slice 1 the engine's 0.249 mV is still 48% over the schematic's 0.168 mV: its S1 term puts half of each channel's charge on the top plate, while with 2 ns edges most of it returns to the tap. The bound that counts both devices of the wide gate stays the figure that the engine sizes for.
 - The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
-- At ss_cold the offset moves by about 0.35 mV between the bottom and top segments in every slice on the schematic, and by about 0.9 mV on the extracted column, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.2 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
-- Slice 12's first-step offset at ss_cold is the worst figure of the corners, 0.472 mV on the schematic and 1.055 mV with the extracted column, string and bias around it. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`. The bench runs slices 4 and 12 from the netlister's schematic, not extracted, which is a listed miss. A two-cycle equaliser in step 1 brought them to -0.279 and 0.409 mV but failed the offset row at tt (attempt 3f).
-- The goal offset_worst_slice_mv reads 1.988 mV against 1.5 mV. Its worst nominal figure is the first-step offset above, and even without it slice 8's eighth segment at ss_cold (0.883 mV) with three Monte Carlo sigmas gives 1.816 mV. The attempts on the offset row traded the tt Monte Carlo against the ss_cold recovery, and none brought both under the goal; the figure stays in signoff/pending as unmet with its best figure.
+- At ss_cold the offset moves by about 0.35 mV between the bottom and top segments in every slice on the schematic, and by about 1.1 mV on the extracted column between the eighth segment and the others, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.2 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
+- Slice 12's first-step offset at ss_cold is among the largest figures of the corners, 0.472 mV on the schematic and 1.196 mV with the extracted column, string and bias around it. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`. The bench runs slices 4 and 12 from the netlister's schematic, not extracted, which is a listed miss. A two-cycle equaliser in step 1 brought them to -0.279 and 0.409 mV but failed the offset row at tt (attempt 3f).
+- The goal offset_worst_slice_mv reads 2.163 mV against 1.5 mV: slice 8's eighth segment at ss_cold (1.261 mV), where the references still settle at strobe 2, with three Monte Carlo sigmas (0.301 mV). With the former reference model its best figure was 1.988 mV (commit 196a014). The attempts on the offset row traded the tt Monte Carlo against the ss_cold recovery, and none brought both under the goal; the figure stays in signoff/pending as unmet.
+- Slice 15's own mean + 3 sigma at tt is 1.93 mV in the eighth segment and 1.50 mV in the bottom one, over or at the offset limit, while the offset row reads slice 8, the worst nominal slice, and passes at 1.428 mV. Neither the row nor the goal offset_worst_slice_mv takes slice 15's larger sigma. This is a listed miss: the comparator of slice 15 does not meet the offset limit with its own spread.
 - The stage-1 gates' common mode at S1's opening depends on the previous conversion by up to 0.55 V at ss_cold (acquisition bench, above), because a gate kicked up comes down only with the load's share of the current. The stored difference is unaffected, but no bench yet runs a conversion after such a start, so the step-1 excursion of a gate that starts high (where it could pass VDD + 0.2 V) and what that does to the offset are not measured. A common-mode reset of the gates in the acquisition, or a larger pull-down while equalised, would remove it. It stays open here: the locked pending list has no row for a bench of this kind, and the project cannot add one.
 - The acquisition bench's figure has no hand calculation or second simulation beside it yet; only its arithmetic is checked by hand (tests/test_acquisition.py).
 - The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
-- The Monte Carlo mean on the extracted column is 0.465 mV for slice 8, and the nominal offsets at tt are 0.2 to 0.4 mV, where the schematic has none. The bleed tracks no longer couple unequally to the gates (Layout, above); what is left of the comparator's parasitic asymmetry has not been traced to a net.
-- The Monte Carlo sigma on the extracted column is 1.1 to 3 times the schematic's, and most of all in slice 15 (0.439 against 0.140 mV). In the diagnostic runs of commit 0efa8df, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
+- The Monte Carlo mean on the extracted column is 0.526 mV for slice 8, and the nominal offsets at tt are 0.2 to 0.4 mV, where the schematic has none. The bleed tracks no longer couple unequally to the gates (Layout, above); what is left of the comparator's parasitic asymmetry has not been traced to a net.
+- The Monte Carlo sigma on the extracted column is 1.1 to 3.7 times the schematic's, and most of all in slice 15 (0.515 against 0.140 mV). In the diagnostic runs of commit 0efa8df, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
 - The stage gains at strobe 2 on the extracted column are about 9.4 and 5.8 at tt, against 9.8 and 9.3 on the schematic, because the wiring doubles the load on the stage outputs and the stages have not settled when the latch decides. The latch's share at VIN grows with it. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. In diagnostic runs on the extracted netlist of commit 0efa8df at tt (bare string, latch bisected in the bottom segment), moving strobe 2 one cycle later, to cycle 27, raised slice 8's gain from VIN from 15.8 to 26.0 and lowered its nominal offset from 0.79 to 0.58 mV, and in samples 4 and 6 from 0.53 to 0.27 mV and from 0.87 to 0.78 mV. That is a change of the phase table, the sequencer's output cycle and both benches' cycle constants, and with the longer step-2 window the engine chooses again (a 4 um unit and Cv = 600 fF, from `ristep size` on such a phase table), so it was not made here; with it alone the offset row would still be near its limit.
-- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.256 mV at tt) is 18% under the extracted Monte Carlo (0.311 mV).
+- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.256 mV at tt) is 15% under the extracted Monte Carlo (0.301 mV).
 - A slice row is 79.42 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.34 mm2 against the stretch row's 0.15 mm2.
