@@ -286,28 +286,36 @@ def tap_v(design: dict, index: int) -> float:
     return conv["vrefn"] + index * (conv["vrefp"] - conv["vrefn"]) / 2 ** conv["msb_bits"]
 
 
+def slice_lines(design: dict, sizes: dict, k: int, wiring: dict) -> list:
+    """Slice k's array with its bottom-plate gates and its top plate's load. wiring gives, for each
+    gate's source (VIN, TK, VHI, VLO), the net on its far side and the nets on its EN and ENB."""
+    bits = design["converter"]["lsb_bits"]
+    comp = sizes["sizes"]["comparator"]
+    side = netlist.mim_side_um(comp["coupling1_ff"], *netlist.mim_numbers(ROOT / design["converter"]["process_table"]))
+    nets = netlist.bus_nets(k, bits)
+    pins = " ".join(f"n{k}_{nets[weight].lower()}" for weight in (0, 1, 2, 4, 8))
+    lines = [f"xa{k} top{k} {pins} 0 {ARRAY_CELL}"]
+    for net, source in netlist.gate_sources(k, bits):
+        far, gates = wiring[source]
+        lines.append(f"xs{k}_{net.lower()}_{source.lower()} {far} n{k}_{net.lower()} {gates} on 0 "
+                     f"{netlist.gate_cell(source)}")
+    # the top plate and the gate float; the large resistors only give them a DC level
+    lines += [f"xcv{k} gate{k} top{k} {netlist.MIM} W={side:.4g} L={side:.4g} MF=1",
+              f"cg{k} gate{k} 0 {comp['gate_load_ff']:.4g}f", f"rtop{k} top{k} vin 1e12",
+              f"rgate{k} gate{k} vin 1e12"]
+    return lines
+
+
 def step2_network(design: dict, sizes: dict, vdd: float) -> list:
     """Slices 1 to 15 in step 2: each bottom-plate net on its bus through the closed VHI or VLO gate,
     the VIN and Tk gates open, and each top plate on the comparator's coupling capacitor and gate
     load, as in the offset bench's load slices."""
-    bits = design["converter"]["lsb_bits"]
-    comp = sizes["sizes"]["comparator"]
-    side = netlist.mim_side_um(comp["coupling1_ff"], *netlist.mim_numbers(ROOT / design["converter"]["process_table"]))
     lines = ["* second-step load: slices 1 to 15", f"vvin vin 0 {tap_v(design, 8):g}", f"von on 0 {vdd:g}",
              "voff off 0 0"]
     for k in range(1, 2 ** design["converter"]["msb_bits"]):
-        nets = netlist.bus_nets(k, bits)
-        pins = " ".join(f"n{k}_{nets[weight].lower()}" for weight in (0, 1, 2, 4, 8))
-        lines += [f"xa{k} top{k} {pins} 0 {ARRAY_CELL}", f"vtk{k} tk{k} 0 {tap_v(design, k):g}"]
-        for net, source in netlist.gate_sources(k, bits):
-            far = {"VIN": "vin", "TK": f"tk{k}", "VHI": "vhi", "VLO": "vlo"}[source]
-            gates = "on off" if source in ("VHI", "VLO") else "off on"
-            lines.append(f"xs{k}_{net.lower()}_{source.lower()} {far} n{k}_{net.lower()} {gates} on 0 "
-                         f"{netlist.gate_cell(source)}")
-        # the top plate and the gate float; the large resistors only give them a DC level
-        lines += [f"xcv{k} gate{k} top{k} {netlist.MIM} W={side:.4g} L={side:.4g} MF=1",
-                  f"cg{k} gate{k} 0 {comp['gate_load_ff']:.4g}f", f"rtop{k} top{k} vin 1e12",
-                  f"rgate{k} gate{k} vin 1e12"]
+        lines.append(f"vtk{k} tk{k} 0 {tap_v(design, k):g}")
+        lines += slice_lines(design, sizes, k, {"VIN": ("vin", "off on"), "TK": (f"tk{k}", "off on"),
+                                                "VHI": ("vhi", "on off"), "VLO": ("vlo", "on off")})
     return lines
 
 

@@ -81,11 +81,7 @@ def word_lines(units: int, vdd: float, words: tuple = (FROM_WORD, TO_WORD)) -> l
 def network(design: dict, sizes: dict, vdd: float, bus_f: float, words: tuple) -> list:
     """String, multiplexer and slices 1 to 15, with step 1's gates opening and step 2's closing at
     the switch. Slice k's first-step gates reach the string's tap Tk."""
-    conv = design["converter"]
-    units = 2 ** conv["msb_bits"]
-    bits = conv["lsb_bits"]
-    comp = sizes["sizes"]["comparator"]
-    side = netlist.mim_side_um(comp["coupling1_ff"], *netlist.mim_numbers(ROOT / conv["process_table"]))
+    units = 2 ** design["converter"]["msb_bits"]
     rise = f"PWL(0 0 {SWITCH_AT_S:g} 0 {SWITCH_AT_S + EDGE_S:g} {vdd:g})"
     fall = f"PWL(0 {vdd:g} {SWITCH_AT_S:g} {vdd:g} {SWITCH_AT_S + EDGE_S:g} 0)"
     taps = " ".join(f"t{index}" for index in range(units + 1))
@@ -97,17 +93,8 @@ def network(design: dict, sizes: dict, vdd: float, bus_f: float, words: tuple) -
              f"cbuslo vlo 0 {bus_f:.6g}", f"cbushi vhi 0 {bus_f:.6g}"]
     lines += word_lines(units, vdd, words)
     for k in range(1, units):
-        nets = netlist.bus_nets(k, bits)
-        pins = " ".join(f"n{k}_{nets[weight].lower()}" for weight in (0, 1, 2, 4, 8))
-        lines.append(f"xa{k} top{k} {pins} 0 {predict.ARRAY_CELL}")
-        for net, source in netlist.gate_sources(k, bits):
-            far, gates = {"VIN": ("vin", "off on"), "TK": (f"t{k}", "step1 step1b"),
-                          "VHI": ("vhi", "step2 step2b"), "VLO": ("vlo", "step2 step2b")}[source]
-            lines.append(f"xs{k}_{net.lower()}_{source.lower()} {far} n{k}_{net.lower()} {gates} on 0 "
-                         f"{netlist.gate_cell(source)}")
-        lines += [f"xcv{k} gate{k} top{k} {netlist.MIM} W={side:.4g} L={side:.4g} MF=1",
-                  f"cg{k} gate{k} 0 {comp['gate_load_ff']:.4g}f", f"rtop{k} top{k} vin 1e12",
-                  f"rgate{k} gate{k} vin 1e12"]
+        lines += predict.slice_lines(design, sizes, k, {"VIN": ("vin", "off on"), "TK": (f"t{k}", "step1 step1b"),
+                                                        "VHI": ("vhi", "step2 step2b"), "VLO": ("vlo", "step2 step2b")})
     return lines
 
 
