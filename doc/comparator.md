@@ -89,7 +89,7 @@ The offset bench starts every run from the operating point of the acquisition, s
 
 `benches/offset.py` is the signoff bench offset. It simulates the test column from release 1 to the end of strobe 2 through ngspice's shared library, so one loaded deck serves every transient and a sample's mismatch stays the same throughout. The phase sources come from the phase table of design/adc8.toml (ristep/phases.py).
 
-The taps come from a string of sixteen resistors (the engine's total at the corner) with each tap line's wiring and multiplexer junctions (the engine's tap_cap_f), loaded by all fifteen slices switching at the same instants: slices 1, 8 and 15 in the test column, and the other twelve as load slices with their arrays, gates, S1 and replica, and the stage-1 gates as a coupling capacitor on the engine's gate load. At ss_cold slices 4 and 12 are whole slices with their own comparators and bias, for the step-1 cases. VLO and VHI of each slice start from the level that the buses share with the arrays at the switch, the engine's start for the segment (doc/engine.md, Second-step settling), and each settles with its own tap's time constant through the multiplexer's worst resistance. In the bottom and top segments that start is about 0.6 V with constants of 60 to 170 ns, and in the eighth segment about 0.08 to 0.1 V with the string's slowest constant.
+The taps come from a string of sixteen resistors (the engine's total at the corner) with each tap line's wiring and multiplexer junctions (the engine's tap_cap_f), loaded by all fifteen slices switching at the same instants: slices 1, 8 and 15 in the test column, and the other twelve as load slices with their arrays, gates, S1 and replica, and the stage-1 gates as a coupling capacitor on the engine's gate load. At ss_cold slices 4 and 12 are whole slices with their own comparators and bias, for the step-1 cases. VLO and VHI of each slice start from the level that the buses share with the arrays at the switch, the engine's start for the segment (doc/engine.md, Second-step settling), and each settles with its own tap's time constant through the multiplexer's worst resistance. In the bottom and top segments that start is about 0.6 V with constants of 10 to 160 ns, and in the eighth segment about 0.08 V with the string's slowest constants, 155 to 399 ns over the corners.
 
 For each slice and each input segment (the bottom, the eighth and the top one, so that in step 1 VIN lies below, among and above the taps), the bench finds the input at which the stage-2 output is zero at the start of strobe 2, by a secant of three transients, with each step bounded to 3 mV. All three slices run together, each with its own input in the same segment. It then bisects the latch's flip around that null, from the decisions it already has, in four steps after a bracket is found. `residual_mv` is the worst flip over the three slices and three segments against the ideal threshold VLO + k/16 (VHI - VLO), taken from the simulated references at the strobe; at ss_cold the step-1 offsets of slices 4 and 12 enter it too, and a wrong step-1 decision half an LSB from the tap fails the run. `pair_mv` is stage 1's own offset, the stored gate difference in the auto-zero phase scaled by 1 + 1/A1.
 
