@@ -337,6 +337,23 @@ def string_lines(design: dict, vdd: float, word_on: str, word_on_bar: str, bus_f
     return lines
 
 
+def rest_deck(title: str, header: str, cells: list, lines: list) -> str:
+    """An operating point of a network that prints where VLO and VHI rest."""
+    return f"""* {title}
+{header}
+{cell_includes(cells)}
+{chr(10).join(lines)}
+.control
+set num_threads=1
+op
+let vlo_v = v(vlo)
+let vhi_v = v(vhi)
+print vlo_v vhi_v
+.endc
+.end
+"""
+
+
 def cell_includes(paths: list) -> str:
     return "\n".join(f'.include "{path}"' for path in paths)
 
@@ -376,19 +393,8 @@ def string_settling(header: Path, cells: list, folder: Path, design: dict, sizes
     low, high = tap_v(design, WORD), tap_v(design, WORD + 1)
     network = step2_network(design, sizes, vdd)
     settled = folder / "string_settled"
-    text = f"""* string and multiplexer settled on the second-step load
-.include "{header}"
-{cell_includes(cells)}
-{chr(10).join(network + string_lines(design, vdd, f"{vdd:g}", "0", bus_f))}
-.control
-set num_threads=1
-op
-let vhi_v = v(vhi)
-let vlo_v = v(vlo)
-print vhi_v vlo_v
-.endc
-.end
-"""
+    text = rest_deck("string and multiplexer settled on the second-step load", f'.include "{header}"', cells,
+                     network + string_lines(design, vdd, f"{vdd:g}", "0", bus_f))
     figures = spice.run(text, settled, "settled")
     final = settled_on_tap(need(figures, "vhi_v", str(settled)), high, high - low, str(settled))
     stop = SETTLE_TAUS * predicted

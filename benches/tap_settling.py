@@ -117,23 +117,10 @@ wrdata settling.txt v(vlo) v(vhi)
 
 def settled_deck(header: str, cells: list, lines: list, words: tuple) -> str:
     """The same network with the switches already made, at rest."""
-    text = "\n".join(lines)
     before, after = words
-    for name in ("vstep2", "vstep2b", "vstep1", "vstep1b", f"vs{before}", f"vsb{before}", f"vs{after}", f"vsb{after}"):
-        text = "\n".join(line if not line.startswith(name + " ") else _final(line) for line in text.splitlines())
-    return f"""* second-step taps at rest
-{header}
-{predict.cell_includes(cells)}
-{text}
-.control
-set num_threads=1
-op
-let vlo_v = v(vlo)
-let vhi_v = v(vhi)
-print vlo_v vhi_v
-.endc
-.end
-"""
+    switched = {"vstep2", "vstep2b", "vstep1", "vstep1b", f"vs{before}", f"vsb{before}", f"vs{after}", f"vsb{after}"}
+    rest = [_final(line) if line.split(" ", 1)[0] in switched else line for line in lines]
+    return predict.rest_deck("second-step taps at rest", header, cells, rest)
 
 
 def _final(line: str) -> str:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import kit
+from .. import kit, netlist
 from ..tiler import placement
 from . import design as design_file
 from . import equations as eq
@@ -190,20 +190,19 @@ def tap_capacitance(design: dict, corner_table: dict) -> list:
     return result
 
 
-def step2_nets(design: dict, k: int) -> dict:
-    """Whether each bottom-plate net of slice k's array sits on VHI in the second step: the
-    capacitors of the bits set in k do, C0 never does."""
-    bits = design["converter"]["lsb_bits"]
-    return {f"BOT{2 ** bit}": bool(k & 2 ** bit) for bit in range(bits)} | {"BOT0": False}
-
-
 def slice_nets(design: dict, k: int) -> dict:
-    """The nets of slice k that its bottom-plate gates serve (N8, NH, NL) and the bus of each."""
-    top_bit = 2 ** (design["converter"]["lsb_bits"] - 1)
-    nets = {"N8": k >= top_bit, "NL": False}
-    if k % top_bit:
-        nets["NH"] = True
-    return nets
+    """The nets of slice k that its bottom-plate gates serve (N8, NH, NL), each True where the
+    netlister puts it on VHI in the second step."""
+    bits = design["converter"]["lsb_bits"]
+    return {net: source == "VHI" for net, source in netlist.gate_sources(k, bits) if source in ("VHI", "VLO")}
+
+
+def step2_nets(design: dict, k: int) -> dict:
+    """Whether each capacitor's bottom plate (BOT0 to BOT8 in the tiler's placement) of slice k
+    sits on VHI in the second step."""
+    on_high = slice_nets(design, k)
+    return {f"BOT{weight}": on_high[net]
+            for weight, net in netlist.bus_nets(k, design["converter"]["lsb_bits"]).items()}
 
 
 def array_coupling(design: dict, k: int) -> float:
