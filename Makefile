@@ -13,14 +13,22 @@ SLICE_GDS := $(SLICES:%=build/gds/%.gds) build/gds/slices_1_8_15.gds
 STRING_CELLS := string tap_mux string_mux
 STRING_GDS := $(STRING_CELLS:%=build/gds/%.gds)
 PYTHON ?= python3
+# the package and its Python dependencies, installed once for each version of pyproject.toml
+INSTALLED := build/installed.stamp
 
-.PHONY: all sizes arrays strings check test ring memory settling signoff characterise pictures process clean
+.PHONY: all install sizes arrays strings check test ring memory settling signoff characterise pictures process clean
 
 all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS) $(BLOCK_GDS) $(SLICE_GDS) $(STRING_GDS)
 
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	mkdir -p $(@D) && touch $@
+
 sizes: $(SIZES)
 
-$(SIZES): $(DESIGN) design/process/sky130.json signoff/adc8.limits.toml $(wildcard ristep/sizing/*.py)
+$(SIZES): $(DESIGN) design/process/sky130.json signoff/adc8.limits.toml $(wildcard ristep/sizing/*.py) | $(INSTALLED)
 	$(PYTHON) -m ristep.cli size $(DESIGN) --out $@
 
 $(NETLISTS) &: $(SIZES) design/process/sky130.json ristep/netlist.py
@@ -59,7 +67,7 @@ build/gds/comparator.gds: $(wildcard cells/preamp.tcl)
 build/gds/%.gds: cells/%.tcl cells/common.tcl cells/magic.sh $(SIZES)
 	params=$$($(PYTHON) -m ristep.cli params $* --sizes $(SIZES)) && RISTEP_PARAMS="$$params" cells/magic.sh $*
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 # the project's own layout check, on every array
@@ -92,7 +100,7 @@ pictures: build/gds/cap_array4.gds build/gds/comparator.gds build/gds/slice_k05.
 	$(PYTHON) -m ristep.picture build/gds/string_mux.gds doc/pictures/string_mux.png --width 1000 --height 500
 
 # the process table is committed; this regenerates it from ngspice
-process:
+process: $(INSTALLED)
 	$(PYTHON) -m ristep.process
 
 clean:

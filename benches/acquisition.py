@@ -1,7 +1,7 @@
-"""Memory of the previous conversion: slice k is started at the end of a conversion with its top
-plate and stage-1 gates away from their levels, once in each direction, and simulated through the
-acquisition until S1 opens. Half the difference of the two runs is what the slice keeps of the
-previous conversion, referred to VIN through the engine's dividers for the corner.
+"""Memory of the previous conversion: slice k is started at strobe 2 of a conversion whose input
+lay at one end of the range, with its stage-1 gates apart, and simulated through the acquisition
+of a mid-scale input until S1 opens. Half the difference of the two runs is what the slice keeps
+of the previous conversion, referred to VIN through the engine's dividers for the corner.
 
     python3 benches/acquisition.py [--corner ss_cold] [--slices 1 7 8 9 15]
 
@@ -22,11 +22,7 @@ from ristep.sizing import design as design_file  # noqa: E402
 from offset import CONTROL_LINES  # noqa: E402
 
 ROOT = Path(__file__).parents[1]
-# a conversion ends at cycle 28; the top plate's reset starts at restore and S1 opens at cycle 14
-START_CYCLE = 27.5
-STOP_CYCLE = 46.0
-# previous conversion: top plate up to 0.9 V off its mirror tap, stage-1 gates 0.3 V apart
-TOP_START_V = 0.9
+# stage-1 gates of the previous conversion, apart by this
 GATE_START_V = 0.3
 # a twentieth of an LSB at VIN, as the review's case for S1's leakage
 LIMIT_LSB = 0.05
@@ -46,6 +42,23 @@ def tap_resistance(total_ohm: float, index: int, units: int = 16) -> float:
     return total_ohm * index * (units - index) / units ** 2
 
 
+def window(design: dict) -> tuple[float, float]:
+    """From strobe 2 of the previous conversion to half a cycle after S1 opens in the next, in
+    cycles. The bottom plates still sit on the previous VLO and VHI at the start."""
+    cycles = design["converter"]["cycles"]
+    start = design["phases"]["strobe2"]["from"]
+    (opening,) = [off for on, off in phases.windows(design, "rst")]
+    while opening <= start:
+        opening += cycles
+    return float(start), opening + 0.5
+
+
+def previous_segment(design: dict, sign: int) -> int:
+    """The previous input's segment: the bottom one when the new mid-scale input lies above it and
+    the top plate is pushed up as the input gates close, the top one otherwise."""
+    return 0 if sign > 0 else 2 ** design["converter"]["msb_bits"] - 1
+
+
 def deck(design: dict, corner: kit.Corner, cells: Path, k: int, sign: int, tap_ohm: float) -> str:
     conv = design["converter"]
     segments = 2 ** conv["msb_bits"]
@@ -53,9 +66,10 @@ def deck(design: dict, corner: kit.Corner, cells: Path, k: int, sign: int, tap_o
     tap_k = conv["vrefn"] + k * step
     tap_m = conv["vrefn"] + (segments - k) * step
     vin = conv["vrefn"] + segments // 2 * step
-    sources = phases.sources(design, corner.vdd, START_CYCLE, STOP_CYCLE, CONTROL)
-    t_open = phases.event_time(design, "rst", START_CYCLE, "off", 0)
-    top = tap_m + sign * TOP_START_V
+    previous = conv["vrefn"] + previous_segment(design, sign) * step
+    start, stop = window(design)
+    sources = phases.sources(design, corner.vdd, start, stop, CONTROL)
+    t_open = phases.event_time(design, "rst", start, "off", 0)
     gate = sign * GATE_START_V / 2
     return f"""* memory of the previous conversion, slice {k}, {'+' if sign > 0 else '-'} start
 {kit.corner_header(corner)}
@@ -67,15 +81,15 @@ VIN vin 0 {vin:g}
 VTK tk 0 {tap_k:g}
 VTM tms 0 {tap_m:g}
 RTM tms tm {tap_ohm:.6g}
-VHI vhi 0 {vin + step:g}
-VLO vlo 0 {vin:g}
+VHI vhi 0 {previous + step:g}
+VLO vlo 0 {previous:g}
 {sources}
 XK vin tk tm vhi vlo {' '.join(CONTROL)} out outb ibias vbp vdd 0 b_slice_k{k:02d}
-.ic v(xk.top)={top:g} v(xk.xc.g1p)={0.9 + gate:g} v(xk.xc.g1m)={0.9 - gate:g}
+.ic v(xk.top)={tap_m:g} v(xk.dummy)={tap_m:g} v(xk.xc.g1p)={0.9 + gate:g} v(xk.xc.g1m)={0.9 - gate:g}
 .option reltol=1e-4 chgtol=1e-18 method=gear
 .control
 set num_threads=1
-tran 10n {(STOP_CYCLE - START_CYCLE) / conv['clock']:.6g}
+tran 10n {(stop - start) / conv['clock']:.6g}
 meas tran top_v find v(xk.top) at={t_open - 1e-9:.6g}
 meas tran dummy_v find v(xk.dummy) at={t_open - 1e-9:.6g}
 meas tran gate_v find v(xk.xc.g1p) at={t_open - 1e-9:.6g}

@@ -72,3 +72,35 @@ def test_missing_or_garbled_sizes_fail(tmp_path, capsys):
 def test_a_corner_outside_the_specification_fails(tmp_path, capsys):
     assert acquisition.main(["--corner", "nokit_corner", "--out", str(tmp_path)]) == 1
     assert "not in the specification" in capsys.readouterr().err
+
+
+def design():
+    from ristep.sizing import design as design_file
+    return design_file.load(ROOT / "design" / "adc8.toml")
+
+
+def test_window_from_the_phase_table():
+    # strobe 2 at cycle 26; S1 opens at the end of release 2 (cycle 9) of the next conversion
+    table = design()
+    assert acquisition.window(table) == (26.0, 42.5)
+    table["phases"]["strobe2"]["from"] = 25
+    table["phases"]["release2"]["to"] = 10
+    assert acquisition.window(table) == (25.0, 43.5)
+
+
+def test_previous_input_lies_at_the_far_end():
+    table = design()
+    assert acquisition.previous_segment(table, 1) == 0
+    assert acquisition.previous_segment(table, -1) == 15
+
+
+def test_deck_starts_on_the_previous_references(tmp_path):
+    from ristep import kit
+    table = design()
+    corner = kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")["ss_cold"]
+    text = acquisition.deck(table, corner, tmp_path / "cells.spice", 7, -1, 50e3)
+    assert "VLO vlo 0 1.425\n" in text and "VHI vhi 0 1.5\n" in text
+    assert "VIN vin 0 0.9\n" in text
+    assert "v(xk.top)=0.975 v(xk.dummy)=0.975" in text
+    # 16.5 cycles of 312.5 ns
+    assert "tran 10n 5.15625e-06" in text
