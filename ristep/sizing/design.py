@@ -140,6 +140,8 @@ def _phases(entries, cycles, where):
         raise DesignError(f"{where}: no [[phase]] table")
     phases = {}
     for entry in entries:
+        if not isinstance(entry, dict):
+            raise DesignError(f"{where}: phase entry {entry!r} should be a [[phase]] table")
         extra = set(entry) - PHASE_KEYS
         if extra or not {"name", "from", "to"} <= set(entry):
             raise DesignError(f"{where}: phase entry {entry!r} needs name, from and to only (and fraction)")
@@ -150,16 +152,43 @@ def _phases(entries, cycles, where):
             raise DesignError(f"{where}: phase {name} is given twice")
         start, end = entry["from"], entry["to"]
         for cycle in (start, end):
-            if not isinstance(cycle, int) or not 0 <= cycle < cycles:
+            if isinstance(cycle, bool) or not isinstance(cycle, int) or not 0 <= cycle < cycles:
                 raise DesignError(f"{where}: phase {name} cycle {cycle!r} is outside 0..{cycles - 1}")
         fraction = entry.get("fraction", 1.0)
-        if not 0 < fraction <= 1:
-            raise DesignError(f"{where}: phase {name} fraction {fraction} is outside (0, 1]")
+        if not _clocked(fraction, (0.5, 1)):
+            raise DesignError(f"{where}: phase {name} has fraction {fraction!r}, but only whole or half cycles "
+                              f"can be clocked (fraction 1 or 0.5)")
         phases[name] = {"from": start, "to": end, "fraction": float(fraction)}
     missing = [name for name in PHASES if name not in phases]
     if missing:
         raise DesignError(f"{where}: missing phases {', '.join(missing)}")
+    _sequence(phases, cycles, where)
     return phases
+
+
+def _clocked(value, allowed):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and value in allowed
+
+
+def _sequence(phases, cycles, where):
+    def end(name):
+        return (phases[name]["to"] + phases[name]["fraction"]) % cycles
+
+    step1, sample = phases["step1"]["from"], phases["sample"]["to"]
+    if step1 != (sample + 1) % cycles:
+        raise DesignError(f"{where}: step1 starts at cycle {step1}, but it must start at cycle "
+                          f"{(sample + 1) % cycles}, right after the sample phase")
+
+    # Compare with strobe 1's end edge rather than its cycle, so that a half-cycle strobe 1 is refused too.
+    select = phases["select"]["from"]
+    if select != end("strobe1"):
+        raise DesignError(f"{where}: select starts at cycle {select}, but strobe1 ends at cycle "
+                          f"{end('strobe1'):g}; the multiplexer word must change on the edge that "
+                          f"registers the first decision")
+
+    if end("strobe2") != end("step2"):
+        raise DesignError(f"{where}: strobe2 ends at cycle {end('strobe2'):g} and step2 at cycle "
+                          f"{end('step2'):g}; strobe 2 must end step 2")
 
 
 SIGNAL_KEYS = {"name", "on", "off", "on_delay"}
@@ -170,15 +199,20 @@ def _signals(entries, phases, where):
         raise DesignError(f"{where}: no [[signal]] table")
     signals = {}
     for entry in entries:
+        if not isinstance(entry, dict):
+            raise DesignError(f"{where}: signal entry {entry!r} should be a [[signal]] table")
         extra = set(entry) - SIGNAL_KEYS
         if extra or not {"name", "on", "off"} <= set(entry):
             raise DesignError(f"{where}: signal entry {entry!r} needs name, on and off only (and on_delay)")
+        if not isinstance(entry["name"], str):
+            raise DesignError(f"{where}: signal name {entry['name']!r} should be text")
         for key in ("on", "off"):
-            if entry[key] not in phases:
+            if not isinstance(entry[key], str) or entry[key] not in phases:
                 raise DesignError(f"{where}: signal {entry['name']} refers to unknown phase {entry[key]!r}")
         delay = entry.get("on_delay", 0.0)
-        if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not 0 <= delay < 1:
-            raise DesignError(f"{where}: signal {entry['name']} on_delay {delay!r} is outside [0, 1)")
+        if not _clocked(delay, (0, 0.5)):
+            raise DesignError(f"{where}: signal {entry['name']} has on_delay {delay!r}, but only whole or half "
+                              f"cycles can be clocked (on_delay 0 or 0.5)")
         signals.setdefault(entry["name"], []).append(
             {"on": entry["on"], "off": entry["off"], "on_delay": float(delay)})
     return signals
