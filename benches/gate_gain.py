@@ -60,8 +60,8 @@ def main(argv=None) -> int:
         column = offset.Column(args.run / "header.spice", args.run / "cells.spice", args.run / "gate_gain",
                                args.corner, args.vdd)
         design = column.design
-        start = phases.event_time(design, "step1", offset.START_CYCLE) - BEFORE_STEP_S
-        decide = phases.event_time(design, "strobe", offset.START_CYCLE)
+        start = phases.event_time(design, "step1", column.start_cycle) - BEFORE_STEP_S
+        decide = phases.event_time(design, "strobe", column.start_cycle)
         for direction, segment in offset.DIRECTIONS.items():
             sign = 1.0 if segment < 8 else -1.0
             for k in column.slices:
@@ -83,7 +83,7 @@ def main(argv=None) -> int:
         for step in (-NULL_STEP_V / 2, NULL_STEP_V / 2):
             column.run({k: column.threshold(k, offset.DIRECTIONS["low"]) + step for k in column.slices})
             times = column.spice.vector("time")
-            at = column.t_strobe2 - 1e-9
+            at = column.t_strobe[1] - 1e-9
             levels.append({k: {name: float(np.interp(at, times, column.spice.vector(column.node(k, node))))
                                for name, node in (("gate", "xc.g1p"), ("partner", "xc.g1m"))}
                            for k in column.slices})

@@ -2,7 +2,10 @@
 the latch's flip point by bisection, with the input in the bottom, a middle and the top segment."""
 
 import json
+import math
 import os
+import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,16 +19,24 @@ from ristep.ngshared import Ngspice, SharedError  # noqa: E402
 from ristep.sizing import design as design_file  # noqa: E402
 
 ROOT = Path(__file__).parents[1]
+CONFIG = Path("signoff") / "adc8.toml"
 CELL = "slices_1_8_15"
 SLICES = (1, 8, 15)
 BENCH_CELLS = ROOT / "build" / "netlist" / "offset_bench_cells.spice"
-# The slice with the worst nominal offset at tt, which every Monte Carlo sample reports. On the
-# schematic that was slice 15; on the extracted column slice 8 reads about 0.16 mV more.
+SCHEMATICS = ROOT / "build" / "netlist"
+# residual_mv of a Monte Carlo sample is the middle comparator's; first_mv and last_mv are the ends'
+FIRST_SLICE = 1
 MISMATCH_SLICE = 8
-# slices whose nominal offsets differ by less than this count as equally bad
-TIE_V = 0.05e-3
-START_CYCLE = 11.9
-STOP_CYCLE = 27.0
+LAST_SLICE = 15
+# the transient starts this far ahead of release 1
+LEAD_CYCLES = 0.1
+# The stage-1 gate's range in step 1 is read from the start of step 1 to half a cycle into its
+# last cycle, clear of the taps' change for step 2.
+STEP1_TAIL_CYCLES = 0.5
+# extracted copies of the first-step slices and their bias take this prefix, because a schematic
+# column brings its own bias subcircuit
+EXTRACTED_PREFIX = "e_"
+PROBED_NETS = ("xc_g1p", "xc_g1m", "xc_g2p", "xc_g2m", "xc_o1p", "xc_o1m", "xc_o2p", "xc_o2m")
 # Nominal runs keep the charge tolerance well under the reset switch's injected charge (about
 # 0.1 fC). At ngspice's default of 10 fC the truncation-error control ignores that charge, and on
 # a bare tap the offset's sensitivity to the switch's threshold came out 2.6 times too large.
@@ -72,12 +83,105 @@ def engine_corner(limits: Path, corner: str, process: str | None, temp: float | 
     return match[0]
 
 
+def bench_cycles(design: dict) -> dict:
+    """Start and stop of the transient, the select edge and the step-1 window, in cycles of the
+    phase table. Every cycle after the start is unwrapped to follow it."""
+    table = design["phases"]
+    cycles = design["converter"]["cycles"]
+    start = table["release1"]["from"] - LEAD_CYCLES
+
+    def after(cycle):
+        return cycle + cycles if cycle < start else cycle
+
+    found = {"start": start, "select": after(table["select"]["from"]),
+             "step1": (after(table["step1"]["from"]), after(table["step1"]["to"]) + STEP1_TAIL_CYCLES),
+             "stop": after(table["strobe2"]["to"]) + table["strobe2"]["fraction"]}
+    if not start < found["step1"][0] < found["step1"][1] < found["select"] < found["stop"]:
+        raise BenchError(f"the phase table puts release 1, step 1, select and the end of strobe 2 out of order "
+                         f"(cycles {start:g}, {found['step1'][0]:g} to {found['step1'][1]:g}, {found['select']:g}, "
+                         f"{found['stop']:g})")
+    return found
+
+
+def bench_times(design: dict) -> dict:
+    """The bench's events in seconds after its start: both strobes, select, the stop and the step-1 window."""
+    found = bench_cycles(design)
+    start = found["start"]
+    period = 1.0 / design["converter"]["clock"]
+    return {"strobe": [phases.event_time(design, "strobe", start, "on", index) for index in (0, 1)],
+            "select": (found["select"] - start) * period, "stop": (found["stop"] - start) * period,
+            "step1": tuple((cycle - start) * period for cycle in found["step1"])}
+
+
+def subckt_ports(text: str, cell: str, where) -> list:
+    """The ports of the one subcircuit in a netlist, which must be the given cell."""
+    found = re.findall(r"(?im)^\.subckt[ \t]+(\S+)(.*)$", text)
+    if len(found) != 1 or found[0][0].lower() != cell.lower():
+        raise BenchError(f"{where}: expected one .subckt {cell}, found "
+                         f"{', '.join(name for name, _ in found) or 'none'}")
+    if not re.search(r"(?im)^\.ends\b", text):
+        raise BenchError(f"{where}: .subckt {cell} has no .ends")
+    return found[0][1].upper().split()
+
+
+def extract(cells: list, folder: Path) -> dict:
+    """Extracted netlists of the given cells, written by signoff into the run's own folder."""
+    command = ["signoff", "extract", str(CONFIG), *cells, "-j", "1", "--to", str(folder / "extracted"),
+               "--out", str(folder / "extract")]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"signoff extract {' '.join(cells)} could not start ({error})") from None
+    paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in cells}
+    missing = [cell for cell, path in paths.items() if not path.is_file()]
+    if result.returncode != 0 or missing:
+        raise BenchError(f"signoff extract {' '.join(cells)} failed (exit {result.returncode}, missing "
+                         f"{', '.join(missing) or 'nothing'}): {(result.stderr or result.stdout).strip()[-400:]}")
+    return paths
+
+
+def renamed(path: Path, cell: str, ports: list, probes=()) -> str:
+    """An extracted netlist under the bench's prefix, checked for the schematic's ports and the
+    flattened nets that the bench probes."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: unreadable ({error})") from None
+    found = subckt_ports(text, cell, path)
+    if found != [port.upper() for port in ports]:
+        raise BenchError(f"{path}: ports {' '.join(found)} differ from the schematic's {' '.join(ports)}")
+    missing = [net for net in probes if not re.search(rf"(?i)(?<![\w.]){net}(?!\w)", text)]
+    if missing:
+        raise BenchError(f"{path}: no net {', '.join(missing)} to probe; is the slice extracted flat?")
+    return re.sub(rf"(?im)^(\.subckt|\.ends)([ \t]+){re.escape(cell)}(?!\S)",
+                  lambda match: f"{match[1]}{match[2]}{EXTRACTED_PREFIX}{cell}", text)
+
+
+def extracted_cells(slices, folder: Path) -> Path:
+    """One file of the extracted bias and first-step slices, each renamed and checked against the
+    netlister's schematic."""
+    cells = ["bias"] + [f"slice_k{k:02d}" for k in slices]
+    paths = extract(cells, folder)
+    parts = []
+    for cell in cells:
+        schematic = SCHEMATICS / f"{cell}.spice"
+        try:
+            ports = subckt_ports(schematic.read_text(), cell, schematic)
+        except OSError as error:
+            raise BenchError(f"{schematic}: no schematic ({error}); run make first") from None
+        parts.append(renamed(paths[cell], cell, ports, PROBED_NETS if cell.startswith("slice") else ()))
+    out = folder / "extracted_cells.spice"
+    out.write_text("\n".join(parts) + "\n")
+    return out
+
+
 class Column:
     """The test column on a string loaded by all fifteen slices, loaded once; sources are altered
     between transients, so a sample's mismatch stays."""
 
     def __init__(self, header: Path, netlist: Path, folder: Path, corner: str, vdd: float, slices=SLICES,
-                 settings=ACCURATE, budget_corner: str | None = None, loads: bool = True, full=()):
+                 settings=ACCURATE, budget_corner: str | None = None, loads: bool = True, full=(),
+                 extracted: Path | None = None):
         self.design = design_file.load(ROOT / "design" / "adc8.toml")
         sizes_path = ROOT / "build" / "design" / "adc8.json"
         try:
@@ -94,15 +198,22 @@ class Column:
         self.span = conv["vrefp"] - conv["vrefn"]
         self.lsb = self.span / 2 ** (conv["msb_bits"] + conv["lsb_bits"])
         self.vdd = vdd
-        clock = conv["clock"]
-        self.t_strobe = [phases.event_time(self.design, "strobe", START_CYCLE, "on", index) for index in (0, 1)]
-        self.t_select = (self.design["phases"]["select"]["from"] - START_CYCLE) / clock
-        self.t_stop = (STOP_CYCLE - START_CYCLE) / clock
+        self.cycles = bench_cycles(self.design)
+        self.start_cycle = self.cycles["start"]
+        times = bench_times(self.design)
+        self.t_strobe = times["strobe"]
+        self.t_select = times["select"]
+        self.t_stop = times["stop"]
+        self.t_step1 = times["step1"]
         text = netlist.read_text().lower()
         if f".subckt {CELL}" not in text:
             raise BenchError(f"{netlist}: no .subckt {CELL}")
         self.flat = "xk08_xc_o2p" in text
         self.full = tuple(full)
+        if self.full and not (extracted and extracted.is_file()):
+            raise BenchError(f"slices {', '.join(map(str, self.full))} need their extracted netlists, "
+                             "and there are none")
+        self.extracted = extracted
         self.slices = tuple(slices)
         self.loads = [k for k in range(1, 16) if k not in SLICES and k not in self.full] if loads else []
         self.runs = 0
@@ -120,7 +231,7 @@ class Column:
 
     def node(self, k: int, path: str) -> str:
         if k in self.full:
-            return f"xf{k:02d}.{path}"
+            return f"xf{k:02d}.{path.replace('.', '_')}"
         inner = path.replace(".", "_") if self.flat else path
         return f"x1.xk{k:02d}{'_' if self.flat else '.'}{inner}"
 
@@ -158,16 +269,19 @@ class Column:
                 lines += self.references(f"{net}{k:02d}")
         for k in SLICES:
             ports += [f"vin{k:02d}", f"vhi{k:02d}", f"vlo{k:02d}", f"t{k:02d}", f"t{16 - k:02d}"]
-        lines.append(phases.sources(self.design, self.vdd, START_CYCLE, STOP_CYCLE + 1,
+        lines.append(phases.sources(self.design, self.vdd, self.start_cycle, self.cycles["stop"] + 1,
                                     {net.lower(): line for net, line in CONTROL_LINES.items()}))
         ports += [net.lower() for net in CONTROL_LINES] + [f"out{k:02d}" for k in SLICES] + ["ibias", "vdd", "0"]
         lines.append(f"X1 {' '.join(ports)} {CELL}")
         controls = " ".join(net.lower() for net in CONTROL_LINES)
         if self.full:
-            lines += [f"IBIASF vdd ibiasf {self.design['converter']['ibias']:g}", "XBF ibiasf vbpf vdd 0 b_bias"]
+            lines += ["* first-step slices, extracted, with their own extracted bias",
+                      f".include \"{self.extracted}\"",
+                      f"IBIASF vdd ibiasf {self.design['converter']['ibias']:g}",
+                      f"XBF ibiasf vbpf vdd 0 {EXTRACTED_PREFIX}bias"]
         for k in self.full:
             lines.append(f"XF{k:02d} vin{k:02d} t{k:02d} t{16 - k:02d} vhi{k:02d} vlo{k:02d} {controls} "
-                         f"out{k:02d} outb{k:02d} ibiasf vbpf vdd 0 b_slice_k{k:02d}")
+                         f"out{k:02d} outb{k:02d} ibiasf vbpf vdd 0 {EXTRACTED_PREFIX}slice_k{k:02d}")
         if self.loads:
             lines.append(f"VINL vinl 0 {self.tap(0):g}")
             for net in ("vlol", "vhil"):
@@ -226,8 +340,7 @@ class Column:
         def value(name, when):
             return float(np.interp(when, time_axis, self.spice.vector(name)))
 
-        clock = self.design["converter"]["clock"]
-        step1 = (time_axis >= (15 - START_CYCLE) / clock) & (time_axis <= (18.5 - START_CYCLE) / clock)
+        step1 = (time_axis >= self.t_step1[0]) & (time_axis <= self.t_step1[1])
         result = {}
         for k in vins:
             gate = self.spice.vector(self.node(k, "xc.g1p"))
@@ -376,8 +489,8 @@ def measure(column: Column, slices, together: bool = False, every_segment: bool 
                      else flips["low"][k]["latch_v"] * nulls["low"][k]["gain"] / nulls[d][k]["gain"])
                  for d in DIRECTIONS}
         residual = {d: nulls[d][k]["offset_v"] + latch[d] for d in DIRECTIONS}
-        worst = max(residual.values(), key=abs)
-        report[k] = {"residual_v": worst, "residual": residual, "nulls": {d: nulls[d][k] for d in nulls},
+        report[k] = {"residual_v": residual[worst_segment(residual)], "residual": residual,
+                     "nulls": {d: nulls[d][k] for d in nulls},
                      "latch_v": latch["low"], "latch": latch,
                      "recovery_v": (nulls["low"][k]["offset_v"] - nulls["high"][k]["offset_v"]) / 2,
                      "gain": nulls["low"][k]["gain"], "gate1_v": nulls["low"][k]["gate1_v"],
@@ -397,10 +510,11 @@ def measure_step1(column: Column, slices) -> dict:
     return result
 
 
-def mismatch_slice_holds(report: dict, fixed: int = MISMATCH_SLICE) -> bool:
-    """Whether the Monte Carlo's fixed slice is, within TIE_V, the one with the worst nominal offset."""
-    worst = worst_slice(report)
-    return abs(report[worst]["residual_v"]) - abs(report[fixed]["residual_v"]) <= TIE_V
+def worst_segment(residual: dict) -> str:
+    """The segment whose residual is largest in magnitude."""
+    if not residual:
+        raise BenchError("no segment was measured")
+    return max(residual, key=lambda direction: abs(residual[direction]))
 
 
 def worst_slice(report: dict) -> int:
@@ -408,6 +522,29 @@ def worst_slice(report: dict) -> int:
     if not report:
         raise BenchError("no slice was measured")
     return max(report, key=lambda k: abs(report[k]["residual_v"]))
+
+
+def figures(report: dict, first: dict, sampled: bool) -> tuple:
+    """The printed figures in mV, and where residual_mv comes from. A Monte Carlo sample reports the
+    middle comparator; a nominal run reports the worst slice, or a first-step case if that is worse."""
+    missing = [k for k in (FIRST_SLICE, MISMATCH_SLICE, LAST_SLICE) if k not in report]
+    if missing:
+        raise BenchError(f"slice {', '.join(map(str, missing))} was not measured")
+    reported = MISMATCH_SLICE if sampled else worst_slice(report)
+    residual = report[reported]["residual_v"]
+    source = f"slice {reported}, {worst_segment(report[reported]['residual'])} segment"
+    if first and not sampled:
+        case = max(first, key=lambda k: abs(first[k]["offset_v"]))
+        if abs(first[case]["offset_v"]) > abs(residual):
+            residual = first[case]["offset_v"]
+            source = f"slice {case}, first step"
+    values = {"residual_mv": residual * 1e3, "first_mv": report[FIRST_SLICE]["residual_v"] * 1e3,
+              "last_mv": report[LAST_SLICE]["residual_v"] * 1e3}
+    values |= {f"step1_k{k:02d}_mv": first[k]["offset_v"] * 1e3 for k in sorted(first)}
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"{', '.join(bad)} came out as no finite number")
+    return values, reported, source
 
 
 def main() -> int:
@@ -426,37 +563,30 @@ def main() -> int:
     try:
         temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
         budget = engine_corner(ROOT / "signoff" / "adc8.limits.toml", corner, os.environ.get("SIGNOFF_PROCESS"), temp)
+        folder.mkdir(parents=True, exist_ok=True)
+        extracted = extracted_cells(STEP1_SLICES, folder) if step1 else None
         # a Monte Carlo sample measures the whole column at once on the bare string; the string's
         # other loads shape the taps' settling, which the nominal runs measure
         column = Column(header, netlist, folder, corner, vdd, SLICES, FAST if sampled else ACCURATE, budget,
-                        loads=not sampled, full=STEP1_SLICES if step1 else ())
+                        loads=not sampled, full=STEP1_SLICES if step1 else (), extracted=extracted)
         report = measure(column, SLICES, together=True, every_segment=not sampled)
         first = measure_step1(column, STEP1_SLICES) if step1 else {}
+        values, worst, source = figures(report, first, sampled)
     except (BenchError, SharedError, design_file.DesignError, kit.KitError, phases.PhaseError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    worst = MISMATCH_SLICE if sampled else worst_slice(report)
-    if not sampled and corner == "tt" and not mismatch_slice_holds(report):
-        for k in SLICES:
-            print(f"slice {k}: {segments_text(report[k])}", file=sys.stderr)
-        print(f"offset: slice {worst} has the worst nominal offset at tt, more than {TIE_V * 1e3:g} mV over slice "
-              f"{MISMATCH_SLICE}, which the Monte Carlo reports", file=sys.stderr)
-        return 1
-    residual = report[worst]["residual_v"]
     wrong = [k for k in first if not first[k]["right"]]
-    if first:
-        step1_worst = max(first, key=lambda k: abs(first[k]["offset_v"]))
-        if abs(first[step1_worst]["offset_v"]) > abs(residual):
-            residual = first[step1_worst]["offset_v"]
     comp = column.budget["comparator"]
     gain_1 = comp["gain_1"]
     typical = next(b for b in column.sizes["budgets"] if b["corner"] == "tt")["comparator"]
     pair = report[worst]["gate1_v"] * (1 + 1 / gain_1)
-    print(f"residual_mv = {residual * 1e3:.6g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
     print(f"pair_mv = {pair * 1e3:.6g}")
     # the engine's figure for the slice that the Monte Carlo samples, with that slice's reset gate
     print(f"predicted_sigma_mv = {typical['offset_sigma_slice_v'][MISMATCH_SLICE - 1] * 1e3:.6g}")
     print(f"predicted_pair_sigma_mv = {typical['stage_sigma_v'][0] * 1e3:.6g}")
+    print(f"residual_mv from {source}")
     for k in SLICES:
         r = report[k]
         low = r["nulls"]["low"]
@@ -468,16 +598,17 @@ def main() -> int:
               + f", latch {r['latch_v'] * 1e3:.4f} mV at VIN, recovery {r['recovery_v'] * 1e3:.4f} mV, "
               f"gain {r['gain']:.4g} V/V, resolution {r['resolution_v'] * 1e6:.1f} uV")
     for k, r in first.items():
-        print(f"slice {k}, first step: {r['offset_v'] * 1e3:.4f} mV from its tap, decisions half an LSB either "
-              f"side {'right' if r['right'] else 'WRONG'}")
+        print(f"slice {k}, first step (extracted): {r['offset_v'] * 1e3:.4f} mV from its tap, decisions half an "
+              f"LSB either side {'right' if r['right'] else 'WRONG'}")
     if not sampled and not first:
         loads = 2 * column.design["converter"]["ibias"]
         print(f"comparator current in step 2 {(column.supply - loads) / len(SLICES) * 1e9:.1f} nA")
     retried = f", {column.retried} of them again with the gear settings" if column.retried else ""
-    print(f"{column.runs} transients{retried} in {time.monotonic() - start:.1f} s")
+    print(f"{column.runs} transients{retried} from cycle {column.start_cycle:g} to {column.cycles['stop']:g} "
+          f"in {time.monotonic() - start:.1f} s")
     (folder / "offset.json").write_text(json.dumps(
         {"slices": {str(k): report[k] for k in SLICES}, "step1": {str(k): first[k] for k in first},
-         "reported": worst}, indent=1, default=str))
+         "reported": worst, "figures": values, "cycles": column.cycles}, indent=1, default=str))
     if wrong:
         print(f"offset: slice {', '.join(map(str, wrong))} decided wrongly in the first step half an LSB from its tap",
               file=sys.stderr)

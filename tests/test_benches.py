@@ -1,8 +1,11 @@
 import math
 import os
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -13,6 +16,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import gate_gain  # noqa: E402
 import latch  # noqa: E402
 import offset  # noqa: E402
+from ristep.sizing import design as design_file  # noqa: E402
+
+DESIGN = ROOT / "design" / "adc8.toml"
+SLICE_PORTS = ("VIN TK TM VHI VLO ACQ ACQB STEP1 STEP1B STEP2 STEP2B RST RSTB FB1 FB1B FB2 FB2B EQ1 EQ1B EQ2 EQ2B "
+               "STROBE OUT OUTB VBN VBP VDD VSS").split()
+BIAS_PORTS = ["IBIAS", "VBP", "VDD", "VSS"]
 
 
 @pytest.mark.parametrize("order", [(1, 8, 15), (15, 8, 1)])
@@ -22,12 +31,165 @@ def test_worst_slice_either_order(order):
     assert offset.worst_slice(report) == 1
 
 
+# cycles from the phase table
+
+def edited_design(**phases):
+    raw = tomllib.loads(DESIGN.read_text())
+    for entry in raw["phase"]:
+        entry.update(phases.get(entry["name"], {}))
+    return design_file.parse(raw, "edited.toml")
+
+
+def shifted_design(folder, shift):
+    """A copy of the design file with every phase moved by the given number of cycles."""
+    head, mark, table = DESIGN.read_text().partition("[[phase]]")
+    table = re.sub(r"(?m)^(from|to) = (\d+)$", lambda match: f"{match[1]} = {(int(match[2]) + shift) % 32}", table)
+    path = folder / "shifted.toml"
+    path.write_text(head + mark + table)
+    return design_file.load(path)
+
+
+def test_cycles_of_the_design():
+    found = offset.bench_cycles(design_file.load(DESIGN))
+    assert found["start"] == pytest.approx(7.9)
+    assert found["stop"] == 27.0
+    assert found["step1"] == pytest.approx((11.0, 15.5))
+    assert found["select"] == 16
+
+
+def test_cycles_of_the_former_table():
+    former = edited_design(acquire={"from": 29, "to": 11}, release1={"from": 12, "to": 12},
+                           release2={"from": 13, "to": 13}, sample={"from": 14, "to": 14},
+                           step1={"from": 15, "to": 18}, strobe1={"from": 18, "to": 18}, select={"from": 19, "to": 19},
+                           equalise1={"from": 15, "to": 15}, equalise2={"from": 19, "to": 22},
+                           equalise2_late={"from": 19, "to": 23}, step2={"from": 19, "to": 26})
+    found = offset.bench_cycles(former)
+    assert found["start"] == pytest.approx(11.9)
+    assert found["stop"] == 27.0
+    assert found["step1"] == pytest.approx((15.0, 18.5))
+
+
+@pytest.mark.parametrize("shift", [3, 20, 30])
+def test_a_shifted_table_moves_the_cycles_and_keeps_the_times(tmp_path, shift):
+    design = design_file.load(DESIGN)
+    shifted = shifted_design(tmp_path, shift)
+    assert shifted["phases"]["release1"]["from"] == (design["phases"]["release1"]["from"] + shift) % 32
+    base, moved = offset.bench_cycles(design), offset.bench_cycles(shifted)
+    assert moved["start"] == pytest.approx((base["start"] + shift) % 32)
+    for name in ("stop", "select"):
+        assert moved[name] - moved["start"] == pytest.approx(base[name] - base["start"])
+    for edge in (0, 1):
+        assert moved["step1"][edge] - moved["start"] == pytest.approx(base["step1"][edge] - base["start"])
+    base_times, moved_times = offset.bench_times(design), offset.bench_times(shifted)
+    for name in ("strobe", "step1"):
+        assert moved_times[name] == pytest.approx(base_times[name], abs=1e-15)
+    for name in ("select", "stop"):
+        assert moved_times[name] == pytest.approx(base_times[name], abs=1e-15)
+
+
+def test_a_shorter_step1_moves_the_window_only():
+    found = offset.bench_cycles(edited_design(step1={"to": 13}))
+    assert found["step1"] == pytest.approx((11.0, 13.5))
+    assert found["start"] == pytest.approx(7.9)
+    assert found["stop"] == 27.0
+
+
+def test_times_of_the_design():
+    design = design_file.load(DESIGN)
+    period = 1 / design["converter"]["clock"]
+    times = offset.bench_times(design)
+    assert times["strobe"] == pytest.approx([(15 - 7.9) * period, (26 - 7.9) * period])
+    assert times["step1"] == pytest.approx(((11 - 7.9) * period, (15.5 - 7.9) * period))
+    assert times["select"] == pytest.approx((16 - 7.9) * period)
+    assert times["stop"] == pytest.approx((27 - 7.9) * period)
+
+
+@pytest.mark.parametrize("step1_to, fails", [(15, False), (16, True)])
+def test_a_step1_window_past_select_fails(step1_to, fails):
+    design = edited_design(step1={"to": step1_to})
+    if fails:
+        with pytest.raises(offset.BenchError, match="out of order"):
+            offset.bench_cycles(design)
+    else:
+        assert offset.bench_cycles(design)["step1"][1] < offset.bench_cycles(design)["select"]
+
+
+# printed figures
+
+def column_report(values, order=(1, 8, 15)):
+    return {k: {"residual_v": values[k], "residual": {"low": values[k] / 2, "middle": values[k], "high": 0.0}}
+            for k in order}
+
+
 @pytest.mark.parametrize("order", [(1, 8, 15), (15, 8, 1)])
-@pytest.mark.parametrize("worst, holds", [(0.30e-3 + offset.TIE_V - 1e-6, True), (0.30e-3 + offset.TIE_V + 1e-6, False)])
-def test_monte_carlo_slice_holds_within_a_tie(order, worst, holds):
-    values = {1: -worst, 8: 0.1e-3, 15: 0.30e-3}
-    report = {k: {"residual_v": values[k]} for k in order}
-    assert offset.mismatch_slice_holds(report, fixed=15) is holds
+@pytest.mark.parametrize("values, worst", [({1: 0.2e-3, 8: -0.5e-3, 15: 0.4e-3}, 8),
+                                           ({1: -0.6e-3, 8: 0.5e-3, 15: 0.4e-3}, 1),
+                                           ({1: 0.2e-3, 8: 0.5e-3, 15: -0.7e-3}, 15)])
+def test_nominal_figures_take_the_worst_slice(order, values, worst):
+    found, reported, source = offset.figures(column_report(values, order), {}, sampled=False)
+    assert reported == worst
+    assert found["residual_mv"] == pytest.approx(values[worst] * 1e3)
+    assert found["first_mv"] == pytest.approx(values[1] * 1e3)
+    assert found["last_mv"] == pytest.approx(values[15] * 1e3)
+    assert source == f"slice {worst}, middle segment"
+    assert not any(name.startswith("step1") for name in found)
+
+
+@pytest.mark.parametrize("order", [(1, 8, 15), (15, 8, 1)])
+def test_a_monte_carlo_sample_reports_the_middle_slice(order):
+    values = {1: -0.9e-3, 8: 0.1e-3, 15: 0.8e-3}
+    found, reported, _ = offset.figures(column_report(values, order), {}, sampled=True)
+    assert reported == 8
+    assert found == pytest.approx({"residual_mv": 0.1, "first_mv": -0.9, "last_mv": 0.8})
+
+
+@pytest.mark.parametrize("order", [(4, 12), (12, 4)])
+@pytest.mark.parametrize("step1, residual, source", [
+    ({4: 0.3e-3, 12: -0.61e-3}, -0.61e-3, "slice 12, first step"),
+    ({4: -0.61e-3, 12: 0.3e-3}, -0.61e-3, "slice 4, first step"),
+    ({4: 0.59e-3, 12: -0.3e-3}, 0.6e-3, "slice 8, middle segment"),
+])
+def test_a_first_step_case_reports_only_when_worse(order, step1, residual, source):
+    values = {1: 0.2e-3, 8: 0.6e-3, 15: -0.4e-3}
+    first = {k: {"offset_v": step1[k], "right": True} for k in order}
+    found, reported, said = offset.figures(column_report(values), first, sampled=False)
+    assert reported == 8
+    assert found["residual_mv"] == pytest.approx(residual * 1e3)
+    assert said == source
+    assert found["step1_k04_mv"] == pytest.approx(step1[4] * 1e3)
+    assert found["step1_k12_mv"] == pytest.approx(step1[12] * 1e3)
+    assert found["first_mv"] == pytest.approx(0.2)
+    assert found["last_mv"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("order", [("low", "middle", "high"), ("high", "middle", "low")])
+@pytest.mark.parametrize("values, worst", [({"low": 0.3e-3, "middle": -0.5e-3, "high": 0.49e-3}, "middle"),
+                                           ({"low": -0.51e-3, "middle": -0.5e-3, "high": 0.49e-3}, "low"),
+                                           ({"low": 0.3e-3, "middle": 0.1e-3, "high": -0.49e-3}, "high")])
+def test_worst_segment_either_order(order, values, worst):
+    assert offset.worst_segment({d: values[d] for d in order}) == worst
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no last slice", "slice 15 was not measured"),
+    ("no middle slice", "slice 8 was not measured"),
+    ("nan", "first_mv came out as no finite number"),
+])
+def test_figures_refuse_a_missing_or_garbled_report(change, message):
+    report = column_report({1: 0.2e-3, 8: 0.6e-3, 15: -0.4e-3})
+    if change == "no last slice":
+        del report[15]
+    elif change == "no middle slice":
+        del report[8]
+    else:
+        report[1]["residual_v"] = math.nan
+    with pytest.raises(offset.BenchError, match=message):
+        offset.figures(report, {}, sampled=False)
+
+
+def test_segments_of_nothing():
+    with pytest.raises(offset.BenchError):
+        offset.worst_segment({})
 
 
 def test_engine_corner_of_a_project_corner():
@@ -41,6 +203,122 @@ def test_engine_corner_of_a_project_corner():
 def test_worst_slice_of_nothing():
     with pytest.raises(offset.BenchError):
         offset.worst_slice({})
+
+
+# extracted first-step slices
+
+def extracted_text(cell, ports, nets=offset.PROBED_NETS):
+    lines = [f"* {cell}, extracted by Magic", f".subckt {cell} {' '.join(ports)}"]
+    lines += [f"R{index} {net} VSS 1k" for index, net in enumerate(nets)]
+    return "\n".join(lines + [f".ends {cell}", ""])
+
+
+def test_an_extracted_slice_is_renamed(tmp_path):
+    path = tmp_path / "slice_k04.spice"
+    path.write_text(extracted_text("slice_k04", SLICE_PORTS))
+    text = offset.renamed(path, "slice_k04", SLICE_PORTS, offset.PROBED_NETS)
+    assert re.findall(r"(?m)^\.(?:subckt|ends) (\S+)", text) == ["e_slice_k04", "e_slice_k04"]
+    assert f".subckt e_slice_k04 {' '.join(SLICE_PORTS)}" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "unreadable"),
+    ("ports", "differ from the schematic"),
+    ("name", "expected one .subckt slice_k04, found slice_k12"),
+    ("two", "expected one .subckt slice_k04, found slice_k04, comparator"),
+    ("empty", "found none"),
+    ("ends", "has no .ends"),
+    ("hierarchical", "no net xc_g1p, xc_o2p to probe"),
+])
+def test_a_missing_or_garbled_extraction_fails(tmp_path, change, message):
+    path = tmp_path / "slice_k04.spice"
+    text = extracted_text("slice_k04", SLICE_PORTS)
+    if change == "ports":
+        text = extracted_text("slice_k04", SLICE_PORTS[1:] + SLICE_PORTS[:1])
+    elif change == "name":
+        text = extracted_text("slice_k12", SLICE_PORTS)
+    elif change == "two":
+        text += ".subckt comparator INP INM\n.ends comparator\n"
+    elif change == "empty":
+        text = ""
+    elif change == "ends":
+        text = text.replace(".ends slice_k04", "")
+    elif change == "hierarchical":
+        text = text.replace("xc_g1p", "xc.g1p").replace("xc_o2p", "xc.o2p")
+    if change != "missing":
+        path.write_text(text)
+    with pytest.raises(offset.BenchError, match=message):
+        offset.renamed(path, "slice_k04", SLICE_PORTS, offset.PROBED_NETS)
+
+
+def fake_signoff(folder, body):
+    """A search path whose signoff stands in for the extraction."""
+    folder.mkdir(exist_ok=True)
+    script = folder / "signoff"
+    script.write_text(f"#!{sys.executable}\nimport sys\nfrom pathlib import Path\n"
+                      f"args = sys.argv[1:]\nto = Path(args[args.index('--to') + 1])\n"
+                      f"cells = args[2:args.index('-j')]\n{body}\n")
+    script.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+WRITE_CELLS = f"""to.mkdir(parents=True, exist_ok=True)
+ports = {{'bias': {BIAS_PORTS!r}}}
+nets = {list(offset.PROBED_NETS)!r}
+for cell in cells:
+    lines = ['.subckt ' + cell + ' ' + ' '.join(ports.get(cell, {SLICE_PORTS!r}))]
+    lines += ['R%d %s VSS 1k' % (index, net) for index, net in enumerate(nets)]
+    (to / (cell + '.spice')).write_text('\\n'.join(lines + ['.ends ' + cell, '']))"""
+
+
+def test_extracted_cells_from_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_signoff(tmp_path / "bin", WRITE_CELLS))
+    path = offset.extracted_cells((4, 12), tmp_path / "run")
+    text = path.read_text()
+    for cell in ("bias", "slice_k04", "slice_k12"):
+        assert f".subckt e_{cell} " in text and f".ends e_{cell}" in text
+
+
+@pytest.mark.parametrize("body, message", [
+    ("print('no layout for slice_k12', file=sys.stderr)\nsys.exit(1)", r"exit 1, .*no layout for slice_k12"),
+    (WRITE_CELLS + "\n(to / 'slice_k12.spice').unlink()", "missing slice_k12"),
+    ("sys.exit(0)", "missing bias, slice_k04, slice_k12"),
+    (WRITE_CELLS + "\nprint('DRC count failed', file=sys.stderr)\nsys.exit(2)", "exit 2, missing nothing"),
+])
+def test_a_failed_extraction_fails(tmp_path, monkeypatch, body, message):
+    monkeypatch.setenv("PATH", fake_signoff(tmp_path / "bin", body))
+    with pytest.raises(offset.BenchError, match=message):
+        offset.extracted_cells((4, 12), tmp_path / "run")
+
+
+def test_offset_bench_fails_when_extraction_fails(tmp_path):
+    search = fake_signoff(tmp_path / "bin", "print('extraction broke', file=sys.stderr)\nsys.exit(1)")
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    environment = dict(os.environ, PATH=search) | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                    "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "1.62",
+                    "SIGNOFF_SEED": ""}
+    result = subprocess.run([sys.executable, "benches/offset.py"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "signoff extract bias slice_k04 slice_k12 failed" in result.stderr
+    assert "extraction broke" in result.stderr
+    assert "_mv" not in result.stdout
+
+
+def test_first_step_slices_are_probed_flat():
+    column = SimpleNamespace(full=(4, 12), flat=False)
+    assert offset.Column.node(column, 4, "xc.g1p") == "xf04.xc_g1p"
+    assert offset.Column.node(column, 8, "xc.g1p") == "x1.xk08.xc.g1p"
+
+
+def test_first_step_slices_need_their_extraction(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt slices_1_8_15 a b\nR1 a b 1k\n.ends slices_1_8_15\n")
+    for extracted in (None, tmp_path / "none.spice"):
+        with pytest.raises(offset.BenchError, match="slices 4, 12 need their extracted netlists"):
+            offset.Column(tmp_path / "header.spice", cells, tmp_path / "run", "ss_cold", 1.62,
+                          budget_corner="ss_cold", full=(4, 12), extracted=extracted)
 
 
 def test_offset_bench_without_signoff_environment():
