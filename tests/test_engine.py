@@ -1,5 +1,6 @@
 import copy
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -60,12 +61,40 @@ def test_design_reads_units():
     design = design_file.load(DESIGN)
     assert design["converter"]["vrefp"] == pytest.approx(1.5)
     assert design["comparator"]["coupling2"] == pytest.approx(100e-15, abs=0)
-    assert design["search"]["pair1"][0] == pytest.approx([8e-6, 4e-6])
+    assert [8e-6, 4e-6] in design["search"]["pair1"]
     assert design["converter"]["rate"] == pytest.approx(1e5)
-    # select at cycle 19, strobe 2 rising at cycle 26, where the latch decides
-    assert engine.step2_window_s(design) == pytest.approx(7 / 3.2e6, rel=1e-12, abs=0)
+    # select and step 2 at cycle 16, strobe 2 rising at cycle 26, where the latch decides
+    assert engine.step2_window_s(design) == pytest.approx(10 / 3.2e6, rel=1e-12, abs=0)
     assert design_file.phase_end_s(design, "strobe2") - design_file.phase_start_s(design, "select") == \
-        pytest.approx(8 / 3.2e6, rel=1e-12, abs=0)
+        pytest.approx(11 / 3.2e6, rel=1e-12, abs=0)
+
+
+def _moved(design, **cycles):
+    moved = copy.deepcopy(design)
+    for name, start in cycles.items():
+        moved["phases"][name]["from"] = start
+    return moved
+
+
+def test_step2_window_follows_the_phase_table():
+    design = design_file.load(DESIGN)
+    period = 1 / 3.2e6
+    # the arrays join the buses a cycle after select, so the window starts there
+    assert engine.step2_window_s(_moved(design, step2=17)) == pytest.approx(9 * period, rel=1e-12, abs=0)
+    assert engine.step2_window_s(_moved(design, select=17)) == pytest.approx(9 * period, rel=1e-12, abs=0)
+    # a table that wraps: select at cycle 30, strobe 2 at cycle 4 of the next conversion
+    wrapped = _moved(design, select=30, step2=30, strobe2=4)
+    assert engine.step2_window_s(wrapped) == pytest.approx(6 * period, rel=1e-9, abs=0)
+    with pytest.raises(engine.EngineError, match="no time before strobe 2"):
+        engine.step2_window_s(_moved(design, strobe2=16))
+
+
+def test_conversion_time_follows_the_phase_table():
+    design = design_file.load(DESIGN)
+    period = 1 / 3.2e6
+    assert engine.phase_interval_s(design, "sample", "output") == pytest.approx(17 * period, rel=1e-12, abs=0)
+    assert engine.phase_interval_s(_moved(design, output=2), "sample", "output") == \
+        pytest.approx(24 * period, rel=1e-9, abs=0)
 
 
 def test_string_inl_by_hand():
@@ -233,50 +262,115 @@ def test_least_total_miss_either_order(reports, chosen):
     assert engine.least_total_miss(reports) == chosen
 
 
+# the options worked out stop at the first bound above the best total so far; equal totals go
+# to the first option, as in least_total_miss
+@pytest.mark.parametrize("totals, bounds, asked", [
+    ([0.9, 0.64, 0.51, 0.7], [0.5, 0.6, 0.5, 0.7], [0, 2]),
+    ([0.7, 0.51, 0.64, 0.9], [0.7, 0.5, 0.6, 0.5], [1, 3]),
+    ([0.6, 0.6, 0.8], [0.6, 0.55, 0.1], [2, 1, 0]),
+])
+def test_bounded_search_matches_the_full_one(totals, bounds, asked):
+    worked_out = []
+
+    def total(index):
+        worked_out.append(index)
+        return totals[index]
+
+    reports = [_misses(("only", value, 1.0)) for value in totals]
+    assert engine.least_total_miss_bounded(bounds, total) == engine.least_total_miss(reports)
+    assert worked_out == asked
+
+
 def test_least_total_miss_of_nothing_fails():
     with pytest.raises(engine.EngineError, match="no candidate"):
         engine.least_total_miss([])
+    with pytest.raises(engine.EngineError, match="no candidate"):
+        engine.least_total_miss_bounded([], lambda index: 0.0)
 
 
-def _settling_design(forcing="end"):
-    return {"converter": {"msb_bits": 4, "vrefn": 0.3, "vrefp": 1.5}, "string": {"forcing": forcing}}
+# A string of two units, T0 = 0.3 V, T1 = 0.9 V and T2 = 1.5 V, with one slice on T1 whose nets
+# carry no array and reach their buses through a 0.1 Ohm gate, so each bus and its nets share their
+# charge at once and then settle as one capacitance through the multiplexer gate and the string.
+LSB = 1.2 / 256
 
 
-def _settling_load(bus_f):
-    return {"mux_f": bus_f, "tap_line_f": 0.0, "bus_f": 0.0, "total_f": 2e-12}
+def _network(low_f=1e-12, high_f=3e-12, forced=(0, 2)):
+    return {"taps_v": [0.3, 0.9, 1.5], "forced": list(forced), "unit_ohm": 200e3, "tap_f": [0.0, 0.0, 0.0],
+            "mux_ohm": [10e3] * 3, "gate_ohm": [0.1] * 3, "bus_f": 1e-12,
+            "slices": [{"tap": 1, "gates": (1, 1), "ground_f": (low_f, high_f), "array_f": (0.0, 0.0),
+                        "top_f": 0.0, "across_f": 0.0}]}
 
 
-def test_settling_start_is_shared_with_the_arrays():
-    result = engine.second_step_settling(_settling_design(), _settling_load(0.0), 320e3, 26e3, 2.1875e-6)
-    # with no bus of its own the level is the arrays' mean tap, T8
-    assert result["arrays_v"] == pytest.approx(0.9)
-    assert result["start_v"][7] == pytest.approx(0.9 - 0.8625)
-    assert result["start_v"][8] == pytest.approx(0.9 - 0.9375)
-    # the ends of the string settle through the gate alone
-    assert result["tau_s"][0] == pytest.approx(26e3 * 2e-12)
-    assert result["tau_s"][8] == pytest.approx((80e3 + 26e3) * 2e-12)
+def test_settling_start_by_hand():
+    result = engine.second_step_settling(_network(), 2e-6)
+    # Segment 0 after segment 1: VHI leaves T2 with 1 pF and its net leaves T1 with 3 pF, so they
+    # share (1.5 + 3 x 0.9) / 4 = 1.05 V, 0.15 V above T1, and settle through 10 kOhm and the
+    # string's 100 kOhm at T1 on 4 pF, 440 ns. VLO is on T0 through the gate alone.
+    assert result["start_v"][0] == pytest.approx(0.15, rel=1e-4)
+    assert result["segment_tau_s"][0] == pytest.approx(440e-9, rel=1e-4)
+    assert result["error_v"][0] == pytest.approx(0.15 * math.exp(-2e-6 / 440e-9), rel=1e-4)
+    # Segment 1 after segment 0: VLO leaves T0 with 1 pF and its net T1 with 1 pF, 0.3 V below T1,
+    # and settles with 110 kOhm on 2 pF.
+    assert result["start_v"][1] == pytest.approx(-0.3, rel=1e-4)
+    assert result["segment_tau_s"][1] == pytest.approx(220e-9, rel=1e-4)
+    assert result["error_v"][1] == pytest.approx(0.3 * math.exp(-2e-6 / 220e-9), rel=1e-4)
+    assert result["tau_s"] == pytest.approx([440e-9, 440e-9, 220e-9], rel=1e-4)
 
 
-@pytest.mark.parametrize("bus_f", [0.4e-12, 0.0])
-def test_settling_takes_the_worse_previous_segment(bus_f):
-    result = engine.second_step_settling(_settling_design(), _settling_load(bus_f), 320e3, 26e3, 2.1875e-6)
-    share = bus_f / 2e-12
-    # segment 3 lies below the arrays' level, so the previous conversion at the top end is worse
-    expected = share * (1.4625 - 0.9) + 0.9 - 0.5625
-    assert result["start_v"][3] == pytest.approx(expected)
-    # and segment 12 mirrors it
-    assert result["start_v"][12] == pytest.approx(-expected)
+@pytest.mark.parametrize("low_f, high_f, worst", [(1e-12, 3e-12, 0), (3e-12, 1e-12, 1)])
+def test_settling_worst_segment_and_previous_segment_in_either_order(low_f, high_f, worst):
+    result = engine.second_step_settling(_network(low_f, high_f), 2e-6)
+    # each segment is worst after the segment at the other end of the string
+    assert result["previous_segment"] == [1, 0]
+    assert result["worst_segment"] == worst
+    assert result["worst_v"] == max(result["error_v"])
+    assert result["error_v"][worst] > 10 * result["error_v"][1 - worst]
+    assert result["worst_v"] == pytest.approx(0.15 * math.exp(-2e-6 / 440e-9), rel=1e-4)
 
 
-def test_settling_worst_segment_in_either_order():
-    result = engine.second_step_settling(_settling_design(), _settling_load(0.2e-12), 320e3, 26e3, 2.1875e-6)
-    errors = result["error_v"]
-    assert result["worst_v"] == max(errors)
-    assert errors[result["worst_segment"]] == max(errors)
-    # the string is symmetric, so the mirrored segment is as bad
-    assert errors[15 - result["worst_segment"]] == pytest.approx(max(errors))
+@pytest.mark.parametrize("scale, met", [(1.001, False), (0.999, True)])
+def test_settling_just_past_the_tap_error_target(scale, met):
+    # the window that leaves 0.15 V x exp(-t / 440 ns) at the target of 0.02 LSB, times scale
+    window = 440e-9 * math.log(0.15 / (0.02 * LSB * scale))
+    error = engine.second_step_settling(_network(), window)["worst_v"] / LSB
+    assert error == pytest.approx(0.02 * scale, rel=1e-4)
+    rows = report([budget(name, tap=error if name == "ss_cold" else 0.0) for name in ("tt", "ss_cold", "ff_hot")])
+    assert rows["tap error at strobe 2"]["met"] is met
+    assert rows["tap error at strobe 2"]["corner"] == "ss_cold"
 
 
-def test_settling_of_a_centre_forced_string_takes_its_worst_tap():
-    result = engine.second_step_settling(_settling_design("centre"), _settling_load(0.0), 320e3, 26e3, 2.1875e-6)
-    assert set(round(t, 15) for t in result["tau_s"]) == {round((40e3 + 26e3) * 2e-12, 15)}
+def test_settling_of_a_centre_forced_string():
+    # with T1 held as well, VHI settles through its gate alone: 10 kOhm on 4 pF
+    result = engine.second_step_settling(_network(forced=(0, 1, 2)), 2e-6)
+    assert result["segment_tau_s"][0] == pytest.approx(40e-9, rel=1e-4)
+    assert result["start_v"][0] == pytest.approx(0.15, rel=1e-4)
+
+
+def test_settling_fails_on_a_node_without_a_path():
+    network = _network()
+    network["slices"][0]["gates"] = (1, 0)
+    with pytest.raises(engine.EngineError, match="no path to a tap"):
+        engine.second_step_settling(network, 2e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda row: row.pop("r_on_ohm"), "has no switch_mux/r_on_ohm"),
+    (lambda row: row["r_on_ohm"].__setitem__("0.90", "25 kOhm"), "garbled"),
+    (lambda row: row["r_on_ohm"].__setitem__("0.90", -1.0), "not a sweep of positive resistances"),
+    (lambda row: row.__setitem__("r_on_ohm", {"0.30": 232.1}), "not a sweep of positive resistances"),
+    (lambda row: row["r_on_ohm"].pop("1.50"), "covers 0.3 to 1.425 V"),
+])
+def test_on_resistance_missing_or_garbled(typical, change, message):
+    _, corner_table, _ = typical
+    broken = copy.deepcopy(corner_table)
+    change(broken["switch_mux"])
+    with pytest.raises(engine.EngineError, match=message):
+        engine.on_resistance(broken, "switch_mux", [0.3, 0.9, 1.5])
+
+
+def test_unknown_forcing_fails_clearly(typical):
+    trial, corner_table, corner = typical
+    trial = dict(trial, string=dict(trial["string"], forcing="middle"))
+    string = {"width_m": 2.85e-6, "length_m": 24.26e-6}
+    with pytest.raises(engine.EngineError, match="forcing 'middle': unknown string forcing"):
+        engine.corner_budget(trial, {"tt": corner_table}, corner, string)

@@ -13,14 +13,19 @@ ROOT = Path(__file__).parents[1]
 PLAN = {"unit_m": 2e-6, "coupling1_f": 200e-15, "bleed_pct": [90.0, 80.0], "pair1": [8e-6, 4e-6], "latch": [1e-6, 0.5e-6]}
 
 
-def plan_budget(corner):
+def plan_trial(corner):
     design = design_file.load(ROOT / "design" / "adc8.toml")
     corners = kit.load_corners(ROOT / "signoff" / "adc8.limits.toml")
     table = engine.load_table(ROOT / "design" / "process" / "sky130.json", ["tt", corner])
     trial = engine.apply_choice(design, PLAN)
     trial["string"] = dict(design["string"], length=28e-6, montecarlo_draws=2000)
+    return trial, table, corners[corner]
+
+
+def plan_budget(corner):
+    trial, table, corner_data = plan_trial(corner)
     string = engine.string_sizes(trial, table)
-    return engine.corner_budget(trial, table, corners[corner], string)
+    return engine.corner_budget(trial, table, corner_data, string)
 
 
 @pytest.fixture(scope="module")
@@ -82,21 +87,38 @@ def test_string_tau_by_hand(budget):
     assert budget["string_tau_s"] == pytest.approx(341.0e-9, rel=0.05, abs=0)
 
 
-def test_tap_error_at_the_strobe_edge_by_hand():
-    cold = plan_budget("ss_cold")
-    settling = cold["settling"]
-    # select at cycle 19 to strobe 2 rising at cycle 26, 7 x 312.5 ns
-    assert cold["step2_window_s"] == pytest.approx(2.1875e-6, rel=1e-12, abs=0)
-    # the buses' share of the load: (142.0 + 23.3 + 60.0) fF of 2168.4 fF
-    assert settling["bus_share"] == pytest.approx(225.3 / 2168.4, rel=0.005)
-    # segment 10 (T10 1.05 V, T11 1.125 V) after segment 0 (0.3375 V): 0.1039 x (0.3375 - 0.9) +
-    # 0.9 - 1.0875 = -0.2460 V
-    assert settling["start_v"][10] == pytest.approx(-0.2460, rel=0.005)
-    # T10 of an 868.6 kOhm string, 868.6 x 10 x 6 / 256 = 203.6 kOhm, with the 26.5 kOhm gate,
-    # on 2168.4 fF: 498.9 ns; 0.2460 V x exp(-2.1875 us / 498.9 ns) = 3.07 mV, 0.654 LSB
-    assert settling["tau_s"][10] == pytest.approx(498.9e-9, rel=0.005)
-    assert settling["worst_segment"] in (5, 10)
-    assert cold["tap_error_lsb"] == pytest.approx(0.654, rel=0.01)
+def test_second_step_network_by_hand():
+    trial, table, corner = plan_trial("ss_cold")
+    cold = engine.corner_budget(trial, table, corner, engine.string_sizes(trial, table))
+    load, settling = cold["load"], cold["settling"]
+    # select and step 2 at cycle 16 to strobe 2 rising at cycle 26, 10 x 312.5 ns
+    assert cold["step2_window_s"] == pytest.approx(3.125e-6, rel=1e-12, abs=0)
+    network = engine.settling_network(trial, table["ss_cold"], load, cold["string_total_ohm"])
+
+    # the multiplexer gate passes T5 with 740.8 Ohm and T8 with 24.66 kOhm, a bottom-plate gate
+    # passes T8 with 779.5 kOhm
+    assert network["mux_ohm"][5] == pytest.approx(740.8, rel=1e-4)
+    assert network["mux_ohm"][8] == pytest.approx(24.66e3, rel=1e-3)
+    assert network["gate_ohm"][8] == pytest.approx(779.5e3, rel=1e-4)
+
+    # tap 8: its 20.66 fF line, slice 8's two open tap gates of 1.857 + 0.934 + 0.855 fF and slice
+    # 8's switch_reset_mid, 1.572 + 0.49 + 0.148 x 2.42 + 0.51 + 0.115 x 2.42 fF
+    assert network["tap_f"][8] == pytest.approx((20.66 + 2 * 3.646 + 3.208) * 1e-15, rel=1e-3, abs=0)
+
+    # with VLO held and every gate closed, VHI carries the load of the section above less the tap line
+    held = network["bus_f"]
+    for piece in network["slices"]:
+        low, high = piece["array_f"]
+        held += piece["ground_f"][1] + high * (low + piece["top_f"]) / (low + high + piece["top_f"]) + piece["across_f"]
+    assert held == pytest.approx(load["total_f"] - load["tap_line_f"], rel=1e-9, abs=0)
+
+    # segment 9 after segment 0 is the worst: 170.5 mV of slow mode at the switch, 740.6 ns, leaves
+    # 170.5 mV x exp(-3.125 us / 740.6 ns) = 2.51 mV, 0.535 LSB, at strobe 2
+    assert settling["worst_segment"] == 9
+    assert settling["previous_segment"][9] == 0
+    assert settling["start_v"][9] == pytest.approx(-0.1705, rel=0.005)
+    assert settling["segment_tau_s"][9] == pytest.approx(740.6e-9, rel=0.005)
+    assert cold["tap_error_lsb"] == pytest.approx(0.1705 * math.exp(-3.125e-6 / 740.6e-9) / (1.2 / 256), rel=0.05)
 
 
 def test_vin_gain_by_hand(budget):

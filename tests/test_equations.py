@@ -18,6 +18,22 @@ def test_prototype_string_totals(forcing, total):
     assert eq.string_output_resistance(total, forcing) == pytest.approx(15.0)
 
 
+@pytest.mark.parametrize("forcing, taps", [("end", [0, 16]), ("centre", [0, 8, 16]), ("quarter", [0, 4, 8, 12, 16])])
+def test_forced_taps(forcing, taps):
+    assert eq.forced_taps(16, forcing) == taps
+    # the largest output resistance between two held taps is the forcing's own figure
+    span = taps[1] - taps[0]
+    largest = max(index * (span - index) / span for index in range(span + 1)) / 16
+    assert largest * 320e3 == pytest.approx(eq.string_output_resistance(320e3, forcing))
+
+
+def test_forced_taps_refused():
+    with pytest.raises(ValueError, match="cannot be forced at 5"):
+        eq.forced_taps(6, "quarter")
+    with pytest.raises(ValueError, match="unknown string forcing"):
+        eq.forced_taps(16, "middle")
+
+
 def test_prototype_unit_resistor():
     assert eq.string_total_for_output(15.0, "end") / 32 == pytest.approx(1.9, abs=0.03)
 

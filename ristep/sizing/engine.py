@@ -1,11 +1,13 @@
 """Sizes adc8 from its design file and the process table, and predicts its budgets per corner."""
 
+import functools
 import json
 import math
 from statistics import NormalDist
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import eigh
 from scipy.optimize import brentq
 
 from .. import kit, netlist
@@ -15,6 +17,8 @@ from . import equations as eq
 
 LSB_CODES_PER_SAMPLE = 255
 GRID_M = 5e-9
+# decay rate, per second-step window, of the fastest settling mode kept (exp(-60) of its start)
+SETTLED_RATE = 60.0
 
 
 class EngineError(Exception):
@@ -141,12 +145,24 @@ def plate_parasitics(design: dict) -> tuple[float, float]:
     return top, bottom
 
 
+@functools.lru_cache(maxsize=None)
+def _array_placement(bits: int, pitch_x_um: float, pitch_y_um: float) -> tuple:
+    """Wire length and neighbouring runs of one slice's array in the tiler's placement. The search
+    asks for each unit size thousands of times, so each is placed once."""
+    place = placement.build(f"cap_array{bits}", 0, pitch_x_um, pitch_y_um, bits=bits)
+    wire = sum(sum(parts.values()) for parts in place.wire_lengths().values())
+    runs = tuple((pair, run["track_um"], run["bus_um"]) for pair, run in place.neighbour_lengths().items())
+    return wire, runs
+
+
+def _placement_of(design: dict) -> tuple:
+    array = design["array"]
+    return _array_placement(design["converter"]["lsb_bits"], array["pitch_x"] * 1e6, array["pitch_y"] * 1e6)
+
+
 def array_wire_um(design: dict) -> float:
     """Length of the bottom-plate wiring of one slice's array, from the tiler's placement."""
-    array = design["array"]
-    bits = design["converter"]["lsb_bits"]
-    place = placement.build(f"cap_array{bits}", 0, array["pitch_x"] * 1e6, array["pitch_y"] * 1e6, bits=bits)
-    return sum(sum(parts.values()) for parts in place.wire_lengths().values())
+    return _placement_of(design)[0]
 
 
 def switch_gate(cell: dict, corner_table: dict) -> float:
@@ -193,8 +209,13 @@ def tap_capacitance(design: dict, corner_table: dict) -> list:
 def slice_nets(design: dict, k: int) -> dict:
     """The nets of slice k that its bottom-plate gates serve (N8, NH, NL), each True where the
     netlister puts it on VHI in the second step."""
-    bits = design["converter"]["lsb_bits"]
-    return {net: source == "VHI" for net, source in netlist.gate_sources(k, bits) if source in ("VHI", "VLO")}
+    return {net: source == "VHI" for net, source in _gate_sources(k, design["converter"]["lsb_bits"])
+            if source in ("VHI", "VLO")}
+
+
+@functools.lru_cache(maxsize=None)
+def _gate_sources(k: int, bits: int) -> tuple:
+    return tuple(netlist.gate_sources(k, bits))
 
 
 def step2_nets(design: dict, k: int) -> dict:
@@ -209,13 +230,11 @@ def array_coupling(design: dict, k: int) -> float:
     """Coupling between slice k's bottom-plate nets that sit on different buses in the second
     step, from the parallel runs of neighbouring tracks and buses in the tiler's placement."""
     array = design["array"]
-    bits = design["converter"]["lsb_bits"]
-    place = placement.build(f"cap_array{bits}", 0, array["pitch_x"] * 1e6, array["pitch_y"] * 1e6, bits=bits)
     high = step2_nets(design, k)
     total = 0.0
-    for (first, second), runs in place.neighbour_lengths().items():
+    for (first, second), track_um, bus_um in _placement_of(design)[1]:
         if high[first] != high[second]:
-            total += runs["track_um"] * array["track_coupling_per_um"] + runs["bus_um"] * array["bus_coupling_per_um"]
+            total += track_um * array["track_coupling_per_um"] + bus_um * array["bus_coupling_per_um"]
     return total
 
 
@@ -498,8 +517,27 @@ def least_total_miss(reports: list) -> int:
     first of equal ones."""
     if not reports:
         raise EngineError("no candidate to choose from")
-    totals = [sum(row["miss"] / max(abs(row["limit"]), 1e-30) for row in report) for report in reports]
+    totals = [total_miss(report) for report in reports]
     return totals.index(min(totals))
+
+
+def total_miss(report: list) -> float:
+    return sum(row["miss"] / max(abs(row["limit"]), 1e-30) for row in report)
+
+
+def least_total_miss_bounded(bounds: list, total) -> int:
+    """The index that least_total_miss would give over total(0), total(1) and so on, each
+    no smaller than its bound, computing only the totals whose bound can still win."""
+    if not bounds:
+        raise EngineError("no candidate to choose from")
+    best, best_total = None, math.inf
+    for index in sorted(range(len(bounds)), key=lambda option: bounds[option]):
+        if bounds[index] > best_total:
+            break
+        value = total(index)
+        if value < best_total or (value == best_total and index < best):
+            best, best_total = index, value
+    return best
 
 
 def comparator_candidates(design: dict, table: dict, corners: dict) -> list[dict]:
@@ -561,46 +599,205 @@ def comparator_area(design: dict) -> float:
 
 # one corner
 
+def phase_interval_s(design: dict, first: str, last: str) -> float:
+    """From the start of phase `first` to the start of phase `last`, past the end of the
+    conversion when the table wraps."""
+    period = design["converter"]["cycles"] / design["converter"]["clock"]
+    return (design_file.phase_start_s(design, last) - design_file.phase_start_s(design, first)) % period
+
+
 def step2_window_s(design: dict) -> float:
-    """From the select phase to strobe 2's rising edge, where the latch decides."""
-    return design_file.phase_start_s(design, "strobe2") - design_file.phase_start_s(design, "select")
+    """From the switch to step 2 to strobe 2's rising edge, where the latch decides. The buses
+    leave the previous taps at select and the arrays join them at the start of step 2, so the
+    later of the two opens the window."""
+    window = min(phase_interval_s(design, "select", "strobe2"), phase_interval_s(design, "step2", "strobe2"))
+    if window <= 0:
+        raise EngineError("the phase table leaves step 2 no time before strobe 2")
+    return window
 
 
-def second_step_settling(design: dict, load: dict, total_ohm: float, mux_ohm: float, window_s: float) -> dict:
-    """How far VLO and VHI are from their taps at strobe 2, for every target segment.
+def on_resistance(corner_table: dict, cell: str, levels) -> np.ndarray:
+    """A switch cell's on-resistance at each level, interpolated in the process table's sweep."""
+    row = _get(corner_table, cell, "r_on_ohm")
+    try:
+        points = sorted((float(level), float(ohm)) for level, ohm in row.items())
+    except (AttributeError, TypeError, ValueError) as error:
+        raise EngineError(f"process table's {cell}/r_on_ohm is garbled ({error!r})") from None
+    volts, ohms = np.array(points, dtype=float).reshape(-1, 2).T
+    if volts.size < 2 or not np.all(np.isfinite(volts)) or np.any(np.diff(volts) <= 0) \
+            or not np.all(np.isfinite(ohms)) or np.any(ohms <= 0):
+        raise EngineError(f"process table's {cell}/r_on_ohm is not a sweep of positive resistances")
+    levels = np.asarray(levels, dtype=float)
+    if levels.min() < volts[0] - 1e-9 or levels.max() > volts[-1] + 1e-9:
+        raise EngineError(f"process table's {cell}/r_on_ohm covers {volts[0]:g} to {volts[-1]:g} V, "
+                          f"not {levels.min():g} to {levels.max():g} V")
+    return np.interp(levels, volts, ohms)
 
-    At the switch the arrays come from their own taps, around the middle of the string, and the
-    buses from the previous conversion's taps. The arrays hold most of the load, so within a few
-    tens of ns they and the buses share one level, and the string then moves that level to the
-    taps with the time constant of each tap. The worse of the two previous segments at the ends
-    of the string is taken."""
+
+def forced_taps(design: dict) -> list:
+    string = design["string"]
+    try:
+        return eq.forced_taps(string["units"], string["forcing"])
+    except ValueError as error:
+        raise EngineError(f"[string] forcing {string['forcing']!r}: {error}") from None
+
+
+def settling_network(design: dict, corner_table: dict, load: dict, total_ohm: float) -> dict:
+    """The network in which the second step settles, linearised at the taps' levels.
+
+    Each tap of the string carries its line, its two multiplexer gates, its slice's open tap gates
+    and the reset of the slice that mirrors it. Each bus carries its multiplexer gates and column
+    wiring, and reaches its tap through the multiplexer gate and every slice's nets on it through
+    their bottom-plate gates, each with the on-resistance at the tap's level. A slice's array
+    joins its nets on the two buses through its floating top plate."""
     conv = design["converter"]
     units = 2 ** conv["msb_bits"]
+    bits = conv["lsb_bits"]
     taps = [conv["vrefn"] + index * (conv["vrefp"] - conv["vrefn"]) / units for index in range(units + 1)]
-    share = (load["mux_f"] + load["tap_line_f"] + load["bus_f"]) / load["total_f"]
-    arrays_v = sum(taps[1:units]) / (units - 1)
-    forcing = design["string"]["forcing"]
+    mid = mid_reset_slices(design)
+    lines = tap_capacitance(design, corner_table)
+    tap_gate = open_side("switch_tg", design, corner_table)
+    tap_f = [0.0] * (units + 1)
+    for index in range(1, units):
+        mirror = "switch_reset_mid" if units - index in mid else "switch_reset"
+        tap_f[index] = (lines[index - 1] + len(slice_nets(design, index)) * tap_gate
+                        + open_side(mirror, design, corner_table))
 
-    def tap_ohm(index):
-        if forcing == "end":
-            return eq.tap_output_resistance(total_ohm, units, index)
-        return eq.string_output_resistance(total_ohm, forcing)
+    # per net: its closed gate and its open input and tap gates; per unit: its bottom plate and
+    # its share of the array's wiring
+    net_f = closed_gate("switch_tg", design, corner_table) + open_side("switch_vin", design, corner_table) + tap_gate
+    unit_ground_f = plate_parasitics(design)[1] + load["one_array"]["wiring_f"] / 2 ** bits
+    slices = []
+    for k in range(1, units):
+        on_high = slice_nets(design, k)
+        high_units = sum(max(weight, 1) for weight, net in netlist.bus_nets(k, bits).items() if on_high[net])
+        units_per_bus = (2 ** bits - high_units, high_units)
+        gates = (len(on_high) - sum(on_high.values()), sum(on_high.values()))
+        slices.append({"tap": k, "gates": gates,
+                       "ground_f": tuple(g * net_f + u * unit_ground_f for g, u in zip(gates, units_per_bus)),
+                       "array_f": tuple(u * load["unit_with_wiring_f"] for u in units_per_bus),
+                       "top_f": load["top_f"][k - 1], "across_f": array_coupling(design, k)})
+    return {"taps_v": taps, "forced": forced_taps(design),
+            "unit_ohm": total_ohm / units, "tap_f": tap_f,
+            "mux_ohm": list(on_resistance(corner_table, "switch_mux", taps)),
+            "gate_ohm": list(on_resistance(corner_table, "switch_tg", taps)),
+            "bus_f": load["mux_f"] + load["bus_f"], "slices": slices}
 
-    tau = [(tap_ohm(index) + mux_ohm) * load["total_f"] for index in range(units + 1)]
-    starts, errors = [], []
+
+def second_step_settling(network: dict, window_s: float) -> dict:
+    """How far VLO and VHI are from their taps at strobe 2, for every target segment.
+
+    At the switch each bus still holds its tap of the previous segment and each slice's nets hold
+    the slice's own tap from step 1; from there the network settles to the new taps. The error
+    is linear in the previous segment's level, so the worse of the two end segments is taken."""
+    taps = np.asarray(network["taps_v"], dtype=float)
+    units = taps.size - 1
+    if network["bus_f"] <= 0:
+        raise EngineError("the second-step network gives the buses no capacitance")
+    forced = set(network["forced"])
+    free = [index for index in range(units + 1) if index not in forced]
+    slices = network["slices"]
+    node = {index: 2 + position for position, index in enumerate(free)}
+    first_net = 2 + len(free)
+    count = first_net + 2 * len(slices)
+
+    # capacitance, with each top plate folded into its slice's two nets
+    capacitance = np.zeros((count, count))
+    capacitance[0, 0] = capacitance[1, 1] = network["bus_f"]
+    for index in free:
+        capacitance[node[index], node[index]] = network["tap_f"][index]
+    for position, piece in enumerate(slices):
+        low, high = first_net + 2 * position, first_net + 2 * position + 1
+        array_low, array_high = piece["array_f"]
+        floating = array_low + array_high + piece["top_f"]
+        shared = piece["across_f"]
+        capacitance[low, low] += piece["ground_f"][0]
+        capacitance[high, high] += piece["ground_f"][1]
+        if floating > 0:
+            shared += array_low * array_high / floating
+            capacitance[low, low] += array_low * piece["top_f"] / floating
+            capacitance[high, high] += array_high * piece["top_f"] / floating
+        capacitance[low, low] += shared
+        capacitance[high, high] += shared
+        capacitance[low, high] -= shared
+        capacitance[high, low] -= shared
+
+    def connect(matrix, first, second, conductance):
+        for a, b, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
+            if a is not None and b is not None:
+                matrix[a, b] += sign * conductance
+
+    string = np.zeros((count, count))
+    for index in range(units):
+        connect(string, node.get(index), node.get(index + 1), 1 / network["unit_ohm"])
+
+    # tap lines without capacitance follow the string at once and are folded out
+    held = np.diag(capacitance) > 0
+    kept = np.flatnonzero(held)
+    folded = np.flatnonzero(~held)
+    reduced_c = capacitance[np.ix_(kept, kept)]
+    bus_rows = [int(np.flatnonzero(kept == bus)[0]) for bus in (0, 1)]
+    ends = (0, units - 1)
+
+    starts, errors, previous, segment_tau = [], [], [], []
     for segment in range(units):
-        target = (taps[segment] + taps[segment + 1]) / 2
-        candidates = [share * ((taps[p] + taps[p + 1]) / 2 - arrays_v) + arrays_v - target for p in (0, units - 1)]
-        start = max(candidates, key=abs)
-        starts.append(start)
-        errors.append(max(eq.settled_error(start, window_s, tau[segment]),
-                          eq.settled_error(start, window_s, tau[segment + 1])))
+        conductance = string.copy()
+        connect(conductance, 0, node.get(segment), 1 / network["mux_ohm"][segment])
+        connect(conductance, 1, node.get(segment + 1), 1 / network["mux_ohm"][segment + 1])
+        for position, piece in enumerate(slices):
+            for side, bus in ((0, 0), (1, 1)):
+                connect(conductance, first_net + 2 * position + side, bus,
+                        piece["gates"][side] / network["gate_ohm"][segment + side])
+        reduced_g = conductance[np.ix_(kept, kept)]
+        if folded.size:
+            reduced_g = reduced_g - conductance[np.ix_(kept, folded)] @ np.linalg.solve(
+                conductance[np.ix_(folded, folded)], conductance[np.ix_(folded, kept)])
+
+        # distance from the final levels at the switch, one column for each previous end segment
+        start = np.zeros((count, len(ends)))
+        for column, before in enumerate(ends):
+            start[0, column] = taps[before] - taps[segment]
+            start[1, column] = taps[before + 1] - taps[segment + 1]
+            for position, piece in enumerate(slices):
+                start[first_net + 2 * position, column] = taps[piece["tap"]] - taps[segment]
+                start[first_net + 2 * position + 1, column] = taps[piece["tap"]] - taps[segment + 1]
+
+        # Modes faster than SETTLED_RATE per window are gone by strobe 2 and are left out. The full
+        # decomposition is also many times slower where BLAS runs threads on a busy machine.
+        rates, modes = eigh(reduced_g, reduced_c, subset_by_value=(-np.inf, SETTLED_RATE / window_s))
+        if rates.size == 0:
+            rates, modes = eigh(reduced_g, reduced_c, subset_by_index=(0, 0))
+        if rates[0] <= 0:
+            raise EngineError(f"the second-step network of segment {segment} has a node with no path to a tap")
+        weights = modes.T @ reduced_c @ start[kept]
+        buses = modes[bus_rows] @ (np.exp(-rates * window_s)[:, None] * weights)
+        worst_bus, worst_end = np.unravel_index(np.argmax(np.abs(buses)), buses.shape)
+        starts.append(float(modes[bus_rows[worst_bus], 0] * weights[0, worst_end]))
+        errors.append(float(abs(buses[worst_bus, worst_end])))
+        previous.append(ends[worst_end])
+        segment_tau.append(float(1 / rates[0]))
     worst = max(range(units), key=lambda segment: errors[segment])
-    return {"bus_share": share, "arrays_v": arrays_v, "start_v": starts, "tau_s": tau, "error_v": errors,
-            "worst_segment": worst, "worst_v": errors[worst]}
+
+    # each tap's constant is the slower of the two segments that it closes
+    tap_tau = [max(segment_tau[max(index - 1, 0)], segment_tau[min(index, units - 1)]) for index in range(units + 1)]
+    return {"start_v": starts, "segment_tau_s": segment_tau, "tau_s": tap_tau, "previous_segment": previous,
+            "error_v": errors, "worst_segment": worst, "worst_v": errors[worst]}
 
 
-def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -> dict:
+def corner_parts(design: dict, table: dict, corner: kit.Corner) -> dict:
+    """What a corner's budget takes from the comparator and array alone, whatever the string."""
+    corner_table = table[corner.name]
+    array = array_parts(design, corner_table)
+    comp = comparator(design, corner_table, corner, array["unit_f"])
+    load = array_load(design, corner_table, array["unit_f"], plate_parasitics(design)[1], comp["gate_f"])
+    return {"array": array, "comparator": comp, "load": load}
+
+
+def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict, parts: dict | None = None,
+                  settle: bool = True, settled: dict | None = None) -> dict:
+    """One corner's figures. Without settle the tap error is left at zero, which bounds the
+    total miss of a candidate from below. Settling results already found for the same network
+    are taken from settled, when given, and added to it."""
     conv = design["converter"]
     targets = design["targets"]
     corner_table = table[corner.name]
@@ -608,17 +805,27 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
     lsb = span / 2 ** (conv["msb_bits"] + conv["lsb_bits"])
     slices = 2 ** conv["msb_bits"] - 1
 
+    # an unknown forcing stops here, ahead of the Rt/4 figure
+    forced_taps(design)
     total_ohm = string_resistance(design, corner_table, string["width_m"], string["length_m"], corner.temp)
     ngspice_ohm = string_resistance(design, corner_table, string["width_m"], string["length_m"])
     output_ohm = eq.string_output_resistance(total_ohm, design["string"]["forcing"])
-    array = array_parts(design, corner_table)
-    comp = comparator(design, corner_table, corner, array["unit_f"])
-    load = array_load(design, corner_table, array["unit_f"], plate_parasitics(design)[1], comp["gate_f"])
+    parts = parts or corner_parts(design, table, corner)
+    array, comp, load = parts["array"], parts["comparator"], parts["load"]
     mux_ohm = _get(corner_table, "switch_mux", "r_on_worst_ohm")
     tau = (output_ohm + mux_ohm) * load["total_f"]
     window = step2_window_s(design)
-    settling = second_step_settling(design, load, total_ohm, mux_ohm, window)
-    tap_error = settling["worst_v"] / lsb
+    settling = None
+    tap_error = 0.0
+    if settle:
+        network = settling_network(design, corner_table, load, total_ohm)
+        key = json.dumps([network, window]) if settled is not None else None
+        settling = settled.get(key) if key else None
+        if settling is None:
+            settling = second_step_settling(network, window)
+            if key:
+                settled[key] = settling
+        tap_error = settling["worst_v"] / lsb
 
     power = {
         "preamps": slices * (design["comparator"]["stage1_tail"] + design["comparator"]["stage2_tail"]) * corner.vdd,
@@ -648,7 +855,7 @@ def corner_budget(design: dict, table: dict, corner: kit.Corner, string: dict) -
     preamp = eq.ktc_noise(design["comparator"]["coupling1"], corner.temp) * math.sqrt(_get(corner_table, "nfet_01v8", "n")) / comp["pair_input_gain"]
     noise = math.hypot(ktc, preamp)
 
-    conversion = design_file.phase_start_s(design, "output") - design_file.phase_start_s(design, "sample")
+    conversion = phase_interval_s(design, "sample", "output")
 
     return {
         "corner": corner.name,
@@ -713,24 +920,32 @@ def size(design_path: Path) -> dict:
     table = load_table(Path(design["converter"]["process_table"]), names)
 
     candidates = comparator_candidates(design, table, corners)
+    lengths = design["string"]["lengths"]
     strings = {}
+    parts = {}
+    # candidates that differ only in their bleed or latch share the second-step network
+    settled = {}
 
-    def evaluate(choice, length):
+    def evaluate(index, length, settle=True):
+        choice = candidates[index]
         trial = apply_choice(design, choice)
         trial["string"] = dict(design["string"], length=length)
         if length not in strings:
             strings[length] = string_sizes(trial, table)
         string = strings[length]
-        budgets = [corner_budget(trial, table, corners[name], string) for name in names]
-        return trial, string, budgets, targets_report(trial, budgets, string)
+        if index not in parts:
+            parts[index] = {name: corner_parts(trial, table, corners[name]) for name in names}
+        budgets = [corner_budget(trial, table, corners[name], string, parts[index][name], settle, settled)
+                   for name in names]
+        return choice, trial, string, budgets, targets_report(trial, budgets, string)
 
     # the smallest comparator and then the shortest string unit that meet every target
     chosen = None
-    for choice in (c for c in candidates if c["feasible"]):
-        for length in design["string"]["lengths"]:
-            result = evaluate(choice, length)
-            if all(row["met"] for row in result[3]):
-                chosen = (choice,) + result
+    for index in (i for i, c in enumerate(candidates) if c["feasible"]):
+        for length in lengths:
+            result = evaluate(index, length)
+            if all(row["met"] for row in result[4]):
+                chosen = result
                 break
         if chosen:
             break
@@ -740,9 +955,13 @@ def size(design_path: Path) -> dict:
         # its target, and so would taking only the candidates that meet the offset target: with
         # the tap error left out of that choice, one of them missed it by 145% where another
         # missed the offset by 8%. Only the stage-1 gate's bounds are kept as a condition.
-        pool = [c for c in candidates if c["bounded"]] or candidates
-        options = [(c,) + evaluate(c, length) for c in pool for length in design["string"]["lengths"]]
-        chosen = options[least_total_miss([o[4] for o in options])]
+        # An option's misses without its tap error bound its total from below, so the second step
+        # is settled only for the options whose bound can still beat the best total found.
+        pool = [i for i, c in enumerate(candidates) if c["bounded"]] or range(len(candidates))
+        options = [(index, length) for index in pool for length in lengths]
+        bounds = [total_miss(evaluate(index, length, settle=False)[4]) for index, length in options]
+        best = least_total_miss_bounded(bounds, lambda option: total_miss(evaluate(*options[option])[4]))
+        chosen = evaluate(*options[best])
     choice, design, string, budgets, report = chosen
     design["_corners"] = corners
     del design["_corners"]

@@ -27,6 +27,16 @@ def string_total_for_output(output_ohm: float, forcing: str = "end") -> float:
     return output_ohm * FORCING[forcing]
 
 
+def forced_taps(taps: int, forcing: str = "end") -> list:
+    """Taps held by the references: both ends, and also the middle when centre-tapped or every
+    quarter when quarter-tapped."""
+    string_output_resistance(1.0, forcing)
+    parts = round(FORCING[forcing] / FORCING["end"])
+    if taps < parts or taps % parts:
+        raise ValueError(f"a string of {taps} units cannot be forced at {parts + 1} evenly spaced taps")
+    return list(range(0, taps + 1, taps // parts))
+
+
 def tap_output_resistance(total_ohm: float, taps: int, tap: int) -> float:
     """Output resistance of tap number `tap` of an end-driven string of `taps` units."""
     if not 0 <= tap <= taps:
