@@ -18,10 +18,9 @@ STEPS = 12
 def flip(column, k, direction) -> float:
     """Input at which slice k's latch flips, by bisection alone over the threshold plus or minus SPAN_V."""
     segment = offset.DIRECTIONS[direction]
-    sign = 1.0 if segment < 8 else -1.0
-    column.set_segment(k, segment, column.design["targets"]["settling_start"] * sign)
+    start, tau_low, tau_high = column.settling(segment)
     for j in column.slices:
-        column.set_segment(j, segment, column.design["targets"]["settling_start"] * sign)
+        column.set_segment(j, segment, start, (tau_low, tau_high))
     threshold = column.threshold(k, segment)
     # the other slices sit at their own thresholds, as in the offset bench
     others = {j: column.threshold(j, segment) for j in column.slices if j != k}
@@ -44,6 +43,26 @@ def flip(column, k, direction) -> float:
     return (low + high) / 2 - reference
 
 
+def first_step_flip(column, k) -> float:
+    """Input at which a first-step slice's latch flips at strobe 1, by bisection over its tap plus or
+    minus SPAN_V, with every slice on the same input as in the offset bench."""
+    tap = column.tap(k)
+
+    def decision(x):
+        return column.run({k: x}, 0)[k]["decision"]
+
+    low, high = tap - SPAN_V, tap + SPAN_V
+    if (decision(low), decision(high)) != (True, False):
+        raise offset.BenchError(f"slice {k}, first step: the latch does not flip within {SPAN_V * 1e3:g} mV")
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        if decision(middle):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 - tap
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a finished offset run folder (header.spice, cells.spice, offset.json)")
@@ -54,12 +73,25 @@ def main(argv=None) -> int:
     parser.add_argument("--temp", type=float, help="for a corner that only the project runs")
     parser.add_argument("--sampled", action="store_true", help="a Monte Carlo run, which has no load slices and "
                         "uses the faster settings")
+    parser.add_argument("--first-step", action="store_true", help="the first-step cases of an ss_cold run, on its "
+                        "extracted slices, in place of the second step")
     args = parser.parse_args(argv)
-    bench = json.loads((args.run / "offset.json").read_text())["slices"][str(args.slice)]
+    found_run = json.loads((args.run / "offset.json").read_text())
     budget = offset.engine_corner(offset.ROOT / "signoff" / "adc8.limits.toml", args.corner, args.process, args.temp)
+    full = offset.STEP1_SLICES if args.first_step else ()
+    extracted = args.run / "extracted_cells.spice" if args.first_step else None
     column = offset.Column(args.run / "header.spice", args.run / "cells.spice", args.run / "crosscheck",
                            args.corner, args.vdd, offset.SLICES, offset.FAST if args.sampled else offset.ACCURATE,
-                           budget, loads=not args.sampled)
+                           budget, loads=not args.sampled, full=full, extracted=extracted)
+    if args.first_step:
+        for k in offset.STEP1_SLICES:
+            found = first_step_flip(column, k)
+            bench = found_run["step1"][str(k)]["offset_v"]
+            print(f"slice {k}, first step: bisection {found * 1e3:.4f} mV, offset bench {bench * 1e3:.4f} mV, "
+                  f"difference {(found - bench) * 1e6:.1f} uV")
+        print(f"{column.runs} transients")
+        return 0
+    bench = found_run["slices"][str(args.slice)]
     for direction in offset.DIRECTIONS:
         found = flip(column, args.slice, direction)
         print(f"slice {args.slice}, {direction} first step: bisection {found * 1e3:.4f} mV, "

@@ -439,19 +439,28 @@ class FlipColumn:
         self.design = {"targets": {"settling_start": 0.35}}
         self.offsets = offsets
         self.seen = []
+        self.segment = 0
 
-    def set_segment(self, k, segment, start):
+    def settling(self, segment):
+        return (0.08, 400e-9, 390e-9)
+
+    def set_segment(self, k, segment, start, taus=None):
         self.segment = segment
+        self.taus = taus
+
+    def tap(self, index):
+        return 0.3 + index * 0.075
 
     def threshold(self, k, segment):
         return 0.3 + segment * 0.075 + k * 0.075 / 16
 
-    def run(self, vins):
+    def run(self, vins, strobe=1):
         self.seen.append(dict(vins))
         result = {}
         for k, x in vins.items():
-            flip = self.threshold(k, self.segment) + self.offsets[k]
-            result[k] = {"decision": x < flip, "vlo": 0.3 + self.segment * 0.075, "vhi": 0.3 + (self.segment + 1) * 0.075}
+            ideal = self.tap(k) if strobe == 0 else self.threshold(k, self.segment)
+            result[k] = {"decision": x < ideal + self.offsets[k], "vlo": 0.3 + self.segment * 0.075,
+                         "vhi": 0.3 + (self.segment + 1) * 0.075}
         return result
 
 
@@ -462,6 +471,27 @@ def test_crosscheck_bisection_finds_a_known_flip():
     assert found == pytest.approx(0.4e-3, abs=2e-6)
     # every run gives the other slices their own thresholds
     assert all(run[1] == column.threshold(1, 7) and run[15] == column.threshold(15, 7) for run in column.seen)
+
+
+def test_crosscheck_takes_the_bench_references():
+    import offset_crosscheck
+    column = FlipColumn({1: 0.0, 8: 0.2e-3, 15: 0.0})
+    offset_crosscheck.flip(column, 8, "low")
+    assert column.taus == (400e-9, 390e-9)
+
+
+@pytest.mark.parametrize("k, known", [(4, -0.7e-3), (12, 0.3e-3)])
+def test_crosscheck_first_step_finds_a_known_flip(k, known):
+    import offset_crosscheck
+    column = FlipColumn({4: -0.7e-3, 12: 0.3e-3})
+    assert offset_crosscheck.first_step_flip(column, k) == pytest.approx(known, abs=2e-6)
+
+
+def test_crosscheck_first_step_fails_without_a_flip():
+    import offset_crosscheck
+    column = FlipColumn({4: offset_crosscheck.SPAN_V + 0.1e-3})
+    with pytest.raises(offset.BenchError, match="first step"):
+        offset_crosscheck.first_step_flip(column, 4)
 
 
 def test_crosscheck_fails_without_a_flip_in_its_span():
