@@ -34,9 +34,7 @@ proc bundle_top {net} {
 # the generator draws a MiM's side to 0.01 um
 set side1 [expr {round([dict get $p coupling1_side] * 100.0) / 100.0}]
 set side2 [expr {round([dict get $p coupling2_side] * 100.0) / 100.0}]
-set cap1_gap 0.4
 set cap2_gap 2.0
-set axis1 [expr {0.3 + $side1 + 1.86 + $cap1_gap / 2.0}]
 
 proc stage_spec {p k axis side cap_gap pad_y pair_l tracks bleed_x tail_x exit_y} {
     set fb_pmodel [dict get $p feedback${k}_pfet]
@@ -59,6 +57,12 @@ proc bleed_inputs {x0} {
     return [dict create l [dict get $inputs bleed_l] r [dict get $inputs bleed_r]]
 }
 
+# Stage 1's plates stand apart far enough for the gate drops to land outside the outputs,
+# 1 um clear of them. A plate narrower than the pair row needs more than the usual 0.4 um.
+set plan1 [ristep::preamp_plan [stage_spec $p 1 0 $side1 0.4 0 $pair1_length {} {} 0 {}]]
+set cap1_gap [expr {max(0.4, ceil(20.0 * ([dict get $plan1 out_x] + 0.135 - $side1)) / 10.0)}]
+set axis1 [expr {0.3 + $side1 + 1.86 + $cap1_gap / 2.0}]
+
 # Heights of the output twisted pairs. The two runs of a pair keep 2 um apart, which
 # halves their mutual capacitance against runs 1 um apart.
 set o1_low 5.5
@@ -69,7 +73,10 @@ set o2_high 10.4
 # A stage's bleed and tail tracks end on verticals in the bias block to its right, so the
 # block's left edge, just clear of the capacitors, is fixed first.
 set cap1_right [expr {$axis1 + $side1 + 1.86 + $cap1_gap / 2.0}]
-set bias1_x0 [expr {$cap1_right + 0.9}]
+# Stage 1's first output swap sits this far right of O1P's vertical, and its metal3 jog
+# keeps 1 um from the tail vertical even where the capacitors end short of it.
+set swap1_dx 2.3
+set bias1_x0 [expr {max($cap1_right + 0.9, [ristep::preamp_grid $axis1] + [dict get $plan1 out_x] + $swap1_dx + 1.9)}]
 set pad1 [expr {[bundle_top EQ1B] + 0.6}]
 set stage1 [ristep::preamp_stage s1 [stage_spec $p 1 $axis1 $side1 $cap1_gap $pad1 $pair1_length \
     [stage_tracks 1] [bleed_inputs $bias1_x0] [dict get [ristep::preamp_bias_inputs $bias1_x0] tail] \
@@ -219,7 +226,7 @@ set top_o1p 31.2
 # netlist). The same holds for stage 2 further on.
 twisted_pair [dict get $stage1 out_l] [expr {$rise_o1m + 0.25}] \
     [expr {[dict get $stage1 out_l] - 1.0}] [expr {$rise_o1p + 0.25}] $o1_low $o1_high \
-    [list [expr {[dict get $stage1 out_r] + 2.3}] [expr {$rise_o1p - 6.0}]]
+    [list [expr {[dict get $stage1 out_r] + $swap1_dx}] [expr {$rise_o1p - 6.0}]]
 ristep::preamp_vbar m4 $rise_o1m [expr {$o1_low - 0.25}] [expr {$top_o1m + 0.25}] 0.5
 ristep::preamp_vbar m4 $rise_o1p [expr {$o1_high - 0.25}] [expr {$top_o1p + 0.25}] 0.5
 foreach cap {cap_l cap_r} rise [list $rise_o1m $rise_o1p] y [list $top_o1m $top_o1p] {

@@ -80,12 +80,12 @@ def design():
 
 
 def test_window_from_the_phase_table():
-    # strobe 2 at cycle 26; S1 opens at the end of release 2 (cycle 9) of the next conversion
+    # strobe 2 at cycle 26; S1 opens at the end of release 2 (cycle 8) of the next conversion
     table = design()
-    assert acquisition.window(table) == (26.0, 42.5)
+    assert acquisition.window(table) == (26.0, 41.5)
     table["phases"]["strobe2"]["from"] = 25
-    table["phases"]["release2"]["to"] = 10
-    assert acquisition.window(table) == (25.0, 43.5)
+    table["phases"]["release2"]["to"] = 9
+    assert acquisition.window(table) == (25.0, 42.5)
 
 
 def test_previous_input_lies_at_the_far_end():
@@ -102,5 +102,5 @@ def test_deck_starts_on_the_previous_references(tmp_path):
     assert "VLO vlo 0 1.425\n" in text and "VHI vhi 0 1.5\n" in text
     assert "VIN vin 0 0.9\n" in text
     assert "v(xk.top)=0.975 v(xk.dummy)=0.975" in text
-    # 16.5 cycles of 312.5 ns
-    assert "tran 10n 5.15625e-06" in text
+    # 15.5 cycles of 312.5 ns
+    assert "tran 10n 4.84375e-06" in text

@@ -51,10 +51,10 @@ def shifted_design(folder, shift):
 
 def test_cycles_of_the_design():
     found = offset.bench_cycles(design_file.load(DESIGN))
-    assert found["start"] == pytest.approx(7.9)
+    assert found["start"] == pytest.approx(6.9)
     assert found["stop"] == 27.0
-    assert found["step1"] == pytest.approx((11.0, 15.5))
-    assert found["select"] == 16
+    assert found["step1"] == pytest.approx((10.0, 14.5))
+    assert found["select"] == 15
 
 
 def test_cycles_of_the_former_table():
@@ -88,9 +88,9 @@ def test_a_shifted_table_moves_the_cycles_and_keeps_the_times(tmp_path, shift):
 
 
 def test_a_shorter_step1_moves_the_window_only():
-    found = offset.bench_cycles(edited_design(step1={"to": 13}))
-    assert found["step1"] == pytest.approx((11.0, 13.5))
-    assert found["start"] == pytest.approx(7.9)
+    found = offset.bench_cycles(edited_design(step1={"to": 12}))
+    assert found["step1"] == pytest.approx((10.0, 12.5))
+    assert found["start"] == pytest.approx(6.9)
     assert found["stop"] == 27.0
 
 
@@ -98,13 +98,13 @@ def test_times_of_the_design():
     design = design_file.load(DESIGN)
     period = 1 / design["converter"]["clock"]
     times = offset.bench_times(design)
-    assert times["strobe"] == pytest.approx([(15 - 7.9) * period, (26 - 7.9) * period])
-    assert times["step1"] == pytest.approx(((11 - 7.9) * period, (15.5 - 7.9) * period))
-    assert times["select"] == pytest.approx((16 - 7.9) * period)
-    assert times["stop"] == pytest.approx((27 - 7.9) * period)
+    assert times["strobe"] == pytest.approx([(14 - 6.9) * period, (26 - 6.9) * period])
+    assert times["step1"] == pytest.approx(((10 - 6.9) * period, (14.5 - 6.9) * period))
+    assert times["select"] == pytest.approx((15 - 6.9) * period)
+    assert times["stop"] == pytest.approx((27 - 6.9) * period)
 
 
-@pytest.mark.parametrize("step1_to, fails", [(15, False), (16, True)])
+@pytest.mark.parametrize("step1_to, fails", [(14, False), (15, True)])
 def test_a_step1_window_past_select_fails(step1_to, fails):
     design = edited_design(step1={"to": step1_to})
     if fails:

@@ -91,8 +91,8 @@ def test_second_step_network_by_hand():
     trial, table, corner = plan_trial("ss_cold")
     cold = engine.corner_budget(trial, table, corner, engine.string_sizes(trial, table))
     load, settling = cold["load"], cold["settling"]
-    # select and step 2 at cycle 16 to strobe 2 rising at cycle 26, 10 x 312.5 ns
-    assert cold["step2_window_s"] == pytest.approx(3.125e-6, rel=1e-12, abs=0)
+    # select and step 2 at cycle 15 to strobe 2 rising at cycle 26, 11 x 312.5 ns
+    assert cold["step2_window_s"] == pytest.approx(3.4375e-6, rel=1e-12, abs=0)
     network = engine.settling_network(trial, table["ss_cold"], load, cold["string_total_ohm"])
 
     # the multiplexer gate passes T5 with 740.8 Ohm and T8 with 24.66 kOhm, a bottom-plate gate
@@ -113,12 +113,12 @@ def test_second_step_network_by_hand():
     assert held == pytest.approx(load["total_f"] - load["tap_line_f"], rel=1e-9, abs=0)
 
     # segment 9 after segment 0 is the worst: 170.5 mV of slow mode at the switch, 740.6 ns, leaves
-    # 170.5 mV x exp(-3.125 us / 740.6 ns) = 2.51 mV, 0.535 LSB, at strobe 2
+    # 170.5 mV x exp(-3.4375 us / 740.6 ns) = 1.64 mV, 0.351 LSB, at strobe 2
     assert settling["worst_segment"] == 9
     assert settling["previous_segment"][9] == 0
     assert settling["start_v"][9] == pytest.approx(-0.1705, rel=0.005)
     assert settling["segment_tau_s"][9] == pytest.approx(740.6e-9, rel=0.005)
-    assert cold["tap_error_lsb"] == pytest.approx(0.1705 * math.exp(-3.125e-6 / 740.6e-9) / (1.2 / 256), rel=0.05)
+    assert cold["tap_error_lsb"] == pytest.approx(0.1705 * math.exp(-3.4375e-6 / 740.6e-9) / (1.2 / 256), rel=0.05)
 
 
 def test_vin_gain_by_hand(budget):

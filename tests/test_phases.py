@@ -33,10 +33,10 @@ def parse(raw):
 # pinned windows
 
 def test_acquire_wraps_past_the_end(design):
-    assert phases.windows(design, "acq") == [(27.0, 10.5 + 32)]
-    assert phases.windows(design, "rst") == [(27.5, 10.0 + 32)]
-    assert phases.windows(design, "fb1")[0][1] == 8.0 + 32
-    assert phases.windows(design, "fb2")[0][1] == 9.0 + 32
+    assert phases.windows(design, "acq") == [(27.0, 9.5 + 32)]
+    assert phases.windows(design, "rst") == [(27.5, 9.0 + 32)]
+    assert phases.windows(design, "fb1")[0][1] == 7.0 + 32
+    assert phases.windows(design, "fb2")[0][1] == 8.0 + 32
 
 
 # windows against the table
@@ -156,7 +156,7 @@ def test_select_must_start_as_strobe1_ends(design, shift):
 
 
 def test_select_refuses_a_half_cycle_strobe1():
-    with pytest.raises(design_file.DesignError, match="strobe1 ends at cycle 15.5"):
+    with pytest.raises(design_file.DesignError, match="strobe1 ends at cycle 14.5"):
         parse(edited("phase", "strobe1", fraction=0.5))
 
 
