@@ -416,8 +416,9 @@ def secant(column: Column, slices, direction: str, strobe: int = 1) -> dict:
     return nulls
 
 
-def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
-    """Input at which the latch flips, starting from the secant's null and its decisions."""
+def bisect(column: Column, slices, direction: str, nulls: dict, strobe: int = 1) -> dict:
+    """Input at which the latch flips at the given strobe, starting from the secant's null and its
+    decisions."""
     low, high = {}, {}
     for k in slices:
         # the latch says 1 while VIN is below the slice's threshold
@@ -435,7 +436,7 @@ def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
                    for k in slices if low[k] is None or high[k] is None}
         if not missing:
             break
-        result = column.run(missing)
+        result = column.run(missing, strobe)
         for k, x in missing.items():
             if result[k]["decision"]:
                 low[k] = x if low[k] is None else max(low[k], x)
@@ -454,7 +455,7 @@ def bisect(column: Column, slices, direction: str, nulls: dict) -> dict:
                              f"of the null brackets the latch's flip (decisions {nulls[k]['decisions']})")
     for _ in range(BISECTION_RUNS):
         middle = {k: (low[k] + high[k]) / 2 for k in slices}
-        result = column.run(middle)
+        result = column.run(middle, strobe)
         for k in slices:
             if result[k]["decision"]:
                 low[k] = middle[k]
@@ -499,14 +500,17 @@ def measure(column: Column, slices, together: bool = False, every_segment: bool 
 
 
 def measure_step1(column: Column, slices) -> dict:
-    """First-step null of each slice against its ideal tap, the input set half an LSB either side
-    of it in turn to confirm the decisions."""
+    """Latch flip of each slice at strobe 1 against its ideal tap, found from the first-step null as
+    in the second step, and the input set half an LSB either side of the tap in turn to confirm
+    the decisions."""
     result = {}
     for k in slices:
         null = secant(column, [k], "low", strobe=0)[k]
+        flip = bisect(column, [k], "low", {k: null}, strobe=0)[k]
         below = column.run({k: column.tap(k) - column.lsb / 2}, 0)[k]["decision"]
         above = column.run({k: column.tap(k) + column.lsb / 2}, 0)[k]["decision"]
-        result[k] = {"offset_v": null["offset_v"], "right": below and not above}
+        result[k] = {"offset_v": flip["flip_v"] - column.tap(k), "null_offset_v": null["offset_v"],
+                     "latch_v": flip["latch_v"], "right": below and not above}
     return result
 
 
@@ -598,8 +602,8 @@ def main() -> int:
               + f", latch {r['latch_v'] * 1e3:.4f} mV at VIN, recovery {r['recovery_v'] * 1e3:.4f} mV, "
               f"gain {r['gain']:.4g} V/V, resolution {r['resolution_v'] * 1e6:.1f} uV")
     for k, r in first.items():
-        print(f"slice {k}, first step (extracted): {r['offset_v'] * 1e3:.4f} mV from its tap, decisions half an "
-              f"LSB either side {'right' if r['right'] else 'WRONG'}")
+        print(f"slice {k}, first step (extracted): {r['offset_v'] * 1e3:.4f} mV from its tap, latch "
+              f"{r['latch_v'] * 1e3:.4f} mV at VIN, decisions half an LSB either side {'right' if r['right'] else 'WRONG'}")
     if not sampled and not first:
         loads = 2 * column.design["converter"]["ibias"]
         print(f"comparator current in step 2 {(column.supply - loads) / len(SLICES) * 1e9:.1f} nA")

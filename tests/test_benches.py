@@ -499,3 +499,55 @@ def test_crosscheck_fails_without_a_flip_in_its_span():
     column = FlipColumn({1: 0.0, 8: offset_crosscheck.SPAN_V + 0.1e-3, 15: 0.0})
     with pytest.raises(offset.BenchError, match="does not flip"):
         offset_crosscheck.flip(column, 8, "low")
+
+
+class StepOneColumn:
+    """A stand-in for the column in step 1: the stage-2 output crosses zero at the tap plus a
+    preamp offset, and the latch flips at the tap plus the preamp's and its own offset."""
+
+    lsb = 1.2 / 256
+
+    def __init__(self, preamp, latch):
+        self.preamp, self.latch = preamp, latch
+        self.strobes = []
+
+    def settling(self, segment):
+        return (0.08, 400e-9, 390e-9)
+
+    def set_segment(self, k, segment, start, taus=None):
+        pass
+
+    def tap(self, index):
+        return 0.3 + index * 0.075
+
+    def threshold(self, k, segment):
+        return self.tap(segment) + k * self.lsb
+
+    def run(self, vins, strobe=1):
+        self.strobes.append(strobe)
+        result = {}
+        for k, x in vins.items():
+            null = self.tap(k) + self.preamp[k]
+            out2 = -30.0 * (x - null)
+            result[k] = {"out2": out2, "out1": out2 / 10, "in1": out2 / 100, "in2": out2 / 10,
+                         "vlo": 0.6, "vhi": 0.675, "gate1": 0.0, "rest1": 0.88, "rest2": 0.88,
+                         "gate1_low": 0.1, "gate1_high": 1.6, "decision": x < null + self.latch[k]}
+        return result
+
+
+@pytest.mark.parametrize("slices", [(4, 12), (12, 4)])
+def test_first_step_takes_the_latch_flip(slices):
+    column = StepOneColumn({4: -0.2e-3, 12: 0.5e-3}, {4: 0.12e-3, 12: -0.04e-3})
+    found = offset.measure_step1(column, slices)
+    assert found[4]["offset_v"] == pytest.approx(-0.08e-3, abs=20e-6)
+    assert found[12]["offset_v"] == pytest.approx(0.46e-3, abs=20e-6)
+    assert found[4]["null_offset_v"] == pytest.approx(-0.2e-3, abs=2e-6)
+    assert found[4]["right"] and found[12]["right"]
+    # every transient of the first-step search decides at strobe 1
+    assert set(column.strobes) == {0}
+
+
+def test_first_step_flags_a_wrong_decision():
+    # an offset of more than half an LSB puts the decision on the wrong side
+    column = StepOneColumn({4: 2.5e-3, 12: 0.0}, {4: 0.0, 12: 0.0})
+    assert offset.measure_step1(column, (4,))[4]["right"] is False
