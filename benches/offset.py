@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parents[1]))
 
-from ristep import kit, phases  # noqa: E402
+from ristep import extraction, kit, phases  # noqa: E402
 from ristep.ngshared import Ngspice, SharedError  # noqa: E402
 from ristep.sizing import design as design_file  # noqa: E402
 
@@ -126,18 +126,10 @@ def subckt_ports(text: str, cell: str, where) -> list:
 
 def extract(cells: list, folder: Path) -> dict:
     """Extracted netlists of the given cells, written by signoff into the run's own folder."""
-    command = ["signoff", "extract", str(CONFIG), *cells, "-j", "1", "--to", str(folder / "extracted"),
-               "--out", str(folder / "extract")]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"signoff extract {' '.join(cells)} could not start ({error})") from None
-    paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in cells}
-    missing = [cell for cell, path in paths.items() if not path.is_file()]
-    if result.returncode != 0 or missing:
-        raise BenchError(f"signoff extract {' '.join(cells)} failed (exit {result.returncode}, missing "
-                         f"{', '.join(missing) or 'nothing'}): {(result.stderr or result.stdout).strip()[-400:]}")
-    return paths
+        return extraction.extract(cells, folder, CONFIG, ROOT)
+    except extraction.ExtractionError as error:
+        raise BenchError(str(error)) from None
 
 
 def renamed(path: Path, cell: str, ports: list, probes=()) -> str:

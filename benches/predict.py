@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parents[1]))
 
-from ristep import kit, netlist, spice  # noqa: E402
+from ristep import extraction, kit, netlist, spice  # noqa: E402
 from ristep.sizing import design as design_file  # noqa: E402
 from ristep.sizing import engine  # noqa: E402
 from ristep.sizing import equations as eq  # noqa: E402
@@ -167,15 +167,10 @@ def project_cells() -> set:
 
 def extract(cells: list, folder: Path) -> dict:
     """Extracted netlists of the given cells, written by signoff into the run's own folder."""
-    result = subprocess.run(["signoff", "extract", str(CONFIG), *cells, "-j", "1", "--to", str(folder / "extracted"),
-                             "--out", str(folder / f"extract_{cells[0]}")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in cells}
-    missing = [cell for cell, path in paths.items() if not path.is_file()]
-    if result.returncode != 0 or missing:
-        raise BenchError(f"signoff extract {' '.join(cells)} failed (exit {result.returncode}, missing "
-                         f"{', '.join(missing) or 'nothing'}): {result.stderr.strip()[-400:]}")
-    return paths
+    try:
+        return extraction.extract(cells, folder, CONFIG, ROOT, f"extract_{cells[0]}")
+    except extraction.ExtractionError as error:
+        raise BenchError(str(error)) from None
 
 
 # latch

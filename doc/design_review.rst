@@ -437,7 +437,9 @@ share with the arrays.
        The recovery term (half the bottom-top difference) is at most 0.07 mV
        at every corner. At ss_cold the eighth segment reads about 1 mV more
        than the others, because its references settle with the string's
-       slowest constant and the preamp lags them
+       slowest constant and the preamp lags them. Since commit 52e91ca step 2
+       has eleven cycles to strobe 2 and the eighth segment reads 0.16 to
+       0.20 mV more than the bottom one at ss_cold
    * - Finding 3
      - The engine refers every term through both dividers; the offset rows
        and goals compare it with the extracted column. offset_corners passes
@@ -448,7 +450,11 @@ share with the arrays.
        2.163 mV against 1.5 mV and stays open in
        ``adc8:goals:offset_worst_slice_mv`` with the attempts recorded.
        Slice 15's own mean + 3 sigma is 1.93 mV, which neither the row nor
-       the goal reads (a listed miss, doc/comparator.md)
+       the goal reads (a listed miss, doc/comparator.md). Since the sequence
+       was split again (commit 52e91ca, with the first-step figure of commit
+       b8f476c) offset_corners reads 0.834 mV at worst, the rows of slices 1
+       and 8 pass at 0.972 and 1.332 mV, slice 15's own row offset_last
+       misses at 1.584 mV, and offset_worst_slice_mv reads 2.25 mV
    * - Finding 6
      - Both faults are ``[[fault]]`` entries. feedback_released_together
        patches the phase table and names offset_corners;
@@ -461,8 +467,9 @@ share with the arrays.
    * - Finding 10
      - The secant and the bisection of the latch's flip run in every segment
        of every nominal run; the latch's share at VIN is printed per slice.
-       The one-time cross-check (``benches/offset_crosscheck.py``) has not
-       been repeated on the extracted column
+       The one-time cross-check (``benches/offset_crosscheck.py``) was
+       repeated on the extracted column at ss_cold (as-built review, case 5,
+       below); at tt it was not repeated
    * - Second review, case 1
      - Both stages equalised in both steps; covered as finding 2 above
    * - Second review, case 2
@@ -475,10 +482,11 @@ share with the arrays.
        Monte Carlo (slice 8), larger than on the schematic because the stage
        gains at strobe 2 are lower
    * - As-built review, cases 1 and 6 (A1)
-     - The tt run checks that the Monte Carlo's slice is the worst nominal
-       one within 0.05 mV. On the extracted column that is slice 8, which
-       the Monte Carlo now reports; the goal offset_worst_slice_mv is open
-       (above)
+     - The locked specification now gives slices 1, 8 and 15 a Monte Carlo
+       row each (offset_first, offset, offset_last), and the goal
+       offset_worst_slice_mv takes the largest of their sigmas, so the bench's
+       former check that slice 8 is the worst nominal slice is gone. Slice
+       15's row and the goal are open (finding 3 above)
    * - As-built review, case 2 (A4)
      - Slices 1, 8 and 15 in three segments at every corner; the largest
        spread within one slice is 1.09 mV at ss_cold (slice 15), 0.12 mV at
@@ -488,13 +496,76 @@ share with the arrays.
        slice 1's bottom and top segments
    * - As-built review, case 4 (A2)
      - At ss_cold slices 4 and 12 decide right half an LSB either side of
-       their taps, with first-step offsets of -1.044 and 1.196 mV; those two
-       slices are the schematic's whole slices in the bench, not extracted,
-       which is a listed miss
+       their taps. Since commit aa35d89 the bench extracts both slices and
+       the bias block itself, which closes the former listed miss. With step
+       1 of five cycles, both stages equalised for two, their flips lie 0.182
+       and 0.834 mV from their taps (commit b8f476c); slice 12 misses the
+       0.3 mV target (review R4, below)
    * - As-built review, case 5
-     - The cross-check was not repeated on the extracted column
+     - The cross-check was repeated on the extracted column at ss_cold with
+       the sequence of commit 52e91ca: slice 15 in three segments and the
+       first steps of slices 4 and 12 agree with the bench within 17 uV
+       (doc/comparator.md, Cross-check of the method)
    * - As-built review, case 7 (A5)
      - Engine only; unchanged by the layout
    * - As-built review, found here
      - The acquisition bench runs on the schematic only; the extracted
        slices are not in it
+
+Review of the re-timed sequence and the logic
+---------------------------------------------
+
+When the extracted column missed the offset limit, the plan split the 32
+cycles again and planned the logic macro in detail, and a review of that plan
+(Design review of the adc8 plan, section Review of the re-timed sequence and
+the logic) raised findings R1 to R5. The sequence is now built as the
+comparator notes give it (Conversion sequence); R3 and R4 are covered there,
+the others wait for the parts that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Finding
+     - What goes wrong
+     - Status and run
+   * - R1
+     - CI cannot end within 60 minutes on 2 cores once the longer step 2,
+       the full-converter bench and the linearity bench are in.
+     - Open for the full-converter and linearity benches. The timed
+       2-core run of .ci/run with the new sequence is in doc/ci_time.md; the
+       short form of the full-converter bench with the macro's gate netlist
+       co-simulated comes with that bench
+   * - R2
+     - The multiplexer word would change half a cycle to a cycle after the
+       edge at which the engine and the benches switch it.
+     - The phase table's loader refuses a table in which select does not
+       start on the edge that ends strobe 1 (tests/test_phases.py, one case
+       a cycle either side). The engine's window and the offset bench's
+       references start at select, cycle 16. Registering the decisions on
+       that edge and decoding them combinationally comes with the logic macro
+   * - R3
+     - The sample phase ended a quarter of a cycle in, which no edge of a
+       3.2 MHz clock can make.
+     - The sample phase ends half a cycle in, so the VIN gates open 156 ns
+       after S1, on the falling clock edge. The loader refuses any phase
+       that ends other than after a whole or half cycle and any line delay
+       other than 0 or half a cycle; tests/test_phases.py has a quarter and
+       three quarters, which fail
+   * - R4
+     - At ss_cold slices 4 and 12 decided 1.04 and 1.20 mV from their taps,
+       which moves the segment boundaries T4 and T12 by a quarter of an LSB
+       and breaks the DNL budget at codes 63, 64, 191 and 192.
+     - Step 1 has five cycles, with both stages equalised for the first
+       two. The offset bench runs both slices extracted at ss_cold and prints
+       their offsets as step1_k04_mv and step1_k12_mv. Slice 4 meets the
+       0.3 mV target and slice 12 does not (figures in the comparator notes,
+       Extracted column). A converter input at a carry away from mid-scale
+       comes with the full-converter bench, and each slice's own offset in
+       each step with the linearity bench (``todo:bench:linearity``)
+   * - R5
+     - Wrong codes are flagged valid after power-up or reset, and a word
+       register outside the reset can select two taps at once.
+     - Open: RST_N, the word register's clear and VALID's hold-off come with
+       the logic macro, and the start-up run that sizes the hold-off with
+       the assembled converter

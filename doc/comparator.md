@@ -14,8 +14,8 @@ A preamp stage is an NMOS pair with diode-connected NMOS loads to VDD and PMOS b
 | tail units | 4/16, 100 nA each | NMOS, the bias block's diode is one of them |
 | diode loads | 1/4 | |
 | bleed units | 2.5/10, 10 nA each | PMOS; nine per side in both stages (90%), ten in the bias block's reference |
-| feedback switches, both stages | low-threshold NMOS 0.42/0.15, regular PMOS 0.42/0.5 | transmission gates |
-| equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs; on for the first four cycles of the acquisition, the first cycle of step 1 and the first three and a half (stage 1) or five (stage 2) of step 2 |
+| feedback switches, both stages | low-threshold NMOS 1/0.15, regular PMOS 0.42/0.5 | transmission gates |
+| equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs; on for the first eight cycles of the acquisition, the first two cycles of step 1 and the first three and a half (stage 1) or five (stage 2) of step 2 |
 | bleed diversion | transmission gate 1/0.15 and 2/0.15 to the output, NMOS 0.42/0.15 to VSS | per side and stage |
 | latch pairs | 4/2 | input, cross-coupled NMOS and PMOS |
 | latch tail, precharge, buffers and holding latch | L = 0.5 | at 0.15 um they leaked about 240 nA a comparator at ff_hot |
@@ -41,7 +41,7 @@ The feedback switches are transmission gates, not NMOS alone. The auto-zero leve
 
 Equalising alone does not bring a railed stage back. After a hard first step one output of each stage sits at VDD, and shorting the outputs only averages them. While a stage is equalised its bleed current is turned aside to VSS, so the full pair current pulls the common mode down. The bleed devices keep their bias during that time, so the shared bias line only sees their drain swing. The equalisers are low-threshold gates, because with the bleed turned aside the outputs sit at mid-rail, where a regular gate has its dead zone at ss_cold.
 
-Both stages are equalised in both steps, until the taps have settled (second review, case 1). Stage 1 is released three and a half cycles into step 2 and stage 2 five cycles in (Attempts on the offset row, below). In step 1 both stages are equalised for the first cycle.
+Both stages are equalised in both steps, until the taps have settled (second review, case 1). Stage 1 is released three and a half cycles into step 2 and stage 2 five cycles in (Attempts on the offset row, below). In step 1 both stages are equalised for the first two cycles (Conversion sequence, below).
 
 The mirrors are built from repeated unit devices, because the kit's pfet_01v8 changes its fitted parameters from one width bin to the next: a bleed source of 1.8 um mirrored from a reference of 4 um carried so much more than its share that stage 2 sat at VDD.
 
@@ -67,6 +67,95 @@ Both stages are equalised for the first four cycles of the acquisition. S1's res
 
 The step-1 timing did not change. With the string loaded by all fifteen slices, slices 4 and 12 at ss_cold decide right half an LSB either side of their taps (case 4 of the review).
 
+## Conversion sequence
+
+One conversion is 32 cycles of the 3.2 MHz clock. The phase table at the end of design/adc8.toml is the only description of the sequence: the engine's windows, the phase sources of every bench and the sequencer's decode are made from it, and no bench holds a cycle of its own. Every edge falls on a rising or a falling clock edge, so the loader refuses a phase that ends anywhere but after a whole or half cycle, and a line delay other than 0 or half a cycle. It also refuses a table in which select does not start on the edge that ends strobe 1, strobe 2 does not end step 2, or step 1 does not follow the sample.
+
+| Cycles | Phase | What happens |
+|---|---|---|
+| 27 | restore, with output | VIN gates close at 27.0, S1 and both feedback switches at 27.5; both stages are equalised from 27.0 to the end of cycle 3 |
+| 28 to 6 | acquire | bottom plates on VIN, top plates on their mirror taps, both stages in feedback |
+| 7 | release 1 | stage-1 feedback opens at 7.0 |
+| 8 | release 2 | stage-2 feedback opens at 8.0 |
+| 9 | sample | S1 opens at 9.0 (the sampling instant) and the VIN gates at 9.5 |
+| 10 to 14 | step 1 | every unit to Tk; both stages equalised in cycles 10 and 11 |
+| 14 | strobe 1 | the latch fires at 14.0; the decision is registered at 15.0 |
+| 15 | select | the multiplexer word changes on the edge that ends strobe 1 |
+| 15 to 26 | step 2 | bottom plates to VHI or VLO; stage 1 equalised until 19.5, stage 2 until 21.0 |
+| 26 | strobe 2 | the latch fires at 26.0 |
+| 27 | output | D[7:0] and VALID |
+
+The conversion time, from the sampling instant to the output, is 18 cycles or 5.62 us. Each control line's rising edge waits 5 ns after the falling edges at the same instant.
+
+At commit 6b64ba0 step 2 gave the latch seven cycles from select, and at ss_cold the eighth segment's references still settled with the string's slowest constant at strobe 2, so every slice read 1.09 to 1.26 mV there and 0.12 to 0.26 mV in the other segments. Step 2 now has eleven cycles to strobe 2, step 1 has five where it had four, and the acquisition has eleven after the restore where it had fifteen after a restore of its own. The restore moved into cycle 27 beside the output, because the latches have decided by then.
+
+### The acquisition
+
+The shorter acquisition needed two changes in the comparator, which the acquisition bench found once it started from a real previous conversion (Acquisition bench, below). Near the 0.85 V auto-zero level at ss_cold the feedback PMOS is off and the NMOS works with its body raised, so a stage's gates came back to their own difference with about 450 ns. The feedback NMOS is therefore 1.5 um wide where it was 0.42 um, in both stages. A low-threshold PMOS would do the same, but at ff, 85 C, 1.62 V it leaks 0.3 uA when the gate node rises 0.17 V above VDD in step 1, where the regular 0.42/0.5 um PMOS leaks 13 pA (single-device operating points). Both stages are also equalised for eight cycles at the start of the acquisition, where they were for four, so that a gate common mode kicked up by the reset comes down with the whole pair current. The wider NMOS injects more charge when stage 2 is released, which the engine counts (0.037 mV of its 0.258 mV at tt).
+
+| Acquisition bench at ss_cold, worst slice (slice 7) | Kept at VIN |
+|---|---|
+| sequence and comparator of commit 6b64ba0 | 0.596 mV |
+| twelve cycles, feedback NMOS 0.42 um | 1.340 mV |
+| twelve cycles, 1 um, equalised for four cycles | 0.455 mV |
+| twelve cycles, 1 um, equalised for eight cycles | 0.151 mV |
+| eleven cycles, 1 um | 0.241 mV |
+| eleven cycles, 1.5 um (chosen) | 0.152 mV |
+| eleven cycles, 2 um | 0.122 mV |
+
+These are `python3 benches/acquisition.py` with the bench of commit 2c32ae2: the first row on commit 6b64ba0, the next three on copies of commit 2c32ae2 with the change of each row, and the last three on copies of commit 22dda6d with the eleven-cycle table, the chosen one as committed in 52e91ca. The bench's bound is 0.234 mV.
+
+### Step 1
+
+The first-step cases decided the step-1 equalising. On extracted slices 4 and 12 the offsets from their taps at ss_cold, with the table of commit aa35d89 and each step-1 equalising, were:
+
+| Step 1 equalised | Slice 4 | Slice 12 |
+|---|---|---|
+| both stages, 1 cycle | -1.278 mV | 1.778 mV |
+| both stages, 1.5 cycles | -0.367 mV | 0.955 mV |
+| both stages, 2 cycles (chosen) | 0.061 mV | 0.736 mV |
+| both stages, 3 cycles | 0.848 mV | 1.085 mV |
+| stage 1 for 1 cycle, stage 2 for 2 | -1.216 mV | 1.699 mV |
+| stage 1 for 1 cycle, stage 2 for 1.5 | -1.295 mV | 1.794 mV |
+| stage 1 for 2 cycles, stage 2 for 3 | 0.053 mV | 0.665 mV |
+
+These ran the bench's own first-step search (`measure_step1` in benches/offset.py) on the extracted netlists of one ss_cold run, each on a copy of the tree with its table; the script that ran them was one-off and is not kept. At the end of the first cycle T4 and T12 are still about 21 mV from their taps, and a stage released then carries what it went through into its decision. The difference between the two slices follows the quarter taps, which move in opposite directions, and the part they share grows when the stages have less time before the strobe. Holding stage 2 longer than stage 1 changed little, so stage 1's release sets it. The schematic slices had given -0.096 and 0.296 mV with one cycle, so the extracted comparator is slower to recover. Slice 12 stays 0.44 mV over the 0.3 mV target for the first-step offsets, which is open (Open points).
+
+### Step 2
+
+The stage releases in step 2 were chosen on the extracted column with `signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` and `--corner tt` on copies of the tree with each change. Rows a to f ran on copies of commits 503a894 (with the bench's cycles edited to the table) and aa35d89, with the engine's former references (at ss_cold, the eighth segment's buses 0.076 V from their taps at select, 394 ns). Rows g to l ran on copies of commits a4495ed and 22dda6d with the references of the engine's network model (0.080 V, 458 ns), which follow the study of tap settling more closely (the engine notes, Second-step settling). Rows a to d took the first-step cases from the schematic slices, the others from extracted ones.
+
+| Row | Step 2, cycles to strobe 2 | Stage 1 and stage 2 released, cycles into step 2 | Step 1 equalised | ss_cold, eighth segment, slices 1, 8, 15 | ss_cold, bottom segment | tt, slice 8, mean + 3 sigma (sigma) | tt, slices 1 and 15 |
+|---|---|---|---|---|---|---|---|
+| a | 10 | 3.5, 5 | 1 cycle | 0.297, 0.437, 0.321 mV | 0.047, 0.176, 0.015 mV | 1.163 mV (0.278) | |
+| b | 10 | 4.5, 6 | 1 cycle | 0.253, 0.381, 0.264 mV | 0.091, 0.212, 0.046 mV | 1.249 mV (0.297) | |
+| c | 10 | 4, 5.5 | 1 cycle | 0.257, 0.398, 0.289 mV | 0.084, 0.182, 0.015 mV | 1.228 mV | |
+| d | 10 | 4.5, 5 | 1 cycle | 0.228, 0.367, 0.260 mV | 0.089, 0.210, 0.046 mV | 1.290 mV | |
+| e | 10 | 3.5, 5 | 2 cycles | 0.257, 0.400, 0.291 mV | 0.083, 0.208, 0.046 mV | 1.293 mV (0.313) | 0.885, 1.528 mV |
+| f | 10 | 4, 5.5 | 2 cycles | 0.255, 0.384, 0.268 mV | 0.089, 0.214, 0.046 mV | 1.272 mV (0.307) | 0.772, 1.584 mV |
+| g | 10 | 3.5, 5 | 2 cycles | 0.456, 0.598, 0.494 mV | 0.086, 0.211, 0.046 mV | 1.331 mV (0.317) | 0.897, 1.539 mV |
+| h | 10 | 4.5, 6 | 2 cycles | 0.386, 0.521, 0.402 mV | 0.129, 0.245, 0.077 mV | | |
+| i | 10 | 4.5, 5 | 2 cycles | 0.376, 0.512, 0.395 mV | 0.128, 0.244, 0.077 mV | | |
+| j | 10 | 5.5, 7 | 2 cycles | 0.366, 0.489, 0.378 mV | 0.171, 0.280, 0.109 mV | 1.575 mV (0.387) | 1.086, 1.754 mV |
+| k (chosen) | 11 | 4.5, 6 | 2 cycles | 0.255, 0.396, 0.278 mV | 0.093, 0.215, 0.077 mV | 1.332 mV (0.327) | 0.972, 1.584 mV |
+| l | 11 | 5, 6.5 | 2 cycles | 0.264, 0.391, 0.269 mV | 0.128, 0.243, 0.077 mV | 1.396 mV (0.344) | 1.024, 1.636 mV |
+
+A later release leaves the references less to settle after it, so the eighth segment comes closer to the others, but gives the stages less time to settle to their inputs before strobe 2, so the tt sigma rises. With ten cycles no release met both the 0.3 mV spread between segments at ss_cold and the offset row at tt: row g spreads 0.45 mV in slice 15, row j fails the offset row. Rows k and l take the eleventh cycle from the acquisition, which the wider feedback NMOS made possible. Row g is the full CI run of commit a4495ed; rows k and l used the 1.5 um feedback NMOS.
+
+### The engine's choice
+
+With its search open over units of 2 to 4 um, Cv of 100 to 800 fF, bleeds of 80 and 90% and input pairs of 4/2 to 16/4 um, the engine chooses a 4 um unit with Cv = 400 fF, whose predicted offset sigma at ff_hot is 0.033 mV below the drawn comparator's. The comparator generator now spaces stage 1's plates for that plate (the 800 fF layout extracts identically), and the choice was drawn and run on a copy of commit a4495ed (table of row g, 1 um feedback NMOS). It passes drc and lvs in every layout. Against the drawn comparator on the same table (row g):
+
+| Figure | Engine's choice, 4 um unit, Cv = 400 fF | Drawn, 3.5 um unit, Cv = 800 fF |
+|---|---|---|
+| tt, slices 1, 8 and 15, mean + 3 sigma | 0.733, 1.045, 1.830 mV | 0.897, 1.331, 1.539 mV |
+| tt, sigma of slices 1, 8 and 15 | 0.206, 0.270, 0.526 mV | 0.242, 0.317, 0.465 mV |
+| ss_cold, eighth segment, slices 1, 8, 15 | 0.421, 0.533, 0.456 mV | 0.456, 0.598, 0.494 mV |
+| ss_cold, first step, slices 4 and 12 | 0.089, 0.703 mV | 0.061, 0.736 mV |
+| offset_worst_slice_mv from these | 2.28 mV | 2.13 mV |
+
+The engine's choice is better for slices 1 and 8 and in the eighth segment, and worse for slice 15, the comparator that already misses its row, so it moves the worst-slice goal the wrong way. The engine's offset terms hold no layout parasitics, and slice 15's spread is not yet traced, so the design file's search holds the drawn comparator until those terms come from the extraction. The runs are `signoff run signoff/adc8.toml --only drc,lvs,pex` and the two offset runs of the table above, on that copy.
+
 ## Layout
 
 ![comparator](pictures/comparator.png)
@@ -83,23 +172,72 @@ All three leaves, the fifteen slices and the column pass drc, lvs and pex. LVS m
 
 ## Acquisition bench
 
-The offset bench starts every run from the operating point of the acquisition, so it cannot see what a slice keeps of the previous conversion. `python3 benches/acquisition.py` (`make memory`, part of `make check`) starts slice k at the end of a conversion, cycle 27.5, with its top plate 0.9 V above or below its mirror tap and its stage-1 gates 0.3 V apart in the same sense, and simulates it through the acquisition until S1 opens. The top plate's distance from the replica and the stage-1 gates' difference at that instant, halved between the two runs, are what the slice keeps; they are referred to VIN through the engine's array divider and gain to the pair's input for the corner, and their magnitudes are added. It runs slices 1, 7, 8, 9 and 15 at ss_cold, each run alone on one core, and fails when any of them keeps more than a twentieth of an LSB (0.234 mV) at VIN, the bound that the review's case 3 set for S1's leakage. tests/test_acquisition.py checks its arithmetic by hand, the pick of the worst slice in both orders, the limit just either side, and missing or garbled sizes and an unknown corner, which fail.
+The offset bench starts every run from the operating point of the acquisition, so it cannot see what a slice keeps of the previous conversion. `python3 benches/acquisition.py` (`make memory`, part of `make check`) starts slice k at strobe 2 of a conversion whose input lay in the bottom segment, or in the top one, with its bottom plates still on that segment's VLO and VHI, its top plate and replica on the mirror tap and its stage-1 gates 0.3 V apart in the same sense. It then simulates the acquisition of a mid-scale input (T8) until S1 opens, so the top plate is pushed by about 0.45 V up or down when the VIN gates close, as in the converter. The start and stop come from the phase table: strobe 2, and half a cycle after S1 opens. The top plate's distance from the replica and the stage-1 gates' difference at that instant, halved between the two runs, are what the slice keeps; they are referred to VIN through the engine's array divider and gain to the pair's input for the corner, and their magnitudes are added. It runs slices 1, 7, 8, 9 and 15 at ss_cold, each run alone on one core, and fails when any of them keeps more than a twentieth of an LSB (0.234 mV) at VIN, the bound that the review's case 3 set for S1's leakage. tests/test_acquisition.py checks its arithmetic by hand, its window from a moved table, the previous references, the pick of the worst slice in both orders, the limit just either side, and missing or garbled sizes and an unknown corner, which fail.
+
+`make memory` at commit 52e91ca, ss_cold:
+
+| Slice | Top plate kept, at VIN | Stage-1 gates kept, at VIN | Gates' common mode at S1's opening, the two runs |
+|---|---|---|---|
+| 1 | -0.0006 mV | 0.0000 mV | 0.846, 0.846 V |
+| 7 | -0.0041 mV | 0.1478 mV | 0.845, 0.847 V |
+| 8 | 0.0000 mV | 0.0001 mV | 0.843, 0.844 V |
+| 9 | 0.0000 mV | -0.0001 mV | 0.844, 0.845 V |
+| 15 | 0.0000 mV | -0.0001 mV | 0.847, 0.847 V |
+
+Slice 7 keeps the most, 0.152 mV against the bench's 0.234 mV. Run once over all fifteen slices (`--slices` 1 to 15 at the same commit), slice 7 is still the worst and slice 6 is next with 0.024 mV; slice 7's mirror tap, 0.975 V, is the highest of the three slices with the wider reset NMOS.
+
+Until commit 2c32ae2 the bench started at cycle 27.5 with the top plate already 0.9 V off its tap and the gates only 0.3 V apart. In the converter the gate follows the top plate while its feedback switch is open, so the reset then kicked the gate common mode by up to 0.65 V, a state that no conversion reaches, and the replica started at the operating point of a floating node, 0.81 V, instead of its tap. That bench passed the sequence of commit 6b64ba0 at 0.099 mV and failed a ten-cycle acquisition at 3.65 mV. Started from a real previous conversion, the sequence of commit 6b64ba0 keeps 0.596 mV in slice 7, so it did not meet the bench's bound either (Conversion sequence, above).
 
 ## Offset bench
 
-`benches/offset.py` is the signoff bench offset. It simulates the test column from release 1 to the end of strobe 2 through ngspice's shared library, so one loaded deck serves every transient and a sample's mismatch stays the same throughout. The phase sources come from the phase table of design/adc8.toml (ristep/phases.py).
+`benches/offset.py` is the signoff bench offset. It simulates the test column from a tenth of a cycle before release 1 to the end of strobe 2 through ngspice's shared library, so one loaded deck serves every transient and a sample's mismatch stays the same throughout. The phase sources, the start and stop and the window in which the stage-1 gate's swing is read (step 1 and half a cycle more) all come from the phase table of design/adc8.toml (ristep/phases.py).
 
-The taps come from a string of sixteen resistors (the engine's total at the corner) with each tap line's wiring and multiplexer junctions (the engine's tap_cap_f), loaded by all fifteen slices switching at the same instants: slices 1, 8 and 15 in the test column, and the other twelve as load slices with their arrays, gates, S1 and replica, and the stage-1 gates as a coupling capacitor on the engine's gate load. At ss_cold slices 4 and 12 are whole slices with their own comparators and bias, for the step-1 cases. VLO and VHI of each slice start from the level that the buses share with the arrays at the switch, the engine's start for the segment (doc/engine.md, Second-step settling), and each settles with its own tap's time constant through the multiplexer's worst resistance. In the bottom and top segments that start is about 0.6 V with constants of 10 to 160 ns, and in the eighth segment about 0.08 V with the string's slowest constants, 155 to 399 ns over the corners.
+The taps come from a string of sixteen resistors (the engine's total at the corner) with each tap line's wiring and multiplexer junctions (the engine's tap_cap_f), loaded by all fifteen slices switching at the same instants: slices 1, 8 and 15 in the test column, and the other twelve as load slices with their arrays, gates, S1 and replica, and the stage-1 gates as a coupling capacitor on the engine's gate load. At ss_cold slices 4 and 12 are whole slices, for the step-1 cases: the bench extracts slice_k04, slice_k12 and the bias block with `signoff extract` into its run folder and fails when the extraction or any of its netlists is missing or does not match the schematic's ports. VLO and VHI of each slice start from the level that the buses share with the arrays at the switch, the engine's start for the segment (doc/engine.md, Second-step settling), and each settles with its own tap's time constant through the multiplexer's worst resistance. In the bottom and top segments that start is about 0.6 V with constants of 10 to 160 ns, and in the eighth segment about 0.08 V with the string's slowest constants, 155 to 399 ns over the corners.
 
-For each slice and each input segment (the bottom, the eighth and the top one, so that in step 1 VIN lies below, among and above the taps), the bench finds the input at which the stage-2 output is zero at the start of strobe 2, by a secant of three transients, with each step bounded to 3 mV. All three slices run together, each with its own input in the same segment. It then bisects the latch's flip around that null, from the decisions it already has, in four steps after a bracket is found. `residual_mv` is the worst flip over the three slices and three segments against the ideal threshold VLO + k/16 (VHI - VLO), taken from the simulated references at the strobe; at ss_cold the step-1 offsets of slices 4 and 12 enter it too, and a wrong step-1 decision half an LSB from the tap fails the run. `pair_mv` is stage 1's own offset, the stored gate difference in the auto-zero phase scaled by 1 + 1/A1.
+For each slice and each input segment (the bottom, the eighth and the top one, so that in step 1 VIN lies below, among and above the taps), the bench finds the input at which the stage-2 output is zero at the start of strobe 2, by a secant of three transients, with each step bounded to 3 mV. All three slices run together, each with its own input in the same segment. It then bisects the latch's flip around that null, from the decisions it already has, in four steps after a bracket is found. `residual_mv` is the worst flip over the three slices and three segments against the ideal threshold VLO + k/16 (VHI - VLO), taken from the simulated references at the strobe; at ss_cold the step-1 offsets of slices 4 and 12 enter it too, and a wrong step-1 decision half an LSB from the tap fails the run. `first_mv` and `last_mv` are the worst segments of slices 1 and 15, and `step1_k04_mv` and `step1_k12_mv` the first-step offsets, figures of their own for the linearity bench. `pair_mv` is stage 1's own offset, the stored gate difference in the auto-zero phase scaled by 1 + 1/A1.
 
 The project adds a corner for this bench, ff_low (ff, 85 C, 1.62 V, low resistance and capacitance), the crossing at which S1 leaks most. The bench takes the engine's figures for the string and its load from the engine corner of the same process and temperature, ff_hot.
 
-A Monte Carlo sample simulates the test column on the bare string, with the latch's flip found in the bottom segment and referred to the others through the ratio of the measured gains, and reports slice 8, the slice with the worst nominal offset at tt on the extracted column (within 0.05 mV; the tt run fails when another slice is worse by more). On the schematic that was slice 15. The other slices are printed beside it, and the engine's predicted sigma is its figure for slice 8, with that slice's reset gate.
+A Monte Carlo sample simulates the test column on the bare string, with the latch's flip found in the bottom segment and referred to the others through the ratio of the measured gains, and reports slice 8, the column's middle comparator, as `residual_mv`, and slices 1 and 15 as `first_mv` and `last_mv`, each a row of its own in the specification. The bench used to check at tt that slice 8 had the worst nominal offset, because the offset row stood for the worst slice; with a row for each sampled comparator that check is gone. The engine's predicted sigma is its figure for slice 8, with that slice's reset gate.
 
 Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20 ns step limit. At ngspice's default charge tolerance of 10 fC the truncation-error control ignores the reset switch's charge (about 0.1 fC), and on a bare tap the offset's sensitivity to the switch's threshold came out 2.6 times too large. These settings agree with reltol 2e-5 within 10 uV at tt and ss_cold. Monte Carlo samples use trapezoidal integration at reltol 2e-3 and a 40 ns limit; on the loaded string their sigma agreed with the tight settings within 5% over 16 samples. A transient that fails with the fast settings is run again with gear. A run whose operating point did not converge, so that ngspice fell back to a pseudo-transient start, fails. In each of the four nominal runs at commit c7e7e39 the first transient started that way, with the bias line VBP at VDD, because the load slices' stage-1 gates had no DC path; they now have 1 TOhm to VSS, and the secant's first point and its decision are sound.
 
 ## Extracted column
+
+From the clean-clone `.ci/run` of commit 52e91ca on 2 cores (its `signoff run signoff/adc8.toml`), on the test column extracted by signoff's pex with wiring capacitance. The ss_cold column is `signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` on a copy of commit b8f476c, whose bench takes the latch's flip in the first-step cases as in the second step; commit 52e91ca took the first-step null alone and read 0.060 and 0.737 mV there. offset_corners and the offset rows of slices 1 and 8 pass, slice 15's row does not.
+
+| Figure | tt | ss_cold | ff_hot | ff_low |
+|---|---|---|---|---|
+| residual offset, slice 1, bottom, eighth and top segment | 0.136, 0.153, 0.147 mV | 0.093, 0.255, 0.137 mV | 0.209, 0.214, 0.214 mV | 0.109, 0.192, 0.181 mV |
+| residual offset, slice 8 | 0.287, 0.295, 0.291 mV | 0.215, 0.396, 0.247 mV | 0.393, 0.370, 0.373 mV | 0.323, 0.322, 0.325 mV |
+| residual offset, slice 15 | 0.078, 0.121, 0.141 mV | 0.077, 0.278, 0.109 mV | 0.141, 0.157, 0.276 mV | 0.107, 0.149, 0.167 mV |
+| eighth segment over the others, largest of the three slices | 0.04 mV | 0.20 mV (slice 15) | 0.02 mV | 0.08 mV |
+| first-step offset from the tap, slices 4 and 12, with the latch's share (decisions half an LSB either side) | | 0.182, 0.834 mV (both right), latch 0.122, 0.097 mV | | |
+| residual_mv, the worst of the run (offset_corners) | 0.295 mV (slice 8) | 0.834 mV (slice 12, first step) | 0.393 mV (slice 8) | 0.325 mV (slice 8) |
+| stage gains A1, A2 at the null, slice 8, bottom segment | 7.96, 7.68 | 7.83, 7.69 | 8.04, 7.66 | 7.89, 7.49 |
+| gain from VIN to the stage-2 output at strobe 2, slice 8 | 22.5 | 23.9 | 20.1 | 19.5 |
+| latch's share at VIN, slice 8, bottom segment | 0.109 mV | 0.078 mV | 0.152 mV | 0.119 mV |
+| comparator supply current in step 2 | 417 nA | | 425 nA | 415 nA |
+| transients, wall time on one core | 21, 142 s | 40, 486 s | 21, 160 s | 21, 146 s |
+
+At ss_cold the eighth segment reads 0.16 to 0.20 mV more than the bottom segment, where it read 0.95 to 1.08 mV more at commit 6b64ba0. The first-step offset of slice 12 misses the 0.3 mV target (Conversion sequence, Step 1). The stage gains measured at strobe 2 moved (9.4 and 5.8 at tt at commit a22fa03, now 8.0 and 7.7), and the gain from VIN to the stage-2 output fell at ss_cold from 29.0 to 23.9, which raises the latch's share at VIN. In the trials of the table in Conversion sequence, two cycles of step-1 equalising lowered stage 1's gain at ss_cold from 10.1 to 8.8 (rows a and e), and releasing stage 1 a cycle later lowered it from 8.7 to 7.6 (rows g and h). Why the step-1 equalising reaches into step 2 is not traced yet.
+
+Monte Carlo, 40 samples of the test column at tt, in the same run. Each slice's residual is the worst of its three segments, with the latch's flip found in the bottom segment:
+
+| Figure | Slice 1 (offset_first) | Slice 8 (offset) | Slice 15 (offset_last) | Engine (slice 8) |
+|---|---|---|---|---|
+| residual offset sigma | 0.269 mV | 0.327 mV | 0.472 mV | 0.258 mV |
+| residual offset mean | 0.164 mV | 0.351 mV | 0.168 mV | 0 |
+| lowest and highest sample | -0.509, 1.232 mV | -0.115, 0.954 mV | -0.977, 1.402 mV | |
+| mean + 3 sigma (limit 1.5 mV) | 0.972 mV | 1.332 mV | 1.584 mV, missed | |
+
+Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so pair_offset_sigma_error_pct reads 2.5%, and offset_sigma_error_pct reads 26.7%, both inside 30%. The goal offset_worst_slice_mv reads 0.834 + 3 x 0.472 = 2.25 mV against 1.5 mV and fails, as at commit 6b64ba0 (2.163 mV), though its worst nominal part fell from 1.261 to 0.834 mV. Slice 15's own row, offset_last, misses at 1.584 mV; it read 1.93 mV at commit a22fa03 when no row took it. Its sigma is 3.4 times its sigma on the schematic, and its spread is still not traced to a net.
+
+A 40-sample Monte Carlo at ss_cold, outside CI (`signoff sim signoff/adc8.toml offset --corner ss_cold --samples 40` on a copy of commit 22dda6d with the table and feedback NMOS of commit 52e91ca, 3 cores), gave slices 1, 8 and 15 sigmas of 0.796, 0.859 and 1.000 mV and means of 0.242, 0.281 and 0.182 mV, so 2.63, 2.86 and 3.18 mV at mean + 3 sigma. The plan records 2.27 mV (sigma 0.668 mV) for slice 8 in the trial with ten cycles of acquisition (The adc8 plan, The sequence after the extracted column). The latch's share at VIN follows the gain from VIN to the stage-2 output at strobe 2, which the present timing lowers at ss_cold from 39.5 in that trial to 23.9, so the spread at ss_cold grew with it. The specification's Monte Carlo runs at tt, but the limit holds at every corner, so this is open.
+
+The offsets of the first-step cases and of slice 15 were checked by bisection alone with `python3 benches/offset_crosscheck.py` on copies of the ss_cold run folders (Cross-check of the method, below).
+
+## Extracted column at commit a22fa03
 
 From `signoff run signoff/adc8.toml` on 6 cores at commit a22fa03, on the test column extracted by signoff's pex with wiring capacitance, with the references starting from the level that the buses share with the arrays (Offset bench, above). offset_corners and the offset row pass.
 
@@ -211,9 +349,21 @@ The worst, slice 7, keeps 0.099 mV at VIN against the bench's 0.234 mV. Run once
 
 ## Cross-check of the method
 
-`python3 benches/offset_crosscheck.py RUN --corner C --vdd V --slice K` repeats a finished offset run's deck with a plain bisection of the latch's flip, twelve steps over the threshold plus or minus 3 mV, in each segment, with the other slices at their thresholds as in the bench.
+`python3 benches/offset_crosscheck.py RUN --corner C --vdd V --slice K` repeats a finished offset run's deck with a plain bisection of the latch's flip, twelve steps over the threshold plus or minus 3 mV, in each segment, with the other slices at their thresholds and the references as in the bench. With `--first-step` it bisects the strobe-1 flip of the extracted slices 4 and 12 of an ss_cold run over their taps plus or minus 3 mV instead.
 
-It was run on the ss_cold and tt runs of commit b8326eb, from copies of their run folders. At ss_cold the bench's slices 4 and 12 are whole slices for the step-1 cases, while the cross-check's deck has them as load slices.
+On the extracted column with the sequence of commit 52e91ca it was run on copies of two ss_cold run folders, of that commit (slice 15) and of commit b8f476c (first step):
+
+| Case | Bisection | Offset bench | Difference |
+|---|---|---|---|
+| slice 15, bottom segment | 0.0699 mV | 0.0769 mV | -7.1 uV |
+| slice 15, eighth segment | 0.2772 mV | 0.2784 mV | -1.2 uV |
+| slice 15, top segment | 0.0922 mV | 0.1091 mV | -16.9 uV |
+| slice 4, first step | 0.1765 mV | 0.1818 mV | -5.3 uV |
+| slice 12, first step | 0.8357 mV | 0.8343 mV | 1.4 uV |
+
+They agree within 17 uV. Before commit b8f476c the bench took the first step's preamp null alone, and for slice 4 it read 0.0597 mV against the bisection's 0.1765 mV. The difference was the latch's own share, so the first-step figure now bisects the latch's flip from the null, as the second step does. The cross-check had also kept one 0.35 V start for the references, which the bench no longer uses; it now takes the bench's start and constants. Each run took 28 to 45 transients.
+
+Earlier it was run on the ss_cold and tt runs of commit b8326eb, from copies of their run folders. At ss_cold the bench's slices 4 and 12 are whole slices for the step-1 cases, while the cross-check's deck has them as load slices.
 
 | Run | Segment | Bisection | Offset bench | Difference |
 |---|---|---|---|---|
@@ -258,16 +408,17 @@ On the extracted column (the faults check of the full run at commit a22fa03), fe
 - The engine's latch constant was 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py`, because it evaluated both pairs at half the supply. It now works at the inverters' trip point and agrees with the extracted latch within 4% at every corner (the string notes, Predictions against ngspice). At ss_cold the constant is 48 ns, about a sixth of the strobe.
 - The engine now gives each slice its own S1 term: only a device whose channel is inverted at the slice's mirror tap injects a mismatched charge (ristep/sizing/engine.py, with a logistic share of the channel charge around threshold). At tt that is 0.170 mV for slice 15, whose reset PMOS is off at 0.375 V, and 0.256 mV for slice 8, against 0.140 and 0.221 mV on the schematic's Monte Carlo. For slice 1 the engine's 0.249 mV is still 48% over the schematic's 0.168 mV: its S1 term puts half of each channel's charge on the top plate, while with 2 ns edges most of it returns to the tap. The bound that counts both devices of the wide gate stays the figure that the engine sizes for.
 - The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
-- At ss_cold the offset moves by about 0.35 mV between the bottom and top segments in every slice on the schematic, and by about 1.1 mV on the extracted column between the eighth segment and the others, because the preamp lags the settling references. It is inside the offset limits but is a linearity term of about 0.2 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
-- Slice 12's first-step offset at ss_cold is among the largest figures of the corners, 0.472 mV on the schematic and 1.196 mV with the extracted column, string and bias around it. Its decisions are right half an LSB from the tap, but a first-step error that large moves the segment boundary; the carry codes away from mid-scale come with `todo:bench:major_carry`. The bench runs slices 4 and 12 from the netlister's schematic, not extracted, which is a listed miss. A two-cycle equaliser in step 1 brought them to -0.279 and 0.409 mV but failed the offset row at tt (attempt 3f).
-- The goal offset_worst_slice_mv reads 2.163 mV against 1.5 mV: slice 8's eighth segment at ss_cold (1.261 mV), where the references still settle at strobe 2, with three Monte Carlo sigmas (0.301 mV). With the former reference model its best figure was 1.988 mV (commit 196a014). The attempts on the offset row traded the tt Monte Carlo against the ss_cold recovery, and none brought both under the goal; the figure stays in signoff/pending as unmet.
-- Slice 15's own mean + 3 sigma at tt is 1.93 mV in the eighth segment and 1.50 mV in the bottom one, over or at the offset limit, while the offset row reads slice 8, the worst nominal slice, and passes at 1.428 mV. Neither the row nor the goal offset_worst_slice_mv takes slice 15's larger sigma. This is a listed miss: the comparator of slice 15 does not meet the offset limit with its own spread.
-- The stage-1 gates' common mode at S1's opening depends on the previous conversion by up to 0.55 V at ss_cold (acquisition bench, above), because a gate kicked up comes down only with the load's share of the current. The stored difference is unaffected, but no bench yet runs a conversion after such a start, so the step-1 excursion of a gate that starts high (where it could pass VDD + 0.2 V) and what that does to the offset are not measured. A common-mode reset of the gates in the acquisition, or a larger pull-down while equalised, would remove it. It stays open here: the locked pending list has no row for a bench of this kind, and the project cannot add one.
+- At ss_cold the eighth segment reads 0.16 to 0.20 mV more than the bottom segment in every slice on the extracted column (1 mV before the sequence was split again), because the preamp still lags the references that settle with the string's slowest constant. It is a linearity term of about 0.04 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
+- Slice 12's first-step offset at ss_cold is 0.834 mV on the extracted slice with the latch's flip (0.737 mV at the preamp's null), 0.53 mV over the 0.3 mV target, and slice 4's is 0.182 mV. It moves the segment boundary T12 by about 0.18 LSB. The bench now runs both slices extracted, which closes the former listed miss. Longer or split equalising in step 1 did not bring slice 12 under the target (Conversion sequence, Step 1); the carry codes away from mid-scale come with `todo:bench:major_carry`.
+- The goal offset_worst_slice_mv reads 2.25 mV against 1.5 mV: slice 12's first step at ss_cold (0.834 mV) with three times slice 15's Monte Carlo sigma (0.472 mV). It stays in signoff/pending as unmet.
+- Slice 15 misses its own row, offset_last, at 1.584 mV (sigma 0.472 mV) at tt. The row exists since the specification was locked again, so the miss is now a pending row rather than a listed miss.
+- The stage-1 gates' common mode at S1's opening depended on the previous conversion by up to 0.55 V at ss_cold in the former acquisition bench, whose start kicked the gate by up to 0.65 V, a state no conversion reaches. Started from a real previous conversion, with eight cycles of equalising and the 1.5 um feedback NMOS, it differs by at most 2 mV between the two runs (`make memory` at commit 52e91ca).
 - The acquisition bench's figure has no hand calculation or second simulation beside it yet; only its arithmetic is checked by hand (tests/test_acquisition.py).
 - The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
-- The Monte Carlo mean on the extracted column is 0.526 mV for slice 8, and the nominal offsets at tt are 0.2 to 0.4 mV, where the schematic has none. The bleed tracks no longer couple unequally to the gates (Layout, above); what is left of the comparator's parasitic asymmetry has not been traced to a net.
-- The Monte Carlo sigma on the extracted column is 1.1 to 3.7 times the schematic's, and most of all in slice 15 (0.515 against 0.140 mV). In the diagnostic runs of commit 0efa8df, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
-- The stage gains at strobe 2 on the extracted column are about 9.4 and 5.8 at tt, against 9.8 and 9.3 on the schematic, because the wiring doubles the load on the stage outputs and the stages have not settled when the latch decides. The latch's share at VIN grows with it. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. In diagnostic runs on the extracted netlist of commit 0efa8df at tt (bare string, latch bisected in the bottom segment), moving strobe 2 one cycle later, to cycle 27, raised slice 8's gain from VIN from 15.8 to 26.0 and lowered its nominal offset from 0.79 to 0.58 mV, and in samples 4 and 6 from 0.53 to 0.27 mV and from 0.87 to 0.78 mV. That is a change of the phase table, the sequencer's output cycle and both benches' cycle constants, and with the longer step-2 window the engine chooses again (a 4 um unit and Cv = 600 fF, from `ristep size` on such a phase table), so it was not made here; with it alone the offset row would still be near its limit.
-- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.256 mV at tt) is 15% under the extracted Monte Carlo (0.301 mV).
+- The Monte Carlo mean on the extracted column is 0.351 mV for slice 8, and the nominal offsets at tt are 0.08 to 0.29 mV, where the schematic has none. What is left of the comparator's parasitic asymmetry has not been traced to a net.
+- The Monte Carlo sigma on the extracted column is 1.5 to 3.4 times the schematic's, most of all in slice 15 (0.472 against 0.140 mV). In the diagnostic runs of commit 0efa8df, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
+- The stage gains at strobe 2 on the extracted column are about 8.0 and 7.7 at tt and 7.8 and 7.7 at ss_cold, against 9.8 and 9.3 on the schematic at commit b8326eb. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. The present timing trades that against the references' settling at ss_cold (Conversion sequence, Step 2).
+- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.258 mV at tt) is 27% under the extracted Monte Carlo (0.327 mV). Over its full search it prefers a 4 um unit with Cv = 400 fF, which on the extracted column is worse for slice 15 (Conversion sequence, The engine's choice).
 - A slice row is 79.42 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.34 mm2 against the stretch row's 0.15 mm2.
+- At ss_cold, outside CI, the 40-sample Monte Carlo gives slices 1, 8 and 15 2.63, 2.86 and 3.18 mV at mean + 3 sigma, over the 1.5 mV limit, with sigmas of 0.80 to 1.00 mV (Extracted column). The latch's share at VIN grows as the gain from VIN to the stage-2 output falls, and the present timing lowers that gain at ss_cold.
