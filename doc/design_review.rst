@@ -542,7 +542,7 @@ the others wait for the parts that build them.
      - The phase table's loader refuses a table in which select does not
        start on the edge that ends strobe 1 (tests/test_phases.py, one case
        a cycle either side). The engine's window and the offset bench's
-       references start at select, cycle 16. Registering the decisions on
+       references start at select, cycle 15. Registering the decisions on
        that edge and decoding them combinationally comes with the logic macro
    * - R3
      - The sample phase ended a quarter of a cycle in, which no edge of a
