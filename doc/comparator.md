@@ -204,7 +204,7 @@ Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20
 
 ## Extracted column
 
-From the clean-clone `.ci/run` of commit 52e91ca on 2 cores (its `signoff run signoff/adc8.toml`), on the test column extracted by signoff's pex with wiring capacitance. The ss_cold column is `signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` on a copy of commit b8f476c, whose bench takes the latch's flip in the first-step cases as in the second step; commit 52e91ca took the first-step null alone and read 0.060 and 0.737 mV there. offset_corners and the offset rows of slices 1 and 8 pass, slice 15's row does not.
+From the clean-clone `.ci/run` of commit 52e91ca on 2 cores (its `signoff run signoff/adc8.toml`), on the test column extracted by signoff's pex with wiring capacitance. The clean-clone run of commit 16b852e, whose design is the same, gave the same tt, ff_hot and ff_low figures, the same Monte Carlo and 0.834 mV for slice 12 at ss_cold. The ss_cold column is `signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` on a copy of commit b8f476c, whose bench takes the latch's flip in the first-step cases as in the second step; commit 52e91ca took the first-step null alone and read 0.060 and 0.737 mV there. offset_corners and the offset rows of slices 1 and 8 pass, slice 15's row does not.
 
 | Figure | tt | ss_cold | ff_hot | ff_low |
 |---|---|---|---|---|
@@ -231,7 +231,7 @@ Monte Carlo, 40 samples of the test column at tt, in the same run. Each slice's 
 | lowest and highest sample | -0.509, 1.232 mV | -0.115, 0.954 mV | -0.977, 1.402 mV | |
 | mean + 3 sigma (limit 1.5 mV) | 0.972 mV | 1.332 mV | 1.584 mV, missed | |
 
-Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so pair_offset_sigma_error_pct reads 2.5%, and offset_sigma_error_pct reads 26.7%, both inside 30%. The goal offset_worst_slice_mv reads 0.834 + 3 x 0.472 = 2.25 mV against 1.5 mV and fails, as at commit 6b64ba0 (2.163 mV), though its worst nominal part fell from 1.261 to 0.834 mV. Slice 15's own row, offset_last, misses at 1.584 mV; it read 1.93 mV at commit a22fa03 when no row took it. Its sigma is 3.4 times its sigma on the schematic, and its spread is still not traced to a net.
+Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so pair_offset_sigma_error_pct reads 2.5%, and offset_sigma_error_pct reads 26.7%, both inside 30%. The goal offset_worst_slice_mv reads 0.834 + 3 x 0.472 = 2.25 mV against 1.5 mV and fails, as at commit 6b64ba0 (2.163 mV), though its worst nominal part fell from 1.261 to 0.834 mV. Slice 15's own row, offset_last, misses at 1.584 mV; it read 1.93 mV at commit a22fa03 when no row took it. On the schematic with the same timing (`signoff sim signoff/adc8.toml offset --corner tt --schematic` at commit 16b852e) the three sigmas are 0.259, 0.267 and 0.280 mV and the rows read 0.789, 0.835 and 0.921 mV, so slice 15's extracted sigma is 1.7 times its schematic one. The 0.140 mV of Figures on the schematic was measured with an earlier timing. Its spread is not traced to a net yet.
 
 A 40-sample Monte Carlo at ss_cold, outside CI (`signoff sim signoff/adc8.toml offset --corner ss_cold --samples 40` on a copy of commit 22dda6d with the table and feedback NMOS of commit 52e91ca, 3 cores), gave slices 1, 8 and 15 sigmas of 0.796, 0.859 and 1.000 mV and means of 0.242, 0.281 and 0.182 mV, so 2.63, 2.86 and 3.18 mV at mean + 3 sigma. The plan records 2.27 mV (sigma 0.668 mV) for slice 8 in the trial with ten cycles of acquisition (The adc8 plan, The sequence after the extracted column). The latch's share at VIN follows the gain from VIN to the stage-2 output at strobe 2, which the present timing lowers at ss_cold from 39.5 in that trial to 23.9, so the spread at ss_cold grew with it. The specification's Monte Carlo runs at tt, but the limit holds at every corner, so this is open.
 
@@ -401,7 +401,19 @@ Neither was caught on the schematic. With `signoff sim signoff/adc8.toml offset 
 
 Releasing both stages together changes nothing that the bench can see, because stage 1's feedback gates (0.42/0.15 and 0.42/0.5 um) inject too little charge for its release to matter; staging the release buys nothing at these sizes. Halving the pair length raises the pair's sigma by 1.37, close to the square root of two, but the 40 samples of the unfaulted design sit 10% under the engine's figure, so the faulted one lands 23% over it, inside the goal's 30%; the auto-zero removes the pair's offset from the residual.
 
-On the extracted column (the faults check of the full run at commit a22fa03), feedback_released_together gave 0.435, 1.230, 0.504 and 0.440 mV at tt, ss_cold, ff_hot and ff_low against 0.463, 1.261, 0.560 and 0.472 mV without it, so offset_corners still passes and the fault is not caught. With input_pair_l_halved the offset row read 1.119 mV (mean 0.442 mV, sigma 0.226 mV) against 1.428 mV without it, so it passes and the fault is not caught. The pair's sigma rose from 1.030 to 1.170 mV, 16% over the engine's 1.005 mV, so the pair-offset goal would not have caught it either. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
+On the extracted column (the faults check of the clean-clone run of commit 16b852e), feedback_released_together gave 0.279, 0.804, 0.368 and 0.309 mV at tt, ss_cold, ff_hot and ff_low against 0.295, 0.834, 0.393 and 0.325 mV without it, so offset_corners still passes and the fault is not caught. With input_pair_l_halved the offset row read 1.137 mV (mean 0.321 mV, sigma 0.272 mV) against 1.332 mV without it, so it passes and the fault is not caught. The same samples put slice 15 at 1.474 mV against 1.584 mV, so a fault entry naming offset_last would not catch it either. The pair's sigma rose from 1.030 to 1.170 mV, 16% over the engine's 1.005 mV, so the pair-offset goal would not have caught it. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
+
+An attempt at a catch of feedback_released_together through the Monte Carlo rows, leaving the design as it is: `signoff sim signoff/adc8.toml offset --corner tt` on a copy of commit 15760a0 with the patch applied, against the same run without it (the spec stage of the clean-clone run of commit 16b852e, whose design is that of 15760a0).
+
+| Figure at tt, extracted column | Without fault | feedback_released_together |
+|---|---|---|
+| offset_first, mean + 3 sigma | 0.972 mV | 0.968 mV |
+| offset (slice 8), mean + 3 sigma | 1.332 mV | 1.329 mV |
+| offset_last, mean + 3 sigma | 1.584 mV (misses 1.5 mV) | 1.705 mV (misses 1.5 mV) |
+| sigma, slices 1, 8 and 15 | 0.269, 0.327, 0.472 mV | 0.276, 0.333, 0.515 mV |
+| offset_corners, tt | 0.295 mV | 0.279 mV |
+
+Only slice 15's sigma moves, by 9%, and its row misses without the fault, so no row changes its verdict. The patch opens stage 2's feedback switches at the end of the acquisition, together with stage 1's, instead of at the end of the following cycle, so stage 2 no longer stores the kick of stage 1's release. As on the schematic, that kick is small because stage 1's feedback gates inject little charge. A row that catches the fault would need a figure that reads stage 2's stored state directly, which none of the present rows does. The fault stays listed.
 
 ## Open points
 
