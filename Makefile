@@ -16,7 +16,7 @@ PYTHON ?= python3
 # the package and its Python dependencies, installed once for each version of pyproject.toml
 INSTALLED := build/installed.stamp
 
-.PHONY: all install sizes arrays strings check test ring memory settling signoff characterise pictures process clean
+.PHONY: all install sizes arrays strings check test ring memory settling signoff characterise pictures process clean trace
 
 all: $(SIZES) $(GDS) $(NETLISTS) $(ARRAY_GDS) $(BLOCK_GDS) $(SLICE_GDS) $(STRING_GDS)
 
@@ -82,6 +82,13 @@ memory: $(SIZES) $(NETLISTS)
 # a few minutes on one core, so it stays outside make check
 settling: all
 	$(PYTHON) benches/tap_settling.py
+
+# the project's tracing of the extracted offset: edited copies of the tt column, each through the
+# offset bench's nominal point and samples 1 to 6 (make trace EDITS="remove:string/controls even:all")
+EDITS ?= even:all
+trace: all
+	signoff sim signoff/adc8.toml offset --corner tt --out build/signoff/trace
+	$(PYTHON) benches/parasitic_trace.py build/signoff/trace/spec/offset $(EDITS)
 
 signoff: all
 	signoff run signoff/adc8.toml

@@ -10,7 +10,7 @@ set p [ristep::params {pair1_w 8 pair1_l 4 pair2_w 4 pair2_l 2 load_w 1 load_l 4
     feedback2_pw 0.42 feedback2_pl 0.5 latch_w 4 latch_l 2 bypass_ff 4000 gate_load_ff 100.516
     coupling1_side 19.87 coupling2_side 6.924 logic_l 0.5 out build/gds}]
 set pair1_length [dict get $p pair1_l]
-set height 38.0
+set height 39.0
 
 # latch first, in its own cell
 set latch [ristep::latch_cell latch [dict create w [dict get $p latch_w] l [dict get $p latch_l] \
@@ -19,10 +19,12 @@ set latch [ristep::latch_cell latch [dict create w [dict get $p latch_w] l [dict
 ristep::start comparator
 
 # control bundle along the bottom
+# The bias tracks lie under VDD, away from the control tracks: beside EQ1B and FB2 they took
+# 41 and 31 fF over the test column, and every equalising edge kicked the tails and bleeds.
 set vss_y 0.6
-set track_y [dict create VDD 1.5]
-set y 2.25
-foreach net {FB1 FB1B EQ1 EQ1B VBN VBP FB2 FB2B EQ2 EQ2B STROBE} {
+set track_y [dict create VBN 1.5 VBP 2.0 VDD 2.75]
+set y 3.5
+foreach net {FB1 FB1B EQ1 EQ1B FB2 FB2B EQ2 EQ2B STROBE} {
     dict set track_y $net $y
     set y [expr {$y + 0.5}]
 }
@@ -82,7 +84,7 @@ set stage1 [ristep::preamp_stage s1 [stage_spec $p 1 $axis1 $side1 $cap1_gap $pa
     [stage_tracks 1] [bleed_inputs $bias1_x0] [dict get [ristep::preamp_bias_inputs $bias1_x0] tail] \
     [dict create l $o1_low r $o1_high]]]
 
-set bias1 [ristep::preamp_bias s1 [dict create x0 $bias1_x0 pad_y [expr {[bundle_top VBP] + 0.6}] \
+set bias1 [ristep::preamp_bias s1 [dict create x0 $bias1_x0 pad_y [expr {[bundle_top EQ1B] + 0.6}] \
     tail_w [dict get $p tail_w] tail_l [dict get $p tail_l] tail_units [dict get $p tail1_units] \
     bleed_w [dict get $p bleed_w] bleed_l [dict get $p bleed_l] bleed_units [dict get $p bleed1_units] \
     top [expr {$height - 1.0}] \
@@ -144,7 +146,8 @@ proc latch_pin_y {name} {
 set channel_x0 [expr {$latch_x0 + $latch_w + 0.6}]
 set x $channel_x0
 set stripes {}
-foreach net {VSS VDD VBN VBP FB1 FB1B EQ1 EQ1B FB2 FB2B EQ2 EQ2B STROBE} {
+# the bias stripes run between the supplies' for the same reason
+foreach net {VSS VBN VBP VDD FB1 FB1B EQ1 EQ1B FB2 FB2B EQ2 EQ2B STROBE} {
     set width [expr {$net in {VDD VSS} ? 1.2 : 0.5}]
     dict set stripes $net [list $x [expr {$x + $width}]]
     set x [expr {$x + $width + 0.4}]

@@ -169,13 +169,13 @@ def test_bias_without_a_contract_pin_fails(gds):
         sl.read_leaves(gds, bias=True)
 
 
-@pytest.mark.parametrize("height, ok", [(38.0, True), (38.01, False)])
+@pytest.mark.parametrize("height, ok", [(39.0, True), (39.01, False)])
 def test_comparator_height_limit(gds, height, ok):
     write_comparator_standin(gds / "comparator.gds", height=height)
     if ok:
         sl.read_leaves(gds)
     else:
-        with pytest.raises(draw.DrawError, match="more than 38.0 um"):
+        with pytest.raises(draw.DrawError, match="more than 39.0 um"):
             sl.read_leaves(gds)
 
 

@@ -24,7 +24,7 @@ ARRAY_PINS = {"TOP": M4, "DUM": M4} | {f"BOT{w}": M2 for w in WEIGHTS}
 REPLICA_PINS = {"TOP": M4, "BOT": M2, "DUM": M4}
 COMPARATOR_PINS = {"INP": M3, "INM": M3, "OUT": M2, "OUTB": M2} | {name: M3 for name in STRIPES}
 BIAS_PINS = {"IBIAS": M3, "VBP": M3, "VDD": M3, "VSS": M3}
-COMPARATOR_HEIGHT = 38.0
+COMPARATOR_HEIGHT = 39.0
 INPUT_SPACING = 3.0
 STRIPE_WIDTH = 0.5
 SUPPLY_WIDTH = 1.2
@@ -422,17 +422,22 @@ class Floorplan:
         self.array_y = round(max(gates_top, self.base + leaves.replica.height) + 0.4, 3)
         array_top = self.array_y + leaves.array.height
 
-        # top band: TM, RST and RSTB for the upper reset, then the VDD rail
-        self.top_lines = {"TM": array_top + LINE_SPACE + LINE / 2 + 0.1}
-        self.top_lines["RST"] = self.top_lines["TM"] + PITCH
+        # Top band: RST and RSTB for the upper reset, a VSS shield, TM, then the VDD rail. With TM
+        # beside RST, RST's falling edge kicked the mirror tap through 8.9 fF while S1 was opening,
+        # and the two resets' mismatch turned the kick into slice 15's spread.
+        self.top_lines = {"RST": array_top + LINE_SPACE + LINE / 2 + 0.1}
         self.top_lines["RSTB"] = self.top_lines["RST"] + PITCH
-        self.vdd_rail = self.top_lines["RSTB"] + LINE / 2 + LINE_SPACE + RAIL / 2
+        self.top_lines["SHIELD"] = self.top_lines["RSTB"] + PITCH
+        self.top_lines["TM"] = self.top_lines["SHIELD"] + PITCH
+        self.top_band = self.top_lines["RST"]
+        self.vdd_rail = self.top_lines["TM"] + LINE / 2 + LINE_SPACE + RAIL / 2
         self.height = round(self.vdd_rail + RAIL / 2 + EDGE, 3)
 
         # right of the capacitors: local verticals, the reset switches and the comparator
         x = self.caps_x + max(leaves.array.width, leaves.replica.width) + 0.6
         self.local = {}
-        for name in ("VDD", "VSS", "TM", "RST", "RSTB"):
+        # TM's vertical runs between the supplies' rather than beside RST's
+        for name in ("VDD", "TM", "VSS", "RST", "RSTB"):
             self.local[name] = x + STRIPE_WIDTH / 2
             x += STRIPE_WIDTH + STRIPE_SPACE
         self.reset_x = x + 0.4
@@ -528,7 +533,7 @@ def draw_row(painter: Painter, plan: Floorplan, k: int, sizes: dict) -> Row:
     if flip:
         middle = comparator.box[3] - middle
     y = (plate_top + plate_dummy) / 2 - middle
-    y = snap(min(max(y, plan.base), plan.top_lines["TM"] - LINE - comparator.height))
+    y = snap(min(max(y, plan.base), plan.top_band - LINE - comparator.height))
     placed = painter.place(Placed(comparator, plan.comparator_x, y, flip))
     row.comparator = placed
     c_box = placed.box
@@ -576,8 +581,10 @@ def draw_row(painter: Painter, plan: Floorplan, k: int, sizes: dict) -> Row:
         painter.vline(M3, x, plan.bottom_lines[name] - PAD3 / 2, down[enable] + PAD3 / 2)
         painter.via2(x, plan.bottom_lines[name])
 
-    # bands to the left channel: TM from the left edge, RST and RSTB twice
+    # bands to the left channel: TM from the left edge, its shield from VSS, RST and RSTB twice
     painter.hline(M2, plan.top_lines["TM"], 0, plan.local["TM"] + 0.25)
+    painter.hline(M2, plan.top_lines["SHIELD"], plan.channel["VSS"][0], plan.local["RSTB"] + 0.25)
+    painter.cut2(channel_x["VSS"], plan.top_lines["SHIELD"])
     painter.pin("TM", M2, 0, plan.top_lines["TM"] - LINE / 2, EDGE_PIN, plan.top_lines["TM"] + LINE / 2)
     for name in ("RST", "RSTB"):
         for y in (plan.top_lines[name], plan.bottom_lines[name]):
@@ -607,7 +614,7 @@ def draw_row(painter: Painter, plan: Floorplan, k: int, sizes: dict) -> Row:
         painter.cut2(x, y)
 
     painter.rect(BOUNDARY, 0, 0, width, height)
-    if c_box[1] < plan.base - TOL or c_box[3] > plan.top_lines["TM"] - LINE:
+    if c_box[1] < plan.base - TOL or c_box[3] > plan.top_band - LINE:
         raise DrawError(f"the comparator ({c_box[3] - c_box[1]:.2f} um) does not fit between the row's bands")
     return row
 
