@@ -160,13 +160,13 @@ The engine's choice is better for slices 1 and 8 and in the eighth segment, and 
 
 ![comparator](pictures/comparator.png)
 
-The comparator is one row, 38 um tall (cells/comparator.tcl, with the stages drawn by cells/preamp.tcl). From left to right it holds stage 1, its bias block, stage 2, its bias block, the latch and a channel of thirteen metal3 stripes that carry FB1, FB1B, FB2, FB2B, EQ1, EQ1B, EQ2, EQ2B, STROBE, VBN, VBP, VDD and VSS over the full height, so that slices stacked in a column share them by abutment. The control and bias lines reach the devices along a bundle of metal2 tracks at the bottom, under a VSS rail with a substrate tie, and no switching line passes the coupling capacitors.
+The comparator is one row, 39 um tall (cells/comparator.tcl, with the stages drawn by cells/preamp.tcl). From left to right it holds stage 1, its bias block, stage 2, its bias block, the latch and a channel of thirteen metal3 stripes that carry VSS, VBN, VBP, VDD, FB1, FB1B, EQ1, EQ1B, FB2, FB2B, EQ2, EQ2B and STROBE over the full height, so that slices stacked in a column share them by abutment. The control and bias lines reach the devices along a bundle of metal2 tracks at the bottom, under a VSS rail with a substrate tie, and no switching line passes the coupling capacitors. In the bundle VBN and VBP lie between the VSS rail and the VDD track, and in the channel between the VSS and VDD stripes, so that no control line runs beside a bias line. Before, VBN ran beside EQ1B and VBP beside FB2 in the bundle and beside FB1 in the channel, and over the test column they coupled 41, 31 and 22 fF to those lines (Tracing the extracted offset, below).
 
 Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, six tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The tracks carry, in order, the left bleed node, both outputs, the right bleed node, a VSS shield and the gates. The shield spans both gate drops and lands on the dummies' substrate ties, so each gate has the same neighbour over both halves. Without it the right bleed track ran beside the right gate alone, and G1M coupled 1.40 fF to its bleed node where G1P coupled 0.11 fF (0.69 and 0.10 fF in stage 2). With it G1M couples 0.26 fF to both bleed nodes together and G1P 0.14 fF, and in stage 2 the two gates couple 0.11 and 0.19 fF (`signoff extract signoff/adc8.toml comparator` at commit 196a014). The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. Both stages' outputs run on as twisted pairs that swap tracks twice, so that each net spends the same length beside the control lines, and the input and control wiring couples equally onto both halves (Extracted column, below). The two runs of a pair are 2 um apart, which brought their mutual capacitance from 12.9 to 8.2 fF (O1) and from 7.2 to 5.1 fF (O2). Stage 1's bias block has a VDD stripe on metal3 above its tail row, on the line of the tail vertical, between the right coupling capacitor and the bleed verticals, which had coupled 0.34 fF to INM's plate and 0.02 fF to INP's. With the stripe INM's plate couples 0.004 fF to the bleed nodes and INP's 0.06 fF. The generator stops with an error when a stage's capacitors would reach past the row's top edge. The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
 
 ![slice 5](pictures/slice_k05.png)
 
-A slice is one row of 290.45 x 79.42 um, the same for every k (ristep/tiler/slice.py). The per-slice inputs VIN, TK, TM, VHI and VLO enter at the left edge on metal2. The bottom-plate gates sit in rows by source (VIN, TK, VHI, VLO) and columns by net (N8, NH, NL) beside a channel of metal3 stripes for ACQ, ACQB, STEP1, STEP1B, STEP2, STEP2B, RST, RSTB, VDD and VSS. The 4-bit array sits over the replica, S1 and its copy sit just past the two top-plate exits, and TOP and DUMMY reach the comparator by identical paths (10.9 um of metal4, 17.8 um of metal3, 3.8 um across), with RST and RSTB brought to the two reset gates from above and below so that neither crosses a top plate. The comparator's stripes are carried to the row's top and bottom edges. The test column stacks slices 1, 8 and 15 over the bias block (290.45 x 303.92 um), with IBIAS joined to the VBN stripe. The fifteen slices together would take about 0.34 mm2, over the plan's 0.13 mm2 and the stretch row's 0.15 mm2; about half of each row is empty beside the comparator, because the array is stacked over the replica.
+A slice is one row of 290.45 x 79.88 um, the same for every k (ristep/tiler/slice.py). The per-slice inputs VIN, TK, TM, VHI and VLO enter at the left edge on metal2. The bottom-plate gates sit in rows by source (VIN, TK, VHI, VLO) and columns by net (N8, NH, NL) beside a channel of metal3 stripes for ACQ, ACQB, STEP1, STEP1B, STEP2, STEP2B, RST, RSTB, VDD and VSS. The 4-bit array sits over the replica, S1 and its copy sit just past the two top-plate exits, and TOP and DUMMY reach the comparator by identical paths (10.9 um of metal4, 17.8 um of metal3, 3.8 um across), with RST and RSTB brought to the two reset gates from above and below so that neither crosses a top plate. Above the array the band holds RST, RSTB, a VSS shield and TM, and TM's local vertical runs between the VDD and VSS verticals. With TM beside RST, as it was drawn first, the two coupled 8.9 fF in each slice. The comparator's stripes are carried to the row's top and bottom edges. The test column stacks slices 1, 8 and 15 over the bias block (290.45 x 305.30 um), with IBIAS joined to the VBN stripe. The fifteen slices together would take about 0.35 mm2, over the plan's 0.13 mm2 and the stretch row's 0.15 mm2; about half of each row is empty beside the comparator, because the array is stacked over the replica.
 
 All three leaves, the fifteen slices and the column pass drc, lvs and pex. LVS merges parallel devices, so it cannot tell one wide finger from several unit fingers, and the first drawing passed with each side's bleed as two fingers of 11.25 um. The kit's pfet_01v8 does not scale a finger's current with its width across that range: with a 10 nA reference unit of 2.5/10 um, a 2.5/10 um copy carries 9.98 nA and an 11.25/10 um finger 25.1 nA, where 4.5 units would carry 45 nA. On the extracted column the bleed came to about half the pair current, the stage gains fell from about 9 to 1.9, and the nominal offset at ff_hot was 5.09 mV. Every mirror device is now drawn as unit fingers, and tests/test_cells.py builds a comparator with unequal unit counts and fails on any bleed or tail finger that is not exactly one unit wide.
 
@@ -204,6 +204,41 @@ Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20
 
 ## Extracted column
 
+From `signoff sim signoff/adc8.toml offset --samples 0` (every corner) and `signoff sim signoff/adc8.toml offset --corner tt` (the Monte Carlo) on the working tree of commit a365605, on the test column extracted by signoff's pex with wiring capacitance. offset_corners and the three Monte Carlo rows pass.
+
+| Figure | tt | ss_cold | ff_hot | ff_low |
+|---|---|---|---|---|
+| residual offset, slice 1, bottom, eighth and top segment | 0.117, 0.138, 0.132 mV | 0.111, 0.248, 0.122 mV | 0.193, 0.198, 0.198 mV | 0.109, 0.178, 0.166 mV |
+| residual offset, slice 8 | 0.270, 0.279, 0.267 mV | 0.225, 0.383, 0.237 mV | 0.362, 0.327, 0.181 mV | 0.309, 0.310, 0.311 mV |
+| residual offset, slice 15 | 0.078, 0.109, 0.078 mV | 0.047, 0.220, 0.078 mV | 0.109, 0.141, 0.078 mV | 0.076, 0.109, 0.079 mV |
+| eighth segment over the others, largest of the three slices | 0.03 mV | 0.17 mV (slice 15) | 0.06 mV | 0.07 mV |
+| first-step offset from the tap, slices 4 and 12 | | 0.274, 0.868 mV (both right), latch 0.156, 0.140 mV | | |
+| residual_mv, the worst of the run (offset_corners) | 0.279 mV (slice 8) | 0.868 mV (slice 12, first step) | 0.362 mV (slice 8) | 0.311 mV (slice 8) |
+| stage gains A1, A2 at the null, slice 8, bottom segment | 7.62, 7.40 | 7.55, 7.46 | 7.49, 7.22 | 7.43, 7.11 |
+| gain from VIN to the stage-2 output at strobe 2, slice 8 | 20.9 | 22.4 | 17.5 | 17.7 |
+| latch's share at VIN, slice 8, bottom segment | 0.116 mV | 0.106 mV | 0.162 mV | 0.130 mV |
+| comparator supply current in step 2 | 402 nA | | 409 nA | 403 nA |
+| transients, wall time on one core | 21, 157 s | 40, 489 s | 21, 180 s | 21, 165 s |
+
+The Monte Carlo figures at tt are in Tracing the extracted offset, below: 0.830, 0.856 and 0.632 mV at mean + 3 sigma for slices 1, 8 and 15. The goal offset_worst_slice_mv reads 0.868 + 3 x 0.211 = 1.501 mV against 1.5 mV, so it misses by 1 uV, and against our 1.2 mV target by 0.3 mV. Its nominal part is slice 12's first step at ss_cold, which is now the largest single term. At ss_cold the eighth segment reads 0.14 to 0.17 mV more than the bottom segment.
+
+A 40-sample Monte Carlo at ss_cold, outside CI (`signoff sim signoff/adc8.toml offset --corner ss_cold --out build/signoff/ss_mc` on the working tree of commit a365605, 4 cores, 831 s of single-core time for the samples), gives:
+
+| Figure at ss_cold, extracted column | Slice 1 | Slice 8 | Slice 15 |
+|---|---|---|---|
+| sigma | 0.942 mV | 0.735 mV | 0.707 mV |
+| mean | 0.47 mV | 0.10 mV | 0.09 mV |
+| mean + 3 sigma (limit 1.5 mV) | 3.29 mV | 2.31 mV | 2.21 mV |
+| sigma of the preamp null alone | 0.165 mV | 0.107 mV | 0.101 mV |
+| sigma of the latch's share at VIN | 0.894 mV | 0.625 mV | 0.595 mV |
+| engine's sigma for the slice at ss_cold | 0.230 mV | 0.235 mV | 0.170 mV |
+
+The preamp's part is as small as at tt, and the latch's share, flip minus null at VIN, carries nearly all of the spread, with a gain from VIN to the stage-2 output of about 23 as at tt. So at ss_cold the latch itself, or what the stage-2 outputs still do while it decides, resolves about 14 to 21 mV of sigma at its input, against 2 to 3 mV at tt. The engine counts the latch's input and cross-coupled pairs as a static offset (0.062 mV at VIN), so its ss_cold sigma is a third of the measured one, outside the 30% that the plan asks; this is open.
+
+One attempt left the rest of the design as it was and drew the latch's input pair as nfet_01v8_lvt (4/2 um), so that the stage-2 rest level of 0.884 V at ss_cold lies well above its threshold. It passed drc, lvs and pex, and the same Monte Carlo on a copy of commit a365605 gave sigmas of 1.123, 0.963 and 1.055 mV (latch's share 1.024, 0.871 and 0.916 mV), worse than with the regular device. A stronger input pair discharges the latch's drain nodes sooner, which would leave the cross-coupled pairs' mismatch less gain in front of it; that explanation was not traced. The change was not kept.
+
+## Extracted column at commit 16b852e
+
 From the clean-clone `.ci/run` of commit 52e91ca on 2 cores (its `signoff run signoff/adc8.toml`), on the test column extracted by signoff's pex with wiring capacitance. The clean-clone run of commit 16b852e, whose design is the same, gave the same tt, ff_hot and ff_low figures, the same Monte Carlo and 0.834 mV for slice 12 at ss_cold. The ss_cold column is `signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` on a copy of commit b8f476c, whose bench takes the latch's flip in the first-step cases as in the second step; commit 52e91ca took the first-step null alone and read 0.060 and 0.737 mV there. offset_corners and the offset rows of slices 1 and 8 pass, slice 15's row does not.
 
 | Figure | tt | ss_cold | ff_hot | ff_low |
@@ -231,11 +266,63 @@ Monte Carlo, 40 samples of the test column at tt, in the same run. Each slice's 
 | lowest and highest sample | -0.509, 1.232 mV | -0.115, 0.954 mV | -0.977, 1.402 mV | |
 | mean + 3 sigma (limit 1.5 mV) | 0.972 mV | 1.332 mV | 1.584 mV, missed | |
 
-Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so pair_offset_sigma_error_pct reads 2.5%, and offset_sigma_error_pct reads 26.7%, both inside 30%. The goal offset_worst_slice_mv reads 0.834 + 3 x 0.472 = 2.25 mV against 1.5 mV and fails, as at commit 6b64ba0 (2.163 mV), though its worst nominal part fell from 1.261 to 0.834 mV. Slice 15's own row, offset_last, misses at 1.584 mV; it read 1.93 mV at commit a22fa03 when no row took it. On the schematic with the same timing (`signoff sim signoff/adc8.toml offset --corner tt --schematic` at commit 16b852e) the three sigmas are 0.259, 0.267 and 0.280 mV and the rows read 0.789, 0.835 and 0.921 mV, so slice 15's extracted sigma is 1.7 times its schematic one. The 0.140 mV of Figures on the schematic was measured with an earlier timing. Its spread is not traced to a net yet.
+Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so pair_offset_sigma_error_pct reads 2.5%, and offset_sigma_error_pct reads 26.7%, both inside 30%. The goal offset_worst_slice_mv reads 0.834 + 3 x 0.472 = 2.25 mV against 1.5 mV and fails, as at commit 6b64ba0 (2.163 mV), though its worst nominal part fell from 1.261 to 0.834 mV. Slice 15's own row, offset_last, misses at 1.584 mV; it read 1.93 mV at commit a22fa03 when no row took it. On the schematic with the same timing (`signoff sim signoff/adc8.toml offset --corner tt --schematic` at commit 16b852e) the three sigmas are 0.259, 0.267 and 0.280 mV and the rows read 0.789, 0.835 and 0.921 mV, so slice 15's extracted sigma is 1.7 times its schematic one. The 0.140 mV of Figures on the schematic was measured with an earlier timing. Its spread is traced in Tracing the extracted offset, below.
 
 A 40-sample Monte Carlo at ss_cold, outside CI (`signoff sim signoff/adc8.toml offset --corner ss_cold --samples 40` on a copy of commit 22dda6d with the table and feedback NMOS of commit 52e91ca, 3 cores), gave slices 1, 8 and 15 sigmas of 0.796, 0.859 and 1.000 mV and means of 0.242, 0.281 and 0.182 mV, so 2.63, 2.86 and 3.18 mV at mean + 3 sigma. The plan records 2.27 mV (sigma 0.668 mV) for slice 8 in the trial with ten cycles of acquisition (The adc8 plan, The sequence after the extracted column). The latch's share at VIN follows the gain from VIN to the stage-2 output at strobe 2, which the present timing lowers at ss_cold from 39.5 in that trial to 23.9, so the spread at ss_cold grew with it. The specification's Monte Carlo runs at tt, but the limit holds at every corner, so this is open.
 
 The offsets of the first-step cases and of slice 15 were checked by bisection alone with `python3 benches/offset_crosscheck.py` on copies of the ss_cold run folders (Cross-check of the method, below).
+
+## Tracing the extracted offset
+
+`python3 benches/parasitic_trace.py RUN EDIT...` (`make trace EDITS="..."`) takes the extracted test column of a tt run of the offset bench, edits copies of it and runs the offset bench's nominal point and a few of the run's own Monte Carlo samples on each. An edit names a group of nets, or two groups for the capacitors between them, and one of four actions: remove drops the capacitors, keep drops all others, even sets each capacitor and its mirror image (P for M, TOP for DUMMY, OUT for OUTB) to their mean, and junctions drops the diffusion areas of the transistors on those nets. The groups are the comparator's nodes (g1, o1, bleed1, tail1, g2, o2, bleed2, tail2, latch), the slice's (input for TOP and DUMMY, bottom for the array's plates) and the column's lines (controls, ground, supply, bias, string for TK, TM, VHI, VLO and VIN, outputs), with the classes stage1, stage2, comparator, slice and supplies. A net of no group stops the script with its name. tests/test_parasitic_trace.py checks each action by hand on a small column, evening in both orders, a missing mirror image, and garbled capacitors and transistors, unknown nets and edits, and a failing bench, which fail.
+
+The table gives the nominal offset and the mean and sigma of samples 1 to 8, in mV, for each edit of the column of commit 16b852e (the tt run of `signoff sim signoff/adc8.toml offset --corner tt` at that commit, traced with `--samples 1,2,3,4,5,6,7,8`). Eight samples give the sigma to about 25%, so only large changes count.
+
+| Edit | Slice 1 nominal, mean, sigma | Slice 8 | Slice 15 |
+|---|---|---|---|
+| none | 0.153, 0.214, 0.272 | 0.295, 0.395, 0.313 | 0.141, 0.288, 0.595 |
+| remove:all | 0.119, 0.068, 0.237 | 0.112, 0.154, 0.126 | 0.126, 0.056, 0.416 |
+| remove:comparator | 0.078, 0.056, 0.247 | 0.230, 0.387, 0.244 | 0.109, 0.117, 0.538 |
+| remove:slice | 0.205, 0.230, 0.268 | 0.164, 0.293, 0.324 | 0.292, 0.396, 0.665 |
+| remove:comparator+remove:slice | 0.109, 0.070, 0.241 | 0.119, 0.290, 0.287 | 0.234, 0.228, 0.955 |
+| remove:controls | 0.246, 0.274, 0.282 | 0.191, 0.201, 0.155 | 0.190, 0.269, 0.270 |
+| remove:string | 0.154, 0.198, 0.275 | 0.295, 0.298, 0.155 | 0.111, 0.176, 0.262 |
+| remove:string/controls | 0.174, 0.201, 0.279 | 0.295, 0.296, 0.166 | 0.109, 0.175, 0.265 |
+| remove:bias | 0.179, 0.162, 0.238 | 0.294, 0.434, 0.234 | 0.146, 0.243, 0.349 |
+| remove:string/controls+remove:bias | 0.179, 0.160, 0.245 | 0.290, 0.350, 0.119 | 0.109, 0.159, 0.233 |
+| even:comparator | 0.047, 0.086, 0.287 | 0.195, 0.274, 0.350 | 0.052, 0.178, 0.605 |
+| remove:string/controls+even:comparator | 0.047, 0.083, 0.289 | 0.194, 0.194, 0.168 | -0.037, 0.069, 0.238 |
+
+Neither the comparator's capacitors nor the slice's carry the spread on their own, but the 120 capacitors between the string's lines and the control lines do. Of those, RST couples 8.9 fF to the mirror tap TM in every slice, where RSTB couples 0.15 fF, because TM ran beside RST along the whole band above the array. RST falls while S1 is opening, so the tap is pushed down just as the top plate and the replica are cut off from it. The two nodes follow the tap through S1 and its copy, whose resistances differ from sample to sample, and they part by the kick times the mismatch of the two time constants. Slice 15 resets at 0.375 V through S1's 0.42/0.15 um NMOS alone, which is turning off on that same edge, so its spread is the largest; slice 1 resets mostly through the PMOS, which opens on RSTB's later edge, when the kick is over, and its spread does not change. The bias lines add a smaller part. VBN coupled 41 fF to EQ1B and VBP 31 and 22 fF to FB2 and FB1 over the column, and each edge moves every tail and bleed of the column for about the bias line's recovery time. Evening the comparator's own capacitors lowers the nominal offsets by about 0.1 mV, with no single pair of nets standing out; the mean that stays is under half the spread and is left.
+
+Both couplings were removed in the layout (Layout, above): TM now sits between a VSS shield and the VDD rail, and the bias tracks and stripes between the supplies. With `signoff sim signoff/adc8.toml offset --corner tt` on the working tree of commit a365605, the extracted column gives:
+
+| Figure at tt, extracted column | Slice 1 (offset_first) | Slice 8 (offset) | Slice 15 (offset_last) |
+|---|---|---|---|
+| sigma, commit 16b852e | 0.269 mV | 0.327 mV | 0.472 mV |
+| sigma, commit a365605 | 0.210 mV | 0.211 mV | 0.179 mV |
+| mean, commit a365605 | 0.20 mV | 0.22 mV | 0.09 mV |
+| mean + 3 sigma, commit 16b852e | 0.972 mV | 1.332 mV | 1.584 mV, missed |
+| mean + 3 sigma, commit a365605 (target 1.2 mV, limit 1.5 mV) | 0.830 mV | 0.856 mV | 0.632 mV |
+| sigma on the schematic at the same timing | 0.259 mV | 0.267 mV | 0.280 mV |
+
+All three rows now meet the 1.2 mV target at tt, and the extracted sigmas lie under the schematic's. On the extracted column the latch's share at VIN has a sigma of 0.10 to 0.14 mV and the preamp null 0.12 to 0.18 mV, where the schematic has 0.18 to 0.25 mV and 0.07 to 0.14 mV, although the gain from VIN to the stage-2 output is about 21 against 44. So the extracted latch resolves a smaller input than the schematic's; why is not traced. offset_sigma_error_pct reads 18.2% (0.211 mV measured against the engine's 0.258 mV) and pair_offset_sigma_error_pct 5.1% (1.056 against 1.005 mV).
+
+The nominal offsets that are left were traced on the column of commit a365605 (`python3 benches/parasitic_trace.py` on the tt run above with `--samples 1,2`; only the nominal points count here). The run with the single groups was stopped after its nominal points, which were read from its folders.
+
+| Edit | Slice 1 | Slice 8 | Slice 15 |
+|---|---|---|---|
+| none | 0.138 mV | 0.279 mV | 0.109 mV |
+| even:comparator | 0.016 mV | 0.172 mV | -0.042 mV |
+| even:o2 | 0.029 mV | 0.155 mV | -0.061 mV |
+| even:o2/ground | -0.045 mV | 0.117 mV | -0.096 mV |
+| even:o2/bleed2 | 0.167 mV | 0.300 mV | 0.109 mV |
+| even:o2/tail2 | 0.195 mV | 0.320 mV | 0.140 mV |
+| even:g2 | 0.109 mV | 0.228 mV | 0.047 mV |
+| even:o1 | 0.125 mV | 0.264 mV | 0.078 mV |
+| even:g1, even:latch, even:bleed1, even:bleed2 | 0.13 to 0.20 mV | 0.28 to 0.33 mV | 0.11 to 0.17 mV |
+
+The systematic part sits on the stage-2 outputs' capacitance to ground. In the extracted comparator (`signoff extract signoff/adc8.toml comparator`) O2P has 8.83 fF to VSS and O2M 6.89 fF, while their totals agree within 0.4 fF, because O2M couples more to the bleed and tail nodes instead. Evening those six capacitors moves every nominal offset by about 0.18 mV. It was not removed: lengthening O2M's metal4 stub by 10 um added only 0.3 fF to VSS, and the 1.9 fF needs a plate of its own over a quiet VSS area, which has not been drawn. The same asymmetry likely adds to slice 12's first-step offset at ss_cold, which the tracing script cannot edit, because signoff extracts those slices inside the bench.
 
 ## Extracted column at commit a22fa03
 
@@ -420,17 +507,16 @@ Only slice 15's sigma moves, by 9%, and its row misses without the fault, so no 
 - The engine's latch constant was 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py`, because it evaluated both pairs at half the supply. It now works at the inverters' trip point and agrees with the extracted latch within 4% at every corner (the string notes, Predictions against ngspice). At ss_cold the constant is 48 ns, about a sixth of the strobe.
 - The engine now gives each slice its own S1 term: only a device whose channel is inverted at the slice's mirror tap injects a mismatched charge (ristep/sizing/engine.py, with a logistic share of the channel charge around threshold). At tt that is 0.170 mV for slice 15, whose reset PMOS is off at 0.375 V, and 0.256 mV for slice 8, against 0.140 and 0.221 mV on the schematic's Monte Carlo. For slice 1 the engine's 0.249 mV is still 48% over the schematic's 0.168 mV: its S1 term puts half of each channel's charge on the top plate, while with 2 ns edges most of it returns to the tap. The bound that counts both devices of the wide gate stays the figure that the engine sizes for.
 - The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
-- At ss_cold the eighth segment reads 0.16 to 0.20 mV more than the bottom segment in every slice on the extracted column (1 mV before the sequence was split again), because the preamp still lags the references that settle with the string's slowest constant. It is a linearity term of about 0.04 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
-- Slice 12's first-step offset at ss_cold is 0.834 mV on the extracted slice with the latch's flip (0.737 mV at the preamp's null), 0.53 mV over the 0.3 mV target, and slice 4's is 0.182 mV. It moves the segment boundary T12 by about 0.18 LSB. The bench now runs both slices extracted, which closes the former listed miss. Longer or split equalising in step 1 did not bring slice 12 under the target (Conversion sequence, Step 1); the carry codes away from mid-scale come with `todo:bench:major_carry`.
-- The goal offset_worst_slice_mv reads 2.25 mV against 1.5 mV: slice 12's first step at ss_cold (0.834 mV) with three times slice 15's Monte Carlo sigma (0.472 mV). It stays in signoff/pending as unmet.
-- Slice 15 misses its own row, offset_last, at 1.584 mV (sigma 0.472 mV) at tt. The row exists since the specification was locked again, so the miss is now a pending row rather than a listed miss.
+- At ss_cold the eighth segment reads 0.14 to 0.17 mV more than the bottom segment in every slice on the extracted column of commit a365605 (1 mV before the sequence was split again), because the preamp still lags the references that settle with the string's slowest constant. It is a linearity term of about 0.04 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
+- Slice 12's first-step offset at ss_cold is 0.868 mV on the extracted slice with the latch's flip (0.727 mV at the preamp's null), 0.57 mV over the 0.3 mV target, and slice 4's is 0.274 mV (commit a365605). It moves the segment boundary T12 by about 0.19 LSB. Longer or split equalising in step 1 did not bring slice 12 under the target (Conversion sequence, Step 1); the carry codes away from mid-scale come with `todo:bench:major_carry`.
+- The goal offset_worst_slice_mv reads 1.501 mV against 1.5 mV: slice 12's first step at ss_cold (0.868 mV) with three times slice 8's Monte Carlo sigma (0.211 mV). It stays in signoff/pending as unmet. Bringing it to our 1.2 mV target needs the first step at about 0.57 mV.
 - The stage-1 gates' common mode at S1's opening depended on the previous conversion by up to 0.55 V at ss_cold in the former acquisition bench, whose start kicked the gate by up to 0.65 V, a state no conversion reaches. Started from a real previous conversion, with eight cycles of equalising and the 1.5 um feedback NMOS, it differs by at most 2 mV between the two runs (`make memory` at commit 52e91ca).
 - The acquisition bench's figure has no hand calculation or second simulation beside it yet; only its arithmetic is checked by hand (tests/test_acquisition.py).
 - The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
-- The Monte Carlo mean on the extracted column is 0.351 mV for slice 8, and the nominal offsets at tt are 0.08 to 0.29 mV, where the schematic has none. What is left of the comparator's parasitic asymmetry has not been traced to a net.
-- The Monte Carlo sigma on the extracted column is 1.5 to 3.4 times the schematic's, most of all in slice 15 (0.472 against 0.140 mV). In the diagnostic runs of commit 0efa8df, three samples of slice 15 spread from -0.33 to 0.60 mV with all parasitics, but by less than 0.15 mV with only the comparator's own, with only the top plates', or with none, so the spread comes from the comparator's and the slice's parasitics together. Its mechanism is not found yet.
+- The Monte Carlo mean on the extracted column is 0.20, 0.22 and 0.09 mV for slices 1, 8 and 15, and the nominal offsets at tt are 0.08 to 0.28 mV, where the schematic has none. Evening the comparator's own capacitors with their mirror images took about 0.1 mV off the nominal offsets at commit 16b852e (Tracing the extracted offset); what is left has not been traced to one net.
+- The Monte Carlo sigma on the extracted column was 1.5 to 3.4 times the schematic's, most of all in slice 15. It came from RST's kick on the mirror tap while S1 opened and from the control lines' kicks on the bias lines; with both shielded it is 0.18 to 0.21 mV, under the schematic's 0.26 to 0.28 mV at the same timing (Tracing the extracted offset).
 - The stage gains at strobe 2 on the extracted column are about 8.0 and 7.7 at tt and 7.8 and 7.7 at ss_cold, against 9.8 and 9.3 on the schematic at commit b8326eb. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. The present timing trades that against the references' settling at ss_cold (Conversion sequence, Step 2).
-- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.258 mV at tt) is 27% under the extracted Monte Carlo (0.327 mV). Over its full search it prefers a 4 um unit with Cv = 400 fF, which on the extracted column is worse for slice 15 (Conversion sequence, The engine's choice).
-- A slice row is 79.42 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.34 mm2 against the stretch row's 0.15 mm2.
-- At ss_cold, outside CI, the 40-sample Monte Carlo gives slices 1, 8 and 15 2.63, 2.86 and 3.18 mV at mean + 3 sigma, over the 1.5 mV limit, with sigmas of 0.80 to 1.00 mV (Extracted column). The latch's share at VIN grows as the gain from VIN to the stage-2 output falls, and the present timing lowers that gain at ss_cold.
+- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.258 mV at tt) is 22% over the extracted Monte Carlo (0.211 mV at commit a365605). Over its full search it prefers a 4 um unit with Cv = 400 fF, which on the extracted column is worse for slice 15 (Conversion sequence, The engine's choice).
+- A slice row is 79.88 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.35 mm2 against the stretch row's 0.15 mm2.
+- At ss_cold, outside CI, the 40-sample Monte Carlo gives slices 1, 8 and 15 3.29, 2.31 and 2.21 mV at mean + 3 sigma at commit a365605, over the 1.5 mV limit, with the latch's share at VIN carrying sigmas of 0.60 to 0.89 mV (Extracted column). A low-threshold input pair in the latch made it worse. The engine's ss_cold sigma (0.235 mV for slice 8) does not follow it.
