@@ -15,7 +15,6 @@ import numpy as np
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches" / "offset.py"
 SLICES = (1, 8, 15)
-NOMINAL = "tt"
 
 # net groups inside a slice, by the name under its prefix xkNN_
 SLICE_GROUPS = {
@@ -228,11 +227,26 @@ def edited(text: str, edits: list, where="netlist") -> tuple:
     return "\n".join(out) + "\n", counts
 
 
-def run_bench(folder: Path, header: Path, netlist: Path, seed) -> dict:
+def conditions(header: Path) -> tuple:
+    """Supply and temperature of a signoff run, from its header."""
+    try:
+        text = header.read_text()
+    except OSError as error:
+        raise TraceError(f"{header}: unreadable ({error})") from None
+    vdd = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", text)
+    temp = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", text)
+    try:
+        return float(vdd[-1]), float(temp[-1])
+    except (IndexError, ValueError):
+        raise TraceError(f"{header}: no .param vdd and .temp line with a number") from None
+
+
+def run_bench(folder: Path, header: Path, netlist: Path, seed, corner: str = "tt") -> dict:
     """One offset bench run in its own folder; the per-slice residuals and the latch's share."""
     folder.mkdir(parents=True, exist_ok=True)
+    vdd, temp = conditions(header)
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
-               SIGNOFF_CORNER=NOMINAL, SIGNOFF_PROCESS=NOMINAL, SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8",
+               SIGNOFF_CORNER=corner, SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_VDD=f"{vdd:g}",
                SIGNOFF_SEED="none" if seed is None else str(seed))
     result = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=env, capture_output=True, text=True)
     (folder / "bench.txt").write_text(result.stdout + result.stderr)
@@ -271,16 +285,18 @@ def table(results: dict) -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="a signoff offset run at tt (holding tt and tt_sample_N)")
+    parser.add_argument("run", type=Path, help="a signoff offset run (holding CORNER and CORNER_sample_N)")
     parser.add_argument("edits", nargs="*", help="remove|even|keep:GROUP[/GROUP][@K,K], several joined by +")
     parser.add_argument("--samples", default="1,2,3,4,5,6", help="the run's sample numbers")
+    parser.add_argument("--corner", default="tt", help="the run's corner")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "trace")
     args = parser.parse_args(argv)
     try:
         samples = [int(n) for n in args.samples.split(",")]
         cases = {"none": []} | {spec: [parse_edit(part) for part in spec.split("+")] for spec in args.edits}
-        runs = {NOMINAL: None} | {f"{NOMINAL}_sample_{n}": n for n in samples}
+        nominal = args.corner
+        runs = {nominal: None} | {f"{nominal}_sample_{n}": n for n in samples}
         sources = {}
         for name in runs:
             header, netlist = args.run / name / "header.spice", args.run / name / "cells.spice"
@@ -299,11 +315,11 @@ def main(argv=None) -> int:
                 (folder / "cells.spice").write_text(out)
                 jobs.append((spec, name, folder, header, seed))
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = {(spec, name): pool.submit(run_bench, folder, header, folder / "cells.spice", seed)
+            futures = {(spec, name): pool.submit(run_bench, folder, header, folder / "cells.spice", seed, nominal)
                        for spec, name, folder, header, seed in jobs}
         found = {key: future.result() for key, future in futures.items()}
         results = {spec: {"changed": changed[spec],
-                          "slices": summary(found[spec, NOMINAL], [found[spec, name] for name in runs if name != NOMINAL])}
+                          "slices": summary(found[spec, nominal], [found[spec, name] for name in runs if name != nominal])}
                    for spec in cases}
     except TraceError as error:
         print(f"trace: {error}", file=sys.stderr)

@@ -8,7 +8,7 @@ set p [ristep::params {pair1_w 8 pair1_l 4 pair2_w 4 pair2_l 2 load_w 1 load_l 4
     coupling1_ff 800 coupling2_ff 100 feedback_nfet nfet_01v8_lvt feedback_w 0.42 feedback_l 0.15
     feedback1_pfet pfet_01v8 feedback1_pw 0.42 feedback1_pl 0.5 feedback2_pfet pfet_01v8
     feedback2_pw 0.42 feedback2_pl 0.5 latch_w 4 latch_l 2 bypass_ff 4000 gate_load_ff 100.516
-    coupling1_side 19.87 coupling2_side 6.924 logic_l 0.5 out build/gds}]
+    coupling1_side 19.87 coupling2_side 6.924 load2_ff 60 load2_side 5.333 logic_l 0.5 out build/gds}]
 set pair1_length [dict get $p pair1_l]
 set height 39.0
 
@@ -254,6 +254,29 @@ foreach {x y0 net} [list $rise_o2p $o2_low INP $rise_o2m $o2_high INM $rise_stro
     }
     ristep::preamp_via via2 $x $y1
     ristep::preamp_hbar m2 [expr {$x - 0.16}] [expr {$latch_x0 + 0.3}] $y1 0.32
+}
+
+# Stage-2 output loads above the latch, O2P's MiM under O2M's, each reached by its own riser
+# on metal3 and metal4 from the left, with its bottom-plate strip on metal4 to the VSS stripe.
+# capm.11 keeps both 1.34 um clear of the latch and of the risers.
+set load_side [expr {round([dict get $p load2_side] * 100.0) / 100.0}]
+set load_half [expr {$load_side / 2.0}]
+set load_cx [ristep::preamp_grid [expr {$latch_x0 + 1.5 + $load_half + 0.93}]]
+set load_p_cy [ristep::preamp_grid [expr {$latch_y0 + $latch_h + 1.6 + $load_half + 0.2}]]
+set load_m_cy [ristep::preamp_grid [expr {$load_p_cy + $load_side + 1.8}]]
+if {$load_m_cy + $load_half + 0.2 > $height - 0.3} {
+    error "stage-2 loads of [format %.2f $load_side] um reach past the row's top edge"
+}
+foreach net {O2P O2M} x [list $rise_o2p $rise_o2m] cy [list $load_p_cy $load_m_cy] {
+    set mim [ristep::preamp_mim load_[string tolower $net] $load_side $load_cx $cy 0]
+    set y1 [latch_pin_y [expr {$net eq "O2P" ? "INP" : "INM"}]]
+    ristep::preamp_vbar m3 $x $y1 $cy 0.4
+    ristep::preamp_via via3 $x $cy
+    lassign [dict get $mim plate] px1 py1 px2 py2
+    ristep::preamp_hbar m4 [expr {$x - 0.25}] [expr {$px1 + 1.0}] $cy 0.5
+    lassign [dict get $mim strip] sx1 sy1 sx2 sy2
+    ristep::preamp_hbar m4 [expr {($sx1 + $sx2) / 2.0}] [expr {[stripe_x VSS] + 0.25}] $cy 0.5
+    ristep::preamp_via via3 [stripe_x VSS] $cy
 }
 
 # INP onto the left plate, INM under it on metal2 to the right plate

@@ -86,6 +86,7 @@ def comparator(sizes: dict, mim: dict) -> str:
     c = sizes["comparator"]
     side1 = mim_side_um(c["coupling1_ff"], *mim)
     side2 = mim_side_um(c["coupling2_ff"], *mim)
+    load2 = mim_side_um(c["load2_ff"], *mim)
     lines = [f".subckt comparator {' '.join(COMPARATOR_PORTS)}", "* coupling into stage 1 and stage 2, top plate on the gate side",
              f"XCV1P G1P INP {MIM} W={side1:.4g} L={side1:.4g} MF=1",
              f"XCV1M G1M INM {MIM} W={side1:.4g} L={side1:.4g} MF=1"]
@@ -93,6 +94,9 @@ def comparator(sizes: dict, mim: dict) -> str:
     lines += [f"XCV2P G2P O1P {MIM} W={side2:.4g} L={side2:.4g} MF=1",
               f"XCV2M G2M O1M {MIM} W={side2:.4g} L={side2:.4g} MF=1"]
     lines += stage("s2", "G2P", "G2M", "O2P", "O2M", c["tail2_units"], c["pair2_w"], c["pair2_l"], c["bleed2_units"], c)
+    lines += ["* stage-2 outputs loaded against the latch's kick",
+              f"XCL2P O2P VSS {MIM} W={load2:.4g} L={load2:.4g} MF=1",
+              f"XCL2M O2M VSS {MIM} W={load2:.4g} L={load2:.4g} MF=1"]
     lines.append("XL O2P O2M STROBE OUT OUTB VDD VSS latch")
     lines.append(".ends comparator")
     return "\n".join(lines)

@@ -9,7 +9,7 @@ from ristep import netlist
 SIZES = {
     "comparator": {"pair1_w": 8, "pair1_l": 2, "pair2_w": 4, "pair2_l": 2, "load_w": 1, "load_l": 4, "tail_w": 1,
                    "tail_l": 4, "tail1_units": 2, "tail2_units": 1, "bleed1_units": 9, "bleed2_units": 4,
-                   "bleed_ref_units": 10, "bleed_w": 1, "bleed_l": 4, "coupling1_ff": 400, "coupling2_ff": 100,
+                   "bleed_ref_units": 10, "bleed_w": 1, "bleed_l": 4, "coupling1_ff": 400, "coupling2_ff": 100, "load2_ff": 60,
                    "feedback_nfet": "nfet_01v8_lvt", "feedback_w": 0.42, "feedback_l": 0.15,
                    "feedback1_pfet": "pfet_01v8_hvt", "feedback1_pw": 0.42, "feedback1_pl": 0.65,
                    "feedback2_pfet": "pfet_01v8", "feedback2_pw": 0.42, "feedback2_pl": 0.5,

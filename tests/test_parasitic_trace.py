@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import parasitic_trace as trace  # noqa: E402
 
 COLUMN = ROOT / "tests" / "cases" / "netlists" / "trace_column.spice"
+HEADER = ROOT / "tests" / "cases" / "netlists" / "trace_header.spice"
 
 
 def capacitors(text):
@@ -163,7 +164,7 @@ def test_a_failing_bench_fails(tmp_path, monkeypatch):
     bench.write_text("import sys\nprint('offset: broken', file=sys.stderr)\nsys.exit(1)\n")
     monkeypatch.setattr(trace, "BENCH", bench)
     with pytest.raises(trace.TraceError, match="failed"):
-        trace.run_bench(tmp_path / "run", COLUMN, COLUMN, None)
+        trace.run_bench(tmp_path / "run", HEADER, COLUMN, None)
 
 
 def test_a_bench_without_its_report_fails(tmp_path, monkeypatch):
@@ -171,7 +172,7 @@ def test_a_bench_without_its_report_fails(tmp_path, monkeypatch):
     bench.write_text("print('residual_mv = 0')\n")
     monkeypatch.setattr(trace, "BENCH", bench)
     with pytest.raises(trace.TraceError, match="no readable offset.json"):
-        trace.run_bench(tmp_path / "run", COLUMN, COLUMN, 3)
+        trace.run_bench(tmp_path / "run", HEADER, COLUMN, 3)
 
 
 def test_a_bench_report_is_read(tmp_path, monkeypatch):
@@ -180,9 +181,11 @@ def test_a_bench_report_is_read(tmp_path, monkeypatch):
     bench.write_text("import json, os, pathlib\n"
                      "pathlib.Path(os.environ['SIGNOFF_DIR'], 'offset.json').write_text("
                      f"json.dumps({json.dumps(report)!r} and json.loads({json.dumps(report)!r})))\n"
-                     "assert os.environ['SIGNOFF_SEED'] == '3'\n")
+                     "assert os.environ['SIGNOFF_SEED'] == '3'\n"
+                     "assert os.environ['SIGNOFF_CORNER'] == 'ss_cold'\n"
+                     "assert os.environ['SIGNOFF_VDD'] == '1.62' and os.environ['SIGNOFF_TEMP'] == '-40'\n")
     monkeypatch.setattr(trace, "BENCH", bench)
-    found = trace.run_bench(tmp_path / "run", COLUMN, COLUMN, 3)
+    found = trace.run_bench(tmp_path / "run", HEADER, COLUMN, 3, "ss_cold")
     assert found[15]["residual_v"] == pytest.approx(1.5e-3)
 
 
@@ -215,3 +218,21 @@ def test_a_garbled_transistor_fails():
     text = COLUMN.read_text().replace(".ends", "X9 xk08_xc_o1m ad=1\n.ends")
     with pytest.raises(trace.TraceError, match="four nets and a model"):
         trace.edited(text, [trace.parse_edit("junctions:all")])
+
+
+# run conditions
+def test_conditions_from_the_header():
+    assert trace.conditions(HEADER) == (1.62, -40.0)
+
+
+@pytest.mark.parametrize("text", ["* no conditions\n.temp 27\n", ".param vdd=high\n.temp 27\n", ".param vdd=1.8\n"])
+def test_a_header_without_conditions_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(trace.TraceError, match="no .param vdd and .temp"):
+        trace.conditions(header)
+
+
+def test_a_missing_header_fails(tmp_path):
+    with pytest.raises(trace.TraceError, match="unreadable"):
+        trace.conditions(tmp_path / "none.spice")

@@ -148,7 +148,7 @@ def cell_params(cell: str, sizes: dict, process: Path) -> dict:
             values["bypass_side"] = round(netlist.mim_side_um(c["bypass_ff"], *mim), 3)
             return values
         values = dict(c)
-        for key in ("coupling1", "coupling2"):
+        for key in ("coupling1", "coupling2", "load2"):
             values[f"{key}_side"] = round(netlist.mim_side_um(c[f"{key}_ff"], *mim), 3)
         values["logic_l"] = netlist.LOGIC_L
         return values

@@ -43,7 +43,7 @@ SCHEMA = {
     "comparator": {
         "stage1_tail": "A", "stage2_tail": "A", "load_w": "m", "load_l": "m", "bias_unit": "A",
         "tail_w": "m", "tail_l": "m", "bleed_unit": "A", "bleed_w": "m", "bleed_l": "m",
-        "pair2_w": "m", "pair2_l": "m", "coupling2": "F", "gate_wiring": "F",
+        "pair2_w": "m", "pair2_l": "m", "coupling2": "F", "load2": "F", "gate_wiring": "F",
         "feedback_nfet": TEXT, "feedback_w": "m", "feedback_l": "m",
         "feedback1_pfet": TEXT, "feedback1_pw": "m", "feedback1_pl": "m",
         "feedback2_pfet": TEXT, "feedback2_pw": "m", "feedback2_pl": "m", "latch_load": "F", "latch_wiring": "F",

@@ -591,7 +591,7 @@ def comparator_area(design: dict) -> float:
     bits = design["converter"]["lsb_bits"]
     side = math.isqrt(2 ** bits) + 2
     mim_density = 2e-3
-    capacitors = 2 * (comp["coupling1"] + comp["coupling2"]) / mim_density
+    capacitors = 2 * (comp["coupling1"] + comp["coupling2"] + comp["load2"]) / mim_density
     pairs = 2 * (comp["pair1_w"] * comp["pair1_l"] + comp["pair2_w"] * comp["pair2_l"]
                  + 2 * comp["latch_w"] * comp["latch_l"])
     return side ** 2 * array["pitch_x"] * array["pitch_y"] + capacitors + pairs
@@ -1025,6 +1025,7 @@ def cell_parameters(design: dict, string: dict, typical: dict) -> dict:
             "bleed_ref_units": round(comp["bias_unit"] / comp["bleed_unit"]),
             "bleed_w": comp["bleed_w"] * um, "bleed_l": comp["bleed_l"] * um,
             "coupling1_ff": comp["coupling1"] * 1e15, "coupling2_ff": comp["coupling2"] * 1e15,
+            "load2_ff": comp["load2"] * 1e15,
             "feedback_nfet": comp["feedback_nfet"],
             "feedback_w": comp["feedback_w"] * um, "feedback_l": comp["feedback_l"] * um,
             "feedback1_pfet": comp["feedback1_pfet"],

@@ -17,6 +17,7 @@ A preamp stage is an NMOS pair with diode-connected NMOS loads to VDD and PMOS b
 | feedback switches, both stages | low-threshold NMOS 1/0.15, regular PMOS 0.42/0.5 | transmission gates |
 | equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs; on for the first eight cycles of the acquisition, the first two cycles of step 1 and the first three and a half (stage 1) or five (stage 2) of step 2 |
 | bleed diversion | transmission gate 1/0.15 and 2/0.15 to the output, NMOS 0.42/0.15 to VSS | per side and stage |
+| stage-2 output loads | 60 fF each | MiM from each stage-2 output to VSS, against the latch's kick at the strobe |
 | latch pairs | 4/2 | input, cross-coupled NMOS and PMOS |
 | latch tail, precharge, buffers and holding latch | L = 0.5 | at 0.15 um they leaked about 240 nA a comparator at ff_hot |
 | bias | one tail unit as the diode, ten bleed units as the reference, 4 pF MiM on each line | at the column end |
@@ -160,7 +161,7 @@ The engine's choice is better for slices 1 and 8 and in the eighth segment, and 
 
 ![comparator](pictures/comparator.png)
 
-The comparator is one row, 39 um tall (cells/comparator.tcl, with the stages drawn by cells/preamp.tcl). From left to right it holds stage 1, its bias block, stage 2, its bias block, the latch and a channel of thirteen metal3 stripes that carry VSS, VBN, VBP, VDD, FB1, FB1B, EQ1, EQ1B, FB2, FB2B, EQ2, EQ2B and STROBE over the full height, so that slices stacked in a column share them by abutment. The control and bias lines reach the devices along a bundle of metal2 tracks at the bottom, under a VSS rail with a substrate tie, and no switching line passes the coupling capacitors. In the bundle VBN and VBP lie between the VSS rail and the VDD track, and in the channel between the VSS and VDD stripes, so that no control line runs beside a bias line. Before, VBN ran beside EQ1B and VBP beside FB2 in the bundle and beside FB1 in the channel, and over the test column they coupled 41, 31 and 22 fF to those lines (Tracing the extracted offset, below).
+The comparator is one row, 39 um tall (cells/comparator.tcl, with the stages drawn by cells/preamp.tcl). From left to right it holds stage 1, its bias block, stage 2, its bias block, the latch and a channel of thirteen metal3 stripes that carry VSS, VBN, VBP, VDD, FB1, FB1B, EQ1, EQ1B, FB2, FB2B, EQ2, EQ2B and STROBE over the full height, so that slices stacked in a column share them by abutment. The control and bias lines reach the devices along a bundle of metal2 tracks at the bottom, under a VSS rail with a substrate tie, and no switching line passes the coupling capacitors. Above the latch sit the two 60 fF MiMs that load the stage-2 outputs, O2P's under O2M's, each reached from the left by its output's riser on metal3 and metal4 and tied on metal4 to the VSS stripe. In the bundle VBN and VBP lie between the VSS rail and the VDD track, and in the channel between the VSS and VDD stripes, so that no control line runs beside a bias line. Before, VBN ran beside EQ1B and VBP beside FB2 in the bundle and beside FB1 in the channel, and over the test column they coupled 41, 31 and 22 fF to those lines (Tracing the extracted offset, below).
 
 Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, six tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The tracks carry, in order, the left bleed node, both outputs, the right bleed node, a VSS shield and the gates. The shield spans both gate drops and lands on the dummies' substrate ties, so each gate has the same neighbour over both halves. Without it the right bleed track ran beside the right gate alone, and G1M coupled 1.40 fF to its bleed node where G1P coupled 0.11 fF (0.69 and 0.10 fF in stage 2). With it G1M couples 0.26 fF to both bleed nodes together and G1P 0.14 fF, and in stage 2 the two gates couple 0.11 and 0.19 fF (`signoff extract signoff/adc8.toml comparator` at commit 196a014). The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. Both stages' outputs run on as twisted pairs that swap tracks twice, so that each net spends the same length beside the control lines, and the input and control wiring couples equally onto both halves (Extracted column, below). The two runs of a pair are 2 um apart, which brought their mutual capacitance from 12.9 to 8.2 fF (O1) and from 7.2 to 5.1 fF (O2). Stage 1's bias block has a VDD stripe on metal3 above its tail row, on the line of the tail vertical, between the right coupling capacitor and the bleed verticals, which had coupled 0.34 fF to INM's plate and 0.02 fF to INP's. With the stripe INM's plate couples 0.004 fF to the bleed nodes and INP's 0.06 fF. The generator stops with an error when a stage's capacitors would reach past the row's top edge. The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
 
