@@ -205,27 +205,42 @@ Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20
 
 ## Extracted column
 
-From `signoff sim signoff/adc8.toml offset --samples 0` (every corner) and `signoff sim signoff/adc8.toml offset --corner tt` (the Monte Carlo) on the working tree of commit a365605, on the test column extracted by signoff's pex with wiring capacitance. offset_corners and the three Monte Carlo rows pass.
+From `signoff sim signoff/adc8.toml offset --samples 0` (every corner) and the Monte Carlo runs `signoff sim signoff/adc8.toml offset --corner tt` and `--corner ss_cold`, each with its own `--out`, on the working tree of commit dfab9b7, on the test column extracted by signoff's pex with wiring capacitance. That commit loads each stage-2 output with 60 fF. Several runs shared the machine, so their wall times are not given here; doc/ci_time.md has CI's. offset_corners and the three Monte Carlo rows pass, and the same rows pass at ss_cold as well.
 
 | Figure | tt | ss_cold | ff_hot | ff_low |
 |---|---|---|---|---|
-| residual offset, slice 1, bottom, eighth and top segment | 0.117, 0.138, 0.132 mV | 0.111, 0.248, 0.122 mV | 0.193, 0.198, 0.198 mV | 0.109, 0.178, 0.166 mV |
-| residual offset, slice 8 | 0.270, 0.279, 0.267 mV | 0.225, 0.383, 0.237 mV | 0.362, 0.327, 0.181 mV | 0.309, 0.310, 0.311 mV |
-| residual offset, slice 15 | 0.078, 0.109, 0.078 mV | 0.047, 0.220, 0.078 mV | 0.109, 0.141, 0.078 mV | 0.076, 0.109, 0.079 mV |
-| eighth segment over the others, largest of the three slices | 0.03 mV | 0.17 mV (slice 15) | 0.06 mV | 0.07 mV |
-| first-step offset from the tap, slices 4 and 12 | | 0.274, 0.868 mV (both right), latch 0.156, 0.140 mV | | |
-| residual_mv, the worst of the run (offset_corners) | 0.279 mV (slice 8) | 0.868 mV (slice 12, first step) | 0.362 mV (slice 8) | 0.311 mV (slice 8) |
-| stage gains A1, A2 at the null, slice 8, bottom segment | 7.62, 7.40 | 7.55, 7.46 | 7.49, 7.22 | 7.43, 7.11 |
-| gain from VIN to the stage-2 output at strobe 2, slice 8 | 20.9 | 22.4 | 17.5 | 17.7 |
-| latch's share at VIN, slice 8, bottom segment | 0.116 mV | 0.106 mV | 0.162 mV | 0.130 mV |
-| comparator supply current in step 2 | 402 nA | | 409 nA | 403 nA |
-| transients, wall time on one core | 21, 157 s | 40, 489 s | 21, 180 s | 21, 165 s |
+| residual offset, slice 1, bottom, eighth and top segment | 0.121, 0.144, 0.162 mV | 0.113, 0.352, 0.127 mV | 0.165, 0.200, 0.199 mV | 0.109, 0.180, 0.169 mV |
+| residual offset, slice 8 | 0.252, 0.284, 0.270 mV | 0.226, 0.478, 0.241 mV | 0.345, 0.326, 0.141 mV | 0.310, 0.311, 0.314 mV |
+| residual offset, slice 15 | 0.078, 0.109, 0.047 mV | 0.047, 0.317, 0.078 mV | 0.109, 0.109, 0.078 mV | 0.076, 0.109, 0.110 mV |
+| eighth segment over the others, largest of the three slices | 0.03 mV | 0.27 mV (slice 15) | 0.04 mV | 0.07 mV |
+| first-step offset from the tap, slices 4 and 12 | | 0.346, 1.006 mV (both right), latch 0.229, 0.213 mV | | |
+| residual_mv, the worst of the run (offset_corners) | 0.284 mV (slice 8) | 1.006 mV (slice 12, first step) | 0.345 mV (slice 8) | 0.314 mV (slice 8) |
+| stage gains A1, A2 at the null, slice 8, bottom segment | 7.61, 6.59 | 7.51, 6.94 | 7.50, 6.38 | 7.44, 6.22 |
+| gain from VIN to the stage-2 output at strobe 2, slice 8 | 18.6 | 20.6 | 16.1 | 15.4 |
+| latch's share at VIN, slice 8, bottom segment | 0.100 mV | 0.107 mV | 0.139 mV | 0.135 mV |
+| comparator supply current in step 2 | 403 nA | | 410 nA | 404 nA |
+| transients | 21 | 41 | 21 | 21 |
 
-The Monte Carlo figures at tt are in Tracing the extracted offset, below: 0.830, 0.856 and 0.632 mV at mean + 3 sigma for slices 1, 8 and 15. The goal offset_worst_slice_mv reads 0.868 + 3 x 0.211 = 1.501 mV against 1.5 mV, so it misses by 1 uV, and against our 1.2 mV target by 0.3 mV. Its nominal part is slice 12's first step at ss_cold, which is now the largest single term. At ss_cold the eighth segment reads 0.14 to 0.17 mV more than the bottom segment.
+| Monte Carlo, 40 samples | Slice 1 (offset_first) | Slice 8 (offset) | Slice 15 (offset_last) |
+|---|---|---|---|
+| sigma at tt | 0.190 mV | 0.227 mV | 0.177 mV |
+| mean at tt | 0.18 mV | 0.31 mV | 0.10 mV |
+| mean + 3 sigma at tt (target 1.2 mV, limit 1.5 mV) | 0.751 mV | 0.994 mV | 0.635 mV |
+| sigma at ss_cold | 0.224 mV | 0.290 mV | 0.277 mV |
+| mean at ss_cold | 0.38 mV | 0.54 mV | 0.27 mV |
+| mean + 3 sigma at ss_cold | 1.049 mV | 1.410 mV | 1.098 mV |
+| latch's share at VIN, sigma at ss_cold | 0.133 mV | 0.160 mV | 0.163 mV |
+| mean + 3 sigma at ss_cold without the loads (commit a365605) | 3.29 mV | 2.31 mV | 2.21 mV |
 
-A 40-sample Monte Carlo at ss_cold, outside CI (`signoff sim signoff/adc8.toml offset --corner ss_cold --out build/signoff/ss_mc` on the working tree of commit a365605, 4 cores, 831 s of single-core time for the samples), gives:
+At ss_cold every sampled comparator now stays under 1.5 mV at mean + 3 sigma, which it missed by up to 1.8 mV without the loads, and the engine's ss_cold sigma for slice 8 (0.235 mV) lies 19% under the measured 0.290 mV. At tt offset_sigma_error_pct reads 13.7% (0.227 against the engine's 0.258 mV) and pair_offset_sigma_error_pct 1.5% (1.019 against 1.005 mV).
 
-| Figure at ss_cold, extracted column | Slice 1 | Slice 8 | Slice 15 |
+The loads slow stage 2, whose gain at the strobe fell from 7.4 to 6.6 at tt, and at ss_cold they raised slice 12's first-step offset from 0.868 to 1.006 mV and the eighth segment's excess from 0.17 to 0.27 mV. The goal offset_worst_slice_mv reads 1.006 + 3 x 0.227 = 1.688 mV against 1.5 mV and our 1.2 mV target, and stays in signoff/pending; without the loads it read 1.501 mV, with the ss_cold spread above. Shorter and longer step-1 equalising did not win it back: with the table's equalise1 ending half a cycle earlier or later (`signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` on copies of commit dfab9b7), slice 12's first step read 1.131 and 1.221 mV, and slice 4's -0.133 and 0.867 mV.
+
+### The latch at ss_cold
+
+Without the loads, the 40-sample Monte Carlo at ss_cold (`signoff sim signoff/adc8.toml offset --corner ss_cold --out build/signoff/ss_mc` on the working tree of commit a365605) gave:
+
+| Figure at ss_cold, commit a365605 | Slice 1 | Slice 8 | Slice 15 |
 |---|---|---|---|
 | sigma | 0.942 mV | 0.735 mV | 0.707 mV |
 | mean | 0.47 mV | 0.10 mV | 0.09 mV |
@@ -234,9 +249,11 @@ A 40-sample Monte Carlo at ss_cold, outside CI (`signoff sim signoff/adc8.toml o
 | sigma of the latch's share at VIN | 0.894 mV | 0.625 mV | 0.595 mV |
 | engine's sigma for the slice at ss_cold | 0.230 mV | 0.235 mV | 0.170 mV |
 
-The preamp's part is as small as at tt, and the latch's share, flip minus null at VIN, carries nearly all of the spread, with a gain from VIN to the stage-2 output of about 23 as at tt. So at ss_cold the latch itself, or what the stage-2 outputs still do while it decides, resolves about 14 to 21 mV of sigma at its input, against 2 to 3 mV at tt. The engine counts the latch's input and cross-coupled pairs as a static offset (0.062 mV at VIN), so its ss_cold sigma is a third of the measured one, outside the 30% that the plan asks; this is open.
+The preamp's part was as small as at tt, and the latch's share carried nearly all of the spread: with a gain of about 23 from VIN to the stage-2 output, the latch resolved 14 to 21 mV of sigma at its input, against 2 to 3 mV at tt. On the schematic at ss_cold (`signoff sim signoff/adc8.toml offset --corner ss_cold --schematic` at the same commit) its share was 0.17 to 0.36 mV, so most of it came with the layout. The tracing script at ss_cold (`--corner ss_cold`, samples 1 to 8, on that run) found it on the comparator's capacitance and above all on the stage-2 outputs': with the outputs' capacitors removed the latch's share rose from 1.16, 0.84 and 0.32 mV to 2.02, 1.35 and 0.62 mV (slices 1, 8 and 15), evening them changed nothing, and removing the latch's own capacitors lowered it only to 0.73, 0.78 and 0.22 mV.
 
-One attempt left the rest of the design as it was and drew the latch's input pair as nfet_01v8_lvt (4/2 um), so that the stage-2 rest level of 0.884 V at ss_cold lies well above its threshold. It passed drc, lvs and pex, and the same Monte Carlo on a copy of commit a365605 gave sigmas of 1.123, 0.963 and 1.055 mV (latch's share 1.024, 0.871 and 0.916 mV), worse than with the regular device. A stronger input pair discharges the latch's drain nodes sooner, which would leave the cross-coupled pairs' mismatch less gain in front of it; that explanation was not traced. The change was not kept.
+A run of one sample at the null (sample 5, slice 8, which flipped 1.18 mV from its null) showed why. The stage-2 difference sat at 0 mV until the strobe and jumped to +7.3 mV within 10 ns of it; with the input 1.18 mV past the null it went from -20.2 mV to -0.4 mV. So in the first nanoseconds of the decision the latch's input devices kick the stage-2 outputs back through their gate-drain capacitance, pulling the difference to about 0.38 of itself plus a kick of its own from the latch's mismatch, and the stage-2 outputs' 28 fF is too little to hold it. The latch's channel puts each input next to the opposite regenerating node (1.1 and 1.25 fF), whose swing adds to the kick. Loading both outputs with a capacitor to VSS holds their difference through the kick. Edited into the extracted netlist of the same 8 samples, 30 fF a side lowered the latch's share at ss_cold to 0.32, 0.46 and 0.16 mV, and 60 fF to 0.22, 0.23 and 0.15 mV, while at tt 30 fF left it at 0.09 to 0.14 mV. The drawn 60 fF MiMs gave the figures above.
+
+Three other attempts did not help and were not kept, each on a copy with the rest of the design unchanged. A low-threshold input pair (nfet_01v8_lvt, 4/2 um) in the latch, so that the stage-2 rest level of 0.884 V lies well above its threshold, passed drc, lvs and pex and raised the ss_cold sigmas to 1.123, 0.963 and 1.055 mV. Swapping the latch's two regenerating tracks, so that each input runs beside its own side's node, left them at 0.909, 0.733 and 0.671 mV and raised slice 12's first step to 1.003 mV. Cross-coupled neutralising devices (half-width devices with drain and source on the opposite drain node) on the schematic gave ss_cold sigmas of 0.265, 0.267 and 0.369 mV against 0.225, 0.411 and 0.355 mV without them.
 
 ## Extracted column at commit 16b852e
 
@@ -508,16 +525,16 @@ Only slice 15's sigma moves, by 9%, and its row misses without the fault, so no 
 - The engine's latch constant was 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py`, because it evaluated both pairs at half the supply. It now works at the inverters' trip point and agrees with the extracted latch within 4% at every corner (the string notes, Predictions against ngspice). At ss_cold the constant is 48 ns, about a sixth of the strobe.
 - The engine now gives each slice its own S1 term: only a device whose channel is inverted at the slice's mirror tap injects a mismatched charge (ristep/sizing/engine.py, with a logistic share of the channel charge around threshold). At tt that is 0.170 mV for slice 15, whose reset PMOS is off at 0.375 V, and 0.256 mV for slice 8, against 0.140 and 0.221 mV on the schematic's Monte Carlo. For slice 1 the engine's 0.249 mV is still 48% over the schematic's 0.168 mV: its S1 term puts half of each channel's charge on the top plate, while with 2 ns edges most of it returns to the tap. The bound that counts both devices of the wide gate stays the figure that the engine sizes for.
 - The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
-- At ss_cold the eighth segment reads 0.14 to 0.17 mV more than the bottom segment in every slice on the extracted column of commit a365605 (1 mV before the sequence was split again), because the preamp still lags the references that settle with the string's slowest constant. It is a linearity term of about 0.04 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
-- Slice 12's first-step offset at ss_cold is 0.868 mV on the extracted slice with the latch's flip (0.727 mV at the preamp's null), 0.57 mV over the 0.3 mV target, and slice 4's is 0.274 mV (commit a365605). It moves the segment boundary T12 by about 0.19 LSB. Longer or split equalising in step 1 did not bring slice 12 under the target (Conversion sequence, Step 1); the carry codes away from mid-scale come with `todo:bench:major_carry`.
-- The goal offset_worst_slice_mv reads 1.501 mV against 1.5 mV: slice 12's first step at ss_cold (0.868 mV) with three times slice 8's Monte Carlo sigma (0.211 mV). It stays in signoff/pending as unmet. Bringing it to our 1.2 mV target needs the first step at about 0.57 mV.
+- At ss_cold the eighth segment reads 0.24 to 0.27 mV more than the bottom segment in every slice on the extracted column of commit dfab9b7 (0.14 to 0.17 mV without the stage-2 loads), because the preamp still lags the references that settle with the string's slowest constant. It is a linearity term of about 0.06 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
+- Slice 12's first-step offset at ss_cold is 1.006 mV on the extracted slice with the latch's flip, 0.71 mV over the 0.3 mV target, and slice 4's is 0.346 mV (commit dfab9b7; 0.868 and 0.274 mV without the stage-2 loads). It moves the segment boundary T12 by about 0.21 LSB. Longer or split equalising in step 1 did not bring slice 12 under the target (Conversion sequence, Step 1); the carry codes away from mid-scale come with `todo:bench:major_carry`.
+- The goal offset_worst_slice_mv reads 1.688 mV against 1.5 mV: slice 12's first step at ss_cold (1.006 mV) with three times slice 8's Monte Carlo sigma at tt (0.227 mV). It stays in signoff/pending as unmet. Bringing it to our 1.2 mV target needs the first step at about 0.52 mV.
 - The stage-1 gates' common mode at S1's opening depended on the previous conversion by up to 0.55 V at ss_cold in the former acquisition bench, whose start kicked the gate by up to 0.65 V, a state no conversion reaches. Started from a real previous conversion, with eight cycles of equalising and the 1.5 um feedback NMOS, it differs by at most 2 mV between the two runs (`make memory` at commit 52e91ca).
 - The acquisition bench's figure has no hand calculation or second simulation beside it yet; only its arithmetic is checked by hand (tests/test_acquisition.py).
 - The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
 - The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
-- The Monte Carlo mean on the extracted column is 0.20, 0.22 and 0.09 mV for slices 1, 8 and 15, and the nominal offsets at tt are 0.08 to 0.28 mV, where the schematic has none. Evening the comparator's own capacitors with their mirror images took about 0.1 mV off the nominal offsets at commit 16b852e (Tracing the extracted offset); what is left has not been traced to one net.
+- The Monte Carlo mean on the extracted column is 0.18, 0.31 and 0.10 mV for slices 1, 8 and 15 at tt (commit dfab9b7), and the nominal offsets at tt are 0.05 to 0.28 mV, where the schematic has none. Evening the comparator's own capacitors with their mirror images took about 0.1 mV off the nominal offsets at commit 16b852e (Tracing the extracted offset); most of what is left sits on the stage-2 outputs' capacitance to ground (Tracing the extracted offset), which is not balanced yet.
 - The Monte Carlo sigma on the extracted column was 1.5 to 3.4 times the schematic's, most of all in slice 15. It came from RST's kick on the mirror tap while S1 opened and from the control lines' kicks on the bias lines; with both shielded it is 0.18 to 0.21 mV, under the schematic's 0.26 to 0.28 mV at the same timing (Tracing the extracted offset).
-- The stage gains at strobe 2 on the extracted column are about 8.0 and 7.7 at tt and 7.8 and 7.7 at ss_cold, against 9.8 and 9.3 on the schematic at commit b8326eb. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. The present timing trades that against the references' settling at ss_cold (Conversion sequence, Step 2).
-- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.258 mV at tt) is 22% over the extracted Monte Carlo (0.211 mV at commit a365605). Over its full search it prefers a 4 um unit with Cv = 400 fF, which on the extracted column is worse for slice 15 (Conversion sequence, The engine's choice).
+- The stage gains at strobe 2 on the extracted column are about 7.6 and 6.6 at tt and 7.5 and 6.9 at ss_cold (commit dfab9b7, with the stage-2 loads), against 9.8 and 9.3 on the schematic at commit b8326eb. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. The present timing trades that against the references' settling at ss_cold (Conversion sequence, Step 2).
+- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.258 mV at tt) is 14% over the extracted Monte Carlo at tt (0.227 mV at commit dfab9b7), and its ss_cold figure (0.235 mV) 19% under the ss_cold one (0.290 mV). Over its full search it prefers a 4 um unit with Cv = 400 fF, which on the extracted column is worse for slice 15 (Conversion sequence, The engine's choice).
 - A slice row is 79.88 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.35 mm2 against the stretch row's 0.15 mm2.
-- At ss_cold, outside CI, the 40-sample Monte Carlo gives slices 1, 8 and 15 3.29, 2.31 and 2.21 mV at mean + 3 sigma at commit a365605, over the 1.5 mV limit, with the latch's share at VIN carrying sigmas of 0.60 to 0.89 mV (Extracted column). A low-threshold input pair in the latch made it worse. The engine's ss_cold sigma (0.235 mV for slice 8) does not follow it.
+- At ss_cold, outside CI, the 40-sample Monte Carlo gives slices 1, 8 and 15 1.049, 1.410 and 1.098 mV at mean + 3 sigma at commit dfab9b7, under the 1.5 mV limit but over our 1.2 mV target for slice 8, whose mean there is 0.54 mV (Extracted column). The specification's Monte Carlo runs at tt only.
