@@ -1,26 +1,26 @@
 # CI time
 
-CI must finish within 60 minutes, and we keep the whole run under 45 minutes of wall time on 2 cores. .ci/run records the wall time of each step in build/ci/times.txt and prints it at the end. The table below comes from runs of `.ci/run` on clean clones with an empty HOME and the shared folder beside the clone, as CI has it, pinned to two cores with `taskset -c 0,1`. Other work ran on the machine at the same time and was not kept off those two cores, so the figures are an upper bound for a quiet 2-core machine. Commit c7f951c had the offset bench alone; commit 1b76cb9 adds the string cells, the prediction bench and two faults. Commit 16b852e has the re-timed sequence, whose ss_cold offset run also simulates the first-step slices extracted, and the rows of the column's first and last comparators.
+CI must finish within 60 minutes, and we keep the whole run under 45 minutes of wall time on 2 cores. .ci/run records the wall time of each step in build/ci/times.txt and prints it at the end. The table below comes from runs of `.ci/run` on clean clones with an empty HOME and the shared folder beside the clone, as CI has it, pinned to two cores with `taskset -c 0,1`. Other work ran on the machine at the same time and was not kept off those two cores, so the figures are an upper bound for a quiet 2-core machine. Commit c7f951c had the offset bench alone; commit 1b76cb9 adds the string cells, the prediction bench and two faults. Commit 16b852e has the re-timed sequence, whose ss_cold offset run also simulates the first-step slices extracted, and the rows of the column's first and last comparators. Commit 77dcdf2 has the shielded slice and comparator and the stage-2 loads.
 
-| Step | What it runs | 2 cores (c7f951c) | 2 cores (1b76cb9) | 2 cores (16b852e) |
+| Step | What it runs | 2 cores (c7f951c) | 2 cores (1b76cb9) | 2 cores (16b852e) | 2 cores (77dcdf2) |
+|---|---|---|---|---|---|
+| install | pip install of the package | 5 s | 5 s | 9 s | 6 s |
+| build | `make all`: sizing engine, eight leaf cells, the latch, comparator and bias in Magic, netlists, five capacitor arrays, fifteen slices, the test column and the three string cells | 27 s | 21 s | 19 s | 21 s |
+| check | `make check`: unit tests, dummy-ring check, acquisition bench, then `signoff run signoff/adc8.toml` | 2006 s | 2193 s | 2170 s | 2286 s |
+| total | | 2038 s | 2219 s | 2198 s | 2313 s |
+
+The run of commit 77dcdf2 takes 38.6 minutes, inside the 45-minute budget with 6 minutes to spare. That of commit 16b852e took 36.6 minutes and that of commit 1b76cb9 37.0 minutes. The machine was kept free of other work during the run of commit 77dcdf2. Commit fa83b42 ran while six simulations shared the other cores, and its spec group took 1454 s against 1114 s for 77dcdf2, so a loaded machine stretches the run by about a third. Before the prediction bench's string transient was cut from 25 to 12 of the engine's time constants, the same benches took 42.0 minutes (commit 122f609). The next bench will not fit beside these without making room.
+
+Inside signoff on 2 cores at commit 1b76cb9, drc took 93 s and lvs and pex 211 s each over the 35 layouts. The spec group, the offset and prediction benches, took 1118 s, and the faults check 1043 s. At commit 16b852e drc took 76 s, lvs and pex 199 s each, the spec group 1087 s and the faults check 1053 s. At commit 77dcdf2 they took 84, 215, 215, 1114 and 1137 s.
+
+| Run | Transients (77dcdf2) | One core, 1b76cb9 | One core, 16b852e | One core, 77dcdf2 |
 |---|---|---|---|---|
-| install | pip install of the package | 5 s | 5 s | 9 s |
-| build | `make all`: sizing engine, eight leaf cells, the latch, comparator and bias in Magic, netlists, five capacitor arrays, fifteen slices, the test column and the three string cells | 27 s | 21 s | 19 s |
-| check | `make check`: unit tests, dummy-ring check, acquisition bench, then `signoff run signoff/adc8.toml` | 2006 s | 2193 s | 2170 s |
-| total | | 2038 s | 2219 s | 2198 s |
-
-The run of commit 16b852e takes 36.6 minutes, inside the 45-minute budget with 8 minutes to spare, and that of commit 1b76cb9 took 37.0 minutes. Before the prediction bench's string transient was cut from 25 to 12 of the engine's time constants, the same benches took 42.0 minutes (commit 122f609). The next bench will not fit beside these without making room.
-
-Inside signoff on 2 cores at commit 1b76cb9, drc took 93 s and lvs and pex 211 s each over the 35 layouts. The spec group, the offset and prediction benches, took 1118 s, and the faults check 1043 s. At commit 16b852e drc took 76 s, lvs and pex 199 s each, the spec group 1087 s and the faults check 1053 s.
-
-| Run | Transients (16b852e) | One core, 1b76cb9 | One core, 16b852e |
-|---|---|---|---|
-| offset, tt, slices 1, 8 and 15 in three segments on the loaded string | 21 | 179 s | 140 s |
-| offset, ss_cold, the same and the first-step cases of slices 4 and 12 | 40 | 441 s | 517 s |
-| offset, ff_hot | 21 | 188 s | 150 s |
-| offset, ff_low (ff, 85 C, 1.62 V) | 21 | 157 s | 177 s |
-| offset, 40 Monte Carlo samples of the test column at tt | 40 x 13 to 16 | 737 s together | 688 s together |
-| predict, each of tt, ss_cold, ff_hot and ff_low: 26 latch transients, an admittance run, six extractions, the load's AC run and the string's operating point and transient | about 30 | 67 to 73 s | 67 to 81 s |
+| offset, tt, slices 1, 8 and 15 in three segments on the loaded string | 21 | 179 s | 140 s | 148 s |
+| offset, ss_cold, the same and the first-step cases of slices 4 and 12 | 41 | 441 s | 517 s | 506 s |
+| offset, ff_hot | 21 | 188 s | 150 s | 181 s |
+| offset, ff_low (ff, 85 C, 1.62 V) | 21 | 157 s | 177 s | 155 s |
+| offset, 40 Monte Carlo samples of the test column at tt | 40 x 13 to 15 | 737 s together | 688 s together | 716 s together |
+| predict, each of tt, ss_cold, ff_hot and ff_low: 26 latch transients, an admittance run, six extractions, the load's AC run and the string's operating point and transient | about 30 | 67 to 73 s | 67 to 81 s | 78 to 81 s |
 
 At commit 16b852e the offset runs take about 1670 s of single-core time and the prediction bench about 290 s. The ss_cold offset run is still the longest single job.
 

@@ -292,7 +292,7 @@ The offsets of the first-step cases and of slice 15 were checked by bisection al
 
 ## Tracing the extracted offset
 
-`python3 benches/parasitic_trace.py RUN EDIT...` (`make trace EDITS="..."`) takes the extracted test column of a tt run of the offset bench, edits copies of it and runs the offset bench's nominal point and a few of the run's own Monte Carlo samples on each. An edit names a group of nets, or two groups for the capacitors between them, and one of four actions: remove drops the capacitors, keep drops all others, even sets each capacitor and its mirror image (P for M, TOP for DUMMY, OUT for OUTB) to their mean, and junctions drops the diffusion areas of the transistors on those nets. The groups are the comparator's nodes (g1, o1, bleed1, tail1, g2, o2, bleed2, tail2, latch), the slice's (input for TOP and DUMMY, bottom for the array's plates) and the column's lines (controls, ground, supply, bias, string for TK, TM, VHI, VLO and VIN, outputs), with the classes stage1, stage2, comparator, slice and supplies. A net of no group stops the script with its name. tests/test_parasitic_trace.py checks each action by hand on a small column, evening in both orders, a missing mirror image, and garbled capacitors and transistors, unknown nets and edits, and a failing bench, which fail.
+`python3 benches/parasitic_trace.py RUN EDIT...` (`make trace EDITS="..."`) takes the extracted test column of a run of the offset bench (tt, or the corner given with `--corner`), edits copies of it and runs the offset bench's nominal point and a few of the run's own Monte Carlo samples on each. An edit names a group of nets, or two groups for the capacitors between them, and one of four actions: remove drops the capacitors, keep drops all others, even sets each capacitor and its mirror image (P for M, TOP for DUMMY, OUT for OUTB) to their mean, and junctions drops the diffusion areas of the transistors on those nets. The groups are the comparator's nodes (g1, o1, bleed1, tail1, g2, o2, bleed2, tail2, latch), the slice's (input for TOP and DUMMY, bottom for the array's plates) and the column's lines (controls, ground, supply, bias, string for TK, TM, VHI, VLO and VIN, outputs), with the classes stage1, stage2, comparator, slice and supplies. A net of no group stops the script with its name. tests/test_parasitic_trace.py checks each action by hand on a small column, evening in both orders, a missing mirror image, and garbled capacitors and transistors, unknown nets and edits, and a failing bench, which fail.
 
 The table gives the nominal offset and the mean and sigma of samples 1 to 8, in mV, for each edit of the column of commit 16b852e (the tt run of `signoff sim signoff/adc8.toml offset --corner tt` at that commit, traced with `--samples 1,2,3,4,5,6,7,8`). Eight samples give the sigma to about 25%, so only large changes count.
 
@@ -507,6 +507,8 @@ Neither was caught on the schematic. With `signoff sim signoff/adc8.toml offset 
 Releasing both stages together changes nothing that the bench can see, because stage 1's feedback gates (0.42/0.15 and 0.42/0.5 um) inject too little charge for its release to matter; staging the release buys nothing at these sizes. Halving the pair length raises the pair's sigma by 1.37, close to the square root of two, but the 40 samples of the unfaulted design sit 10% under the engine's figure, so the faulted one lands 23% over it, inside the goal's 30%; the auto-zero removes the pair's offset from the residual.
 
 On the extracted column (the faults check of the clean-clone run of commit 16b852e), feedback_released_together gave 0.279, 0.804, 0.368 and 0.309 mV at tt, ss_cold, ff_hot and ff_low against 0.295, 0.834, 0.393 and 0.325 mV without it, so offset_corners still passes and the fault is not caught. With input_pair_l_halved the offset row read 1.137 mV (mean 0.321 mV, sigma 0.272 mV) against 1.332 mV without it, so it passes and the fault is not caught. The same samples put slice 15 at 1.474 mV against 1.584 mV, so a fault entry naming offset_last would not catch it either. The pair's sigma rose from 1.030 to 1.170 mV, 16% over the engine's 1.005 mV, so the pair-offset goal would not have caught it. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
+
+With the shielded layout and the stage-2 loads (the faults check of the clean-clone run of commit 77dcdf2), feedback_released_together gave offset_corners 0.237, 0.952, 0.293 and 0.290 mV at tt, ss_cold, ff_hot and ff_low against 0.284, 1.006, 0.345 and 0.314 mV without it, and input_pair_l_halved gave the offset row 0.914 mV (mean 0.313, sigma 0.200 mV) against 0.994 mV. Neither is caught. With input_pair_l_halved the pair's sigma rose from 1.019 to 1.380 mV, 37% over the engine's 1.005 mV, so the pair-offset goal (30%) would now catch it; the faults check names spec rows only, so the entry cannot say so.
 
 An attempt at a catch of feedback_released_together through the Monte Carlo rows, leaving the design as it is: `signoff sim signoff/adc8.toml offset --corner tt` on a copy of commit 15760a0 with the patch applied, against the same run without it (the spec stage of the clean-clone run of commit 16b852e, whose design is that of 15760a0).
 
