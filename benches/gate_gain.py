@@ -58,7 +58,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         column = offset.Column(args.run / "header.spice", args.run / "cells.spice", args.run / "gate_gain",
-                               args.corner, args.vdd)
+                               args.corner, args.vdd, probes=("n8",))
         design = column.design
         start = phases.event_time(design, "step1", column.start_cycle) - BEFORE_STEP_S
         decide = phases.event_time(design, "strobe", column.start_cycle)
@@ -71,7 +71,8 @@ def main(argv=None) -> int:
             times = column.spice.vector("time")
             for k in column.slices:
                 found = step_gains(times, column.spice.vector(column.node(k, "n8")),
-                                   column.spice.vector(column.node(k, "xc.g1p")), start, decide)
+                                   column.spice.vector(column.node(k, "xc.g1p")), start + column.offset_s,
+                                   decide + column.offset_s)
                 print(f"slice {k}, {direction} first step: Tk - VIN {column.tap(k) - inputs[k]:.4f} V, bottom plates "
                       f"{found['bottom_v']:.4f} V, gate {found['gate_v']:.4f} V at strobe 1 (gain "
                       f"{found['gain']:.3f}), extreme {found['extreme_v']:.4f} V ({found['extreme_gain']:.3f})")
@@ -83,7 +84,7 @@ def main(argv=None) -> int:
         for step in (-NULL_STEP_V / 2, NULL_STEP_V / 2):
             column.run({k: column.threshold(k, offset.DIRECTIONS["low"]) + step for k in column.slices})
             times = column.spice.vector("time")
-            at = column.t_strobe[1] - 1e-9
+            at = column.t_strobe[1] - 1e-9 + column.offset_s
             levels.append({k: {name: float(np.interp(at, times, column.spice.vector(column.node(k, node))))
                                for name, node in (("gate", "xc.g1p"), ("partner", "xc.g1m"))}
                            for k in column.slices})
@@ -94,7 +95,7 @@ def main(argv=None) -> int:
     except (offset.BenchError, SharedError, phases.PhaseError, OSError) as error:
         print(f"gate_gain: {error}", file=sys.stderr)
         return 1
-    print(f"{column.runs} transients")
+    print(f"{column.runs} conversions")
     return 0
 
 

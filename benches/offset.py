@@ -1,5 +1,7 @@
-"""Offset bench of the comparator slices: second-step null by a secant on the preamp output, then
-the latch's flip point by bisection, with the input in the bottom, a middle and the top segment."""
+"""Offset bench of the comparator slices: conversions run back to back in one transient, each
+through its whole acquisition, and the latch's flip is found in both steps by a secant on the
+preamp output and a bisection on the latch, with the second-step input in the bottom, a middle
+and the top segment."""
 
 import json
 import math
@@ -28,8 +30,14 @@ SCHEMATICS = ROOT / "build" / "netlist"
 FIRST_SLICE = 1
 MISMATCH_SLICE = 8
 LAST_SLICE = 15
-# the transient starts this far ahead of release 1
+# The transient starts this far ahead of release 1 of a conversion whose input lies at the far end
+# of the range, where every feedback switch is closed and the operating point is defined.
 LEAD_CYCLES = 0.1
+# Each conversion pauses this far into the next restore, after its strobe 2 and before S1 closes;
+# the next input and references are set there, so every measured conversion has a whole
+# acquisition after a real previous one.
+PAUSE_CYCLES = 0.25
+MAX_CONVERSIONS = 64
 # The stage-1 gate's range in step 1 is read from the start of step 1 to half a cycle into its
 # last cycle, clear of the taps' change for step 2.
 STEP1_TAIL_CYCLES = 0.5
@@ -84,8 +92,9 @@ def engine_corner(limits: Path, corner: str, process: str | None, temp: float | 
 
 
 def bench_cycles(design: dict) -> dict:
-    """Start and stop of the transient, the select edge and the step-1 window, in cycles of the
-    phase table. Every cycle after the start is unwrapped to follow it."""
+    """Start of the transient, the select edge, the step-1 window, the end of strobe 2 and the pause
+    in the next restore, in cycles of the phase table, for the first conversion. Every cycle after
+    the start is unwrapped to follow it."""
     table = design["phases"]
     cycles = design["converter"]["cycles"]
     start = table["release1"]["from"] - LEAD_CYCLES
@@ -95,21 +104,25 @@ def bench_cycles(design: dict) -> dict:
 
     found = {"start": start, "select": after(table["select"]["from"]),
              "step1": (after(table["step1"]["from"]), after(table["step1"]["to"]) + STEP1_TAIL_CYCLES),
-             "stop": after(table["strobe2"]["to"]) + table["strobe2"]["fraction"]}
-    if not start < found["step1"][0] < found["step1"][1] < found["select"] < found["stop"]:
-        raise BenchError(f"the phase table puts release 1, step 1, select and the end of strobe 2 out of order "
-                         f"(cycles {start:g}, {found['step1'][0]:g} to {found['step1'][1]:g}, {found['select']:g}, "
-                         f"{found['stop']:g})")
+             "stop": after(table["strobe2"]["to"]) + table["strobe2"]["fraction"],
+             "pause": after(table["restore"]["from"]) + PAUSE_CYCLES}
+    if not (start < found["step1"][0] < found["step1"][1] < found["select"] < found["stop"] < found["pause"]
+            < start + cycles):
+        raise BenchError(f"the phase table puts release 1, step 1, select, the end of strobe 2 and the restore out "
+                         f"of order (cycles {start:g}, {found['step1'][0]:g} to {found['step1'][1]:g}, "
+                         f"{found['select']:g}, {found['stop']:g}, {found['pause']:g})")
     return found
 
 
 def bench_times(design: dict) -> dict:
-    """The bench's events in seconds after its start: both strobes, select, the stop and the step-1 window."""
+    """The first conversion's events in seconds after the start: both strobes, select, the end of
+    strobe 2, the pause and the step-1 window."""
     found = bench_cycles(design)
     start = found["start"]
     period = 1.0 / design["converter"]["clock"]
     return {"strobe": [phases.event_time(design, "strobe", start, "on", index) for index in (0, 1)],
             "select": (found["select"] - start) * period, "stop": (found["stop"] - start) * period,
+            "pause": (found["pause"] - start) * period,
             "step1": tuple((cycle - start) * period for cycle in found["step1"])}
 
 
@@ -168,12 +181,15 @@ def extracted_cells(slices, folder: Path) -> Path:
 
 
 class Column:
-    """The test column on a string loaded by all fifteen slices, loaded once; sources are altered
-    between transients, so a sample's mismatch stays."""
+    """The test column on a string loaded by all fifteen slices, loaded once. Its conversions run
+    back to back in one transient: the first has its input at the far end of the range and starts
+    from the acquisition's operating point, and each call of run() pauses in the next restore, sets
+    the next conversion's inputs and references and runs that conversion whole, so a sample's
+    mismatch stays and every measured conversion has a real acquisition."""
 
     def __init__(self, header: Path, netlist: Path, folder: Path, corner: str, vdd: float, slices=SLICES,
                  settings=ACCURATE, budget_corner: str | None = None, loads: bool = True, full=(),
-                 extracted: Path | None = None):
+                 extracted: Path | None = None, probes=()):
         self.design = design_file.load(ROOT / "design" / "adc8.toml")
         sizes_path = ROOT / "build" / "design" / "adc8.json"
         try:
@@ -196,7 +212,9 @@ class Column:
         self.t_strobe = times["strobe"]
         self.t_select = times["select"]
         self.t_stop = times["stop"]
+        self.t_pause = times["pause"]
         self.t_step1 = times["step1"]
+        self.t_conversion = conv["cycles"] / conv["clock"]
         text = netlist.read_text().lower()
         if f".subckt {CELL}" not in text:
             raise BenchError(f"{netlist}: no .subckt {CELL}")
@@ -211,6 +229,11 @@ class Column:
         self.runs = 0
         self.retried = 0
         self.options, self.step = settings
+        self.history = []
+        self.started = False
+        self.extra_probes = tuple(probes)
+        # reference settings for the next conversion, by source suffix
+        self.pending = {}
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "column.sp"
         deck.write_text(self.deck(header, netlist))
@@ -229,11 +252,13 @@ class Column:
 
     def references(self, name: str) -> list:
         """A reference bus behind the multiplexer gate, settling from the level that it shares with
-        the arrays at the switch, with its tap's time constant (held in V{name}u, in seconds)."""
+        the arrays at the switch, with its tap's time constant (held in V{name}u, in seconds), from
+        the select edge of the conversion under way (held in V{name}w)."""
         tau = self.budget["string_tau_s"]
         return [f"V{name}t {name}t 0 0.9", f"V{name}d {name}d 0 0", f"V{name}u {name}u 0 {tau:.6g}",
+                f"V{name}w {name}w 0 {self.t_select:.6g}",
                 f"B{name} {name}s 0 V = v({name}t) + v({name}d) * "
-                f"(time < {self.t_select:.6g} ? 1 : exp(-(time - {self.t_select:.6g}) / v({name}u)))",
+                f"(time < v({name}w) ? 1 : exp(-(time - v({name}w)) / v({name}u)))",
                 f"R{name} {name}s {name} {self.budget['mux_worst_ohm']:.6g}"]
 
     def settling(self, segment: int) -> tuple:
@@ -242,10 +267,24 @@ class Column:
         taus = settling["tau_s"]
         return settling["start_v"][segment], taus[segment], taus[segment + 1]
 
+    def probes(self) -> list:
+        """The vectors that the bench reads; ngspice keeps no others."""
+        names = ["vdd#branch"]
+        for k in SLICES + self.full:
+            names += [self.node(k, f"xc.{net}") for net in ("g1p", "g1m", "g2p", "g2m", "o1p", "o1m", "o2p", "o2m")]
+            names += [f"vlo{k:02d}", f"vhi{k:02d}", f"out{k:02d}"]
+            names += [self.node(k, path) for path in self.extra_probes]
+        return names
+
+    @property
+    def offset_s(self) -> float:
+        """Start of the last conversion's window, against the first's."""
+        return len(self.history) * self.t_conversion
+
     def deck(self, header: Path, netlist: Path) -> str:
         units = self.design["string"]["units"]
         unit_ohm = self.budget["string_total_ohm"] / units
-        lines = ["* offset bench: the test column on a loaded string, from release 1 to strobe 2",
+        lines = ["* offset bench: the test column on a loaded string, conversions back to back",
                  f".include \"{header}\"", f".include \"{netlist}\"", f".include \"{BENCH_CELLS}\"",
                  f"VDD vdd 0 {self.vdd:g}", f"IBIAS vdd ibias {self.design['converter']['ibias']:g}",
                  "* string, with each tap line's wiring and multiplexer junctions",
@@ -261,7 +300,8 @@ class Column:
                 lines += self.references(f"{net}{k:02d}")
         for k in SLICES:
             ports += [f"vin{k:02d}", f"vhi{k:02d}", f"vlo{k:02d}", f"t{k:02d}", f"t{16 - k:02d}"]
-        lines.append(phases.sources(self.design, self.vdd, self.start_cycle, self.cycles["stop"] + 1,
+        last = self.start_cycle + (MAX_CONVERSIONS + 1) * self.design["converter"]["cycles"]
+        lines.append(phases.sources(self.design, self.vdd, self.start_cycle, last,
                                     {net.lower(): line for net, line in CONTROL_LINES.items()}))
         ports += [net.lower() for net in CONTROL_LINES] + [f"out{k:02d}" for k in SLICES] + ["ibias", "vdd", "0"]
         lines.append(f"X1 {' '.join(ports)} {CELL}")
@@ -281,58 +321,119 @@ class Column:
             load_controls = " ".join(net.lower() for net in LOAD_LINES)
             for k in self.loads:
                 lines.append(f"XL{k:02d} vinl t{k:02d} t{16 - k:02d} vhil vlol {load_controls} vdd 0 b_slice_load_k{k:02d}")
-        lines += [self.options, ".end"]
+        lines += [".save " + " ".join(self.probes()), self.options, ".end"]
         return "\n".join(lines) + "\n"
 
     def set_segment(self, k: int, segment: int, start_offset: float, taus: tuple | None = None):
-        names = [f"{k:02d}"] + (["l"] if self.loads else [])
+        """References of slice k (and of the load slices) in the next conversion's step 2."""
         taus = taus or (self.budget["string_tau_s"],) * 2
-        for suffix in names:
+        for suffix in [f"{k:02d}"] + (["l"] if self.loads else []):
+            self.pending[suffix] = (segment, start_offset, tuple(taus))
+
+    def threshold(self, k: int, segment: int) -> float:
+        return self.tap(segment) + k * self.lsb
+
+    def far_end(self, k: int) -> tuple:
+        """Input and segment of the first conversion for slice k: the end of the range away from its tap."""
+        top = 2 ** self.design["converter"]["msb_bits"] - 1
+        if self.tap(k) > (self.tap(0) + self.tap(top + 1)) / 2:
+            return self.tap(0) + self.lsb / 2, 0
+        return self.tap(top + 1) - self.lsb / 2, top
+
+    def first_conversion(self) -> dict:
+        inputs, references = {}, {}
+        for k in SLICES + self.full:
+            vin, segment = self.far_end(k)
+            inputs[f"vin{k:02d}"] = vin
+            start, tau_low, tau_high = self.settling(segment)
+            references[f"{k:02d}"] = (segment, start, (tau_low, tau_high))
+        if self.loads:
+            inputs["vinl"] = inputs[f"vin{MISMATCH_SLICE:02d}"]
+            references["l"] = references[f"{MISMATCH_SLICE:02d}"]
+        return {"inputs": inputs, "references": references}
+
+    def apply(self, conversion: dict, index: int):
+        """Inputs and references of conversion `index`; its select edge starts the references' settling."""
+        for source, vin in conversion["inputs"].items():
+            self.spice.command(f"alter {source} dc={vin:.9g}")
+        select = self.t_select + index * self.t_conversion
+        for suffix, (segment, start_offset, taus) in conversion["references"].items():
             self.spice.command(f"alter vvlo{suffix}t dc={self.tap(segment):.9g}")
             self.spice.command(f"alter vvhi{suffix}t dc={self.tap(segment + 1):.9g}")
             for net, tau in zip(("vlo", "vhi"), taus):
                 self.spice.command(f"alter v{net}{suffix}d dc={start_offset:.6g}")
                 self.spice.command(f"alter v{net}{suffix}u dc={tau:.6g}")
+                self.spice.command(f"alter v{net}{suffix}w dc={select:.9g}")
 
-    def threshold(self, k: int, segment: int) -> float:
-        return self.tap(segment) + k * self.lsb
+    def advance(self, index: int):
+        """Run on to the pause after conversion `index`."""
+        until = self.t_pause + index * self.t_conversion
+        self.spice.command("delete all")
+        self.spice.command(f"stop when time > {until:.9g}")
+        first_line = len(self.spice.lines)
+        if index == 0:
+            self.spice.command(f"tran {self.step} {self.t_pause + (MAX_CONVERSIONS + 1) * self.t_conversion:.9g}")
+            if fell_back(self.spice.lines[first_line:]):
+                raise BenchError("the operating point at the start did not converge, and ngspice fell back to a "
+                                 "pseudo-transient start (see ngspice.log)")
+        else:
+            self.spice.command("resume")
+        reached = self.spice.vector("time")[-1]
+        if reached < until:
+            raise BenchError(f"the transient stopped at {reached:.6g} s, before the pause at {until:.6g} s "
+                             "(see ngspice.log)")
+
+    def replay(self):
+        """The transient again from its start, through every conversion so far."""
+        self.apply(self.first_conversion(), 0)
+        self.advance(0)
+        for index, conversion in enumerate(self.history, start=1):
+            self.apply(conversion, index)
+            self.advance(index)
+        self.started = True
 
     def run(self, vins: dict, strobe: int = 1) -> dict:
-        """One conversion with the given inputs; per slice, the stage outputs and gates before the
-        strobe, the references there, the stage-1 gate's range in step 1 and the latch's decision."""
+        """One more conversion with the given inputs and the references set since the last; per slice,
+        the stage outputs and gates before the strobe, the references there, the stage-1 gate's range
+        in step 1 and the latch's decision."""
+        if len(self.history) >= MAX_CONVERSIONS:
+            raise BenchError(f"more than {MAX_CONVERSIONS} conversions in one transient")
         self.runs += 1
         applied = dict(vins)
         if len(vins) == 1:
             # as in the converter, the slices not measured get the same input and decide far from it
             (value,) = vins.values()
             applied = {k: value for k in SLICES + self.full}
-        for k, vin in applied.items():
-            self.spice.command(f"alter vin{k:02d} dc={vin:.9g}")
+        inputs = {f"vin{k:02d}": vin for k, vin in applied.items()}
         if self.loads:
-            self.spice.command(f"alter vinl dc={next(iter(vins.values())):.9g}")
-        first_line = len(self.spice.lines)
+            inputs["vinl"] = next(iter(vins.values()))
+        self.history.append({"inputs": inputs, "references": dict(self.pending)})
+        index = len(self.history)
         try:
-            self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
+            if not self.started:
+                self.apply(self.first_conversion(), 0)
+                self.advance(0)
+                self.started = True
+            self.apply(self.history[-1], index)
+            self.advance(index)
         except SharedError:
             if self.options == ACCURATE[0]:
                 raise
-            # the trapezoidal settings can fail where gear holds; the sample goes on with gear
+            # the trapezoidal settings can fail where gear holds; the sample starts again with gear
             self.options, self.step = ACCURATE
             self.retried += 1
             self.spice.command("option " + self.options.removeprefix(".option "))
-            self.spice.command(f"tran {self.step} {self.t_stop:.6g}")
-        if fell_back(self.spice.lines[first_line:]):
-            raise BenchError("the operating point at the start did not converge, and ngspice fell back to a "
-                             "pseudo-transient start (see ngspice.log)")
+            self.replay()
         time_axis = self.spice.vector("time")
-        at = self.t_strobe[strobe] - 1e-9
+        offset = index * self.t_conversion
+        at = self.t_strobe[strobe] - 1e-9 + offset
         # the holding latch keeps the first decision until the second strobe
-        decided = self.t_strobe[1] - 20e-9 if strobe == 0 else self.t_stop
+        decided = (self.t_strobe[1] - 20e-9 if strobe == 0 else self.t_stop) + offset
 
         def value(name, when):
             return float(np.interp(when, time_axis, self.spice.vector(name)))
 
-        step1 = (time_axis >= self.t_step1[0]) & (time_axis <= self.t_step1[1])
+        step1 = (time_axis >= self.t_step1[0] + offset) & (time_axis <= self.t_step1[1] + offset)
         result = {}
         for k in vins:
             gate = self.spice.vector(self.node(k, "xc.g1p"))
@@ -347,14 +448,14 @@ class Column:
                 "gate1_low": float(gate[step1].min()), "gate1_high": float(gate[step1].max()),
                 "decision": value(f"out{k:02d}", decided) > self.vdd / 2,
             }
-        # static supply current in step 2; at t = 0 the holding latch may sit at its symmetric
-        # operating point, which draws crowbar current until the first strobe sets it
-        self.supply = -value("vdd#branch", self.t_strobe[1] - 11e-9)
+        # static supply current in step 2 of this conversion
+        self.supply = -value("vdd#branch", self.t_strobe[1] - 11e-9 + offset)
         return result
 
 
 def segments_text(report: dict) -> str:
-    return ", ".join(f"{d} segment {report['residual'][d] * 1e3:.4f} mV" for d in DIRECTIONS)
+    return ", ".join(f"{'first step' if d == 'first' else d + ' segment'} {value * 1e3:.4f} mV"
+                     for d, value in report["residual"].items())
 
 
 def fell_back(lines: list) -> bool:
@@ -366,13 +467,14 @@ def fell_back(lines: list) -> bool:
 def secant(column: Column, slices, direction: str, strobe: int = 1) -> dict:
     """Null of the stage-2 output before the strobe for each of the given slices. At strobe 2 the
     threshold is VLO + k/16 (VHI - VLO) from the simulated references; at strobe 1 it is the
-    slice's ideal tap."""
-    segment = DIRECTIONS[direction]
-    start, tau_low, tau_high = column.settling(segment)
+    slice's ideal tap, and its step 2 has the references of the segment below that tap, which the
+    first step selects."""
+    segments = {k: DIRECTIONS[direction] if strobe == 1 else k - 1 for k in slices}
     for k in slices:
-        column.set_segment(k, segment, start, (tau_low, tau_high))
+        start, tau_low, tau_high = column.settling(segments[k])
+        column.set_segment(k, segments[k], start, (tau_low, tau_high))
     points = {k: [] for k in slices}
-    x = {k: (column.threshold(k, segment) if strobe == 1 else column.tap(k)) for k in slices}
+    x = {k: (column.threshold(k, segments[k]) if strobe == 1 else column.tap(k)) for k in slices}
     done = set()
     for _ in range(SECANT_RUNS):
         result = column.run({k: x[k] for k in slices}, strobe)
@@ -461,53 +563,60 @@ def bisect(column: Column, slices, direction: str, nulls: dict, strobe: int = 1)
     return flips
 
 
-def measure(column: Column, slices, together: bool = False, every_segment: bool = True) -> dict:
-    """Each slice in each input segment. One at a time, the other slices share its input as in the
-    converter; together, each slice has its own input within the same segment, which takes a third
-    of the transients. The latch's flip is found in every segment, or only in the bottom one and
-    referred to the others through the ratio of the measured gains, which suits a random offset
-    but not a systematic one: at ff, 85 C, 1.62 V slice 1's preamp null moved by 0.46 mV between
-    segments while its flip stayed at the threshold."""
-    groups = [list(slices)] if together else [[k] for k in slices]
-    nulls = {direction: {} for direction in DIRECTIONS}
-    flips = {direction: {} for direction in DIRECTIONS}
-    for group in groups:
-        for direction in DIRECTIONS:
-            nulls[direction].update(secant(column, group, direction))
-            if every_segment or direction == "low":
-                flips[direction].update(bisect(column, group, direction, nulls[direction]))
+def measure(column: Column, slices, every_segment: bool = True) -> dict:
+    """Each slice's latch flip in the second step, all slices together, each on its own input within
+    the same segment: in the bottom, the eighth and the top segment, or in the bottom one alone.
+    At ff, 85 C, 1.62 V slice 1's preamp null moved by 0.46 mV between segments while its flip
+    stayed at the threshold, so the flip is found in every segment that is measured."""
+    directions = list(DIRECTIONS) if every_segment else ["low"]
+    nulls, flips = {}, {}
+    for direction in directions:
+        nulls[direction] = secant(column, slices, direction)
+        flips[direction] = bisect(column, slices, direction, nulls[direction])
     report = {}
     for k in slices:
-        latch = {d: (flips[d][k]["latch_v"] if k in flips[d]
-                     else flips["low"][k]["latch_v"] * nulls["low"][k]["gain"] / nulls[d][k]["gain"])
-                 for d in DIRECTIONS}
-        residual = {d: nulls[d][k]["offset_v"] + latch[d] for d in DIRECTIONS}
-        report[k] = {"residual_v": residual[worst_segment(residual)], "residual": residual,
-                     "nulls": {d: nulls[d][k] for d in nulls},
-                     "latch_v": latch["low"], "latch": latch,
-                     "recovery_v": (nulls["low"][k]["offset_v"] - nulls["high"][k]["offset_v"]) / 2,
+        latch = {d: flips[d][k]["latch_v"] for d in directions}
+        residual = {d: nulls[d][k]["offset_v"] + latch[d] for d in directions}
+        recovery = (nulls["low"][k]["offset_v"] - nulls["high"][k]["offset_v"]) / 2 if every_segment else None
+        report[k] = {"residual": residual, "nulls": {d: nulls[d][k] for d in directions},
+                     "latch_v": latch["low"], "latch": latch, "recovery_v": recovery,
                      "gain": nulls["low"][k]["gain"], "gate1_v": nulls["low"][k]["gate1_v"],
-                     "resolution_v": max(f[k]["resolution_v"] for f in flips.values() if k in f)}
+                     "resolution_v": max(f[k]["resolution_v"] for f in flips.values())}
     return report
 
 
-def measure_step1(column: Column, slices) -> dict:
-    """Latch flip of each slice at strobe 1 against its ideal tap, found from the first-step null as
-    in the second step, and the input set half an LSB either side of the tap in turn to confirm
-    the decisions."""
-    result = {}
-    for k in slices:
-        null = secant(column, [k], "low", strobe=0)[k]
-        flip = bisect(column, [k], "low", {k: null}, strobe=0)[k]
-        below = column.run({k: column.tap(k) - column.lsb / 2}, 0)[k]["decision"]
-        above = column.run({k: column.tap(k) + column.lsb / 2}, 0)[k]["decision"]
-        result[k] = {"offset_v": flip["flip_v"] - column.tap(k), "null_offset_v": null["offset_v"],
-                     "latch_v": flip["latch_v"], "right": below and not above}
+def measure_step1(column: Column, slices, check: bool = True) -> dict:
+    """Latch flip of each slice at strobe 1 against its ideal tap, all slices together, found from
+    the first-step null as in the second step; with check, the inputs are then set half an LSB
+    either side of the taps in turn to confirm the decisions."""
+    nulls = secant(column, slices, "low", strobe=0)
+    flips = bisect(column, slices, "first step", nulls, strobe=0)
+    result = {k: {"offset_v": flips[k]["flip_v"] - column.tap(k), "null_offset_v": nulls[k]["offset_v"],
+                  "latch_v": flips[k]["latch_v"], "resolution_v": flips[k]["resolution_v"], "right": None}
+              for k in slices}
+    if check:
+        below = column.run({k: column.tap(k) - column.lsb / 2 for k in slices}, 0)
+        above = column.run({k: column.tap(k) + column.lsb / 2 for k in slices}, 0)
+        for k in slices:
+            result[k]["right"] = below[k]["decision"] and not above[k]["decision"]
     return result
 
 
+def combine(report: dict, first: dict) -> dict:
+    """Each slice's residual over both steps: its first-step flip joins its segments, and the
+    largest in magnitude is the slice's residual."""
+    missing = [k for k in report if k not in first]
+    if missing:
+        raise BenchError(f"slice {', '.join(map(str, missing))} has no first-step flip")
+    for k, r in report.items():
+        r["residual"] = {"first": first[k]["offset_v"], **r["residual"]}
+        r["residual_v"] = r["residual"][worst_segment(r["residual"])]
+        r["resolution_v"] = max(r["resolution_v"], first[k]["resolution_v"])
+    return report
+
+
 def worst_segment(residual: dict) -> str:
-    """The segment whose residual is largest in magnitude."""
+    """The step or segment whose residual is largest in magnitude."""
     if not residual:
         raise BenchError("no segment was measured")
     return max(residual, key=lambda direction: abs(residual[direction]))
@@ -528,7 +637,8 @@ def figures(report: dict, first: dict, sampled: bool) -> tuple:
         raise BenchError(f"slice {', '.join(map(str, missing))} was not measured")
     reported = MISMATCH_SLICE if sampled else worst_slice(report)
     residual = report[reported]["residual_v"]
-    source = f"slice {reported}, {worst_segment(report[reported]['residual'])} segment"
+    worst = worst_segment(report[reported]["residual"])
+    source = f"slice {reported}, {'first step' if worst == 'first' else worst + ' segment'}"
     if first and not sampled:
         case = max(first, key=lambda k: abs(first[k]["offset_v"]))
         if abs(first[case]["offset_v"]) > abs(residual):
@@ -536,7 +646,9 @@ def figures(report: dict, first: dict, sampled: bool) -> tuple:
             source = f"slice {case}, first step"
     values = {"residual_mv": residual * 1e3, "first_mv": report[FIRST_SLICE]["residual_v"] * 1e3,
               "last_mv": report[LAST_SLICE]["residual_v"] * 1e3}
-    values |= {f"step1_k{k:02d}_mv": first[k]["offset_v"] * 1e3 for k in sorted(first)}
+    steps = {k: r["residual"]["first"] for k, r in report.items() if "first" in r["residual"]}
+    steps |= {k: first[k]["offset_v"] for k in first}
+    values |= {f"step1_k{k:02d}_mv": steps[k] * 1e3 for k in sorted(steps)}
     bad = [name for name, value in values.items() if not math.isfinite(value)]
     if bad:
         raise BenchError(f"{', '.join(bad)} came out as no finite number")
@@ -565,13 +677,14 @@ def main() -> int:
         # other loads shape the taps' settling, which the nominal runs measure
         column = Column(header, netlist, folder, corner, vdd, SLICES, FAST if sampled else ACCURATE, budget,
                         loads=not sampled, full=STEP1_SLICES if step1 else (), extracted=extracted)
-        report = measure(column, SLICES, together=True, every_segment=not sampled)
-        first = measure_step1(column, STEP1_SLICES) if step1 else {}
+        steps = measure_step1(column, SLICES + column.full, check=not sampled)
+        report = combine(measure(column, SLICES, every_segment=not sampled), steps)
+        first = {k: steps[k] for k in column.full}
         values, worst, source = figures(report, first, sampled)
     except (BenchError, SharedError, design_file.DesignError, kit.KitError, phases.PhaseError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    wrong = [k for k in first if not first[k]["right"]]
+    wrong = [k for k in steps if steps[k]["right"] is False]
     comp = column.budget["comparator"]
     gain_1 = comp["gain_1"]
     typical = next(b for b in column.sizes["budgets"] if b["corner"] == "tt")["comparator"]
@@ -590,20 +703,23 @@ def main() -> int:
               f"{low['stage_gains'][0]:.2f} and {low['stage_gains'][1]:.2f}, stage-1 gate in step 1 "
               f"{min(r['nulls'][d]['gate1_range_v'][0] for d in r['nulls']):.3f} to "
               f"{max(r['nulls'][d]['gate1_range_v'][1] for d in r['nulls']):.3f} V")
+        recovery = "" if r["recovery_v"] is None else f", recovery {r['recovery_v'] * 1e3:.4f} mV"
         print(f"slice {k}: {segments_text(r)}"
-              + f", latch {r['latch_v'] * 1e3:.4f} mV at VIN, recovery {r['recovery_v'] * 1e3:.4f} mV, "
+              + f", latch {r['latch_v'] * 1e3:.4f} mV at VIN in the bottom segment{recovery}, "
               f"gain {r['gain']:.4g} V/V, resolution {r['resolution_v'] * 1e6:.1f} uV")
-    for k, r in first.items():
-        print(f"slice {k}, first step (extracted): {r['offset_v'] * 1e3:.4f} mV from its tap, latch "
-              f"{r['latch_v'] * 1e3:.4f} mV at VIN, decisions half an LSB either side {'right' if r['right'] else 'WRONG'}")
-    if not sampled and not first:
+    for k, r in steps.items():
+        checked = "" if r["right"] is None else \
+            f", decisions half an LSB either side {'right' if r['right'] else 'WRONG'}"
+        print(f"slice {k}, first step{' (extracted)' if k in column.full else ''}: {r['offset_v'] * 1e3:.4f} mV "
+              f"from its tap, latch {r['latch_v'] * 1e3:.4f} mV at VIN{checked}")
+    if not sampled and not column.full:
         loads = 2 * column.design["converter"]["ibias"]
         print(f"comparator current in step 2 {(column.supply - loads) / len(SLICES) * 1e9:.1f} nA")
-    retried = f", {column.retried} of them again with the gear settings" if column.retried else ""
-    print(f"{column.runs} transients{retried} from cycle {column.start_cycle:g} to {column.cycles['stop']:g} "
-          f"in {time.monotonic() - start:.1f} s")
+    retried = ", run again from its start with the gear settings" if column.retried else ""
+    print(f"{column.runs} conversions after one at the far end of the range, in one transient from cycle "
+          f"{column.start_cycle:g}{retried}, in {time.monotonic() - start:.1f} s")
     (folder / "offset.json").write_text(json.dumps(
-        {"slices": {str(k): report[k] for k in SLICES}, "step1": {str(k): first[k] for k in first},
+        {"slices": {str(k): report[k] for k in SLICES}, "step1": {str(k): steps[k] for k in steps},
          "reported": worst, "figures": values, "cycles": column.cycles}, indent=1, default=str))
     if wrong:
         print(f"offset: slice {', '.join(map(str, wrong))} decided wrongly in the first step half an LSB from its tap",

@@ -89,15 +89,18 @@ def main(argv=None) -> int:
             bench = found_run["step1"][str(k)]["offset_v"]
             print(f"slice {k}, first step: bisection {found * 1e3:.4f} mV, offset bench {bench * 1e3:.4f} mV, "
                   f"difference {(found - bench) * 1e6:.1f} uV")
-        print(f"{column.runs} transients")
+        print(f"{column.runs} conversions")
         return 0
     bench = found_run["slices"][str(args.slice)]
-    for direction in offset.DIRECTIONS:
+    found = first_step_flip(column, args.slice)
+    print(f"slice {args.slice}, first step: bisection {found * 1e3:.4f} mV, offset bench "
+          f"{bench['residual']['first'] * 1e3:.4f} mV, difference {(found - bench['residual']['first']) * 1e6:.1f} uV")
+    for direction in (d for d in offset.DIRECTIONS if d in bench["residual"]):
         found = flip(column, args.slice, direction)
         print(f"slice {args.slice}, {direction} first step: bisection {found * 1e3:.4f} mV, "
               f"offset bench {bench['residual'][direction] * 1e3:.4f} mV, "
               f"difference {(found - bench['residual'][direction]) * 1e6:.1f} uV")
-    print(f"{column.runs} transients")
+    print(f"{column.runs} conversions")
     return 0
 
 

@@ -53,6 +53,7 @@ def test_cycles_of_the_design():
     found = offset.bench_cycles(design_file.load(DESIGN))
     assert found["start"] == pytest.approx(6.9)
     assert found["stop"] == 27.0
+    assert found["pause"] == pytest.approx(27.25)
     assert found["step1"] == pytest.approx((10.0, 14.5))
     assert found["select"] == 15
 
@@ -185,6 +186,53 @@ def test_figures_refuse_a_missing_or_garbled_report(change, message):
         report[1]["residual_v"] = math.nan
     with pytest.raises(offset.BenchError, match=message):
         offset.figures(report, {}, sampled=False)
+
+
+@pytest.mark.parametrize("step_order", ["first step ahead", "segments ahead"])
+@pytest.mark.parametrize("first, worst", [(-0.61e-3, "first"), (0.59e-3, "middle")])
+def test_the_first_step_joins_the_segments(step_order, first, worst):
+    report = {k: {"residual": {"low": 0.3e-3, "middle": -0.6e-3, "high": 0.1e-3}, "resolution_v": 20e-6}
+              for k in (1, 8, 15)}
+    steps = {k: {"offset_v": first, "resolution_v": 40e-6} for k in (15, 8, 1)}
+    if step_order == "segments ahead":
+        steps = dict(reversed(list(steps.items())))
+    combined = offset.combine(report, steps)
+    for k in (1, 8, 15):
+        assert list(combined[k]["residual"]) == ["first", "low", "middle", "high"]
+        assert combined[k]["residual_v"] == pytest.approx(first if worst == "first" else -0.6e-3)
+        assert combined[k]["resolution_v"] == pytest.approx(40e-6)
+
+
+def test_a_slice_without_its_first_step_fails():
+    report = {k: {"residual": {"low": 0.3e-3}, "resolution_v": 20e-6} for k in (1, 8, 15)}
+    steps = {k: {"offset_v": 0.1e-3, "resolution_v": 20e-6} for k in (1, 15)}
+    with pytest.raises(offset.BenchError, match="slice 8 has no first-step flip"):
+        offset.combine(report, steps)
+
+
+def test_a_first_step_worst_names_its_step():
+    report = offset.combine({k: {"residual": {"low": 0.1e-3}, "resolution_v": 0.0} for k in (1, 8, 15)},
+                            {1: {"offset_v": 0.2e-3, "resolution_v": 0.0}, 8: {"offset_v": -0.9e-3, "resolution_v": 0.0},
+                             15: {"offset_v": 0.3e-3, "resolution_v": 0.0}})
+    found, reported, source = offset.figures(report, {}, sampled=False)
+    assert (reported, source) == (8, "slice 8, first step")
+    assert found["residual_mv"] == pytest.approx(-0.9)
+    assert found["step1_k01_mv"] == pytest.approx(0.2)
+    assert found["step1_k15_mv"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("k, vin, segment", [(1, 1.5 - 1.2 / 512, 15), (8, 1.5 - 1.2 / 512, 15),
+                                             (9, 0.3 + 1.2 / 512, 0), (15, 0.3 + 1.2 / 512, 0)])
+def test_the_first_conversion_lies_at_the_far_end(k, vin, segment):
+    column = SimpleNamespace(design=design_file.load(DESIGN), lsb=1.2 / 256, span=1.2)
+    column.tap = lambda index: offset.Column.tap(column, index)
+    assert offset.Column.far_end(column, k) == (pytest.approx(vin), segment)
+
+
+def test_a_table_that_restores_before_strobe_2_ends_fails():
+    design = edited_design(restore={"from": 26, "to": 26})
+    with pytest.raises(offset.BenchError, match="out of order"):
+        offset.bench_cycles(design)
 
 
 def test_segments_of_nothing():
