@@ -191,19 +191,21 @@ Until commit 2c32ae2 the bench started at cycle 27.5 with the top plate already 
 
 ## Offset bench
 
-`benches/offset.py` is the signoff bench offset. It simulates the test column from a tenth of a cycle before release 1 to the end of strobe 2 through ngspice's shared library, so one loaded deck serves every transient and a sample's mismatch stays the same throughout. The phase sources, the start and stop and the window in which the stage-1 gate's swing is read (step 1 and half a cycle more) all come from the phase table of design/adc8.toml (ristep/phases.py).
+`benches/offset.py` is the signoff bench offset. It runs the test column's conversions back to back in one transient through ngspice's shared library, so one loaded deck serves every conversion and a sample's mismatch stays the same throughout. The transient starts a tenth of a cycle before release 1 of a conversion whose input lies at the far end of the range from each slice's tap, where every feedback switch is closed and the operating point is defined. That conversion is run whole and discarded. The bench then pauses a quarter of a cycle into each restore, after strobe 2 and before S1 closes, sets the next conversion's inputs and references, and runs that conversion whole, so every measured conversion has its full acquisition after a real previous one. The phase sources, the pause, the select edge and the window in which the stage-1 gate's swing is read (step 1 and half a cycle more) all come from the phase table of design/adc8.toml (ristep/phases.py).
 
 The taps come from a string of sixteen resistors (the engine's total at the corner) with each tap line's wiring and multiplexer junctions (the engine's tap_cap_f), loaded by all fifteen slices switching at the same instants: slices 1, 8 and 15 in the test column, and the other twelve as load slices with their arrays, gates, S1 and replica, and the stage-1 gates as a coupling capacitor on the engine's gate load. At ss_cold slices 4 and 12 are whole slices, for the step-1 cases: the bench extracts slice_k04, slice_k12 and the bias block with `signoff extract` into its run folder and fails when the extraction or any of its netlists is missing or does not match the schematic's ports. VLO and VHI of each slice start from the level that the buses share with the arrays at the switch, the engine's start for the segment (doc/engine.md, Second-step settling), and each settles with its own tap's time constant through the multiplexer's worst resistance. In the bottom and top segments that start is about 0.6 V with constants of 10 to 160 ns, and in the eighth segment about 0.08 V with the string's slowest constants, 155 to 399 ns over the corners.
 
-For each slice and each input segment (the bottom, the eighth and the top one, so that in step 1 VIN lies below, among and above the taps), the bench finds the input at which the stage-2 output is zero at the start of strobe 2, by a secant of three transients, with each step bounded to 3 mV. All three slices run together, each with its own input in the same segment. It then bisects the latch's flip around that null, from the decisions it already has, in four steps after a bracket is found. `residual_mv` is the worst flip over the three slices and three segments against the ideal threshold VLO + k/16 (VHI - VLO), taken from the simulated references at the strobe; at ss_cold the step-1 offsets of slices 4 and 12 enter it too, and a wrong step-1 decision half an LSB from the tap fails the run. `first_mv` and `last_mv` are the worst segments of slices 1 and 15, and `step1_k04_mv` and `step1_k12_mv` the first-step offsets, figures of their own for the linearity bench. `pair_mv` is stage 1's own offset, the stored gate difference in the auto-zero phase scaled by 1 + 1/A1.
+Each slice's latch flip is found in both steps, all slices together, each on its own input. In step 1 the input is searched around the slice's tap, and that conversion's step 2 has the references of the segment below the tap, which the first step selects. In step 2 the search runs in the bottom, the eighth and the top segment, so that in step 1 VIN lies below, among and above the taps. Each search first finds the input at which the stage-2 output is zero 1 ns before the strobe, by a secant of three conversions with each step bounded to 3 mV, and then bisects the latch's flip around that null from the decisions it already has, in four steps after a bracket is found. In step 2 the flip is taken against the ideal threshold VLO + k/16 (VHI - VLO) from the simulated references at the strobe, and in step 1 against the ideal tap. Each slice's residual is the largest in magnitude of its first step and its segments. `residual_mv` is the worst slice's residual, `first_mv` and `last_mv` those of slices 1 and 15, and `step1_kNN_mv` each slice's first-step offset. At ss_cold the first steps of the extracted slices 4 and 12 enter `residual_mv` too. In a nominal run every first-step slice is also converted half an LSB either side of its tap, and a wrong decision fails the run. `pair_mv` is stage 1's own offset, the stored gate difference in the auto-zero phase scaled by 1 + 1/A1.
 
 The project adds a corner for this bench, ff_low (ff, 85 C, 1.62 V, low resistance and capacitance), the crossing at which S1 leaks most. The bench takes the engine's figures for the string and its load from the engine corner of the same process and temperature, ff_hot.
 
-A Monte Carlo sample simulates the test column on the bare string, with the latch's flip found in the bottom segment and referred to the others through the ratio of the measured gains, and reports slice 8, the column's middle comparator, as `residual_mv`, and slices 1 and 15 as `first_mv` and `last_mv`, each a row of its own in the specification. The bench used to check at tt that slice 8 had the worst nominal offset, because the offset row stood for the worst slice; with a row for each sampled comparator that check is gone. The engine's predicted sigma is its figure for slice 8, with that slice's reset gate.
+A Monte Carlo sample simulates the test column on the bare string, with the flip found in step 1 and in the bottom segment of step 2, and reports slice 8, the column's middle comparator, as `residual_mv`, and slices 1 and 15 as `first_mv` and `last_mv`, each a row of its own in the specification. The engine's predicted sigma is its figure for slice 8, with that slice's reset gate.
 
-Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20 ns step limit. At ngspice's default charge tolerance of 10 fC the truncation-error control ignores the reset switch's charge (about 0.1 fC), and on a bare tap the offset's sensitivity to the switch's threshold came out 2.6 times too large. These settings agree with reltol 2e-5 within 10 uV at tt and ss_cold. Monte Carlo samples use trapezoidal integration at reltol 2e-3 and a 40 ns limit; on the loaded string their sigma agreed with the tight settings within 5% over 16 samples. A transient that fails with the fast settings is run again with gear. A run whose operating point did not converge, so that ngspice fell back to a pseudo-transient start, fails. In each of the four nominal runs at commit c7e7e39 the first transient started that way, with the bias line VBP at VDD, because the load slices' stage-1 gates had no DC path; they now have 1 TOhm to VSS, and the secant's first point and its decision are sound.
+Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20 ns step limit. At ngspice's default charge tolerance of 10 fC the truncation-error control ignores the reset switch's charge (about 0.1 fC), and on a bare tap the offset's sensitivity to the switch's threshold came out 2.6 times too large. These settings agree with reltol 2e-5 within 10 uV at tt and ss_cold. Monte Carlo samples use trapezoidal integration at reltol 2e-3 and a 40 ns limit; on the loaded string their sigma agreed with the tight settings within 5% over 16 samples. A sample whose transient fails with the fast settings is run again from its start with gear, through the same conversions. A run whose operating point did not converge, so that ngspice fell back to a pseudo-transient start, fails, and so does one that stops before a pause. The load slices' stage-1 gates have 1 TOhm to VSS, because without a DC path the operating point is singular. ngspice keeps only the vectors that the bench reads.
 
 ## Extracted column
+
+The figures in this section and the next were measured with the former bench, which started every transient from the acquisition's settled operating point a tenth of a cycle before release 1 and found no first-step flip for slices 1, 8 and 15. The back-to-back bench gives the extracted column of this design 3.72, 1.65 and 3.10 mV at mean + 3 sigma for slices 8, 1 and 15 in four tt samples (`signoff sim signoff/adc8.toml offset --corner tt --samples 4`), because the stored offset has not settled at release 1, and the offset rows stand in signoff/pending.
 
 From `signoff sim signoff/adc8.toml offset --samples 0` (every corner) and the Monte Carlo runs `signoff sim signoff/adc8.toml offset --corner tt` and `--corner ss_cold`, each with its own `--out`, on the working tree of commit dfab9b7, on the test column extracted by signoff's pex with wiring capacitance. That commit loads each stage-2 output with 60 fF. Several runs shared the machine, so their wall times are not given here; doc/ci_time.md has CI's. offset_corners and the three Monte Carlo rows pass, and the same rows pass at ss_cold as well.
 
