@@ -22,10 +22,12 @@ SLICE_GROUPS = {
     "g1": ("xc_g1p", "xc_g1m"),
     "o1": ("xc_o1p", "xc_o1m"),
     "bleed1": ("xc_s1_bd_p", "xc_s1_bd_m"),
+    "eload1": ("xc_s1_es_p", "xc_s1_es_m"),
     "tail1": ("xc_s1_tail",),
     "g2": ("xc_g2p", "xc_g2m"),
     "o2": ("xc_o2p", "xc_o2m"),
     "bleed2": ("xc_s2_bd_p", "xc_s2_bd_m"),
+    "eload2": ("xc_s2_es_p", "xc_s2_es_m"),
     "tail2": ("xc_s2_tail",),
     "latch": ("xc_xl_ldp", "xc_xl_ldm", "xc_xl_lxp", "xc_xl_lxm", "xc_xl_lt", "xc_xl_set", "xc_xl_reset",
               "xc_xl_h_q_mid", "xc_xl_h_qb_mid"),
@@ -40,17 +42,18 @@ BIAS = ("vbp", "vbn", "ibias")
 STRING = re.compile(r"^(tk|tm|vhi|vlo|vin)\d\d$")
 OUTPUTS = re.compile(r"^(out|outb)\d\d$")
 CLASSES = {
-    "stage1": ("g1", "o1", "bleed1", "tail1"),
-    "stage2": ("g2", "o2", "bleed2", "tail2"),
-    "comparator": ("g1", "o1", "bleed1", "tail1", "g2", "o2", "bleed2", "tail2", "latch"),
+    "stage1": ("g1", "o1", "bleed1", "eload1", "tail1"),
+    "stage2": ("g2", "o2", "bleed2", "eload2", "tail2"),
+    "comparator": ("g1", "o1", "bleed1", "eload1", "tail1", "g2", "o2", "bleed2", "eload2", "tail2", "latch"),
     "slice": ("input", "bottom"),
     "supplies": ("ground", "supply", "bias"),
 }
 GLOBAL_GROUPS = ("controls", "ground", "supply", "bias", "string", "outputs")
 # mirror images inside a slice; every other net is its own
-PAIRS = {"top": "dummy", "xc_g1p": "xc_g1m", "xc_o1p": "xc_o1m", "xc_s1_bd_p": "xc_s1_bd_m", "xc_g2p": "xc_g2m",
-         "xc_o2p": "xc_o2m", "xc_s2_bd_p": "xc_s2_bd_m", "xc_xl_ldp": "xc_xl_ldm", "xc_xl_lxp": "xc_xl_lxm",
-         "xc_xl_set": "xc_xl_reset", "xc_xl_h_q_mid": "xc_xl_h_qb_mid"}
+PAIRS = {"top": "dummy", "xc_g1p": "xc_g1m", "xc_o1p": "xc_o1m", "xc_s1_bd_p": "xc_s1_bd_m", "xc_s1_es_p": "xc_s1_es_m",
+         "xc_g2p": "xc_g2m", "xc_o2p": "xc_o2m", "xc_s2_bd_p": "xc_s2_bd_m", "xc_s2_es_p": "xc_s2_es_m",
+         "xc_xl_ldp": "xc_xl_ldm", "xc_xl_lxp": "xc_xl_lxm", "xc_xl_set": "xc_xl_reset",
+         "xc_xl_h_q_mid": "xc_xl_h_qb_mid"}
 MIRROR = PAIRS | {value: key for key, value in PAIRS.items()}
 CAPACITOR = re.compile(r"^c\S*$", re.IGNORECASE)
 JUNCTION = re.compile(r"(?i)^(ad|as|pd|ps)=")

@@ -45,7 +45,7 @@ proc stage_spec {p k axis side cap_gap pad_y pair_l tracks bleed_x tail_x exit_y
         fb_nmodel [dict get $p feedback_nfet] fb_nw [dict get $p feedback_w] fb_nl [dict get $p feedback_l] \
         fb_pmodel $fb_pmodel fb_pw [dict get $p feedback${k}_pw] fb_pl [dict get $p feedback${k}_pl] \
         side $side cap_gap $cap_gap tracks $tracks vss_y $::vss_y bleed_x $bleed_x tail_x $tail_x \
-        exit_y $exit_y]
+        exit_y $exit_y eload_units [dict get $p bleed${k}_units]]
 }
 
 proc stage_tracks {k} {
@@ -61,8 +61,14 @@ proc bleed_inputs {x0} {
 
 # Stage 1's plates stand apart far enough for the gate drops to land outside the outputs,
 # 1 um clear of them. A plate narrower than the pair row needs more than the usual 0.4 um.
-set plan1 [ristep::preamp_plan [stage_spec $p 1 0 $side1 0.4 0 $pair1_length {} {} 0 {}]]
-set cap1_gap [expr {max(0.4, ceil(20.0 * ([dict get $plan1 out_x] + 0.135 - $side1)) / 10.0)}]
+# The plates also stand as far apart as the equalising loads below them reach, because the
+# left plate keeps to the left edge, where INP joins it.
+set pad1 [expr {[bundle_top EQ1B] + 0.6}]
+set spec1 [stage_spec $p 1 0 $side1 0.4 $pad1 $pair1_length {} {} 0 {}]
+set plan1 [ristep::preamp_plan $spec1]
+set eload1_outer [dict get [ristep::preamp_eload_plan $spec1 $plan1] outer]
+set cap1_gap [expr {max(0.4, ceil(20.0 * ([dict get $plan1 out_x] + 0.135 - $side1)) / 10.0,
+    ceil(20.0 * ($eload1_outer + 0.2 - $side1 - 1.86)) / 10.0)}]
 set axis1 [expr {0.3 + $side1 + 1.86 + $cap1_gap / 2.0}]
 
 # Heights of the output twisted pairs. The two runs of a pair keep 2 um apart, which
@@ -79,7 +85,6 @@ set cap1_right [expr {$axis1 + $side1 + 1.86 + $cap1_gap / 2.0}]
 # keeps 1 um from the tail vertical even where the capacitors end short of it.
 set swap1_dx 2.3
 set bias1_x0 [expr {max($cap1_right + 0.9, [ristep::preamp_grid $axis1] + [dict get $plan1 out_x] + $swap1_dx + 1.9)}]
-set pad1 [expr {[bundle_top EQ1B] + 0.6}]
 set stage1 [ristep::preamp_stage s1 [stage_spec $p 1 $axis1 $side1 $cap1_gap $pad1 $pair1_length \
     [stage_tracks 1] [bleed_inputs $bias1_x0] [dict get [ristep::preamp_bias_inputs $bias1_x0] tail] \
     [dict create l $o1_low r $o1_high]]]
@@ -93,8 +98,9 @@ set bias1 [ristep::preamp_bias s1 [dict create x0 $bias1_x0 pad_y [expr {[bundle
 
 # Stage 2 has its M half on the left, so stage 1's outputs run across without crossing.
 set pad2 [expr {[bundle_top EQ2B] + 0.6}]
-set plan2 [ristep::preamp_plan [stage_spec $p 2 0 $side2 $cap2_gap $pad2 [dict get $p pair2_l] {} {} 0 {}]]
-set outer2 [expr {[dict get $plan2 out_x] + 0.4}]
+set spec2 [stage_spec $p 2 0 $side2 $cap2_gap $pad2 [dict get $p pair2_l] {} {} 0 {}]
+set plan2 [ristep::preamp_plan $spec2]
+set outer2 [expr {max([dict get $plan2 out_x], [dict get [ristep::preamp_eload_plan $spec2 $plan2] outer]) + 0.4}]
 set axis2 [ristep::preamp_grid [expr {[dict get $bias1 right] + $outer2}]]
 set cap2_right [expr {$axis2 + $side2 + 1.86 + $cap2_gap / 2.0}]
 # The tail vertical keeps 2 um from O2M's, which it would otherwise load alone.

@@ -271,8 +271,205 @@ proc ristep::preamp_plan {s} {
         pair_half $pair_half dummy_half $dummy_half dummy_x $dummy_x over $over]
 }
 
+# Top of the switch row's bodies, the six tracks above it and the pair's pad level
+proc ristep::preamp_levels {pad_y rows} {
+    set body_top 0.0
+    foreach row $rows {
+        lassign $row name model w
+        if {[llength $row] > 2} {
+            set body_top [expr {max($body_top, $pad_y + [ristep::preamp_gpc $model] + $w)}]
+        }
+    }
+    set row_y {}
+    set y [expr {$body_top + 0.58}]
+    # A VSS shield runs between the right bleed track and the gate track, so each gate sees
+    # the same neighbour over both halves and neither couples to one bleed node alone.
+    foreach net {bleed_l out_l out_r bleed_r shield gate} {
+        dict set row_y $net $y
+        set y [expr {$y + 0.5}]
+    }
+    return [dict create body_top $body_top rows $row_y pair_pad [expr {$y + 0.1}]]
+}
+
+# Row bottoms of the equalising loads, the centre heights of their source bars and the spans
+# of their VDD bars. Even rows have their gate contacts on top and odd rows at the bottom,
+# so rows 0 and 1 share a VDD bar, rows 1 and 2 a source bar, and so on; row 0 has its
+# source bar under it, at the pad level.
+proc ristep::preamp_eload_levels {count w pad_y} {
+    set y1 [expr {$pad_y + 0.275}]
+    set rows {}
+    set sources [list $pad_y]
+    set supplies {}
+    for {set row 0} {$row < $count} {incr row} {
+        lappend rows $y1
+        set y2 [expr {$y1 + $w}]
+        if {$row % 2 == 0} {
+            # npc keeps 0.27 um between the two rows' gate contacts
+            set next [expr {$y2 + 1.2}]
+            if {$row + 1 < $count} {
+                lappend supplies [list [expr {$y2 + 0.16}] [expr {$next - 0.16}]]
+            } else {
+                lappend supplies [list [expr {$y2 + 0.16}] [expr {$y2 + 0.39}]]
+            }
+            set top [expr {$y2 + 0.46}]
+        } else {
+            set next [expr {$y2 + 0.55}]
+            lappend sources [expr {$y2 + 0.275}]
+            set top [expr {$y2 + 0.39}]
+        }
+        set y1 $next
+    }
+    return [dict create rows $rows sources $sources supplies $supplies top $top]
+}
+
+# Equalising loads of one half, as distances from the stage's axis: a low-threshold
+# transmission gate (the switch) in its own well just past the pair's tie, its gates on the
+# bundle like the equaliser's, then rows of unit load fingers with their source columns at
+# the switch's end, a VDD vertical and a substrate tie. The rows take the fewest fingers that
+# keep them below the pair, so the sources stay clear of the gate tracks and the capacitors.
+proc ristep::preamp_eload_plan {s plan} {
+    foreach key {pad_y load_w load_l eload_units} {
+        set $key [dict get $s $key]
+    }
+    if {![string is integer -strict $eload_units] || $eload_units < 1} {
+        error "equalising loads must be a whole number of fingers, not '$eload_units'"
+    }
+
+    # switch: the well's tie and the PMOS, then the NMOS past the well's edge
+    set p_half [ristep::preamp_half 0.35 1]
+    set n_half [ristep::preamp_half 0.15 1]
+    set well_in [expr {[dict get $plan tap_x] + 0.085 + 0.34}]
+    set ntap [expr {$well_in + 0.265}]
+    set eon_p [expr {$ntap + 0.385 + $p_half}]
+    set well_out [expr {$eon_p + $p_half + 0.18}]
+    set eon_n [expr {$well_out + 0.34 + $n_half}]
+
+    # rows
+    set top [expr {[dict get [ristep::preamp_levels $pad_y [dict get $plan rows]] pair_pad] - 0.1}]
+    for {set fingers 1} {$fingers <= $eload_units} {incr fingers} {
+        set count [expr {($eload_units + $fingers - 1) / $fingers}]
+        set levels [ristep::preamp_eload_levels $count $load_w $pad_y]
+        if {[dict get $levels top] <= $top} {
+            break
+        }
+    }
+    if {[dict get $levels top] > $top} {
+        error "equalising loads of $load_w um do not fit below the pair at $top um"
+    }
+    set rows {}
+    for {set left $eload_units} {$left > 0} {incr left -$fingers} {
+        lappend rows [expr {min($fingers, $left)}]
+    }
+
+    # source vertical, first column, last column, VDD vertical and tie
+    set es_x [expr {$eon_n + 0.7}]
+    set first [expr {$es_x + 0.5}]
+    set last [expr {$first + $fingers * ($load_l + 0.29)}]
+    set vdd_x [expr {$last + 0.45}]
+    set tie [expr {$vdd_x + 0.45}]
+    return [dict create well_in $well_in ntap $ntap eon_p $eon_p well_out $well_out eon_n $eon_n \
+        es_x $es_x first $first vdd_x $vdd_x tie $tie outer [expr {$tie + 0.115}] \
+        rows $rows levels $levels link_y [expr {$pad_y + 1.62}]]
+}
+
+# Rows, bars, verticals, tie and the switch's well of one half's equalising loads. Source
+# columns drop or rise on metal1 to their source bars and VDD columns to the VDD bars over
+# the gate contacts, so only the link from the switch's PMOS crosses on metal2.
+proc ristep::preamp_eload_block {prefix s eloads axis half switch_p switch_n} {
+    foreach key {pad_y load_w load_l vss_y tracks} {
+        set $key [dict get $s $key]
+    }
+    set sign [expr {$half eq "l" ? -1 : 1}]
+    set pitch [expr {$load_l + 0.29}]
+    set levels [dict get $eloads levels]
+    set sources [dict get $levels sources]
+    set supplies [dict get $levels supplies]
+    set xs {}
+    foreach key {well_in ntap well_out es_x first vdd_x tie} {
+        dict set xs $key [expr {$axis + $sign * [dict get $eloads $key]}]
+    }
+
+    # the switch's well and tie
+    set x1 [dict get $xs well_in]
+    set x2 [dict get $xs well_out]
+    ristep::rect nwell [expr {min($x1, $x2)}] [expr {$pad_y - 0.2}] [expr {max($x1, $x2)}] [expr {$pad_y + 1.65}]
+    set x [dict get $xs ntap]
+    ristep::preamp_tap n $x [expr {$pad_y + 0.1}] [expr {$pad_y + 1.32}]
+    ristep::rect m1 [expr {$x - 0.115}] [dict get $tracks vdd] [expr {$x + 0.115}] [expr {$pad_y + 0.34}]
+    ristep::preamp_via via1 $x [dict get $tracks vdd]
+
+    # the switch's sources onto the source vertical
+    set link_y [dict get $eloads link_y]
+    set es_x [dict get $xs es_x]
+    set outer [expr {$half eq "l" ? 0 : 1}]
+    foreach device [list $switch_p $switch_n] {
+        ristep::preamp_column_to $device $outer $link_y
+    }
+    ristep::preamp_via via1 $es_x $link_y
+    ristep::preamp_hbar m2 [expr {[lindex [dict get $switch_p columns] $outer] - $sign * 0.16}] \
+        [expr {$es_x + $sign * 0.16}] $link_y 0.26
+
+    # rows, each aligned on its source column next to the vertical
+    set first [dict get $xs first]
+    set reach_es [dict create]
+    set index 0
+    foreach count [dict get $eloads rows] bottom [dict get $levels rows] {
+        set cy [expr {$bottom + $load_w / 2.0}]
+        set contacts_top [expr {$index % 2 == 0}]
+        set cx [expr {$first + $sign * $count * $pitch / 2.0}]
+        set device [ristep::preamp_fet ${prefix}_eload_${half}$index nfet_01v8 $load_w $load_l $count \
+            $cx $cy $contacts_top [expr {!$contacts_top}]]
+        set source_y [lindex $sources [expr {($index + 1) / 2}]]
+        set supply [lindex $supplies [expr {$index / 2}]]
+        set supply_y [expr {$contacts_top ? [lindex $supply 0] + 0.05 : [lindex $supply 1] - 0.05}]
+        set y1 [dict get $device y1]
+        set y2 [dict get $device y2]
+        set k 0
+        foreach x [dict get $device columns] {
+            set from_first [expr {$half eq "l" ? $count - $k : $k}]
+            if {$from_first % 2 == 0} {
+                ristep::preamp_vbar m1 $x [expr {$contacts_top ? $y1 : $y2}] $source_y 0.23
+                dict lappend reach_es $source_y $x
+            } else {
+                ristep::preamp_vbar m1 $x [expr {$contacts_top ? $y2 : $y1}] $supply_y 0.23
+            }
+            incr k
+        }
+        incr index
+    }
+
+    # source bars from the vertical to the farthest source column
+    foreach y $sources {
+        if {![dict exists $reach_es $y]} {
+            continue
+        }
+        set columns [dict get $reach_es $y]
+        set far [expr {$half eq "l" ? [tcl::mathfunc::min {*}$columns] : [tcl::mathfunc::max {*}$columns]}]
+        ristep::preamp_hbar m1 [expr {$es_x - $sign * 0.115}] [expr {$far + $sign * 0.115}] $y 0.23
+    }
+    ristep::preamp_vbar m1 $es_x [expr {min([lindex $sources 0], $link_y) - 0.115}] \
+        [expr {max([lindex $sources end], $link_y) + 0.115}] 0.23
+
+    # VDD bars over the gate contacts, from the first gate contact to the VDD vertical
+    set vdd_x [dict get $xs vdd_x]
+    set inner [expr {$first + $sign * ($pitch / 2.0 - max($load_l / 2.0 - 0.02, 0.145))}]
+    foreach supply $supplies {
+        lassign $supply y1 y2
+        ristep::rect m1 [expr {min($inner, $vdd_x - 0.115)}] $y1 [expr {max($inner, $vdd_x + 0.115)}] $y2
+    }
+    set vdd_y [dict get $tracks vdd]
+    ristep::preamp_vbar m1 $vdd_x $vdd_y [lindex [lindex $supplies end] 1] 0.23
+    ristep::preamp_via via1 $vdd_x $vdd_y
+
+    # substrate tie
+    set x [dict get $xs tie]
+    ristep::preamp_tap p $x [expr {$pad_y - 0.3}] [dict get $levels top]
+    ristep::rect m1 [expr {$x - 0.115}] $vss_y [expr {$x + 0.115}] [expr {$pad_y - 0.06}]
+}
+
 # One stage, mirrored about x = axis. From the bottom: switches and loads, five tracks, the
-# common-centroid pair, then the coupling capacitors side by side.
+# common-centroid pair, then the coupling capacitors side by side. The equalising loads stand
+# beside the switch row and the tracks, one block a side.
 proc ristep::preamp_stage {prefix s} {
     foreach key {axis pad_y pair_w pair_l load_w load_l fb_nmodel fb_nw fb_nl fb_pmodel fb_pw fb_pl
             side cap_gap tracks vss_y bleed_x tail_x exit_y} {
@@ -298,22 +495,10 @@ proc ristep::preamp_stage {prefix s} {
     }
 
     # levels
-    set body_top 0.0
-    foreach row $rows {
-        lassign $row name model w
-        if {[llength $row] > 2} {
-            set body_top [expr {max($body_top, $pad_y + [ristep::preamp_gpc $model] + $w)}]
-        }
-    }
-    set row_y {}
-    set y [expr {$body_top + 0.58}]
-    # A VSS shield runs between the right bleed track and the gate track, so each gate sees
-    # the same neighbour over both halves and neither couples to one bleed node alone.
-    foreach net {bleed_l out_l out_r bleed_r shield gate} {
-        dict set row_y $net $y
-        set y [expr {$y + 0.5}]
-    }
-    set pair_pad [expr {$y + 0.1}]
+    set levels [ristep::preamp_levels $pad_y $rows]
+    set body_top [dict get $levels body_top]
+    set row_y [dict get $levels rows]
+    set pair_pad [dict get $levels pair_pad]
     set pair_cy [expr {$pair_pad + 0.275 + $segment_w / 2.0}]
     set pair_top [expr {$pair_cy + $segment_w / 2.0 + 0.275}]
     set landing_y [expr {$pair_top + 0.67}]
@@ -343,6 +528,18 @@ proc ristep::preamp_stage {prefix s} {
             } else {
                 dict set devices ${name}_r [list $device $gate $inner $outer]
             }
+        }
+    }
+
+    # equalising loads' switches, one a side past the pair's tie
+    set eloads [ristep::preamp_eload_plan $s $plan]
+    foreach half {l r} sign {-1 1} {
+        foreach {name model l gate} {eon_p pfet_01v8_lvt 0.35 eqb eon_n nfet_01v8_lvt 0.15 eq} {
+            set cy [expr {$pad_y + [ristep::preamp_gpc $model] + 0.5}]
+            set device [ristep::preamp_fet ${prefix}_${name}_$half $model 1.0 $l 1 \
+                [expr {$axis + $sign * [dict get $eloads $name]}] $cy 0 1]
+            set nets [expr {$half eq "l" ? {es out} : {out es}}]
+            dict set devices ${name}_$half [list $device $gate {*}$nets]
         }
     }
 
@@ -388,6 +585,12 @@ proc ristep::preamp_stage {prefix s} {
         set tap [expr {$axis + $sign * [dict get $places ptap]}]
         set y1 [dict get $device y1]
         ristep::rect m1 [expr {min($cx, $tap)}] $y1 [expr {max($cx, $tap)}] [expr {$y1 + 0.3}]
+    }
+
+    # equalising loads
+    foreach half {l r} {
+        ristep::preamp_eload_block $prefix $s $eloads $axis $half \
+            [lindex [dict get $devices eon_p_$half] 0] [lindex [dict get $devices eon_n_$half] 0]
     }
 
     # well and ties of the switch row

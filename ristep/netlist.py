@@ -41,7 +41,8 @@ def mim_side_um(capacitance_ff: float, area_ff_um2: float, perimeter_ff_um: floa
 
 
 def stage(prefix, inp, inm, outp, outm, tail_units, pair_w, pair_l, bleed_units, c):
-    """Differential pair, diode loads to VDD, bleed sources, tail, NMOS feedback switches, equaliser."""
+    """Differential pair, diode loads to VDD, bleed sources, equalising loads, tail, NMOS feedback
+    switches, equaliser."""
     tail = f"{prefix}_tail"
     lines = [
         f"* {prefix}: pair, loads, bleed sources, tail",
@@ -61,6 +62,17 @@ def stage(prefix, inp, inm, outp, outm, tail_units, pair_w, pair_l, bleed_units,
         lines += [mos(f"{prefix}_bto_{side}n", drain, f"{eq}B", out, "VSS", NFET, 1.0, 0.15),
                   mos(f"{prefix}_bto_{side}p", drain, eq, out, "VDD", PFET, 2.0, 0.15),
                   mos(f"{prefix}_baside_{side}", drain, eq, "VSS", "VSS", NFET, 0.42, 0.15)]
+    # While the bleed is turned aside, each output also takes one load unit for each bleed unit,
+    # so every load unit carries the same current as at rest and the equalised outputs sit at
+    # their rest level. On the diode loads alone they sat about 80 mV low, and after the release
+    # the 10 nA load took about 3 us to bring them back. The extra units are switched at their
+    # source, because switched at the drain their channels stay inverted and load the outputs.
+    for side, out in (("p", outm), ("m", outp)):
+        source = f"{prefix}_es_{side}"
+        for unit in range(bleed_units):
+            lines.append(mos(f"{prefix}_eload_{side}{unit}", "VDD", "VDD", source, "VSS", NFET, c["load_w"], c["load_l"]))
+        lines += [mos(f"{prefix}_eon_{side}n", source, eq, out, "VSS", NFET_LVT, 1.0, 0.15),
+                  mos(f"{prefix}_eon_{side}p", source, f"{eq}B", out, "VDD", PFET_LVT, 1.0, 0.35)]
     for unit in range(tail_units):
         lines.append(mos(f"{prefix}_tail{unit}", tail, "VBN", "VSS", "VSS", NFET, c["tail_w"], c["tail_l"]))
     fb = "FB1" if prefix == "s1" else "FB2"

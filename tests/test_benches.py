@@ -54,8 +54,8 @@ def test_cycles_of_the_design():
     assert found["start"] == pytest.approx(6.9)
     assert found["stop"] == 27.0
     assert found["pause"] == pytest.approx(27.25)
-    assert found["step1"] == pytest.approx((10.0, 14.5))
-    assert found["select"] == 15
+    assert found["step1"] == pytest.approx((10.0, 15.5))
+    assert found["select"] == 16
 
 
 def test_cycles_of_the_former_table():
@@ -99,13 +99,13 @@ def test_times_of_the_design():
     design = design_file.load(DESIGN)
     period = 1 / design["converter"]["clock"]
     times = offset.bench_times(design)
-    assert times["strobe"] == pytest.approx([(14 - 6.9) * period, (26 - 6.9) * period])
-    assert times["step1"] == pytest.approx(((10 - 6.9) * period, (14.5 - 6.9) * period))
-    assert times["select"] == pytest.approx((15 - 6.9) * period)
+    assert times["strobe"] == pytest.approx([(15 - 6.9) * period, (26 - 6.9) * period])
+    assert times["step1"] == pytest.approx(((10 - 6.9) * period, (15.5 - 6.9) * period))
+    assert times["select"] == pytest.approx((16 - 6.9) * period)
     assert times["stop"] == pytest.approx((27 - 6.9) * period)
 
 
-@pytest.mark.parametrize("step1_to, fails", [(14, False), (15, True)])
+@pytest.mark.parametrize("step1_to, fails", [(15, False), (16, True)])
 def test_a_step1_window_past_select_fails(step1_to, fails):
     design = edited_design(step1={"to": step1_to})
     if fails:

@@ -63,10 +63,10 @@ def test_design_reads_units():
     assert design["comparator"]["coupling2"] == pytest.approx(100e-15, abs=0)
     assert [8e-6, 4e-6] in design["search"]["pair1"]
     assert design["converter"]["rate"] == pytest.approx(1e5)
-    # select and step 2 at cycle 15, strobe 2 rising at cycle 26, where the latch decides
-    assert engine.step2_window_s(design) == pytest.approx(11 / 3.2e6, rel=1e-12, abs=0)
+    # select and step 2 at cycle 16, strobe 2 rising at cycle 26, where the latch decides
+    assert engine.step2_window_s(design) == pytest.approx(10 / 3.2e6, rel=1e-12, abs=0)
     assert design_file.phase_end_s(design, "strobe2") - design_file.phase_start_s(design, "select") == \
-        pytest.approx(12 / 3.2e6, rel=1e-12, abs=0)
+        pytest.approx(11 / 3.2e6, rel=1e-12, abs=0)
 
 
 def _moved(design, **cycles):
@@ -80,13 +80,13 @@ def test_step2_window_follows_the_phase_table():
     design = design_file.load(DESIGN)
     period = 1 / 3.2e6
     # the arrays join the buses a cycle after select, so the window starts there
-    assert engine.step2_window_s(_moved(design, step2=16)) == pytest.approx(10 * period, rel=1e-12, abs=0)
-    assert engine.step2_window_s(_moved(design, select=16)) == pytest.approx(10 * period, rel=1e-12, abs=0)
+    assert engine.step2_window_s(_moved(design, step2=17)) == pytest.approx(9 * period, rel=1e-12, abs=0)
+    assert engine.step2_window_s(_moved(design, select=17)) == pytest.approx(9 * period, rel=1e-12, abs=0)
     # a table that wraps: select at cycle 30, strobe 2 at cycle 4 of the next conversion
     wrapped = _moved(design, select=30, step2=30, strobe2=4)
     assert engine.step2_window_s(wrapped) == pytest.approx(6 * period, rel=1e-9, abs=0)
     with pytest.raises(engine.EngineError, match="no time before strobe 2"):
-        engine.step2_window_s(_moved(design, strobe2=15))
+        engine.step2_window_s(_moved(design, strobe2=16))
 
 
 def test_conversion_time_follows_the_phase_table():

@@ -49,16 +49,16 @@ def test_array_load_by_hand(budget):
     assert load["open_gates_f"] == pytest.approx(opened * 1e-15, rel=1e-3, abs=0)
     # fifteen open multiplexer gates (4.407 fF) and the closed one (39.444 fF); tap 8's line is
     # 50 um at 0.1 fF/um with the tap's other multiplexer gate, slice 8's two tap gates and its
-    # switch_reset_mid (1.473 fF, 2.42 um of width)
+    # switch_reset_mid (2.770 fF, 4.42 um of width)
     mux_open = 4.407 + mux_rails + mux_across
     mux = 15 * mux_open + 39.444 + 2 * mux_rails
-    tap_line = 5.0 + mux_open + 2 * (1.727 + tg_rails + tg_across) + 1.473 + 0.848 + 0.788
+    tap_line = 5.0 + mux_open + 2 * (1.727 + tg_rails + tg_across) + 2.770 + 1.144 + 1.018
     assert load["mux_f"] == pytest.approx(mux * 1e-15, rel=1e-3, abs=0)
     assert load["tap_line_f"] == pytest.approx(tap_line * 1e-15, rel=1e-3, abs=0)
     # plus the arrays in series with their top plates (below), 120 x 0.77 fF of bottom plates,
     # 7.5 x 292.7 um x 0.048 fF/um of array wiring, 60 fF of bus and the coupling between nets
     # on the two buses, 93.9 fF from the placement's neighbouring tracks and buses
-    total = 695.8 + closed + opened + mux + tap_line + 92.2 + 105.4 + 60 + 93.9
+    total = 696.5 + closed + opened + mux + tap_line + 92.2 + 105.4 + 60 + 93.9
     assert load["total_f"] == pytest.approx(total * 1e-15, rel=0.01, abs=0)
 
 
@@ -66,33 +66,33 @@ def test_top_plate_series_term_by_hand(budget):
     load = budget["load"]
     # unit 9.245 fF with 2 um x 0.72 fF/um between the plates; each top plate carries 16 x 0.068
     # fF/um x 5.0 um of rail, Cv = 200 fF in series with the 92.28 fF gate (63.15 fF) and the open
-    # side of S1, switch_reset (0.448 fF, 0.84 um of width) or switch_reset_mid (1.473 fF, 2.42 um)
+    # side of S1, switch_reset (0.448 fF, 0.84 um of width) or switch_reset_mid (2.770 fF, 4.42 um)
     unit = 9.245 + 1.44
     comparator = 200 * 92.28 / (200 + 92.28)
     reset = 0.448 + 0.49 + 0.148 * 0.84 + 0.51 + 0.115 * 0.84
-    reset_mid = 1.473 + 0.49 + 0.148 * 2.42 + 0.51 + 0.115 * 2.42
+    reset_mid = 2.770 + 0.49 + 0.148 * 4.42 + 0.51 + 0.115 * 4.42
     tops = [5.44 + comparator + (reset_mid if k in (7, 8, 9) else reset) for k in range(1, 16)]
     assert load["top_f"][0] == pytest.approx(tops[0] * 1e-15, rel=1e-3, abs=0)
     assert load["top_f"][7] == pytest.approx(tops[7] * 1e-15, rel=1e-3, abs=0)
     # kC((16 - k)C + Ct) / (16C + Ct), about 42.5 C^2 x 16 / (16C + Ct) plus 120 C Ct / (16C + Ct)
     series = sum(k * unit * ((16 - k) * unit + top) / (16 * unit + top) for k, top in zip(range(1, 16), tops))
-    assert series == pytest.approx(695.8, rel=1e-3)
+    assert series == pytest.approx(696.5, rel=1e-3)
     assert load["series_f"] == pytest.approx(series * 1e-15, rel=1e-3, abs=0)
     # Equation 4.19 alone, with no load on the top plates, would give 42.5 x 10.685 = 454.1 fF
     assert load["series_f"] > 42.5 * unit * 1e-15
 
 
 def test_string_tau_by_hand(budget):
-    # (637 kOhm / 4 + 5.4 kOhm) x 2072.8 fF
-    assert budget["string_tau_s"] == pytest.approx(341.0e-9, rel=0.05, abs=0)
+    # (637 kOhm / 4 + 5.4 kOhm) x 2075.3 fF
+    assert budget["string_tau_s"] == pytest.approx(341.7e-9, rel=0.05, abs=0)
 
 
 def test_second_step_network_by_hand():
     trial, table, corner = plan_trial("ss_cold")
     cold = engine.corner_budget(trial, table, corner, engine.string_sizes(trial, table))
     load, settling = cold["load"], cold["settling"]
-    # select and step 2 at cycle 15 to strobe 2 rising at cycle 26, 11 x 312.5 ns
-    assert cold["step2_window_s"] == pytest.approx(3.4375e-6, rel=1e-12, abs=0)
+    # select and step 2 at cycle 16 to strobe 2 rising at cycle 26, 10 x 312.5 ns
+    assert cold["step2_window_s"] == pytest.approx(3.125e-6, rel=1e-12, abs=0)
     network = engine.settling_network(trial, table["ss_cold"], load, cold["string_total_ohm"])
 
     # the multiplexer gate passes T5 with 740.8 Ohm and T8 with 24.66 kOhm, a bottom-plate gate
@@ -102,8 +102,8 @@ def test_second_step_network_by_hand():
     assert network["gate_ohm"][8] == pytest.approx(779.5e3, rel=1e-4)
 
     # tap 8: its 20.66 fF line, slice 8's two open tap gates of 1.857 + 0.934 + 0.855 fF and slice
-    # 8's switch_reset_mid, 1.572 + 0.49 + 0.148 x 2.42 + 0.51 + 0.115 x 2.42 fF
-    assert network["tap_f"][8] == pytest.approx((20.66 + 2 * 3.646 + 3.208) * 1e-15, rel=1e-3, abs=0)
+    # 8's switch_reset_mid, 2.952 + 0.49 + 0.148 x 4.42 + 0.51 + 0.115 x 4.42 fF
+    assert network["tap_f"][8] == pytest.approx((20.66 + 2 * 3.646 + 5.114) * 1e-15, rel=1e-3, abs=0)
 
     # with VLO held and every gate closed, VHI carries the load of the section above less the tap line
     held = network["bus_f"]
@@ -112,13 +112,13 @@ def test_second_step_network_by_hand():
         held += piece["ground_f"][1] + high * (low + piece["top_f"]) / (low + high + piece["top_f"]) + piece["across_f"]
     assert held == pytest.approx(load["total_f"] - load["tap_line_f"], rel=1e-9, abs=0)
 
-    # segment 9 after segment 0 is the worst: 170.5 mV of slow mode at the switch, 740.6 ns, leaves
-    # 170.5 mV x exp(-3.4375 us / 740.6 ns) = 1.64 mV, 0.351 LSB, at strobe 2
+    # segment 9 after segment 0 is the worst: 170.2 mV of slow mode at the switch, 742.1 ns, leaves
+    # 170.2 mV x exp(-3.125 us / 742.1 ns) = 2.53 mV, 0.539 LSB, at strobe 2
     assert settling["worst_segment"] == 9
     assert settling["previous_segment"][9] == 0
-    assert settling["start_v"][9] == pytest.approx(-0.1705, rel=0.005)
-    assert settling["segment_tau_s"][9] == pytest.approx(740.6e-9, rel=0.005)
-    assert cold["tap_error_lsb"] == pytest.approx(0.1705 * math.exp(-3.4375e-6 / 740.6e-9) / (1.2 / 256), rel=0.05)
+    assert settling["start_v"][9] == pytest.approx(-0.1702, rel=0.005)
+    assert settling["segment_tau_s"][9] == pytest.approx(742.1e-9, rel=0.005)
+    assert cold["tap_error_lsb"] == pytest.approx(0.1702 * math.exp(-3.125e-6 / 742.1e-9) / (1.2 / 256), rel=0.05)
 
 
 def test_vin_gain_by_hand(budget):
@@ -144,11 +144,11 @@ def test_residual_offset_by_hand(budget):
     assert terms["stage 1 (pair, load, bleed)"] == pytest.approx(stage / (1 + 9.8) / 0.332, rel=0.05)
     # input and cross-coupled pairs, sqrt(2) x 7.45 mV, / (9.84 x 0.718 x 5.22) / 0.332, 0.86 mV
     assert terms["latch"] == pytest.approx(0.86e-3, rel=0.05)
-    # low-threshold S1 and its copy: half of 8.32 fF/um2 x sqrt(0.15) um x 8.12 mV um, 13.1 aC, for the
-    # NMOS and of 8.16 fF/um2 x sqrt(0.84) um x 14.81 mV um, 55.4 aC, for the PMOS, together 56.9 aC
-    # on 216.5 fF, times sqrt(2), over the array divider 0.683
-    assert terms["S1 and dummy injection"] == pytest.approx(0.544e-3, rel=0.05)
-    assert terms["total"] == pytest.approx(1.065e-3, rel=0.05)
+    # low-threshold S1 and its copy: half of 8.32 fF/um2 x sqrt(0.6) um x 8.12 mV um, 26.2 aC, for the
+    # NMOS of 4/0.15 um and of 8.16 fF/um2 x sqrt(0.84) um x 14.81 mV um, 55.4 aC, for the PMOS,
+    # together 61.3 aC on 216.5 fF, times sqrt(2), over the array divider 0.683
+    assert terms["S1 and dummy injection"] == pytest.approx(0.586e-3, rel=0.05)
+    assert terms["total"] == pytest.approx(1.088e-3, rel=0.05)
 
 
 def test_latch_tau_by_hand():

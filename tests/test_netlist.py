@@ -58,6 +58,19 @@ def test_bleed_and_tail_units():
     assert " m=" not in text.lower()
 
 
+def test_equalising_loads_follow_the_bleed_units():
+    text = netlist.comparator(SIZES, (2.0, 0.19))
+    for prefix, units in (("s1", 9), ("s2", 4)):
+        for side, out in (("p", f"O{prefix[-1]}M"), ("m", f"O{prefix[-1]}P")):
+            loads = re.findall(rf"^X{prefix}_eload_{side}\d+ (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+)$",
+                               text, re.MULTILINE)
+            assert len(loads) == units
+            assert set(loads) == {("VDD", "VDD", f"{prefix}_es_{side}", "VSS", netlist.NFET, "1", "4")}
+            eq = "EQ1" if prefix == "s1" else "EQ2"
+            assert f"X{prefix}_eon_{side}n {prefix}_es_{side} {eq} {out} VSS {netlist.NFET_LVT} " in text
+            assert f"X{prefix}_eon_{side}p {prefix}_es_{side} {eq}B {out} VDD {netlist.PFET_LVT} " in text
+
+
 def test_missing_or_garbled_sizes(tmp_path):
     with pytest.raises(netlist.NetlistError, match="no sizes"):
         netlist.write_all(tmp_path / "none.json", tmp_path / "out", tmp_path / "table.json")

@@ -156,7 +156,7 @@ def test_select_must_start_as_strobe1_ends(design, shift):
 
 
 def test_select_refuses_a_half_cycle_strobe1():
-    with pytest.raises(design_file.DesignError, match="strobe1 ends at cycle 14.5"):
+    with pytest.raises(design_file.DesignError, match="strobe1 ends at cycle 15.5"):
         parse(edited("phase", "strobe1", fraction=0.5))
 
 
