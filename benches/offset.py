@@ -1,15 +1,18 @@
-"""Offset bench of the comparator slices: conversions run back to back in one transient, each
+"""Offset bench of the comparator slices: conversions run back to back in a transient, each
 through its whole acquisition, and the latch's flip is found in both steps by a secant on the
 preamp output and a bisection on the latch, with the second-step input in the bottom, a middle
 and the top segment."""
 
 import json
 import math
+import multiprocessing
 import os
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +28,7 @@ CONFIG = Path("signoff") / "adc8.toml"
 CELL = "slices_1_8_15"
 SLICES = (1, 8, 15)
 BENCH_CELLS = ROOT / "build" / "netlist" / "offset_bench_cells.spice"
+SIZES = ROOT / "build" / "design" / "adc8.json"
 SCHEMATICS = ROOT / "build" / "netlist"
 # residual_mv of a Monte Carlo sample is the middle comparator's; first_mv and last_mv are the ends'
 FIRST_SLICE = 1
@@ -76,6 +80,13 @@ WIDENINGS = 4
 
 class BenchError(Exception):
     pass
+
+
+def read_sizes() -> dict:
+    try:
+        return json.loads(SIZES.read_text())
+    except (FileNotFoundError, json.JSONDecodeError) as error:
+        raise BenchError(f"{SIZES}: no sizes ({error}); run make first") from None
 
 
 def engine_corner(limits: Path, corner: str, process: str | None, temp: float | None) -> str:
@@ -191,15 +202,11 @@ class Column:
                  settings=ACCURATE, budget_corner: str | None = None, loads: bool = True, full=(),
                  extracted: Path | None = None, probes=()):
         self.design = design_file.load(ROOT / "design" / "adc8.toml")
-        sizes_path = ROOT / "build" / "design" / "adc8.json"
-        try:
-            self.sizes = json.loads(sizes_path.read_text())
-        except (FileNotFoundError, json.JSONDecodeError) as error:
-            raise BenchError(f"{sizes_path}: no sizes ({error}); run make first") from None
+        self.sizes = read_sizes()
         name = budget_corner or corner
         self.budget = next((b for b in self.sizes["budgets"] if b["corner"] == name), None)
         if self.budget is None:
-            raise BenchError(f"{sizes_path} has no budget for corner {name}")
+            raise BenchError(f"{SIZES} has no budget for corner {name}")
         if not BENCH_CELLS.is_file():
             raise BenchError(f"{BENCH_CELLS}: no bench cells; run make first")
         conv = self.design["converter"]
@@ -563,26 +570,74 @@ def bisect(column: Column, slices, direction: str, nulls: dict, strobe: int = 1)
     return flips
 
 
+def measure_direction(column: Column, slices, direction: str) -> dict:
+    """Preamp nulls and latch flips of every slice in one segment of the second step."""
+    nulls = secant(column, slices, direction)
+    return {"nulls": nulls, "flips": bisect(column, slices, direction, nulls)}
+
+
+def assemble(found: dict, slices) -> dict:
+    """Each slice's second-step report from the searches of its segments, keyed by direction."""
+    if "low" not in found:
+        raise BenchError("the bottom segment was not measured")
+    directions = [d for d in DIRECTIONS if d in found]
+    every_segment = len(directions) == len(DIRECTIONS)
+    report = {}
+    for k in slices:
+        nulls = {d: found[d]["nulls"][k] for d in directions}
+        latch = {d: found[d]["flips"][k]["latch_v"] for d in directions}
+        residual = {d: nulls[d]["offset_v"] + latch[d] for d in directions}
+        recovery = (nulls["low"]["offset_v"] - nulls["high"]["offset_v"]) / 2 if every_segment else None
+        report[k] = {"residual": residual, "nulls": nulls, "latch_v": latch["low"], "latch": latch,
+                     "recovery_v": recovery, "gain": nulls["low"]["gain"], "gate1_v": nulls["low"]["gate1_v"],
+                     "resolution_v": max(found[d]["flips"][k]["resolution_v"] for d in directions)}
+    return report
+
+
 def measure(column: Column, slices, every_segment: bool = True) -> dict:
     """Each slice's latch flip in the second step, all slices together, each on its own input within
     the same segment: in the bottom, the eighth and the top segment, or in the bottom one alone.
     At ff, 85 C, 1.62 V slice 1's preamp null moved by 0.46 mV between segments while its flip
     stayed at the threshold, so the flip is found in every segment that is measured."""
     directions = list(DIRECTIONS) if every_segment else ["low"]
-    nulls, flips = {}, {}
-    for direction in directions:
-        nulls[direction] = secant(column, slices, direction)
-        flips[direction] = bisect(column, slices, direction, nulls[direction])
-    report = {}
-    for k in slices:
-        latch = {d: flips[d][k]["latch_v"] for d in directions}
-        residual = {d: nulls[d][k]["offset_v"] + latch[d] for d in directions}
-        recovery = (nulls["low"][k]["offset_v"] - nulls["high"][k]["offset_v"]) / 2 if every_segment else None
-        report[k] = {"residual": residual, "nulls": {d: nulls[d][k] for d in directions},
-                     "latch_v": latch["low"], "latch": latch, "recovery_v": recovery,
-                     "gain": nulls["low"][k]["gain"], "gate1_v": nulls["low"][k]["gate1_v"],
-                     "resolution_v": max(f[k]["resolution_v"] for f in flips.values())}
-    return report
+    return assemble({d: measure_direction(column, slices, d) for d in directions}, slices)
+
+
+def search(kind: str, setup: dict) -> dict:
+    """One search of a nominal run, the first step or one segment of the second, in a transient and
+    a run folder of its own after its own conversion at the far end of the range."""
+    column = Column(**setup)
+    if kind == "first":
+        result = measure_step1(column, SLICES + column.full)
+    else:
+        result = measure_direction(column, SLICES, kind)
+    return {"result": result, "runs": column.runs, "retried": column.retried,
+            "supply": getattr(column, "supply", None), "cycles": column.cycles, "start": column.start_cycle}
+
+
+def search_setups(header: Path, netlist: Path, folder: Path, corner: str, vdd: float, budget: str,
+                  extracted: Path | None) -> dict:
+    """The searches of a nominal run. Only the first step simulates the extracted first-step slices,
+    where the corner has them; the segments take those slices as loads."""
+    setups = {}
+    for kind in ("first",) + tuple(DIRECTIONS):
+        full = STEP1_SLICES if kind == "first" and extracted else ()
+        setups[kind] = {"header": header, "netlist": netlist, "folder": folder / kind, "corner": corner,
+                        "vdd": vdd, "slices": SLICES, "settings": ACCURATE, "budget_corner": budget,
+                        "loads": True, "full": full, "extracted": extracted if full else None}
+    return setups
+
+
+def run_searches(setups: dict, worker=search) -> dict:
+    """Every search at once, each in a process of its own with one ngspice thread. The processes
+    are forked before any ngspice library is loaded here."""
+    context = multiprocessing.get_context("fork")
+    try:
+        with ProcessPoolExecutor(max_workers=len(setups), mp_context=context) as pool:
+            futures = {kind: pool.submit(worker, kind, setup) for kind, setup in setups.items()}
+            return {kind: future.result() for kind, future in futures.items()}
+    except BrokenProcessPool as error:
+        raise BenchError(f"a search's process ended without a result ({error})") from None
 
 
 def measure_step1(column: Column, slices, check: bool = True) -> dict:
@@ -673,21 +728,32 @@ def main() -> int:
         budget = engine_corner(ROOT / "signoff" / "adc8.limits.toml", corner, os.environ.get("SIGNOFF_PROCESS"), temp)
         folder.mkdir(parents=True, exist_ok=True)
         extracted = extracted_cells(STEP1_SLICES, folder) if step1 else None
-        # a Monte Carlo sample measures the whole column at once on the bare string; the string's
-        # other loads shape the taps' settling, which the nominal runs measure
-        column = Column(header, netlist, folder, corner, vdd, SLICES, FAST if sampled else ACCURATE, budget,
-                        loads=not sampled, full=STEP1_SLICES if step1 else (), extracted=extracted)
-        steps = measure_step1(column, SLICES + column.full, check=not sampled)
-        report = combine(measure(column, SLICES, every_segment=not sampled), steps)
-        first = {k: steps[k] for k in column.full}
+        sizes = read_sizes()
+        if sampled:
+            # a Monte Carlo sample measures the whole column at once on the bare string; the
+            # string's other loads shape the taps' settling, which the nominal runs measure
+            column = Column(header, netlist, folder, corner, vdd, SLICES, FAST, budget, loads=False)
+            steps = measure_step1(column, SLICES, check=False)
+            report = combine(measure(column, SLICES, every_segment=False), steps)
+            runs, retried, supply, searches = column.runs, column.retried, None, 1
+            cycles, start_cycle = column.cycles, column.start_cycle
+        else:
+            done = run_searches(search_setups(header, netlist, folder, corner, vdd, budget, extracted))
+            steps = done["first"]["result"]
+            report = combine(assemble({d: done[d]["result"] for d in DIRECTIONS}, SLICES), steps)
+            runs = sum(d["runs"] for d in done.values())
+            retried = sum(d["retried"] for d in done.values())
+            supply, searches = done["low"]["supply"], len(done)
+            cycles, start_cycle = done["low"]["cycles"], done["low"]["start"]
+        first = {k: steps[k] for k in STEP1_SLICES if k in steps}
         values, worst, source = figures(report, first, sampled)
     except (BenchError, SharedError, design_file.DesignError, kit.KitError, phases.PhaseError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     wrong = [k for k in steps if steps[k]["right"] is False]
-    comp = column.budget["comparator"]
+    comp = next(b for b in sizes["budgets"] if b["corner"] == budget)["comparator"]
     gain_1 = comp["gain_1"]
-    typical = next(b for b in column.sizes["budgets"] if b["corner"] == "tt")["comparator"]
+    typical = next(b for b in sizes["budgets"] if b["corner"] == "tt")["comparator"]
     pair = report[worst]["gate1_v"] * (1 + 1 / gain_1)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -710,17 +776,17 @@ def main() -> int:
     for k, r in steps.items():
         checked = "" if r["right"] is None else \
             f", decisions half an LSB either side {'right' if r['right'] else 'WRONG'}"
-        print(f"slice {k}, first step{' (extracted)' if k in column.full else ''}: {r['offset_v'] * 1e3:.4f} mV "
+        print(f"slice {k}, first step{' (extracted)' if k in first else ''}: {r['offset_v'] * 1e3:.4f} mV "
               f"from its tap, latch {r['latch_v'] * 1e3:.4f} mV at VIN{checked}")
-    if not sampled and not column.full:
-        loads = 2 * column.design["converter"]["ibias"]
-        print(f"comparator current in step 2 {(column.supply - loads) / len(SLICES) * 1e9:.1f} nA")
-    retried = ", run again from its start with the gear settings" if column.retried else ""
-    print(f"{column.runs} conversions after one at the far end of the range, in one transient from cycle "
-          f"{column.start_cycle:g}{retried}, in {time.monotonic() - start:.1f} s")
+    if supply is not None:
+        loads = 2 * design_file.load(ROOT / "design" / "adc8.toml")["converter"]["ibias"]
+        print(f"comparator current in step 2 {(supply - loads) / len(SLICES) * 1e9:.1f} nA")
+    again = f", {retried} of them run again from the start with the gear settings" if retried else ""
+    print(f"{runs} conversions in {searches} transient{'s' if searches > 1 else ''}, each after a conversion at the "
+          f"far end of the range and from cycle {start_cycle:g}{again}, in {time.monotonic() - start:.1f} s")
     (folder / "offset.json").write_text(json.dumps(
         {"slices": {str(k): report[k] for k in SLICES}, "step1": {str(k): steps[k] for k in steps},
-         "reported": worst, "figures": values, "cycles": column.cycles}, indent=1, default=str))
+         "reported": worst, "figures": values, "cycles": cycles}, indent=1, default=str))
     if wrong:
         print(f"offset: slice {', '.join(map(str, wrong))} decided wrongly in the first step half an LSB from its tap",
               file=sys.stderr)

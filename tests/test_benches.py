@@ -599,3 +599,73 @@ def test_first_step_flags_a_wrong_decision():
     # an offset of more than half an LSB puts the decision on the wrong side
     column = StepOneColumn({4: 2.5e-3, 12: 0.0}, {4: 0.0, 12: 0.0})
     assert offset.measure_step1(column, (4,))[4]["right"] is False
+
+
+# searches of a nominal run, each in a process of its own
+
+def dummy_search(kind, setup):
+    if setup.get("fail"):
+        raise offset.BenchError(f"{kind} failed")
+    return {"kind": kind, "pid": os.getpid(), "folder": setup["folder"]}
+
+
+def dummy_crash(kind, setup):
+    os._exit(3)
+
+
+def test_every_search_runs_in_its_own_process(tmp_path):
+    setups = {kind: {"folder": tmp_path / kind} for kind in ("first", "low", "middle", "high")}
+    done = offset.run_searches(setups, dummy_search)
+    assert sorted(done) == ["first", "high", "low", "middle"]
+    assert all(done[kind]["kind"] == kind and done[kind]["folder"] == tmp_path / kind for kind in done)
+    assert os.getpid() not in {result["pid"] for result in done.values()}
+
+
+def test_a_failing_search_fails_the_run(tmp_path):
+    setups = {"first": {"folder": tmp_path / "first"}, "low": {"folder": tmp_path / "low", "fail": True}}
+    with pytest.raises(offset.BenchError, match="low failed"):
+        offset.run_searches(setups, dummy_search)
+
+
+def test_a_crashed_search_fails_the_run(tmp_path):
+    with pytest.raises(offset.BenchError, match="without a result"):
+        offset.run_searches({"low": {"folder": tmp_path}}, dummy_crash)
+
+
+@pytest.mark.parametrize("extracted", [None, Path("extracted_cells.spice")])
+def test_only_the_first_step_takes_the_extracted_slices(tmp_path, extracted):
+    setups = offset.search_setups(Path("h.spice"), Path("c.spice"), tmp_path, "ss_cold", 1.62, "ss_cold", extracted)
+    assert list(setups) == ["first", "low", "middle", "high"]
+    assert len({setup["folder"] for setup in setups.values()}) == 4
+    assert setups["first"]["full"] == (offset.STEP1_SLICES if extracted else ())
+    assert setups["first"]["extracted"] == extracted
+    assert all(setups[d]["full"] == () and setups[d]["extracted"] is None for d in offset.DIRECTIONS)
+    assert all(setup["settings"] == offset.ACCURATE and setup["loads"] for setup in setups.values())
+
+
+def found_segments(values):
+    """Searches of the three segments for slice 8, with the preamp null and the latch's share."""
+    return {d: {"nulls": {8: {"offset_v": null, "gain": -15.0, "gate1_v": 1e-3}},
+                "flips": {8: {"latch_v": latch, "resolution_v": 3e-5}}} for d, (null, latch) in values.items()}
+
+
+@pytest.mark.parametrize("order", [("low", "middle", "high"), ("high", "middle", "low")])
+def test_assemble_by_hand_in_either_order(order):
+    values = {"low": (0.1e-3, 0.05e-3), "middle": (0.4e-3, 0.1e-3), "high": (-0.2e-3, 0.02e-3)}
+    found = found_segments({d: values[d] for d in order})
+    report = offset.assemble(found, (8,))[8]
+    assert report["residual"] == pytest.approx({"low": 0.15e-3, "middle": 0.5e-3, "high": -0.18e-3})
+    assert report["recovery_v"] == pytest.approx((0.1e-3 + 0.2e-3) / 2)
+    assert report["latch_v"] == pytest.approx(0.05e-3)
+    assert offset.worst_segment(report["residual"]) == "middle"
+
+
+def test_assemble_without_the_bottom_segment_fails():
+    with pytest.raises(offset.BenchError, match="bottom segment"):
+        offset.assemble(found_segments({"middle": (0.1e-3, 0.0)}), (8,))
+
+
+def test_assemble_of_the_bottom_segment_alone_has_no_recovery():
+    report = offset.assemble(found_segments({"low": (0.1e-3, 0.05e-3)}), (8,))[8]
+    assert report["recovery_v"] is None
+    assert list(report["residual"]) == ["low"]
