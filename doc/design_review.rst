@@ -542,7 +542,7 @@ the others wait for the parts that build them.
      - The phase table's loader refuses a table in which select does not
        start on the edge that ends strobe 1 (tests/test_phases.py, one case
        a cycle either side). The engine's window and the offset bench's
-       references start at select, cycle 15. Registering the decisions on
+       references start at select, cycle 16. Registering the decisions on
        that edge and decoding them combinationally comes with the logic macro
    * - R3
      - The sample phase ended a quarter of a cycle in, which no edge of a
@@ -556,11 +556,10 @@ the others wait for the parts that build them.
      - At ss_cold slices 4 and 12 decided 1.04 and 1.20 mV from their taps,
        which moves the segment boundaries T4 and T12 by a quarter of an LSB
        and breaks the DNL budget at codes 63, 64, 191 and 192.
-     - Step 1 has five cycles, with both stages equalised for the first
+     - Step 1 has six cycles, with both stages equalised for the first
        two. The offset bench runs both slices extracted at ss_cold and prints
-       their offsets as step1_k04_mv and step1_k12_mv. Slice 4 meets the
-       0.3 mV target and slice 12 does not (figures in the comparator notes,
-       Extracted column). A converter input at a carry away from mid-scale
+       their offsets as step1_k04_mv and step1_k12_mv. Both meet the 0.3 mV
+       target (figures in the comparator notes, Extracted column). A converter input at a carry away from mid-scale
        comes with the full-converter bench, and each slice's own offset in
        each step with the linearity bench (``todo:bench:linearity``)
    * - R5
@@ -569,3 +568,8 @@ the others wait for the parts that build them.
      - Open: RST_N, the word register's clear and VALID's hold-off come with
        the logic macro, and the start-up run that sizes the hold-off with
        the assembled converter
+   * - Offset
+     - Run back to back through real acquisitions, the stored offset had not
+       settled at release 1, and every offset row missed at tt.
+     - Equalising loads hold the equalised outputs at rest; the rows pass
+       (comparator notes, Extracted column)

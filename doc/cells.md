@@ -11,7 +11,7 @@ Every block of adc8 is tiled from eight leaf cells and three larger blocks, each
 | switch_mux | nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 4/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 7.14 |
 | switch_vin | nfet_01v8_lvt 16/0.15, pfet_01v8_lvt 16/1 | A, EN, ENB, VDD, VSS (m1), B (m2) | 5.67 x 19.14 |
 | switch_reset | nfet_01v8_lvt 0.42/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 3.56 |
-| switch_reset_mid | nfet_01v8_lvt 2/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 5.09 |
+| switch_reset_mid | nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 0.42/2 | A, EN, ENB, VDD, VSS (m1), B (m2) | 6.67 x 7.09 |
 
 The sizes are the engine's present choice (doc/engine.md).
 
@@ -20,7 +20,7 @@ Three larger blocks are drawn the same way, with their schematics written by the
 | Cell | Script | Ports | Size (um) |
 |---|---|---|---|
 | latch | cells/latch.tcl, drawing in cells/latch_cell.tcl | INP, INM, STROBE, OUT, OUTB (m2), VDD, VSS (m1 rails) | 33.85 x 15.03 |
-| comparator | cells/comparator.tcl, stages in cells/preamp.tcl, the latch as a subcell | INP, INM (m3), OUT, OUTB (m2), thirteen full-height m3 stripes for the phase, bias and supply lines | 200.77 x 38.0 |
+| comparator | cells/comparator.tcl, stages in cells/preamp.tcl, the latch as a subcell | INP, INM (m3), OUT, OUTB (m2), thirteen full-height m3 stripes for the phase, bias and supply lines | 255.62 x 39.0 |
 | bias | cells/bias.tcl | IBIAS, VBP, VDD, VSS (m3, top edge) | 104.57 x 60.66 |
 
 ## Capacitor unit
@@ -58,7 +58,7 @@ The chosen gate is four times inside the 100 kOhm bound over the whole tap range
 
 `make characterise` runs `signoff extract` and then `python3 -m ristep.cli characterise`, which simulates the extracted netlists at tt and ss_cold with the corner set-up of the locked specification. The capacitor is measured by AC drive of the top plate, the bottom plate and both together at 1 MHz, which separates the plate-to-plate capacitance from each plate's capacitance to ground. Resistance is taken at 0.1 V across, with the substrate at 0 V. Switch on-resistance comes from a 1 mV step across the gate, swept from 0.3 to 1.5 V in 25 mV steps with the gate fully on, and the worst point of the sweep is reported with its voltage.
 
-Figures from `make characterise` on the build of commit b8326eb, with the engine's present sizes:
+Figures from `make characterise` on the build of commit b8326eb, and for switch_reset_mid, whose NMOS is now 4 um, on the build of commit e0dac8d:
 
 | Figure | tt | ss_cold |
 |---|---|---|
@@ -74,12 +74,12 @@ Figures from `make characterise` on the build of commit b8326eb, with the engine
 | switch_vin, worst | 1.29 kOhm at 1.2 V | 5.92 kOhm at 0.925 V |
 | switch_reset at 0.3 / 0.9 / 1.5 V | 2.58 / 10.4 / 63.9 kOhm | 3.23 / 661 / 63.9 kOhm |
 | switch_reset, worst | 102 kOhm at 1.175 V | 661 kOhm at 0.9 V |
-| switch_reset_mid at 0.3 / 0.9 / 1.5 V | 0.45 / 1.77 / 63.9 kOhm | 0.49 / 144 / 63.9 kOhm |
-| switch_reset_mid, worst | 87 kOhm at 1.275 V | 327 kOhm at 0.975 V |
+| switch_reset_mid at 0.3 / 0.9 / 1.5 V | 0.22 / 0.81 / 63.9 kOhm | 0.23 / 47.0 / 63.9 kOhm |
+| switch_reset_mid, worst | 82 kOhm at 1.3 V | 261 kOhm at 1.0 V |
 
 The extracted wiring capacitance does not change with the corner, because `signoff extract` writes one netlist. The unit measures 6.5% over the hand value below, most of it wiring between the plates (1.85 fF of the 3 um unit at commit 21b1e87 was the strap beside the bottom-plate strip), and the ss_cold value carries the kit's high capacitance corner. The bottom plate gives 0.31 fF per um of side (1.23 fF over 3.9 um), where the engine takes 0.32 fF (doc/engine.md). A lone unit's top plate carries 0.68 fF, but inside an array, with its rails joined and the ring around it, it carries 0.44 fF, and the engine takes that figure (doc/arrays.md).
 
-Slices 7, 8 and 9, whose mirror taps lie at 0.975, 0.9 and 0.825 V, have switch_reset_mid, at most 327 kOhm (at 0.975 V) at ss_cold against switch_reset's 661 kOhm at 0.9 V; with the narrow gate slice 8 kept 0.9 mV of the previous conversion, and with a 1 um NMOS 0.25 mV after a full-scale step of the input (doc/comparator.md). Above 1.2 V the reset gates' resistance is the 0.42/2 um PMOS alone, 64 kOhm at both corners.
+Slices 7, 8 and 9, whose mirror taps lie at 0.975, 0.9 and 0.825 V, have switch_reset_mid, at most 261 kOhm (at 1.0 V) at ss_cold against switch_reset's 661 kOhm at 0.9 V; with the narrow gate slice 8 kept 0.9 mV of the previous conversion, and with a 1 um NMOS 0.25 mV after a full-scale step of the input (doc/comparator.md). Above 1.2 V the reset gates' resistance is the 0.42/2 um PMOS alone, 64 kOhm at both corners.
 
 ## Hand checks
 
@@ -93,6 +93,6 @@ The characterisation compares one point of each kind of figure with a hand calcu
 | switch_mux at 0.3 V | the kit's devices alone at the same bias, 0.22 kOhm | 0.22 kOhm | 1.00 |
 | switch_vin at 0.3 V | the kit's devices alone at the same bias, 54.6 Ohm | 54.6 Ohm | 1.00 |
 | switch_reset at 0.3 V | the kit's devices alone at the same bias, 2.58 kOhm | 2.58 kOhm | 1.00 |
-| switch_reset_mid at 0.3 V | the kit's devices alone at the same bias, 0.45 kOhm | 0.45 kOhm | 1.00 |
+| switch_reset_mid at 0.3 V | the kit's devices alone at the same bias, 0.22 kOhm | 0.22 kOhm | 1.00 |
 
 The head term uses the kit model's 188.2 Ohm um per head over the head width of W + 1.41 um. The measured resistor is 2% higher than the hand value (4% at the 1.41 um unit of commit 21b1e87) mainly because the model's effective length and width trim the body (L - 0.06 um, W - 0.06 um). The switches agree exactly, because `signoff extract` gives the switches capacitance only, so the comparison checks the measurement (step, sign, terminals and gate drive) rather than the layout. The measurement itself is also tested on stand-in netlists with known values in tests/test_characterise.py.

@@ -15,8 +15,9 @@ A preamp stage is an NMOS pair with diode-connected NMOS loads to VDD and PMOS b
 | diode loads | 1/4 | |
 | bleed units | 2.5/10, 10 nA each | PMOS; nine per side in both stages (90%), ten in the bias block's reference |
 | feedback switches, both stages | low-threshold NMOS 1/0.15, regular PMOS 0.42/0.5 | transmission gates |
-| equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs; on for the first eight cycles of the acquisition, the first two cycles of step 1 and the first three and a half (stage 1) or five (stage 2) of step 2 |
+| equalisers | low-threshold NMOS 1/0.15 and PMOS 1/0.35 | across each stage's outputs; on for the first six cycles of the acquisition, the first two cycles of step 1 and the first three and a half (stage 1) or five (stage 2) of step 2 |
 | bleed diversion | transmission gate 1/0.15 and 2/0.15 to the output, NMOS 0.42/0.15 to VSS | per side and stage |
+| equalising loads | nine diode load units (1/4) per side, joined to the output by a low-threshold transmission gate, NMOS 1/0.15 and PMOS 1/0.35 | per side and stage, on while the stage is equalised |
 | stage-2 output loads | 60 fF each | MiM from each stage-2 output to VSS, against the latch's kick at the strobe |
 | latch pairs | 4/2 | input, cross-coupled NMOS and PMOS |
 | latch tail, precharge, buffers and holding latch | L = 0.5 | at 0.15 um they leaked about 240 nA a comparator at ff_hot |
@@ -28,7 +29,7 @@ The slice around it (doc/cells.md has the cells):
 |---|---|---|
 | input gates, one on each bottom-plate net | switch_vin | low-threshold NMOS 16/0.15, PMOS 16/1 |
 | first- and second-step gates | switch_tg | NMOS 1/0.15, PMOS 2/0.15 |
-| S1 and its copy on the replica, slices 7, 8 and 9 | switch_reset_mid | low-threshold NMOS 2/0.15, PMOS 0.42/2 |
+| S1 and its copy on the replica, slices 7, 8 and 9 | switch_reset_mid | low-threshold NMOS 4/0.15, PMOS 0.42/2 |
 | S1 and its copy, the other slices | switch_reset | low-threshold NMOS 0.42/0.15, PMOS 0.42/2 |
 | replica | 16 units of cap_unit, bottom plates on VSS | |
 
@@ -42,7 +43,9 @@ The feedback switches are transmission gates, not NMOS alone. The auto-zero leve
 
 Equalising alone does not bring a railed stage back. After a hard first step one output of each stage sits at VDD, and shorting the outputs only averages them. While a stage is equalised its bleed current is turned aside to VSS, so the full pair current pulls the common mode down. The bleed devices keep their bias during that time, so the shared bias line only sees their drain swing. The equalisers are low-threshold gates, because with the bleed turned aside the outputs sit at mid-rail, where a regular gate has its dead zone at ss_cold.
 
-Both stages are equalised in both steps, until the taps have settled (second review, case 1). Stage 1 is released three and a half cycles into step 2 and stage 2 five cycles in (Attempts on the offset row, below). In step 1 both stages are equalised for the first two cycles (Conversion sequence, below).
+While the bleed is turned aside, each output also takes one extra load unit for each bleed unit, through a low-threshold transmission gate. Every load unit then carries its rest current, so the equalised outputs sit at their rest level, and they get there with ten times the diode's conductance. On the diode loads alone the equalised outputs sat about 80 mV under rest, and after the release the single load's 10 nA took about 3 us to bring them back. Released at the end of the acquisition's equalising, stage 1 was then still rising at release 1, and the difference that it stored moved with its common mode by up to 1.7 mV from sample to sample. The extra units are switched at their source, because a unit switched at its drain keeps its channel inverted and loads the output with it.
+
+Both stages are equalised in both steps, until the taps have settled (second review, case 1). Stage 1 is released three and a half cycles into step 2 and stage 2 five cycles in (Conversion sequence, Step 2). In step 1 both stages are equalised for the first two cycles (Conversion sequence, below).
 
 The mirrors are built from repeated unit devices, because the kit's pfet_01v8 changes its fitted parameters from one width bin to the next: a bleed source of 1.8 um mirrored from a reference of 4 um carried so much more than its share that stage 2 sat at VDD.
 
@@ -54,7 +57,7 @@ The review of the as-built comparator (Design review of the adc8 plan, section R
 
 S1 is a low-threshold transmission gate of its own (switch_reset) with a 0.42/2 um PMOS. The plan's switch_tg at ss_cold has a dead zone of about 1 MOhm near 0.9 V, so a top plate reset there did not settle in the acquisition and kept part of the previous conversion. A regular 2/0.15 PMOS leaks about 0.4 nA from the floating top plate at ff, 85 C, 1.62 V (case 3 of the review); with a 0.42/1 PMOS the leak still moved slice 1's threshold by about 0.4 mV there, and at 2 um it leaks 3 pA at 1.425 V and 23 pA at 1.5 V. The narrow devices inject little charge, and the replica's copy cancels most of it.
 
-Slices 7, 8 and 9 take switch_reset_mid, whose NMOS is 2 um wide. Their mirror taps lie at 0.975, 0.9 and 0.825 V, where neither narrow device conducts well at ss_cold, and slice 8 kept 0.9 mV of the previous conversion with the narrow one. The top plate must have settled when stage 1 is released, two cycles before S1 opens; with a 1 um NMOS for slices 7 and 8 and the narrow gate for slice 9, the acquisition bench (below) found 0.18, 0.25 and 0.30 mV at VIN kept after a full-scale step of the input. Elsewhere the wider NMOS would only inject more charge, so the engine gives it to the slices whose mirror tap lies in the design's mid band (0.8 to 1 V).
+Slices 7, 8 and 9 take switch_reset_mid, whose NMOS is 4 um wide. Their mirror taps lie at 0.975, 0.9 and 0.825 V, where neither narrow device conducts well at ss_cold, and slice 8 kept 0.9 mV of the previous conversion with the narrow one. The top plate must have settled when stage 1 is released, two cycles before S1 opens; with a 1 um NMOS for slices 7 and 8 and the narrow gate for slice 9, the acquisition bench (below) found 0.18, 0.25 and 0.30 mV at VIN kept after a full-scale step of the input. With the equalising loads, which hold the stage-1 gates at their rest level through the acquisition, slice 7 kept 0.64 mV with a 2 um NMOS, over the bench's bound, and keeps 0.20 mV with 4 um. Elsewhere the wider NMOS would only inject more charge, so the engine gives it to the slices whose mirror tap lies in the design's mid band (0.8 to 1 V).
 
 The input gates are low-threshold 16/16 um gates (switch_vin). S1's channel charge divides between the top plate and the tap, and the top plate reaches ground through the array and the input gates, while the replica's plate is grounded directly. At about 1 MOhm (the plan's gate at ss_cold, mid-rail) slices 1 and 15 moved by up to 1.5 mV with the input; with 8 um low-threshold devices slice 8 still moved by 0.37 mV at ff_hot, and at 16 um the run at commit b8326eb gives 0.23 mV (slice 8 at ff_hot, with its 2 um reset NMOS). This is the review's cases 1 and 2, fixed at the cause: the path through the array is held low enough in resistance at every input that it splits the charge like the grounded replica.
 
@@ -66,7 +69,7 @@ The tail and bleed units are 4/16 and 2.5/10 um, where they were 1/4 um. At 90% 
 
 Both stages are equalised for the first four cycles of the acquisition. S1's reset kicks the stage-1 gate on the array's side by up to 0.8 V when the bottom plates go from the previous conversion's references to the new input, and the replica's side sees no such kick. The equaliser, through the closed feedback switches, removes the difference of the kick at once; without it, and with the regular feedback PMOS, slice 15 kept 12 mV at VIN of the previous conversion at ss_cold (16 mV with the design of commit 2a4a944).
 
-The step-1 timing did not change. With the string loaded by all fifteen slices, slices 4 and 12 at ss_cold decide right half an LSB either side of their taps (case 4 of the review).
+With the string loaded by all fifteen slices, slices 4 and 12 at ss_cold decide right half an LSB either side of their taps (case 4 of the review).
 
 ## Conversion sequence
 
@@ -74,25 +77,25 @@ One conversion is 32 cycles of the 3.2 MHz clock. The phase table at the end of 
 
 | Cycles | Phase | What happens |
 |---|---|---|
-| 27 | restore, with output | VIN gates close at 27.0, S1 and both feedback switches at 27.5; both stages are equalised from 27.0 to the end of cycle 3 |
+| 27 | restore, with output | VIN gates close at 27.0, S1 and both feedback switches at 27.5; both stages are equalised from 27.0 to the end of cycle 1 |
 | 28 to 6 | acquire | bottom plates on VIN, top plates on their mirror taps, both stages in feedback |
 | 7 | release 1 | stage-1 feedback opens at 7.0 |
 | 8 | release 2 | stage-2 feedback opens at 8.0 |
 | 9 | sample | S1 opens at 9.0 (the sampling instant) and the VIN gates at 9.5 |
-| 10 to 14 | step 1 | every unit to Tk; both stages equalised in cycles 10 and 11 |
-| 14 | strobe 1 | the latch fires at 14.0; the decision is registered at 15.0 |
-| 15 | select | the multiplexer word changes on the edge that ends strobe 1 |
-| 15 to 26 | step 2 | bottom plates to VHI or VLO; stage 1 equalised until 19.5, stage 2 until 21.0 |
+| 10 to 15 | step 1 | every unit to Tk; both stages equalised in cycles 10 and 11 |
+| 15 | strobe 1 | the latch fires at 15.0; the decision is registered at 16.0 |
+| 16 | select | the multiplexer word changes on the edge that ends strobe 1 |
+| 16 to 26 | step 2 | bottom plates to VHI or VLO; stage 1 equalised until 19.5, stage 2 until 21.0 |
 | 26 | strobe 2 | the latch fires at 26.0 |
 | 27 | output | D[7:0] and VALID |
 
 The conversion time, from the sampling instant to the output, is 18 cycles or 5.62 us. Each control line's rising edge waits 5 ns after the falling edges at the same instant.
 
-At commit 6b64ba0 step 2 gave the latch seven cycles from select, and at ss_cold the eighth segment's references still settled with the string's slowest constant at strobe 2, so every slice read 1.09 to 1.26 mV there and 0.12 to 0.26 mV in the other segments. Step 2 now has eleven cycles to strobe 2, step 1 has five where it had four, and the acquisition has eleven after the restore where it had fifteen after a restore of its own. The restore moved into cycle 27 beside the output, because the latches have decided by then.
+The acquisition has eleven cycles after the restore, which shares cycle 27 with the output because the latches have decided by then. Step 1 has six cycles, so that both stages have three after their release before strobe 1, and step 2 has ten from select to strobe 2, in which the engine's string settles to 0.0194 LSB at ss_cold (doc/engine.md). The first-step decision is the harder of the two after a real acquisition (Step 1, below).
 
 ### The acquisition
 
-The shorter acquisition needed two changes in the comparator, which the acquisition bench found once it started from a real previous conversion (Acquisition bench, below). Near the 0.85 V auto-zero level at ss_cold the feedback PMOS is off and the NMOS works with its body raised, so a stage's gates came back to their own difference with about 450 ns. The feedback NMOS is therefore 1.5 um wide where it was 0.42 um, in both stages. A low-threshold PMOS would do the same, but at ff, 85 C, 1.62 V it leaks 0.3 uA when the gate node rises 0.17 V above VDD in step 1, where the regular 0.42/0.5 um PMOS leaks 13 pA (single-device operating points). Both stages are also equalised for eight cycles at the start of the acquisition, where they were for four, so that a gate common mode kicked up by the reset comes down with the whole pair current. The wider NMOS injects more charge when stage 2 is released, which the engine counts (0.037 mV of its 0.258 mV at tt).
+The shorter acquisition needed two changes in the comparator, which the acquisition bench found once it started from a real previous conversion (Acquisition bench, below). Near the 0.85 V auto-zero level at ss_cold the feedback PMOS is off and the NMOS works with its body raised, so a stage's gates came back to their own difference with about 450 ns. The feedback NMOS is therefore 1.5 um wide where it was 0.42 um, in both stages. A low-threshold PMOS would do the same, but at ff, 85 C, 1.62 V it leaks 0.3 uA when the gate node rises 0.17 V above VDD in step 1, where the regular 0.42/0.5 um PMOS leaks 13 pA (single-device operating points). Both stages are also equalised at the start of the acquisition, so that a gate common mode kicked up by the reset comes down with the whole pair current; with the equalising loads six cycles are enough, and the five cycles that follow give each stage the time to take back the offset that the equaliser wiped. The wider NMOS injects more charge when stage 2 is released, which the engine counts (0.037 mV of its 0.265 mV at tt).
 
 | Acquisition bench at ss_cold, worst slice (slice 7) | Kept at VIN |
 |---|---|
@@ -104,44 +107,15 @@ The shorter acquisition needed two changes in the comparator, which the acquisit
 | eleven cycles, 1.5 um (chosen) | 0.152 mV |
 | eleven cycles, 2 um | 0.122 mV |
 
-These are `python3 benches/acquisition.py` with the bench of commit 2c32ae2: the first row on commit 6b64ba0, the next three on copies of commit 2c32ae2 with the change of each row, and the last three on copies of commit 22dda6d with the eleven-cycle table, the chosen one as committed in 52e91ca. The bench's bound is 0.234 mV.
+These are `python3 benches/acquisition.py` with the bench of commit 2c32ae2: the first row on commit 6b64ba0, the next three on copies of commit 2c32ae2 with the change of each row, and the last three on copies of commit 22dda6d with the eleven-cycle table, the chosen one as committed in 52e91ca. The bench's bound is 0.234 mV. The equalising loads came later, and with them the stored difference has also settled at release 1 in the offset bench's back-to-back conversions; the acquisition bench then keeps 0.204 mV in slice 7 with the 4 um reset NMOS of slices 7 to 9 and the equalising ended five cycles before release 1 (Acquisition bench).
 
 ### Step 1
 
-The first-step cases decided the step-1 equalising. On extracted slices 4 and 12 the offsets from their taps at ss_cold, with the table of commit aa35d89 and each step-1 equalising, were:
-
-| Step 1 equalised | Slice 4 | Slice 12 |
-|---|---|---|
-| both stages, 1 cycle | -1.278 mV | 1.778 mV |
-| both stages, 1.5 cycles | -0.367 mV | 0.955 mV |
-| both stages, 2 cycles (chosen) | 0.061 mV | 0.736 mV |
-| both stages, 3 cycles | 0.848 mV | 1.085 mV |
-| stage 1 for 1 cycle, stage 2 for 2 | -1.216 mV | 1.699 mV |
-| stage 1 for 1 cycle, stage 2 for 1.5 | -1.295 mV | 1.794 mV |
-| stage 1 for 2 cycles, stage 2 for 3 | 0.053 mV | 0.665 mV |
-
-These ran the bench's own first-step search (`measure_step1` in benches/offset.py) on the extracted netlists of one ss_cold run, each on a copy of the tree with its table; the script that ran them was one-off and is not kept. At the end of the first cycle T4 and T12 are still about 21 mV from their taps, and a stage released then carries what it went through into its decision. The difference between the two slices follows the quarter taps, which move in opposite directions, and the part they share grows when the stages have less time before the strobe. Holding stage 2 longer than stage 1 changed little, so stage 1's release sets it. The schematic slices had given -0.096 and 0.296 mV with one cycle, so the extracted comparator is slower to recover. Slice 12 stays 0.44 mV over the 0.3 mV target for the first-step offsets, which is open (Open points).
+Both stages are equalised for the first two cycles of step 1, while the quarter taps recover from the arrays' switching, and strobe 1 comes three cycles after their release. At the end of the first cycle T4 and T12 are still about 21 mV from their taps, and a stage released then carries what it went through into its decision: with the table of commit aa35d89, released after one cycle, extracted slices 4 and 12 decided -1.28 and 1.78 mV from their taps at ss_cold, after two cycles 0.06 and 0.74 mV, after three 0.85 and 1.08 mV. A stage released from its equaliser starts from a zero output difference and must come back to the difference it held when the next stage was auto-zeroed, and at strobe 1 the gain from VIN to the stage-2 output has not reached that of strobe 2. The latch's own offset therefore weighs nearly twice as much at VIN at strobe 1 as at strobe 2, and the first step sets most of each slice's worst figure in the Monte Carlo (Extracted column).
 
 ### Step 2
 
-The stage releases in step 2 were chosen on the extracted column with `signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` and `--corner tt` on copies of the tree with each change. Rows a to f ran on copies of commits 503a894 (with the bench's cycles edited to the table) and aa35d89, with the engine's former references (at ss_cold, the eighth segment's buses 0.076 V from their taps at select, 394 ns). Rows g to l ran on copies of commits a4495ed and 22dda6d with the references of the engine's network model (0.080 V, 458 ns), which follow the study of tap settling more closely (the engine notes, Second-step settling). Rows a to d took the first-step cases from the schematic slices, the others from extracted ones.
-
-| Row | Step 2, cycles to strobe 2 | Stage 1 and stage 2 released, cycles into step 2 | Step 1 equalised | ss_cold, eighth segment, slices 1, 8, 15 | ss_cold, bottom segment | tt, slice 8, mean + 3 sigma (sigma) | tt, slices 1 and 15 |
-|---|---|---|---|---|---|---|---|
-| a | 10 | 3.5, 5 | 1 cycle | 0.297, 0.437, 0.321 mV | 0.047, 0.176, 0.015 mV | 1.163 mV (0.278) | |
-| b | 10 | 4.5, 6 | 1 cycle | 0.253, 0.381, 0.264 mV | 0.091, 0.212, 0.046 mV | 1.249 mV (0.297) | |
-| c | 10 | 4, 5.5 | 1 cycle | 0.257, 0.398, 0.289 mV | 0.084, 0.182, 0.015 mV | 1.228 mV | |
-| d | 10 | 4.5, 5 | 1 cycle | 0.228, 0.367, 0.260 mV | 0.089, 0.210, 0.046 mV | 1.290 mV | |
-| e | 10 | 3.5, 5 | 2 cycles | 0.257, 0.400, 0.291 mV | 0.083, 0.208, 0.046 mV | 1.293 mV (0.313) | 0.885, 1.528 mV |
-| f | 10 | 4, 5.5 | 2 cycles | 0.255, 0.384, 0.268 mV | 0.089, 0.214, 0.046 mV | 1.272 mV (0.307) | 0.772, 1.584 mV |
-| g | 10 | 3.5, 5 | 2 cycles | 0.456, 0.598, 0.494 mV | 0.086, 0.211, 0.046 mV | 1.331 mV (0.317) | 0.897, 1.539 mV |
-| h | 10 | 4.5, 6 | 2 cycles | 0.386, 0.521, 0.402 mV | 0.129, 0.245, 0.077 mV | | |
-| i | 10 | 4.5, 5 | 2 cycles | 0.376, 0.512, 0.395 mV | 0.128, 0.244, 0.077 mV | | |
-| j | 10 | 5.5, 7 | 2 cycles | 0.366, 0.489, 0.378 mV | 0.171, 0.280, 0.109 mV | 1.575 mV (0.387) | 1.086, 1.754 mV |
-| k (chosen) | 11 | 4.5, 6 | 2 cycles | 0.255, 0.396, 0.278 mV | 0.093, 0.215, 0.077 mV | 1.332 mV (0.327) | 0.972, 1.584 mV |
-| l | 11 | 5, 6.5 | 2 cycles | 0.264, 0.391, 0.269 mV | 0.128, 0.243, 0.077 mV | 1.396 mV (0.344) | 1.024, 1.636 mV |
-
-A later release leaves the references less to settle after it, so the eighth segment comes closer to the others, but gives the stages less time to settle to their inputs before strobe 2, so the tt sigma rises. With ten cycles no release met both the 0.3 mV spread between segments at ss_cold and the offset row at tt: row g spreads 0.45 mV in slice 15, row j fails the offset row. Rows k and l take the eleventh cycle from the acquisition, which the wider feedback NMOS made possible. Row g is the full CI run of commit a4495ed; rows k and l used the 1.5 um feedback NMOS.
+Stage 1 is released three and a half cycles into step 2 and stage 2 five cycles in, and strobe 2 comes ten cycles after select. A later release leaves the references less to settle after it, so at ss_cold the eighth segment, whose references settle with the string's slowest constant, comes closer to the others, but it gives the stages less time to settle to their inputs before strobe 2, so the tt sigma rises. The releases were chosen on the extracted column with the former bench and an eleven-cycle step 2 (commits a4495ed and 22dda6d), where releases half a cycle to two cycles either side moved the tt mean + 3 sigma of slice 8 by up to 0.24 mV and the eighth segment at ss_cold by up to 0.2 mV.
 
 ### The engine's choice
 
@@ -163,11 +137,11 @@ The engine's choice is better for slices 1 and 8 and in the eighth segment, and 
 
 The comparator is one row, 39 um tall (cells/comparator.tcl, with the stages drawn by cells/preamp.tcl). From left to right it holds stage 1, its bias block, stage 2, its bias block, the latch and a channel of thirteen metal3 stripes that carry VSS, VBN, VBP, VDD, FB1, FB1B, EQ1, EQ1B, FB2, FB2B, EQ2, EQ2B and STROBE over the full height, so that slices stacked in a column share them by abutment. The control and bias lines reach the devices along a bundle of metal2 tracks at the bottom, under a VSS rail with a substrate tie, and no switching line passes the coupling capacitors. Above the latch sit the two 60 fF MiMs that load the stage-2 outputs, O2P's under O2M's, each reached from the left by its output's riser on metal3 and metal4 and tied on metal4 to the VSS stripe. In the bundle VBN and VBP lie between the VSS rail and the VDD track, and in the channel between the VSS and VDD stripes, so that no control line runs beside a bias line. Before, VBN ran beside EQ1B and VBP beside FB2 in the bundle and beside FB1 in the channel, and over the test column they coupled 41, 31 and 22 fF to those lines (Tracing the extracted offset, below).
 
-Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, six tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The tracks carry, in order, the left bleed node, both outputs, the right bleed node, a VSS shield and the gates. The shield spans both gate drops and lands on the dummies' substrate ties, so each gate has the same neighbour over both halves. Without it the right bleed track ran beside the right gate alone, and G1M coupled 1.40 fF to its bleed node where G1P coupled 0.11 fF (0.69 and 0.10 fF in stage 2). With it G1M couples 0.26 fF to both bleed nodes together and G1P 0.14 fF, and in stage 2 the two gates couple 0.11 and 0.19 fF (`signoff extract signoff/adc8.toml comparator` at commit 196a014). The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. Both stages' outputs run on as twisted pairs that swap tracks twice, so that each net spends the same length beside the control lines, and the input and control wiring couples equally onto both halves (Extracted column, below). The two runs of a pair are 2 um apart, which brought their mutual capacitance from 12.9 to 8.2 fF (O1) and from 7.2 to 5.1 fF (O2). Stage 1's bias block has a VDD stripe on metal3 above its tail row, on the line of the tail vertical, between the right coupling capacitor and the bleed verticals, which had coupled 0.34 fF to INM's plate and 0.02 fF to INP's. With the stripe INM's plate couples 0.004 fF to the bleed nodes and INP's 0.06 fF. The generator stops with an error when a stage's capacitors would reach past the row's top edge. The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
+Each stage is mirrored about its own axis. From the bottom up there is a row of switches and loads, six tracks, the pair, and the two coupling capacitors side by side with their bottom-plate strips facing each other. The tracks carry, in order, the left bleed node, both outputs, the right bleed node, a VSS shield and the gates. The shield spans both gate drops and lands on the dummies' substrate ties, so each gate has the same neighbour over both halves. Without it the right bleed track ran beside the right gate alone, and G1M coupled 1.40 fF to its bleed node where G1P coupled 0.11 fF (0.69 and 0.10 fF in stage 2). With it G1M couples 0.26 fF to both bleed nodes together and G1P 0.14 fF, and in stage 2 the two gates couple 0.11 and 0.19 fF (`signoff extract signoff/adc8.toml comparator` at commit 196a014). The stage-1 pair is drawn as two segments a side in the order ABBA, with a dummy at each end of the row whose terminals all sit on VSS; the stage-2 pair the same way. The bias block beside each stage holds the tail as fingers of exactly one tail unit (4/16 um) and both sides' bleed sources as rows of unit fingers (2.5/10 um) in one n-well, the two sides alternating along each row and the rows in ABBA order. Both stages' outputs run on as twisted pairs that swap tracks twice, so that each net spends the same length beside the control lines, and the input and control wiring couples equally onto both halves (Extracted column, below). The two runs of a pair are 2 um apart, which brought their mutual capacitance from 12.9 to 8.2 fF (O1) and from 7.2 to 5.1 fF (O2). Stage 1's bias block has a VDD stripe on metal3 above its tail row, on the line of the tail vertical, between the right coupling capacitor and the bleed verticals, which had coupled 0.34 fF to INM's plate and 0.02 fF to INP's. With the stripe INM's plate couples 0.004 fF to the bleed nodes and INP's 0.06 fF. Each side of each stage has its equalising loads in a block of its own just outside the stage's output and gate verticals, the right block the mirror image of the left: the transmission gate, with its PMOS in an n-well of its own and its gates dropped to the EQ and EQB tracks as the equaliser's are, and the nine load units as single 1/4 um fingers in rows of three, with a VDD vertical and a substrate tie at the outer end. The source nodes run on local metal1, away from the gate tracks and the coupling capacitors, and each couples 0.0025 fF to its own side's stage-1 gate (`signoff extract signoff/adc8.toml comparator`). Stage 1's two capacitors stand 21 um apart to make room for the left block, so the metal2 runs of INP and INM are each about 20.6 um longer, alike on both inputs. The bleed, tail and output tracks that reach the bias block on the right cross only the right-hand block, so s1_es_m carries 0.75 fF more wiring than s1_es_p, and in stage 2 the other way round. The generator stops with an error when a stage's capacitors would reach past the row's top edge. The latch (cells/latch_cell.tcl) is symmetric about its tail, with the NMOS devices on the VSS rail, the PMOS devices hanging from the VDD rail and a channel of five tracks between them, so that each regenerating node lies between STROBE and one input.
 
 ![slice 5](pictures/slice_k05.png)
 
-A slice is one row of 290.45 x 79.88 um, the same for every k (ristep/tiler/slice.py). The per-slice inputs VIN, TK, TM, VHI and VLO enter at the left edge on metal2. The bottom-plate gates sit in rows by source (VIN, TK, VHI, VLO) and columns by net (N8, NH, NL) beside a channel of metal3 stripes for ACQ, ACQB, STEP1, STEP1B, STEP2, STEP2B, RST, RSTB, VDD and VSS. The 4-bit array sits over the replica, S1 and its copy sit just past the two top-plate exits, and TOP and DUMMY reach the comparator by identical paths (10.9 um of metal4, 17.8 um of metal3, 3.8 um across), with RST and RSTB brought to the two reset gates from above and below so that neither crosses a top plate. Above the array the band holds RST, RSTB, a VSS shield and TM, and TM's local vertical runs between the VDD and VSS verticals. With TM beside RST, as it was drawn first, the two coupled 8.9 fF in each slice. The comparator's stripes are carried to the row's top and bottom edges. The test column stacks slices 1, 8 and 15 over the bias block (290.45 x 305.30 um), with IBIAS joined to the VBN stripe. The fifteen slices together would take about 0.35 mm2, over the plan's 0.13 mm2 and the stretch row's 0.15 mm2; about half of each row is empty beside the comparator, because the array is stacked over the replica.
+A slice is one row of 345.30 x 79.88 um, the same for every k (ristep/tiler/slice.py). The per-slice inputs VIN, TK, TM, VHI and VLO enter at the left edge on metal2. The bottom-plate gates sit in rows by source (VIN, TK, VHI, VLO) and columns by net (N8, NH, NL) beside a channel of metal3 stripes for ACQ, ACQB, STEP1, STEP1B, STEP2, STEP2B, RST, RSTB, VDD and VSS. The 4-bit array sits over the replica, S1 and its copy sit just past the two top-plate exits, and TOP and DUMMY reach the comparator by identical paths (10.9 um of metal4, 17.8 um of metal3, 3.8 um across), with RST and RSTB brought to the two reset gates from above and below so that neither crosses a top plate. Above the array the band holds RST, RSTB, a VSS shield and TM, and TM's local vertical runs between the VDD and VSS verticals. With TM beside RST, as it was drawn first, the two coupled 8.9 fF in each slice. The comparator's stripes are carried to the row's top and bottom edges. The test column stacks slices 1, 8 and 15 over the bias block (345.30 x 305.30 um), with IBIAS joined to the VBN stripe. The fifteen slices together would take about 0.41 mm2, over the plan's 0.13 mm2 and the stretch row's 0.15 mm2; about half of each row is empty beside the comparator, because the array is stacked over the replica.
 
 All three leaves, the fifteen slices and the column pass drc, lvs and pex. LVS merges parallel devices, so it cannot tell one wide finger from several unit fingers, and the first drawing passed with each side's bleed as two fingers of 11.25 um. The kit's pfet_01v8 does not scale a finger's current with its width across that range: with a 10 nA reference unit of 2.5/10 um, a 2.5/10 um copy carries 9.98 nA and an 11.25/10 um finger 25.1 nA, where 4.5 units would carry 45 nA. On the extracted column the bleed came to about half the pair current, the stage gains fell from about 9 to 1.9, and the nominal offset at ff_hot was 5.09 mV. Every mirror device is now drawn as unit fingers, and tests/test_cells.py builds a comparator with unequal unit counts and fails on any bleed or tail finger that is not exactly one unit wide.
 
@@ -175,23 +149,23 @@ All three leaves, the fifteen slices and the column pass drc, lvs and pex. LVS m
 
 The offset bench starts every run from the operating point of the acquisition, so it cannot see what a slice keeps of the previous conversion. `python3 benches/acquisition.py` (`make memory`, part of `make check`) starts slice k at strobe 2 of a conversion whose input lay in the bottom segment, or in the top one, with its bottom plates still on that segment's VLO and VHI, its top plate and replica on the mirror tap and its stage-1 gates 0.3 V apart in the same sense. It then simulates the acquisition of a mid-scale input (T8) until S1 opens, so the top plate is pushed by about 0.45 V up or down when the VIN gates close, as in the converter. The start and stop come from the phase table: strobe 2, and half a cycle after S1 opens. The top plate's distance from the replica and the stage-1 gates' difference at that instant, halved between the two runs, are what the slice keeps; they are referred to VIN through the engine's array divider and gain to the pair's input for the corner, and their magnitudes are added. It runs slices 1, 7, 8, 9 and 15 at ss_cold, each run alone on one core, and fails when any of them keeps more than a twentieth of an LSB (0.234 mV) at VIN, the bound that the review's case 3 set for S1's leakage. tests/test_acquisition.py checks its arithmetic by hand, its window from a moved table, the previous references, the pick of the worst slice in both orders, the limit just either side, and missing or garbled sizes and an unknown corner, which fail.
 
-`make memory` at commit 52e91ca, ss_cold:
+`make memory` with the present design, ss_cold:
 
 | Slice | Top plate kept, at VIN | Stage-1 gates kept, at VIN | Gates' common mode at S1's opening, the two runs |
 |---|---|---|---|
-| 1 | -0.0006 mV | 0.0000 mV | 0.846, 0.846 V |
-| 7 | -0.0041 mV | 0.1478 mV | 0.845, 0.847 V |
-| 8 | 0.0000 mV | 0.0001 mV | 0.843, 0.844 V |
-| 9 | 0.0000 mV | -0.0001 mV | 0.844, 0.845 V |
-| 15 | 0.0000 mV | -0.0001 mV | 0.847, 0.847 V |
+| 1 | 0.0000 mV | 0.0070 mV | 0.883, 0.885 V |
+| 7 | -0.0020 mV | 0.2022 mV | 0.882, 0.889 V |
+| 8 | -0.0001 mV | 0.0025 mV | 0.882, 0.887 V |
+| 9 | 0.0000 mV | 0.0008 mV | 0.882, 0.886 V |
+| 15 | 0.0000 mV | 0.0012 mV | 0.883, 0.884 V |
 
-Slice 7 keeps the most, 0.152 mV against the bench's 0.234 mV. Run once over all fifteen slices (`--slices` 1 to 15 at the same commit), slice 7 is still the worst and slice 6 is next with 0.024 mV; slice 7's mirror tap, 0.975 V, is the highest of the three slices with the wider reset NMOS.
+Slice 7 keeps the most, 0.204 mV against the bench's 0.234 mV. Its mirror tap, 0.975 V, is the highest of the three slices with the wider reset NMOS, and with a 2 um NMOS it kept 0.637 mV (the same command on a copy of the working tree with that width). Run once over all fifteen slices (`--slices` 1 to 15), slice 7 is still the worst and slice 6, whose 1.05 V tap has the narrow gate, is next with 0.151 mV. The acquisition's equalising ends at the end of cycle 1; ending it at the end of cycle 3, slice 7 kept 0.132 mV, and at the end of cycle 31, 0.316 mV (copies of the working tree with each table).
 
 Until commit 2c32ae2 the bench started at cycle 27.5 with the top plate already 0.9 V off its tap and the gates only 0.3 V apart. In the converter the gate follows the top plate while its feedback switch is open, so the reset then kicked the gate common mode by up to 0.65 V, a state that no conversion reaches, and the replica started at the operating point of a floating node, 0.81 V, instead of its tap. That bench passed the sequence of commit 6b64ba0 at 0.099 mV and failed a ten-cycle acquisition at 3.65 mV. Started from a real previous conversion, the sequence of commit 6b64ba0 keeps 0.596 mV in slice 7, so it did not meet the bench's bound either (Conversion sequence, above).
 
 ## Offset bench
 
-`benches/offset.py` is the signoff bench offset. It runs the test column's conversions back to back in one transient through ngspice's shared library, so one loaded deck serves every conversion and a sample's mismatch stays the same throughout. The transient starts a tenth of a cycle before release 1 of a conversion whose input lies at the far end of the range from each slice's tap, where every feedback switch is closed and the operating point is defined. That conversion is run whole and discarded. The bench then pauses a quarter of a cycle into each restore, after strobe 2 and before S1 closes, sets the next conversion's inputs and references, and runs that conversion whole, so every measured conversion has its full acquisition after a real previous one. The phase sources, the pause, the select edge and the window in which the stage-1 gate's swing is read (step 1 and half a cycle more) all come from the phase table of design/adc8.toml (ristep/phases.py).
+`benches/offset.py` is the signoff bench offset. It runs the test column's conversions back to back in a transient through ngspice's shared library, so one loaded deck serves every conversion and a sample's mismatch stays the same throughout. A Monte Carlo sample runs all its conversions in one transient. A nominal run makes four searches, the first step and the three segments of the second, each in a transient, a process and a run folder of its own (first, low, middle and high in the run's folder), so they run at the same time; the decks are the same, and the previous conversion moves the stored offset by under 0.06 mV. Each transient starts a tenth of a cycle before release 1 of a conversion whose input lies at the far end of the range from each slice's tap, where every feedback switch is closed and the operating point is defined. That conversion is run whole and discarded. The bench then pauses a quarter of a cycle into each restore, after strobe 2 and before S1 closes, sets the next conversion's inputs and references, and runs that conversion whole, so every measured conversion has its full acquisition after a real previous one. The phase sources, the pause, the select edge and the window in which the stage-1 gate's swing is read (step 1 and half a cycle more) all come from the phase table of design/adc8.toml (ristep/phases.py).
 
 The taps come from a string of sixteen resistors (the engine's total at the corner) with each tap line's wiring and multiplexer junctions (the engine's tap_cap_f), loaded by all fifteen slices switching at the same instants: slices 1, 8 and 15 in the test column, and the other twelve as load slices with their arrays, gates, S1 and replica, and the stage-1 gates as a coupling capacitor on the engine's gate load. At ss_cold slices 4 and 12 are whole slices, for the step-1 cases: the bench extracts slice_k04, slice_k12 and the bias block with `signoff extract` into its run folder and fails when the extraction or any of its netlists is missing or does not match the schematic's ports. VLO and VHI of each slice start from the level that the buses share with the arrays at the switch, the engine's start for the segment (doc/engine.md, Second-step settling), and each settles with its own tap's time constant through the multiplexer's worst resistance. In the bottom and top segments that start is about 0.6 V with constants of 10 to 160 ns, and in the eighth segment about 0.08 V with the string's slowest constants, 155 to 399 ns over the corners.
 
@@ -205,38 +179,39 @@ Nominal runs use gear at reltol 1e-3 with a charge tolerance of 1e-18 C and a 20
 
 ## Extracted column
 
-The figures in this section and the next were measured with the former bench, which started every transient from the acquisition's settled operating point a tenth of a cycle before release 1 and found no first-step flip for slices 1, 8 and 15. The back-to-back bench gives the extracted column of this design 3.72, 1.65 and 3.10 mV at mean + 3 sigma for slices 8, 1 and 15 in four tt samples (`signoff sim signoff/adc8.toml offset --corner tt --samples 4`), because the stored offset has not settled at release 1, and the offset rows stand in signoff/pending.
-
-From `signoff sim signoff/adc8.toml offset --samples 0` (every corner) and the Monte Carlo runs `signoff sim signoff/adc8.toml offset --corner tt` and `--corner ss_cold`, each with its own `--out`, on the working tree of commit dfab9b7, on the test column extracted by signoff's pex with wiring capacitance. That commit loads each stage-2 output with 60 fF. Several runs shared the machine, so their wall times are not given here; doc/ci_time.md has CI's. offset_corners and the three Monte Carlo rows pass, and the same rows pass at ss_cold as well.
+The Monte Carlo comes from `signoff sim signoff/adc8.toml offset --corner tt` on the working tree of commit 4f37af8, whose clean-clone `.ci/run` gave the same figures, and the nominal runs from `signoff sim signoff/adc8.toml offset --samples 0 --corner C` for each corner, each with its own `--out`, on the working tree of commit e0dac8d, which splits a nominal run into four searches at once and leaves the design as it is. Both are on the test column extracted with wiring capacitance. The four nominal runs shared the machine with other simulations, so their wall times are an upper bound; doc/ci_time.md has CI's. Every offset row passes.
 
 | Figure | tt | ss_cold | ff_hot | ff_low |
 |---|---|---|---|---|
-| residual offset, slice 1, bottom, eighth and top segment | 0.121, 0.144, 0.162 mV | 0.113, 0.352, 0.127 mV | 0.165, 0.200, 0.199 mV | 0.109, 0.180, 0.169 mV |
-| residual offset, slice 8 | 0.252, 0.284, 0.270 mV | 0.226, 0.478, 0.241 mV | 0.345, 0.326, 0.141 mV | 0.310, 0.311, 0.314 mV |
-| residual offset, slice 15 | 0.078, 0.109, 0.047 mV | 0.047, 0.317, 0.078 mV | 0.109, 0.109, 0.078 mV | 0.076, 0.109, 0.110 mV |
-| eighth segment over the others, largest of the three slices | 0.03 mV | 0.27 mV (slice 15) | 0.04 mV | 0.07 mV |
-| first-step offset from the tap, slices 4 and 12 | | 0.346, 1.006 mV (both right), latch 0.229, 0.213 mV | | |
-| residual_mv, the worst of the run (offset_corners) | 0.284 mV (slice 8) | 1.006 mV (slice 12, first step) | 0.345 mV (slice 8) | 0.314 mV (slice 8) |
-| stage gains A1, A2 at the null, slice 8, bottom segment | 7.61, 6.59 | 7.51, 6.94 | 7.50, 6.38 | 7.44, 6.22 |
-| gain from VIN to the stage-2 output at strobe 2, slice 8 | 18.6 | 20.6 | 16.1 | 15.4 |
-| latch's share at VIN, slice 8, bottom segment | 0.100 mV | 0.107 mV | 0.139 mV | 0.135 mV |
-| comparator supply current in step 2 | 403 nA | | 410 nA | 404 nA |
-| transients | 21 | 41 | 21 | 21 |
+| residual offset, slice 1, first step, bottom, eighth and top segment | 0.320, 0.047, 0.108, 0.078 mV | 0.178, 0.039, 0.529, 0.078 mV | 0.444, 0.078, 0.109, 0.109 mV | 0.471, 0.016, 0.109, 0.081 mV |
+| residual offset, slice 8 | 0.495, 0.204, 0.268, 0.248 mV | -0.203, 0.168, 0.678, 0.188 mV | 0.652, 0.286, 0.293, 0.294 mV | 0.672, 0.240, 0.273, 0.267 mV |
+| residual offset, slice 15 | 0.267, -0.004, 0.046, -0.005 mV | 0.157, 0.015, 0.519, 0.016 mV | 0.376, -0.006, 0.047, -0.007 mV | 0.395, -0.007, 0.015, 0.016 mV |
+| first-step offset from the tap, extracted slices 4 and 12 | | 0.046, 0.047 mV | | |
+| residual_mv, the worst of the run (offset_corners) | 0.495 mV (slice 8, first step) | 0.678 mV (slice 8, eighth segment) | 0.652 mV (slice 8, first step) | 0.672 mV (slice 8, first step) |
+| stage outputs at rest | 1.107 V | 0.884 V | 1.323 V | 1.012 V |
+| stage gains A1, A2 at the null, slice 8, bottom segment | 7.01, 6.07 | 7.14, 6.61 | 6.70, 5.75 | 6.84, 5.75 |
+| gain from VIN to the stage-2 output at strobe 2, slice 8 | 15.6 | 18.0 | 12.6 | 13.3 |
+| latch's share at VIN, slice 8, first step and bottom segment | 0.216, 0.114 mV | 0.162, 0.105 mV | 0.319, 0.188 mV | 0.319, 0.148 mV |
+| stage-1 gate in step 1, lowest and highest over slices 1, 8 and 15 | 0.310, 1.874 V | 0.071, 1.678 V | 0.543, 2.055 V | 0.254, 1.732 V |
+| comparator supply current in step 2 | 403 nA | 390 nA | 410 nA | 404 nA |
+| conversions in the four searches, wall time | 30, 426 s | 31, 550 s | 32, 473 s | 32, 462 s |
 
-| Monte Carlo, 40 samples | Slice 1 (offset_first) | Slice 8 (offset) | Slice 15 (offset_last) |
+Every first-step decision half an LSB either side of the tap is right. At ss_cold the eighth segment reads 0.35 to 0.51 mV more than the bottom segment, because the preamp still lags the references that settle with the string's slowest constant, and the first steps of slices 4 and 12 lie within 0.05 mV of their taps. Nearly every nominal offset is positive, and slice 8 carries the most at every corner, a part that the schematic does not have (Figures on the schematic). Against the engine's bounds for the stage-1 gate in step 1 (0.30 to 1.93 V at tt, 0.06 to 1.72 V at ss_cold and 0.55 to 2.15 V at ff_hot), the simulated swing lies inside at tt and ss_cold and comes 0.01 V under the low bound at ff_hot; at ff_low (1.62 V) the gate rises 0.11 V above VDD.
+
+| Monte Carlo, 40 samples at tt | Slice 1 (offset_first) | Slice 8 (offset) | Slice 15 (offset_last) |
 |---|---|---|---|
-| sigma at tt | 0.190 mV | 0.227 mV | 0.177 mV |
-| mean at tt | 0.18 mV | 0.31 mV | 0.10 mV |
-| mean + 3 sigma at tt (target 1.2 mV, limit 1.5 mV) | 0.751 mV | 0.994 mV | 0.635 mV |
-| sigma at ss_cold | 0.224 mV | 0.290 mV | 0.277 mV |
-| mean at ss_cold | 0.38 mV | 0.54 mV | 0.27 mV |
-| mean + 3 sigma at ss_cold | 1.049 mV | 1.410 mV | 1.098 mV |
-| latch's share at VIN, sigma at ss_cold | 0.133 mV | 0.160 mV | 0.163 mV |
-| mean + 3 sigma at ss_cold without the loads (commit a365605) | 3.29 mV | 2.31 mV | 2.21 mV |
+| mean + 3 sigma (target 1.2 mV, limit 1.5 mV) | 1.366 mV | 1.279 mV | 1.253 mV |
+| mean, sigma | 0.331, 0.345 mV | 0.518, 0.254 mV | 0.206, 0.349 mV |
+| first step alone, mean and sigma | 0.345, 0.297 mV | 0.497, 0.257 mV | 0.233, 0.288 mV |
+| bottom segment alone, mean and sigma | 0.121, 0.248 mV | 0.210, 0.232 mV | 0.048, 0.253 mV |
+| latch's share at VIN, sigma, first step and bottom segment | 0.272, 0.163 mV | 0.203, 0.109 mV | 0.215, 0.124 mV |
+| stage gains A1 and A2 at the null, over the samples | 6.1 to 8.3, 5.3 to 7.1 | 6.0 to 8.7, 5.3 to 7.0 | 5.8 to 8.6, 5.5 to 7.0 |
 
-At ss_cold every sampled comparator now stays under 1.5 mV at mean + 3 sigma, which it missed by up to 1.8 mV without the loads, and the engine's ss_cold sigma for slice 8 (0.235 mV) lies 19% under the measured 0.290 mV. At tt offset_sigma_error_pct reads 13.7% (0.227 against the engine's 0.258 mV) and pair_offset_sigma_error_pct 1.5% (1.019 against 1.005 mV).
+A sample's residual is whichever of its first step and its bottom segment lies further from zero, so where the two steps differ from sample to sample the row's sigma is larger than either step's own. The three rows pass with 0.13 to 0.25 mV to spare, over our 1.2 mV target. offset_sigma_error_pct reads 4.4% (0.254 against the engine's 0.265 mV) and pair_offset_sigma_error_pct 12.7% (0.878 against 1.005 mV). The goal offset_worst_slice_mv reads 0.678 + 3 x 0.349 = 1.724 mV against 1.5 mV and stays in signoff/pending.
 
-The loads slow stage 2, whose gain at the strobe fell from 7.4 to 6.6 at tt, and at ss_cold they raised slice 12's first-step offset from 0.868 to 1.006 mV and the eighth segment's excess from 0.17 to 0.27 mV. The goal offset_worst_slice_mv reads 1.006 + 3 x 0.227 = 1.688 mV against 1.5 mV and our 1.2 mV target, and stays in signoff/pending; without the loads it read 1.501 mV, with the ss_cold spread above. Shorter and longer step-1 equalising did not win it back: with the table's equalise1 ending half a cycle earlier or later (`signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` on copies of commit dfab9b7), slice 12's first step read 1.131 and 1.221 mV, and slice 4's -0.133 and 0.867 mV.
+The stored offset after a real acquisition was probed once on copies of samples 3 and 5 (a one-off script, not kept, that ran the bench's column with its sample's mismatch through five conversions and read the stage-1 gates 1 ns before each release 1). Every conversion after the first stores the same difference within 0.06 mV, so the previous conversion leaves little behind, but it differs by up to 0.35 mV at the gates from what the first conversion, started from the operating point, stores (sample 5, slice 15), and up to 0.58 mV with the acquisition's equalising to the end of cycle 3. When the equaliser opens, the bleed nodes, held at VSS while the bleed was turned aside, join the outputs again and pull the common mode down by about 24 mV; the stages take their stored differences back with about 1.5 cycles, but the common mode returns with several microseconds, and its tail still moves the differences at release 1.
+
+A 40-sample Monte Carlo at ss_cold, outside CI (`signoff sim signoff/adc8.toml offset --corner ss_cold --samples 40` on the working tree of commit e0dac8d, read from its samples' folders; its nominal run was stopped), gives slices 1, 8 and 15 1.379, 1.273 and 1.248 mV at mean + 3 sigma (sigma 0.367, 0.307 and 0.381 mV, means 0.28, 0.35 and 0.11 mV), under the 1.5 mV limit, and the latch's share at VIN has a sigma of 0.24 to 0.27 mV in the first step. The specification's Monte Carlo runs at tt only. The engine gives slice 8 0.241 mV at ss_cold.
 
 ### The latch at ss_cold
 
@@ -257,44 +232,9 @@ A run of one sample at the null (sample 5, slice 8, which flipped 1.18 mV from i
 
 Three other attempts did not help and were not kept, each on a copy with the rest of the design unchanged. A low-threshold input pair (nfet_01v8_lvt, 4/2 um) in the latch, so that the stage-2 rest level of 0.884 V lies well above its threshold, passed drc, lvs and pex and raised the ss_cold sigmas to 1.123, 0.963 and 1.055 mV. Swapping the latch's two regenerating tracks, so that each input runs beside its own side's node, left them at 0.909, 0.733 and 0.671 mV and raised slice 12's first step to 1.003 mV. Cross-coupled neutralising devices (half-width devices with drain and source on the opposite drain node) on the schematic gave ss_cold sigmas of 0.265, 0.267 and 0.369 mV against 0.225, 0.411 and 0.355 mV without them.
 
-## Extracted column at commit 16b852e
-
-From the clean-clone `.ci/run` of commit 52e91ca on 2 cores (its `signoff run signoff/adc8.toml`), on the test column extracted by signoff's pex with wiring capacitance. The clean-clone run of commit 16b852e, whose design is the same, gave the same tt, ff_hot and ff_low figures, the same Monte Carlo and 0.834 mV for slice 12 at ss_cold. The ss_cold column is `signoff sim signoff/adc8.toml offset --corner ss_cold --samples 0` on a copy of commit b8f476c, whose bench takes the latch's flip in the first-step cases as in the second step; commit 52e91ca took the first-step null alone and read 0.060 and 0.737 mV there. offset_corners and the offset rows of slices 1 and 8 pass, slice 15's row does not.
-
-| Figure | tt | ss_cold | ff_hot | ff_low |
-|---|---|---|---|---|
-| residual offset, slice 1, bottom, eighth and top segment | 0.136, 0.153, 0.147 mV | 0.093, 0.255, 0.137 mV | 0.209, 0.214, 0.214 mV | 0.109, 0.192, 0.181 mV |
-| residual offset, slice 8 | 0.287, 0.295, 0.291 mV | 0.215, 0.396, 0.247 mV | 0.393, 0.370, 0.373 mV | 0.323, 0.322, 0.325 mV |
-| residual offset, slice 15 | 0.078, 0.121, 0.141 mV | 0.077, 0.278, 0.109 mV | 0.141, 0.157, 0.276 mV | 0.107, 0.149, 0.167 mV |
-| eighth segment over the others, largest of the three slices | 0.04 mV | 0.20 mV (slice 15) | 0.02 mV | 0.08 mV |
-| first-step offset from the tap, slices 4 and 12, with the latch's share (decisions half an LSB either side) | | 0.182, 0.834 mV (both right), latch 0.122, 0.097 mV | | |
-| residual_mv, the worst of the run (offset_corners) | 0.295 mV (slice 8) | 0.834 mV (slice 12, first step) | 0.393 mV (slice 8) | 0.325 mV (slice 8) |
-| stage gains A1, A2 at the null, slice 8, bottom segment | 7.96, 7.68 | 7.83, 7.69 | 8.04, 7.66 | 7.89, 7.49 |
-| gain from VIN to the stage-2 output at strobe 2, slice 8 | 22.5 | 23.9 | 20.1 | 19.5 |
-| latch's share at VIN, slice 8, bottom segment | 0.109 mV | 0.078 mV | 0.152 mV | 0.119 mV |
-| comparator supply current in step 2 | 417 nA | | 425 nA | 415 nA |
-| transients, wall time on one core | 21, 142 s | 40, 486 s | 21, 160 s | 21, 146 s |
-
-At ss_cold the eighth segment reads 0.16 to 0.20 mV more than the bottom segment, where it read 0.95 to 1.08 mV more at commit 6b64ba0. The first-step offset of slice 12 misses the 0.3 mV target (Conversion sequence, Step 1). The stage gains measured at strobe 2 moved (9.4 and 5.8 at tt at commit a22fa03, now 8.0 and 7.7), and the gain from VIN to the stage-2 output fell at ss_cold from 29.0 to 23.9, which raises the latch's share at VIN. In the trials of the table in Conversion sequence, two cycles of step-1 equalising lowered stage 1's gain at ss_cold from 10.1 to 8.8 (rows a and e), and releasing stage 1 a cycle later lowered it from 8.7 to 7.6 (rows g and h). Why the step-1 equalising reaches into step 2 is not traced yet.
-
-Monte Carlo, 40 samples of the test column at tt, in the same run. Each slice's residual is the worst of its three segments, with the latch's flip found in the bottom segment:
-
-| Figure | Slice 1 (offset_first) | Slice 8 (offset) | Slice 15 (offset_last) | Engine (slice 8) |
-|---|---|---|---|---|
-| residual offset sigma | 0.269 mV | 0.327 mV | 0.472 mV | 0.258 mV |
-| residual offset mean | 0.164 mV | 0.351 mV | 0.168 mV | 0 |
-| lowest and highest sample | -0.509, 1.232 mV | -0.115, 0.954 mV | -0.977, 1.402 mV | |
-| mean + 3 sigma (limit 1.5 mV) | 0.972 mV | 1.332 mV | 1.584 mV, missed | |
-
-Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so pair_offset_sigma_error_pct reads 2.5%, and offset_sigma_error_pct reads 26.7%, both inside 30%. The goal offset_worst_slice_mv reads 0.834 + 3 x 0.472 = 2.25 mV against 1.5 mV and fails, as at commit 6b64ba0 (2.163 mV), though its worst nominal part fell from 1.261 to 0.834 mV. Slice 15's own row, offset_last, misses at 1.584 mV; it read 1.93 mV at commit a22fa03 when no row took it. On the schematic with the same timing (`signoff sim signoff/adc8.toml offset --corner tt --schematic` at commit 16b852e) the three sigmas are 0.259, 0.267 and 0.280 mV and the rows read 0.789, 0.835 and 0.921 mV, so slice 15's extracted sigma is 1.7 times its schematic one. The 0.140 mV of Figures on the schematic was measured with an earlier timing. Its spread is traced in Tracing the extracted offset, below.
-
-A 40-sample Monte Carlo at ss_cold, outside CI (`signoff sim signoff/adc8.toml offset --corner ss_cold --samples 40` on a copy of commit 22dda6d with the table and feedback NMOS of commit 52e91ca, 3 cores), gave slices 1, 8 and 15 sigmas of 0.796, 0.859 and 1.000 mV and means of 0.242, 0.281 and 0.182 mV, so 2.63, 2.86 and 3.18 mV at mean + 3 sigma. The plan records 2.27 mV (sigma 0.668 mV) for slice 8 in the trial with ten cycles of acquisition (The adc8 plan, The sequence after the extracted column). The latch's share at VIN follows the gain from VIN to the stage-2 output at strobe 2, which the present timing lowers at ss_cold from 39.5 in that trial to 23.9, so the spread at ss_cold grew with it. The specification's Monte Carlo runs at tt, but the limit holds at every corner, so this is open.
-
-The offsets of the first-step cases and of slice 15 were checked by bisection alone with `python3 benches/offset_crosscheck.py` on copies of the ss_cold run folders (Cross-check of the method, below).
-
 ## Tracing the extracted offset
 
-`python3 benches/parasitic_trace.py RUN EDIT...` (`make trace EDITS="..."`) takes the extracted test column of a run of the offset bench (tt, or the corner given with `--corner`), edits copies of it and runs the offset bench's nominal point and a few of the run's own Monte Carlo samples on each. An edit names a group of nets, or two groups for the capacitors between them, and one of four actions: remove drops the capacitors, keep drops all others, even sets each capacitor and its mirror image (P for M, TOP for DUMMY, OUT for OUTB) to their mean, and junctions drops the diffusion areas of the transistors on those nets. The groups are the comparator's nodes (g1, o1, bleed1, tail1, g2, o2, bleed2, tail2, latch), the slice's (input for TOP and DUMMY, bottom for the array's plates) and the column's lines (controls, ground, supply, bias, string for TK, TM, VHI, VLO and VIN, outputs), with the classes stage1, stage2, comparator, slice and supplies. A net of no group stops the script with its name. tests/test_parasitic_trace.py checks each action by hand on a small column, evening in both orders, a missing mirror image, and garbled capacitors and transistors, unknown nets and edits, and a failing bench, which fail.
+`python3 benches/parasitic_trace.py RUN EDIT...` (`make trace EDITS="..."`) takes the extracted test column of a run of the offset bench (tt, or the corner given with `--corner`), edits copies of it and runs the offset bench's nominal point and a few of the run's own Monte Carlo samples on each. An edit names a group of nets, or two groups for the capacitors between them, and one of four actions: remove drops the capacitors, keep drops all others, even sets each capacitor and its mirror image (P for M, TOP for DUMMY, OUT for OUTB) to their mean, and junctions drops the diffusion areas of the transistors on those nets. The groups are the comparator's nodes (g1, o1, bleed1, eload1, tail1, g2, o2, bleed2, eload2, tail2, latch, where eload is the equalising loads' source nodes), the slice's (input for TOP and DUMMY, bottom for the array's plates) and the column's lines (controls, ground, supply, bias, string for TK, TM, VHI, VLO and VIN, outputs), with the classes stage1, stage2, comparator, slice and supplies. A net of no group stops the script with its name. tests/test_parasitic_trace.py checks each action by hand on a small column, evening in both orders, a missing mirror image, and garbled capacitors and transistors, unknown nets and edits, and a failing bench, which fail.
 
 The table gives the nominal offset and the mean and sigma of samples 1 to 8, in mV, for each edit of the column of commit 16b852e (the tt run of `signoff sim signoff/adc8.toml offset --corner tt` at that commit, traced with `--samples 1,2,3,4,5,6,7,8`). Eight samples give the sigma to about 25%, so only large changes count.
 
@@ -344,147 +284,32 @@ The nominal offsets that are left were traced on the column of commit a365605 (`
 
 The systematic part sits on the stage-2 outputs' capacitance to ground. In the extracted comparator (`signoff extract signoff/adc8.toml comparator`) O2P has 8.83 fF to VSS and O2M 6.89 fF, while their totals agree within 0.4 fF, because O2M couples more to the bleed and tail nodes instead. Evening those six capacitors moves every nominal offset by about 0.18 mV. It was not removed: lengthening O2M's metal4 stub by 10 um added only 0.3 fF to VSS, and the 1.9 fF needs a plate of its own over a quiet VSS area, which has not been drawn. The same asymmetry likely adds to slice 12's first-step offset at ss_cold, which the tracing script cannot edit, because signoff extracts those slices inside the bench.
 
-## Extracted column at commit a22fa03
-
-From `signoff run signoff/adc8.toml` on 6 cores at commit a22fa03, on the test column extracted by signoff's pex with wiring capacitance, with the references starting from the level that the buses share with the arrays (Offset bench, above). offset_corners and the offset row pass.
-
-| Figure | tt | ss_cold | ff_hot | ff_low |
-|---|---|---|---|---|
-| residual offset, slice 1, bottom, eighth and top segment | 0.231, 0.326, 0.260 mV | 0.133, 1.085, 0.118 mV | 0.352, 0.375, 0.353 mV | 0.289, 0.335, 0.318 mV |
-| residual offset, slice 8 | 0.395, 0.463, 0.392 mV | 0.264, 1.261, 0.248 mV | 0.560, 0.524, 0.523 mV | 0.471, 0.472, 0.472 mV |
-| residual offset, slice 15 | 0.194, 0.297, 0.257 mV | 0.129, 1.206, 0.119 mV | 0.293, 0.335, 0.409 mV | 0.257, 0.284, 0.289 mV |
-| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -1.044, 1.196 mV (both right) | | |
-| residual_mv, the worst of the run (offset_corners) | 0.463 mV (slice 8) | 1.261 mV (slice 8, eighth segment) | 0.560 mV (slice 8) | 0.472 mV (slice 8) |
-| stage gains A1, A2 at the null, slice 8, bottom segment (schematic in brackets) | 9.40, 5.76 (9.79, 9.25) | 10.04, 7.35 (10.03, 9.84) | 9.28, 5.32 (9.49, 8.77) | 8.46, 5.09 (8.96, 8.28) |
-| gain from VIN to the stage-2 output at strobe 2, slice 8 | 19.9 (40.1) | 29.0 (46.6) | 16.7 (36.4) | 14.4 (30.5) |
-| latch's share at VIN, slice 8, bottom segment | 0.118 mV | 0.064 mV | 0.186 mV | 0.160 mV |
-| comparator supply current in step 2 | 416 nA | | 424 nA | 415 nA |
-| transients, wall time on one core | 21, 156 s | 32, 378 s | 24, 186 s | 21, 161 s |
-
-The offsets carry a common part of 0.2 to 0.55 mV that the schematic does not have, which comes from the comparator's parasitics. In diagnostic runs on edited copies of the extracted netlist at tt (slice 8, latch bisected in the bottom segment, bare string), made before the outputs were drawn symmetric, the offset was 1.20 mV with every parasitic, 0.12 mV with none, 0.90 mV with the outputs' total capacitances evened out by added capacitors, and 0.29 mV with every comparator parasitic replaced by the mean of itself and its mirror image. The outputs were then drawn as twisted pairs of equal length, with the inputs and control lines coupling equally onto both halves, which brought slice 8's bottom segment at tt from 1.19 to 0.80 mV; the shields, the stripe and the later release of stage 1 (Attempts on the offset row, below) took it to 0.40 mV. The diagnostic scripts were one-off and are not kept.
-
-At ss_cold the bottom and top segments read 0.12 to 0.26 mV, and the eighth segment 1.09 to 1.26 mV in every slice. In the bottom and top segments the references start about 0.6 V off but settle with the short constants of the taps near the string's ends. In the eighth segment they start only 0.08 V off but settle with the string's slowest constant, 394 and 399 ns at T7 and T8, and at strobe 2 they still move, so the preamp's lag behind them stays in the offset. The difference between the segments of one slice, about 1 mV, is a linearity term of about 0.2 LSB. With one time constant from 0.35 V for every segment (commit 196a014, the former load) the figures were 0.6 to 0.9 mV in the bottom and eighth segments and -0.16 to -0.32 mV in the top one. The first-step offsets of slices 4 and 12 come from slices that are the schematic's whole slices in the bench (build/netlist/offset_bench_cells.spice), not extracted ones, although they sit on the extracted string and bias with the extracted column; this is a listed miss against running every case on the extracted netlist.
-
-Monte Carlo, 40 samples of the test column at tt, reporting slice 8, the worst nominal slice at tt. The sample's residual is the worst of its three segments, the eighth in most samples:
-
-| Figure | Slice 1 | Slice 8 (reported) | Slice 15 | Engine (slice 8) |
-|---|---|---|---|---|
-| residual offset sigma, eighth segment | 0.184 mV | 0.301 mV (offset_sigma) | 0.515 mV | 0.256 mV |
-| residual offset mean, eighth segment | 0.338 mV | 0.526 mV (offset_mean) | 0.390 mV | 0 |
-| lowest and highest sample, eighth segment | -0.189, 0.782 mV | 0.069, 1.097 mV | -0.536, 1.831 mV | |
-| mean + 3 sigma, eighth segment | 0.89 mV | 1.428 mV (the offset row, limit 1.5 mV) | 1.93 mV | |
-| mean + 3 sigma, bottom segment | 0.80 mV | 1.34 mV | 1.50 mV | |
-| latch's share at VIN, sigma | 0.147 mV | 0.121 mV | 0.132 mV | 0.061 mV |
-
-Stage-1 offset sigma (pair_offset_sigma) is 1.030 mV against the engine's 1.005 mV, so the goal pair_offset_sigma_error_pct passes at 2.5%, and offset_sigma_error_pct passes at 17.4%. The goal offset_worst_slice_mv reads 1.261 + 3 x 0.301 = 2.163 mV against 1.5 mV and fails. The stage gains over all samples and slices run from 7.9 to 11.7 (stage 1) and 5.4 to 6.5 (stage 2). A sample takes 15 to 20 s on one core, 688 s for the 40. The per-slice figures are the sample standard deviations over the 40 run logs of the same run.
-
-Slice 15 has the largest sigma, and its own mean + 3 sigma passes 1.5 mV: 1.93 mV in the eighth segment and 1.50 mV in the bottom one (1.55 mV in the bottom segment at commit 196a014). The offset row reads only the reported slice, which the specification ties to the worst nominal offset at tt, and the goal offset_worst_slice_mv takes that slice's sigma too, so neither sees it. It is listed as a miss (Open points).
-
-## Attempts on the offset row
-
-The offset row read 2.017 mV on the extracted column once the outputs were symmetric (commit 0efa8df). These attempts were made with the former reference model of the offset bench, one time constant from 0.35 V. Every attempt below was run with `signoff sim signoff/adc8.toml offset --corner tt` (the 40-sample Monte Carlo and the tt nominal run) on a working tree with the change, and the ss_cold ones with `--corner ss_cold`. Runs on the same layout draw the same mismatch, but a change of layout can reorder the draws, which moved sigma by about 10% in repeated runs.
-
-| Attempt | Change | Mean + 3 sigma | Mean, sigma | ss_cold, slice 8, three segments |
-|---|---|---|---|---|
-| 1 | outputs as twisted pairs (commit 0efa8df) | 2.017 mV | 0.780, 0.412 mV | 0.762, 0.922, 0.143 mV |
-| 2 | VSS shields under the gate tracks and a metal3 stripe beside stage 1's right capacitor | 1.612 mV | 0.422, 0.397 mV | |
-| 3a | as 2, both stages released a cycle earlier (three and four cycles into step 2) | 1.317 mV | 0.368, 0.316 mV | 0.930, 1.233, -0.540 mV |
-| 3b | as 2, stage 1 released two cycles in | 1.401 mV | | |
-| 3c | as 2, both released four cycles in | 1.882 mV | sigma 0.492 mV | |
-| 3d | as 2, stage 1 at three and a half cycles, stage 2 at four and a half | 1.404 mV | 0.383, 0.340 mV | 0.688, 0.871, -0.274 mV |
-| 3e | as 3d, the output pairs 2 um apart | 1.448 mV | 0.442, 0.335 mV | 0.701, 0.880, -0.169 mV |
-| 3f | as 3e, step 1 equalised for two cycles | 1.552 mV | 0.445, 0.369 mV | first step of slices 4 and 12: -0.279, 0.409 mV |
-| 3g (chosen) | as 3e, stage 2 released five cycles in | 1.397 mV | 0.443, 0.318 mV | 0.695, 0.873, -0.171 mV |
-
-The stripe was first drawn on VSS nearer the capacitor, where it broke capm.11 and capm.2b in drc; the full run above has it on VDD above the tail row. The shields remove the mean that the bleed tracks gave. The release time trades the Monte Carlo at tt against the recovery at ss_cold. Released earlier, stage 1 has longer to settle to its input before strobe 2, so its random residue falls, but at ss_cold the references are then still moving, and attempt 3a left a recovery term of 0.75 mV (0.38 LSB between the segments of a slice) where 3g leaves 0.45 mV. Releasing both stages together (3c) gave stage 2 no settled input to store and raised sigma. Equalising step 1 for two cycles (3f) brought the first-step offsets of slices 4 and 12 at ss_cold from -0.874 and 1.054 to -0.279 and 0.409 mV, but shortened step 1's settling and raised the tt sigma to 0.369 mV, so the offset row failed; it was not kept. The engine's power at ff_hot is already 29.6 uW against its 20 uW target, so more preamp current was not tried.
-
 ## Figures on the schematic
 
-From `signoff run signoff/adc8.toml` at commit b8326eb (schematic; the offset rows stay under their locked pending rows until the layout exists). Engine figures are from `ristep size design/adc8.toml` at the same commit.
+From `signoff sim signoff/adc8.toml offset --corner tt --schematic` on the working tree of commit e0dac8d (the nominal run and 40 Monte Carlo samples), with the same bench as the extracted column.
 
-| Figure | tt | ss_cold | ff_hot | ff_low |
-|---|---|---|---|---|
-| stage outputs in auto-zero, slice 8 | 1.107, 1.107 V | 0.884, 0.884 V | 1.323, 1.323 V | 1.012, 1.013 V |
-| stage-1 output in auto-zero, engine | 1.112 V | 0.889 V | 1.352 V | |
-| stage gains A1, A2 at the null (slice 8, bottom segment) | 9.79, 9.25 | 10.03, 9.84 | 9.49, 8.77 | 8.96, 8.28 |
-| stage gains, engine | 9.84, 9.84 | 9.74, 9.74 | 9.88, 9.88 | |
-| gain from VIN to the stage-2 output at strobe 2 (slice 8) | 40.1 | 46.6 | 36.4 | 30.5 |
-| comparator supply current in step 2 | 399 nA | not printed (the run has the step-1 slices' currents in it) | 407 nA | 400 nA |
-| stage-1 gate in step 1, lowest and highest over slices 1, 8, 15 and the three segments | 0.267, 1.916 V | 0.030, 1.708 V | 0.504, 2.098 V | 0.209, 1.790 V |
-| stage-1 gate in step 1, engine bounds | 0.297, 1.927 V | 0.063, 1.715 V | 0.554, 2.149 V | |
-| residual offset, slice 1, bottom, eighth and top segment | 0.000, 0.023, 0.006 mV | 0.171, 0.191, -0.146 mV | 0.017, 0.007, 0.024 mV | -0.230, -0.213, -0.041 mV |
-| residual offset, slice 8 | -0.007, -0.001, -0.014 mV | 0.166, 0.204, -0.147 mV | -0.011, -0.040, -0.245 mV | -0.018, -0.019, -0.003 mV |
-| residual offset, slice 15 | 0.022, 0.000, 0.039 mV | 0.177, 0.209, -0.146 mV | -0.027, 0.029, 0.055 mV | -0.043, 0.004, 0.030 mV |
-| largest spread between the segments of one slice | 0.039 mV (slice 15) | 0.354 mV (slice 15) | 0.234 mV (slice 8) | 0.188 mV (slice 1) |
-| latch's share at VIN, slices 1, 8, 15, bottom segment | 0.000, 0.002, 0.015 mV | -0.004, -0.005, -0.010 mV | 0.015, -0.014, -0.006 mV | -0.007, -0.005, -0.009 mV |
-| first-step offset from the tap, slices 4 and 12 (decisions half an LSB either side) | | -0.350 mV, 0.472 mV (both right) | | |
-| residual_mv, the worst of the run | 0.039 mV (slice 15) | 0.472 mV (slice 12, first step) | -0.245 mV (slice 8) | -0.230 mV (slice 1) |
-| transients, wall time on one core | 21, 119 s | 32, 255 s | 24, 123 s | 23, 122 s |
+| Figure at tt, schematic | Slice 1 | Slice 8 | Slice 15 |
+|---|---|---|---|
+| nominal residual, first step, bottom, eighth and top segment | 0.003, -0.003, 0.032, 0.015 mV | 0.035, -0.007, 0.029, 0.052 mV | 0.038, -0.018, 0.016, 0.024 mV |
+| Monte Carlo mean + 3 sigma | 0.636 mV | 0.768 mV | 0.548 mV |
+| Monte Carlo mean, sigma | -0.013, 0.208 mV | 0.056, 0.237 mV | 0.016, 0.177 mV |
+| first step alone, sigma | 0.168 mV | 0.197 mV | 0.125 mV |
+| latch's share at VIN, sigma, first step and bottom segment | 0.065, 0.048 mV | 0.098, 0.063 mV | 0.076, 0.073 mV |
 
-The engine's gate bounds span within 2% of the simulated swing at each corner, and sit 10 to 50 mV above the simulated levels; above VDD the simulation reaches 0.12 V at tt and at ff_hot and 0.17 V at ff_low (1.62 V), inside the engine's 0.2 V target. The tt run's worst slice is slice 15, so the Monte Carlo's fixed choice holds.
-
-At ss_cold every slice reads about 0.17 to 0.21 mV in the bottom and eighth segments and -0.146 mV in the top one. The sign follows the direction from which the references settle, and the bench takes the threshold from the simulated references at the strobe, so this is the preamp's lag behind the settling references (the engine's tap error there is 0.0118 LSB, 0.055 mV), not S1. It varies with VIN and is a linearity term of 0.08 LSB.
-
-Monte Carlo, 40 samples of the test column at tt (seeds as signoff sets them):
-
-| Figure | Slice 1 | Slice 8 | Slice 15 (reported) | Engine |
-|---|---|---|---|---|
-| residual offset sigma | 0.168 mV | 0.221 mV | 0.140 mV (offset_sigma) | 0.256 mV |
-| residual offset mean | 0.020 mV | -0.007 mV | -0.002 mV (offset_mean) | 0 |
-| lowest and highest sample | -0.235, 0.481 mV | -0.379, 0.472 mV | -0.430, 0.232 mV | |
-| preamp null sigma, bottom segment | 0.135 mV | 0.108 mV | 0.050 mV | |
-| latch's share at VIN, sigma | 0.084 mV | 0.128 mV | 0.110 mV | 0.061 mV |
-| mean + 3 sigma, the offset row | | | -0.421 mV | |
-
-Stage-1 offset sigma (pair_offset_sigma): 0.906 mV simulated, 1.005 mV from the engine (11% over). Stage gains over all samples and slices run from 7.6 to 13.6, and the largest recovery term (half the bottom-top difference) of any sample is 0.033 mV. A sample takes 11 to 18 s on one core, 519 s for the 40.
-
-The worst nominal offset plus three sigmas of the reported slice, the figure that the goal offset_worst_slice_mv reads from the laid-out blocks, is 0.472 + 3 x 0.140 = 0.891 mV on the schematic. With slice 8's sigma, the largest of the three (0.221 mV), the sum would be 1.135 mV, still 0.36 mV under the 1.5 mV limit. The engine's prediction is 0.256 mV for every slice; the simulated slices come out 14 to 45% under it.
-
-At the former 1/4 um mirror units (run at commit 86bb30a) the same Monte Carlo gave 0.247, 0.307 and 0.490 mV, with slice 15 at -2.68 mV in sample 21, whose stage 1 rested at 1.39 V with a gain of 30. At commit 2a4a944, before the acquisition's equalising and the regular feedback PMOS of stage 1, it gave 0.209, 0.197 and 0.124 mV.
-
-`python3 benches/acquisition.py` at the same commit, ss_cold:
-
-| Slice | Top plate kept | Stage-1 gates kept | At VIN | Gates' common mode at S1 opening, the two runs |
-|---|---|---|---|---|
-| 1 | 0.0000 mV | -0.0038 mV | 0.006 mV | 0.876, 1.426 V |
-| 7 | 0.0038 mV | -0.0600 mV | 0.099 mV | 0.857, 1.247 V |
-| 8 | 0.0004 mV | -0.0160 mV | 0.026 mV | 0.857, 1.216 V |
-| 9 | 0.0000 mV | -0.0000 mV | 0.000 mV | 0.862, 1.186 V |
-| 15 | 0.0001 mV | -0.0380 mV | 0.060 mV | 0.868, 1.014 V |
-
-The worst, slice 7, keeps 0.099 mV at VIN against the bench's 0.234 mV. Run once over all fifteen slices, slice 14 kept the most, 0.131 mV; at tt and ff_hot no slice keeps as much as 0.1 uV. The gates' common mode at S1's opening, however, depends on the previous conversion by up to 0.55 V (slice 1): a gate kicked up is brought down only by the load's share of the current, about 10 nA, on nearly 1 pF. The difference, which is what the comparator stores, is unaffected, but a gate that starts 0.55 V higher swings that much higher in step 1; this is an open point below.
+The stages rest at 1.107 V with gains of 9.9 and 9.3 at the null, against the engine's 9.8, and the gain from VIN to the stage-2 output at strobe 2 is 41, against about 15 on the extracted column. pair_offset_sigma is 0.962 mV against the engine's 1.005 mV, and slice 8's sigma 0.237 mV against its 0.265 mV. The extracted column's larger sigma comes with its slower stages, whose lower gain at the strobes leaves the latch's own offset weighing two to three times as much at VIN.
 
 ## Cross-check of the method
 
-`python3 benches/offset_crosscheck.py RUN --corner C --vdd V --slice K` repeats a finished offset run's deck with a plain bisection of the latch's flip, twelve steps over the threshold plus or minus 3 mV, in each segment, with the other slices at their thresholds and the references as in the bench. With `--first-step` it bisects the strobe-1 flip of the extracted slices 4 and 12 of an ss_cold run over their taps plus or minus 3 mV instead.
+`python3 benches/offset_crosscheck.py RUN --corner C --vdd V --slice K` repeats a finished offset run's deck with a plain bisection of the latch's flip, twelve steps over the threshold plus or minus 3 mV, in the first step and in each segment that the run measured, with the other slices at their thresholds and the references as in the bench. With `--first-step` it bisects the strobe-1 flip of the extracted slices 4 and 12 of an ss_cold run over their taps plus or minus 3 mV instead.
 
-On the extracted column with the sequence of commit 52e91ca it was run on copies of two ss_cold run folders, of that commit (slice 15) and of commit b8f476c (first step):
+With the present bench and design it was run on a copy of the folder of sample 17 of the tt run in Extracted column (`--sampled`), whose slice 8 strayed furthest in the first step:
 
 | Case | Bisection | Offset bench | Difference |
 |---|---|---|---|
-| slice 15, bottom segment | 0.0699 mV | 0.0769 mV | -7.1 uV |
-| slice 15, eighth segment | 0.2772 mV | 0.2784 mV | -1.2 uV |
-| slice 15, top segment | 0.0922 mV | 0.1091 mV | -16.9 uV |
-| slice 4, first step | 0.1765 mV | 0.1818 mV | -5.3 uV |
-| slice 12, first step | 0.8357 mV | 0.8343 mV | 1.4 uV |
+| sample 17, slice 8, first step | 1.0129 mV | 1.0007 mV | 12.2 uV |
+| sample 17, slice 8, bottom segment | 0.5192 mV | 0.4921 mV | 27.1 uV |
 
-They agree within 17 uV. Before commit b8f476c the bench took the first step's preamp null alone, and for slice 4 it read 0.0597 mV against the bisection's 0.1765 mV. The difference was the latch's own share, so the first-step figure now bisects the latch's flip from the null, as the second step does. The cross-check had also kept one 0.35 V start for the references, which the bench no longer uses; it now takes the bench's start and constants. Each run took 28 to 45 transients.
-
-Earlier it was run on the ss_cold and tt runs of commit b8326eb, from copies of their run folders. At ss_cold the bench's slices 4 and 12 are whole slices for the step-1 cases, while the cross-check's deck has them as load slices.
-
-| Run | Segment | Bisection | Offset bench | Difference |
-|---|---|---|---|---|
-| ss_cold, slice 8 | bottom | 0.1688 mV | 0.1665 mV | 2.4 uV |
-| ss_cold, slice 8 | eighth | 0.1938 mV | 0.2040 mV | -10.2 uV |
-| ss_cold, slice 8 | top | -0.1453 mV | -0.1471 mV | 1.8 uV |
-| ss_cold, slice 15 | bottom | 0.1597 mV | 0.1771 mV | -17.4 uV |
-| ss_cold, slice 15 | eighth | 0.2257 mV | 0.2085 mV | 17.2 uV |
-| ss_cold, slice 15 | top | -0.1596 mV | -0.1459 mV | -13.6 uV |
-| tt, slice 15 | bottom | 0.0021 mV | 0.0217 mV | -19.6 uV |
-| tt, slice 15 | eighth | -0.0008 mV | 0.0000 mV | -0.7 uV |
-| tt, slice 15 | top | 0.0257 mV | 0.0390 mV | -13.2 uV |
-
-The two agree within 20 uV at both corners, inside the 0.05 mV that the review's case 5 asks for; the same check on the runs of commit 2a4a944 agreed within 21 uV. At commit 79a9948 the bench read up to 0.25 mV more than this bisection at ss_cold (slice 8, high first step). That bench bisected the flip only after the low first step and referred it to the high one through the ratio of the gains, and the comparator then kept several mV of the previous conversion at ss_cold; both have changed since, and their shares in the former disagreement were not measured apart. Each cross-check took 45 transients.
+They agree within 27 uV, under the bench's resolution of about 31 uV; the cross-check took 29 conversions. Earlier forms of the bench, which started from the acquisition's operating point, agreed with the bisection within 20 uV on the extracted column at ss_cold and tt (commits 52e91ca and b8326eb), inside the 0.05 mV that the review's case 5 asks for.
 
 ## Planted faults
 
@@ -497,48 +322,30 @@ Two faults test the comparator, each a patch in tests/faults/ that signoff's fau
 
 The plan names the pair-offset goal as the catch of the second fault. Signoff's faults check cannot name a goal, so the entry names the offset row whose samples that goal reads.
 
-Neither was caught on the schematic. With `signoff sim signoff/adc8.toml offset --corner tt --schematic` on copies of the working tree at commit e41ce0c, each with its patch:
+Neither is caught. In the faults check of the clean-clone `.ci/run` of commit 4f37af8:
 
-| Figure at tt | Without fault (run at b8326eb) | feedback_released_together | input_pair_l_halved |
-|---|---|---|---|
-| nominal offset | 0.039 mV | 0.035 mV | 0.043 mV |
-| Monte Carlo sigma, slice 15 | 0.1396 mV | 0.1399 mV | 0.1432 mV |
-| offset row, mean + 3 sigma | -0.421 mV | -0.422 mV | -0.453 mV |
-| pair_offset_sigma (engine 1.005 mV) | 0.906 mV | 0.906 mV | 1.238 mV, 23% over the engine |
-
-Releasing both stages together changes nothing that the bench can see, because stage 1's feedback gates (0.42/0.15 and 0.42/0.5 um) inject too little charge for its release to matter; staging the release buys nothing at these sizes. Halving the pair length raises the pair's sigma by 1.37, close to the square root of two, but the 40 samples of the unfaulted design sit 10% under the engine's figure, so the faulted one lands 23% over it, inside the goal's 30%; the auto-zero removes the pair's offset from the residual.
-
-On the extracted column (the faults check of the clean-clone run of commit 16b852e), feedback_released_together gave 0.279, 0.804, 0.368 and 0.309 mV at tt, ss_cold, ff_hot and ff_low against 0.295, 0.834, 0.393 and 0.325 mV without it, so offset_corners still passes and the fault is not caught. With input_pair_l_halved the offset row read 1.137 mV (mean 0.321 mV, sigma 0.272 mV) against 1.332 mV without it, so it passes and the fault is not caught. The same samples put slice 15 at 1.474 mV against 1.584 mV, so a fault entry naming offset_last would not catch it either. The pair's sigma rose from 1.030 to 1.170 mV, 16% over the engine's 1.005 mV, so the pair-offset goal would not have caught it. Both stay listed under `adc8:faults:*` in signoff/pending with these figures.
-
-With the shielded layout and the stage-2 loads (the faults check of the clean-clone run of commit 77dcdf2), feedback_released_together gave offset_corners 0.237, 0.952, 0.293 and 0.290 mV at tt, ss_cold, ff_hot and ff_low against 0.284, 1.006, 0.345 and 0.314 mV without it, and input_pair_l_halved gave the offset row 0.914 mV (mean 0.313, sigma 0.200 mV) against 0.994 mV. Neither is caught. With input_pair_l_halved the pair's sigma rose from 1.019 to 1.380 mV, 37% over the engine's 1.005 mV, so the pair-offset goal (30%) would now catch it; the faults check names spec rows only, so the entry cannot say so.
-
-An attempt at a catch of feedback_released_together through the Monte Carlo rows, leaving the design as it is: `signoff sim signoff/adc8.toml offset --corner tt` on a copy of commit 15760a0 with the patch applied, against the same run without it (the spec stage of the clean-clone run of commit 16b852e, whose design is that of 15760a0).
-
-| Figure at tt, extracted column | Without fault | feedback_released_together |
+| Figure on the extracted column | Without fault | With the fault |
 |---|---|---|
-| offset_first, mean + 3 sigma | 0.972 mV | 0.968 mV |
-| offset (slice 8), mean + 3 sigma | 1.332 mV | 1.329 mV |
-| offset_last, mean + 3 sigma | 1.584 mV (misses 1.5 mV) | 1.705 mV (misses 1.5 mV) |
-| sigma, slices 1, 8 and 15 | 0.269, 0.327, 0.472 mV | 0.276, 0.333, 0.515 mV |
-| offset_corners, tt | 0.295 mV | 0.279 mV |
+| feedback_released_together: offset_corners at tt, ss_cold, ff_hot and ff_low | 0.495, 0.685, 0.652, 0.672 mV | 0.429, 0.641, 0.575, 0.593 mV |
+| input_pair_l_halved: offset row, mean + 3 sigma (mean, sigma) | 1.279 mV (0.518, 0.254 mV) | 1.278 mV (0.495, 0.261 mV) |
+| input_pair_l_halved: pair_offset_sigma (engine 1.005 mV) | 0.878 mV | 1.418 mV, 41% over the engine |
 
-Only slice 15's sigma moves, by 9%, and its row misses without the fault, so no row changes its verdict. The patch opens stage 2's feedback switches at the end of the acquisition, together with stage 1's, instead of at the end of the following cycle, so stage 2 no longer stores the kick of stage 1's release. As on the schematic, that kick is small because stage 1's feedback gates inject little charge. A row that catches the fault would need a figure that reads stage 2's stored state directly, which none of the present rows does. The fault stays listed.
+Releasing both stages together changes little that the bench can see, because stage 1's feedback gates (1.5/0.15 and 0.42/0.5 um) inject too little charge for its release to matter, and stage 2 then stores nothing of it to cancel; staging the release buys nothing at these sizes. A tt Monte Carlo with the fault at commit 15760a0 moved only slice 15's sigma, by 9%. A row that catches the fault would need a figure that reads stage 2's stored state directly, which none of the present rows does. Halving the pair length raises the pair's sigma by 1.6, and the pair-offset goal (30%) would catch it, but the auto-zero removes the pair's offset from the residual, so the offset row does not move. Both stay listed in signoff/pending.
 
 ## Open points
 
 - The engine's latch constant was 2.8 (ff_hot) to 17.6 (ss_cold) times too small against `python3 benches/latch.py`, because it evaluated both pairs at half the supply. It now works at the inverters' trip point and agrees with the extracted latch within 4% at every corner (the string notes, Predictions against ngspice). At ss_cold the constant is 48 ns, about a sixth of the strobe.
 - The engine now gives each slice its own S1 term: only a device whose channel is inverted at the slice's mirror tap injects a mismatched charge (ristep/sizing/engine.py, with a logistic share of the channel charge around threshold). At tt that is 0.170 mV for slice 15, whose reset PMOS is off at 0.375 V, and 0.256 mV for slice 8, against 0.140 and 0.221 mV on the schematic's Monte Carlo. For slice 1 the engine's 0.249 mV is still 48% over the schematic's 0.168 mV: its S1 term puts half of each channel's charge on the top plate, while with 2 ns edges most of it returns to the tap. The bound that counts both devices of the wide gate stays the figure that the engine sizes for.
-- The Monte Carlo bisects the latch's flip only in the bottom segment and refers it to the other two through the ratio of the gains; the nominal runs bisect in every segment.
-- At ss_cold the eighth segment reads 0.24 to 0.27 mV more than the bottom segment in every slice on the extracted column of commit dfab9b7 (0.14 to 0.17 mV without the stage-2 loads), because the preamp still lags the references that settle with the string's slowest constant. It is a linearity term of about 0.06 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
-- Slice 12's first-step offset at ss_cold is 1.006 mV on the extracted slice with the latch's flip, 0.71 mV over the 0.3 mV target, and slice 4's is 0.346 mV (commit dfab9b7; 0.868 and 0.274 mV without the stage-2 loads). It moves the segment boundary T12 by about 0.21 LSB. Longer or split equalising in step 1 did not bring slice 12 under the target (Conversion sequence, Step 1); the carry codes away from mid-scale come with `todo:bench:major_carry`.
-- The goal offset_worst_slice_mv reads 1.688 mV against 1.5 mV: slice 12's first step at ss_cold (1.006 mV) with three times slice 8's Monte Carlo sigma at tt (0.227 mV). It stays in signoff/pending as unmet. Bringing it to our 1.2 mV target needs the first step at about 0.52 mV.
-- The stage-1 gates' common mode at S1's opening depended on the previous conversion by up to 0.55 V at ss_cold in the former acquisition bench, whose start kicked the gate by up to 0.65 V, a state no conversion reaches. Started from a real previous conversion, with eight cycles of equalising and the 1.5 um feedback NMOS, it differs by at most 2 mV between the two runs (`make memory` at commit 52e91ca).
+- A Monte Carlo sample finds the latch's flip in step 1 and in the bottom segment only; the nominal runs cover every segment.
+- At ss_cold the eighth segment reads 0.33 to 0.48 mV more than the bottom segment in every slice on the extracted column (Extracted column), because the preamp still lags the references that settle with the string's slowest constant. It is a linearity term of about 0.1 LSB, which the linearity bench must carry per segment (its rule is in `todo:bench:linearity`).
+- The goal offset_worst_slice_mv reads 1.785 mV against 1.5 mV: slice 8's eighth segment at ss_cold (0.558 mV) with three times the largest Monte Carlo sigma at tt, slices 1 and 15 (0.409 mV). It stays in signoff/pending as unmet. In the Monte Carlo the first step carries the latch's own offset at the lower gain of strobe 1, and the rows take the worse of the two steps in each sample.
+- The stage-1 gates' common mode at S1's opening depended on the previous conversion by up to 0.55 V at ss_cold in the former acquisition bench, whose start kicked the gate by up to 0.65 V, a state no conversion reaches. Started from a real previous conversion, with the equalising loads and the 1.5 um feedback NMOS, it differs by at most 6 mV between the two runs (Acquisition bench).
 - The acquisition bench's figure has no hand calculation or second simulation beside it yet; only its arithmetic is checked by hand (tests/test_acquisition.py).
 - The acquisition bench runs at ss_cold only, one slice at a time on an ideal tap source with the string's output resistance; the fifteen slices' kicks on the shared string and bias lines are not in it.
-- The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up.
-- The Monte Carlo mean on the extracted column is 0.18, 0.31 and 0.10 mV for slices 1, 8 and 15 at tt (commit dfab9b7), and the nominal offsets at tt are 0.05 to 0.28 mV, where the schematic has none. Evening the comparator's own capacitors with their mirror images took about 0.1 mV off the nominal offsets at commit 16b852e (Tracing the extracted offset); most of what is left sits on the stage-2 outputs' capacitance to ground (Tracing the extracted offset), which is not balanced yet.
-- The Monte Carlo sigma on the extracted column was 1.5 to 3.4 times the schematic's, most of all in slice 15. It came from RST's kick on the mirror tap while S1 opened and from the control lines' kicks on the bias lines; with both shielded it is 0.18 to 0.21 mV, under the schematic's 0.26 to 0.28 mV at the same timing (Tracing the extracted offset).
-- The stage gains at strobe 2 on the extracted column are about 7.6 and 6.6 at tt and 7.5 and 6.9 at ss_cold (commit dfab9b7, with the stage-2 loads), against 9.8 and 9.3 on the schematic at commit b8326eb. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. The present timing trades that against the references' settling at ss_cold (Conversion sequence, Step 2).
-- The engine's offset terms hold no layout parasitics, and its figure for slice 8 (0.258 mV at tt) is 14% over the extracted Monte Carlo at tt (0.227 mV at commit dfab9b7), and its ss_cold figure (0.235 mV) 19% under the ss_cold one (0.290 mV). Over its full search it prefers a 4 um unit with Cv = 400 fF, which on the extracted column is worse for slice 15 (Conversion sequence, The engine's choice).
-- A slice row is 79.88 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.35 mm2 against the stretch row's 0.15 mm2.
-- At ss_cold, outside CI, the 40-sample Monte Carlo gives slices 1, 8 and 15 1.049, 1.410 and 1.098 mV at mean + 3 sigma at commit dfab9b7, under the 1.5 mV limit but over our 1.2 mV target for slice 8, whose mean there is 0.54 mV (Extracted column). The specification's Monte Carlo runs at tt only.
+- The bias lines now carry about 30 pF (tail units) and 100 pF (bleed units) of gate over fifteen slices, estimated from the gate areas. No bench simulates the bias's start-up. Until the bias lines have charged after power-up, the comparators are not biased and the conversions are wrong; that time has not been measured.
+- The Monte Carlo mean on the extracted column is 0.33, 0.52 and 0.21 mV for slices 1, 8 and 15 at tt, and the nominal offsets at tt are -0.004 to 0.495 mV, where the schematic has under 0.07 mV. Slice 8's first step carries the largest part at every corner. Evening the comparator's own capacitors with their mirror images took about 0.1 mV off the nominal offsets at commit 16b852e, and most of what was left then sat on the stage-2 outputs' capacitance to ground (Tracing the extracted offset), which is not balanced yet.
+- The Monte Carlo sigma on the extracted column is 0.25 to 0.35 mV at tt, 1.1 to 2.0 times the schematic's (Figures on the schematic). The extracted stages are slower, so at the strobes the gain from VIN to the stage-2 output is about 15 against 39, and the latch's own offset weighs more at VIN. Before RST's kick on the mirror tap and the control lines' kicks on the bias lines were shielded, the ratio was 1.5 to 3.4 (Tracing the extracted offset).
+- The stage gains at strobe 2 on the extracted column are about 6.9 and 6.0 at tt and 7.1 and 6.5 at ss_cold, against 9.7 and 9.1 on the schematic. A stage released from its equaliser starts from a zero output difference, while at the null its output must come back to the difference it held when the next stage was auto-zeroed, which is about the stage's own offset; what it still lacks at the strobe is offset left at the input, random from sample to sample. The present timing trades that against the references' settling at ss_cold (Conversion sequence, Step 2).
+- The engine's offset terms hold no layout parasitics and no unsettled stage at the strobes, and its figure for slice 8 (0.265 mV at tt) lies 4% over the extracted Monte Carlo at tt (0.254 mV), while slices 1 and 15 reach 0.345 and 0.349 mV. At ss_cold its 0.241 mV lies 22% under the extracted 0.307 mV. Over its full search it prefers a 4 um unit with Cv = 400 fF, which on the extracted column with an earlier table was worse for slice 15 (Conversion sequence, The engine's choice).
+- A slice row is 79.88 um tall because the array sits over the replica, and about half of it is empty beside the comparator. The fifteen slices take about 0.41 mm2 against the stretch row's 0.15 mm2.
+- The stored stage-1 difference at release 1 still differs from the one that a settled auto-zero stores by up to 0.35 mV at the gates in the probed samples (Extracted column), because the bleed nodes pull the common mode down when the equaliser opens and the common mode returns only with several microseconds. Holding the bleed nodes near the output level while the bleed is turned aside would remove that kick; it has not been tried.

@@ -112,16 +112,16 @@ The prediction bench (benches/predict.py, `signoff sim signoff/adc8.toml predict
 
 The string and multiplexer are the extracted string_mux (rc, doc above). The column's bus is not drawn yet, so the engine's 60 fF of bus wiring is added on each bus in the simulation as well, and that part of the comparison is the engine against itself. The tap lines' own loads (the first-step gates and resets of the slices) are left out of the string run. The closed word's SB line falls with S, so both devices of the closed multiplexer gates conduct, as in the converter; an earlier form of the bench held SB at VDD, and at ss_cold its operating point then rested far off the tap, which the bench now refuses.
 
-The engine's second-step load counts the arrays in series with their top plates, kC((16 - k)C + Ct) / (16C + Ct) summed over the slices, which is Equation 4.19 of the reference thesis (Chapter 4 Section 4.2.1.3) when Ct = 0, with C the kit unit plus the extracted array's wiring between the plates and Ct the top plate's rail, Cv1 in series with the gate load and S1's open side. Each switch cell has its open and closed capacitance in the process table, and the coupling between nets on different buses comes from the tiler's placement (the engine notes, Second-step load). Figures from the full `signoff run signoff/adc8.toml` at commit a22fa03 (8 cores):
+The engine's second-step load counts the arrays in series with their top plates, kC((16 - k)C + Ct) / (16C + Ct) summed over the slices, which is Equation 4.19 of the reference thesis (Chapter 4 Section 4.2.1.3) when Ct = 0, with C the kit unit plus the extracted array's wiring between the plates and Ct the top plate's rail, Cv1 in series with the gate load and S1's open side. Each switch cell has its open and closed capacitance in the process table, and the coupling between nets on different buses comes from the tiler's placement (the engine notes, Second-step load). Figures from the clean-clone `.ci/run` of commit 4f37af8 (its `signoff run signoff/adc8.toml`):
 
 | Corner | Latch tau, ngspice / engine | Array load on VLO, VHI / engine | String tau, ngspice / engine | Errors: latch, load, string |
 |---|---|---|---|---|
-| tt | 2.866 / 2.830 ns | 3181, 3192 / 3118 fF | 258.4 / 230.8 ns | 1.2%, 2.3%, 10.7% |
-| ss_cold | 48.03 / 49.64 ns | 3365, 3283 / 3333 fF | 391.6 / 351.1 ns | 3.3%, 1.5%, 10.3% |
-| ff_hot | 1.462 / 1.460 ns | 2965, 2972 / 2890 fF | 213.2 / 179.0 ns | 0.1%, 2.7%, 16.0% |
-| ff_low | 3.673 / 3.598 ns | 2976, 2971 / 2890 fF | 217.3 / 179.0 ns | 2.0%, 2.9%, 17.6% |
+| tt | 2.866 / 2.830 ns | 3181, 3192 / 3121 fF | 258.4 / 231.0 ns | 1.2%, 2.2%, 10.6% |
+| ss_cold | 48.03 / 49.64 ns | 3365, 3283 / 3336 fF | 391.6 / 351.4 ns | 3.3%, 1.6%, 10.3% |
+| ff_hot | 1.462 / 1.460 ns | 2965, 2972 / 2893 fF | 213.2 / 179.1 ns | 0.1%, 2.6%, 16.0% |
+| ff_low | 3.673 / 3.598 ns | 2976, 2971 / 2893 fF | 217.3 / 179.1 ns | 2.0%, 2.8%, 17.6% |
 
-Every row holds. The array load agrees within 3% at every corner. The string constant is 10 to 18% above the engine's, which takes the multiplexer's worst on-resistance over the taps and leaves out the capacitance along the string itself (the resistor bodies and the open multiplexer gates on every tap), so it settles a little slower in ngspice than Rt/4 and one gate would.
+Every row holds. The array load agrees within 3% at every corner. On this network the string constant is 10 to 18% above the engine's, which takes the multiplexer's worst on-resistance over the taps and leaves out the capacitance along the string itself (the resistor bodies and the open multiplexer gates on every tap), so it settles a little slower in ngspice than Rt/4 and one gate would. The tap lines' loads slow the string further in the whole converter, so the margin to the 30% row is smaller there than this table shows; the whole converter has not been measured.
 
 Before this load (commit 2d64627) the engine gave 1859, 2089 and 1642 fF at tt, ss_cold and ff_hot against 2965 to 3365 fF in ngspice, and the load and string rows missed by 38 to 53% (`signoff sim signoff/adc8.toml predict --corner tt,ss_cold,ff_hot,ff_low -j 4` there). The planted fault array_load_doubled, which doubles the engine's load, then landed 17% over the simulation and escaped. With the full load the faults check of the run above caught it: predict_array_load read 94.6 to 103.1% over the four corners.
 
