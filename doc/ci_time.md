@@ -9,6 +9,8 @@ CI must finish within 60 minutes, and we keep the whole run under 45 minutes of 
 | check | `make check`: unit tests, dummy-ring check, acquisition bench, then `signoff run signoff/adc8.toml` | 2006 s | 2193 s | 2170 s | 2286 s |
 | total | | 2038 s | 2219 s | 2198 s | 2313 s |
 
+The present design was timed on all eight cores of this machine, not on two. The clean-clone `.ci/run` of commit 2ef5a07, with an empty HOME and no other work on the machine, took 2591 s (43.2 minutes): install 5 s, build 26 s and check 2560 s. Inside signoff drc took 114 s, lvs and pex 84 s each, the spec group 807 s and the faults check 1721 s. The offset bench's nominal runs, each split into four searches that run at once, took 475 s (tt), 599 s (ss_cold), 506 s (ff_hot) and 490 s (ff_low), a Monte Carlo sample 33 to 145 s, and the prediction bench 242 to 260 s a corner. Before the split (commit 4f37af8), the ss_cold nominal run was one transient of 31 conversions with the extracted slices 4 and 12 in every one, and the clean-clone run took 3774 s with other simulations sharing the machine, of which 2484 s were the faults check. No run of the present design has been pinned to two cores, so the 2-core figures below are those of earlier designs and benches, and whether the present run stays inside 60 minutes on two cores is not known. The landed run of commit f29e222 took 2774 s in CI.
+
 The run of commit 77dcdf2 takes 38.6 minutes, inside the 45-minute budget with 6 minutes to spare. That of commit 16b852e took 36.6 minutes and that of commit 1b76cb9 37.0 minutes. The machine was kept free of other work during the run of commit 77dcdf2. Commit fa83b42 ran while six simulations shared the other cores, and its spec group took 1454 s against 1114 s for 77dcdf2, so a loaded machine stretches the run by about a third. Before the prediction bench's string transient was cut from 25 to 12 of the engine's time constants, the same benches took 42.0 minutes (commit 122f609). The next bench will not fit beside these without making room.
 
 Inside signoff on 2 cores at commit 1b76cb9, drc took 93 s and lvs and pex 211 s each over the 35 layouts. The spec group, the offset and prediction benches, took 1118 s, and the faults check 1043 s. At commit 16b852e drc took 76 s, lvs and pex 199 s each, the spec group 1087 s and the faults check 1053 s. At commit 77dcdf2 they took 84, 215, 215, 1114 and 1137 s.
