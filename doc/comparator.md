@@ -266,7 +266,7 @@ Both couplings were removed in the layout (Layout, above): TM now sits between a
 | mean + 3 sigma, commit a365605 (target 1.2 mV, limit 1.5 mV) | 0.830 mV | 0.856 mV | 0.632 mV |
 | sigma on the schematic at the same timing | 0.259 mV | 0.267 mV | 0.280 mV |
 
-All three rows now meet the 1.2 mV target at tt, and the extracted sigmas lie under the schematic's. On the extracted column the latch's share at VIN has a sigma of 0.10 to 0.14 mV and the preamp null 0.12 to 0.18 mV, where the schematic has 0.18 to 0.25 mV and 0.07 to 0.14 mV, although the gain from VIN to the stage-2 output is about 21 against 44. So the extracted latch resolves a smaller input than the schematic's; why is not traced. offset_sigma_error_pct reads 18.2% (0.211 mV measured against the engine's 0.258 mV) and pair_offset_sigma_error_pct 5.1% (1.056 against 1.005 mV).
+With the former bench, which started from the acquisition's operating point, all three rows then met the 1.2 mV target at tt, and the extracted sigmas lay under the schematic's. On the extracted column the latch's share at VIN has a sigma of 0.10 to 0.14 mV and the preamp null 0.12 to 0.18 mV, where the schematic has 0.18 to 0.25 mV and 0.07 to 0.14 mV, although the gain from VIN to the stage-2 output is about 21 against 44. So the extracted latch resolves a smaller input than the schematic's; why is not traced. offset_sigma_error_pct reads 18.2% (0.211 mV measured against the engine's 0.258 mV) and pair_offset_sigma_error_pct 5.1% (1.056 against 1.005 mV).
 
 The nominal offsets that are left were traced on the column of commit a365605 (`python3 benches/parasitic_trace.py` on the tt run above with `--samples 1,2`; only the nominal points count here). The run with the single groups was stopped after its nominal points, which were read from its folders.
 
